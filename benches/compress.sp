@@ -27,15 +27,20 @@ foreach bit 5 4 3 2 1 0
   let weight = weight / 2
 end
 print trim
-* ---- release and drive: available power -20 .. +4 dBm (amp = sqrt(2 x 50 x P)) ----
+* ---- release and drive: available power -20, -6 .. +1 dBm (amp = sqrt(2 x 50 x P));
+* +10 dBm of output falls between -4.3 dBm (ff, -40 C) and -0.8 dBm (ff, 85 C) ----
 alterparam relon = 1
 save v(src) v(rfin) v(rfout) v(xtop.drain) i(vsig) v(vdd) v(vddpa) v(vcore) i(vsdd) i(vsddpa) i(vscore)
 foreach f 434 895
   alterparam fsig = {$f}e6
-  foreach a 0.0316 0.158 0.2 0.224 0.251 0.282 0.316 0.398 0.501
+  foreach a 0.0316 0.158 0.2 0.224 0.251 0.282 0.316 0.355
     alterparam amp = $a
     reset
-    tran 10p 120n 60n
+*   three windows of whole periods (10 at 434 MHz, 20 at 895 MHz: 23.0 and 22.3 ns)
+*   after 195 ns of tone: the replica loop takes 100-200 ns to recover from the
+*   stage gate's charge when the tone starts; post.py refuses a figure still
+*   moving (design review W1)
+    tran 10p 270n 195n
     wrdata compress_{$f}_{$a}.dat v(src) v(rfin) v(rfout) v(xtop.drain) i(vsig) v(vdd) v(vddpa) v(vcore) i(vsdd) i(vsddpa) i(vscore)
   end
 end

@@ -1,7 +1,8 @@
 * imd3: two tones at 860 and 880 MHz, each at 0 dBm at the output; third-order
 * products at 840 and 900 MHz, the worse against the weaker tone (dBc).
-* The two sources in series make one 50 ohm generator. Records of 140 ns;
-* post.py reads the last 100 ns (whole periods of every 20 MHz-spaced tone)
+* The two sources in series make one 50 ohm generator. Records of 300 ns;
+* post.py reads the last 50 ns (whole periods of every 20 MHz-spaced tone),
+* the tones also over the two 50 ns before it to refuse an unsettled record,
 * and interpolates the drive for 0 dBm a tone.
 .include fixture.inc
 .param amp=0.01
@@ -33,7 +34,10 @@ save v(rfout)
 foreach a 0.05 0.0631 0.0794 0.1 0.126
   alterparam amp = $a
   reset
-  tran 10p 140n 30n
+* three windows of 50 ns (whole periods of every tone 20 MHz apart) after 150 ns
+* of tone (saved from 145 ns: ngspice's first saved point lies just after the
+* start); post.py refuses a tone still moving (design review W1)
+  tran 10p 300n 145n
   wrdata imd3_{$a}.dat v(rfout)
 end
 .endc

@@ -25,13 +25,17 @@ foreach bit 5 4 3 2 1 0
   let weight = weight / 2
 end
 print trim
-* ---- release and drive: available power -20 and -4 .. +1 dBm ----
+* ---- release and drive: available power -6 .. +1 dBm; +10 dBm of output falls
+* between -4.3 dBm (ff, -40 C) and -0.6 dBm (ff, 85 C) ----
 alterparam relon = 1
 save v(src) v(rfin) v(rfout) v(xtop.drain) i(vsig) v(vdd) v(vddpa) v(vcore) i(vsdd) i(vsddpa) i(vscore)
-foreach a 0.0316 0.2 0.224 0.251 0.282 0.316 0.355
+foreach a 0.158 0.2 0.224 0.251 0.282 0.316 0.355
   alterparam amp = $a
   reset
-  tran 10p 100n 60n
+* three windows of 20 periods (23.0 ns) after 195 ns of tone (the replica loop's
+* recovery, as in compress); post.py refuses a figure still moving (design
+* review W1)
+  tran 10p 270n 195n
   wrdata pae_{$a}.dat v(src) v(rfin) v(rfout) v(xtop.drain) i(vsig) v(vdd) v(vddpa) v(vcore) i(vsdd) i(vsddpa) i(vscore)
 end
 .endc

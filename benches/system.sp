@@ -16,8 +16,9 @@ rload rfout 0 50
 set wr_vecnames
 set wr_singlescale
 save v(rfout) v(done) v(vcore) v(xtop.g) v(xtop.xcore.s1)
-* the record keeps the last 100 ns (tone on); peaks of the nfet_01v8 gate and
-* drain are taken over that window, at full drive (power-up peaks: startup).
+* the record keeps the last 100 ns (tone on), room for the three windows of 20
+* periods (69 ns) that post.py's settling estimate reads; peaks of the nfet_01v8
+* gate and drain are taken over that window, at full drive (power-up peaks: startup).
 * Steps of at most 100 ps, the truncation-error control shortening them while
 * the tone is on: 12.627 dBm at tt, against 12.678 dBm with 20 ps steps (both
 * schematic), at a third of the run time.

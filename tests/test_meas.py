@@ -26,6 +26,13 @@ def uneven_time(stop, step, seed=7):
     return t[t <= stop]
 
 
+def bench_time(stop, seed=7):
+    """A time axis like the RF benches' records: steps of 10 ps, each within 10%."""
+    rng = np.random.default_rng(seed)
+    t = np.concatenate([[0.0], np.cumsum(10e-12 * (0.9 + 0.2 * rng.random(int(1.2 * stop / 10e-12))))])
+    return t[t <= stop]
+
+
 class Phasor(unittest.TestCase):
     def test_amplitude_and_phase(self):
         t = uneven_time(60e-9, 8e-12)
@@ -171,6 +178,121 @@ class Figures(unittest.TestCase):
             m.crossing(t, y, 5.0)
 
 
+def tailed_tone(t, freq, dbm_settled, tail_db, tau, load=50.0):
+    """A tone whose power approaches dbm_settled with an exponential tail in its
+    amplitude: tail_db above (below, if negative) settled at the record's end."""
+    peak = math.sqrt(2 * load * 1e-3 * 10 ** (dbm_settled / 10))
+    excess = 10 ** (tail_db / 20) - 1                  # relative amplitude excess at the end
+    return peak * (1 + excess * np.exp((t[-1] - t) / tau)) * np.sin(2 * math.pi * freq * t + 0.3)
+
+
+def window_tail_db(tail_db, tau, span):
+    """The tail of tailed_tone in dB over its last window of span: the amplitude's
+    excess averaged over the window (tau / span (exp(span / tau) - 1) times its end value)."""
+    excess = (10 ** (tail_db / 20) - 1) * tau / span * math.expm1(span / tau)
+    return 20 * math.log10(1 + excess)
+
+
+class Settle(unittest.TestCase):
+    """The three-window settling estimate (design review V1, W1)."""
+    F = 868e6
+    SPAN = 20 / 868e6                   # the pae and system benches' window, 23 ns
+
+    def tone_figure(self, t, v):
+        return post.tone_dbm(t, v, self.F)
+
+    def grid(self, stop=120e-9):
+        return np.arange(0.0, stop + 1e-15, 10e-12)   # the benches' 10 ps output steps
+
+    def test_known_remaining_of_an_exponential(self):
+        # F(t) = 10 - 0.05 exp(-t / 40 ns), windows 23 ns apart ending at 100 ns
+        tau, s = 40e-9, 23e-9
+        f = [10 - 0.05 * math.exp(-(100e-9 - k * s) / tau) for k in (2, 1, 0)]
+        expect = 0.05 * math.exp(-100e-9 / tau)        # still to rise
+        self.assertAlmostEqual(m.settle_db(*f), expect, delta=1e-9)
+        g = [20 - x for x in f]                        # the same tail falling
+        self.assertAlmostEqual(m.settle_db(*g), -expect, delta=1e-9)
+
+    def test_known_remaining_of_a_tone(self):
+        # a tone 0.012 dB below settled at the end, tau 30 ns: the estimate is
+        # the window's own distance, within 3% and with its sign
+        t = self.grid()
+        for tail in (-0.012, 0.012):
+            v = tailed_tone(t, self.F, 10.0, tail, 30e-9)
+            value, left = m.settled_figure(t, self.tone_figure(t, v), self.SPAN)
+            expect = -window_tail_db(tail, 30e-9, self.SPAN)
+            self.assertGreater(abs(expect), 0.012)
+            self.assertAlmostEqual(left, expect, delta=0.03 * abs(expect))
+            self.assertAlmostEqual(value, 10.0 - expect, delta=0.003)   # 0.002 dB: linear resampling at 10 ps
+
+    def test_slow_tail_of_055us_refused(self):
+        # 0.1 dB still to go with the cascode gate's 0.55 us: refused, either sign,
+        # though its two steps are only 0.004 dB each
+        t = self.grid()
+        for tail in (0.1, -0.1):
+            v = tailed_tone(t, self.F, 10.0, tail, 0.55e-6)
+            with self.assertRaises(m.MeasureError):
+                m.settled_figure(t, self.tone_figure(t, v), self.SPAN)
+        # the same tail on the bare figure, by the formula: 0.1 dB, not 0.05 or 0.2
+        r = math.exp(-self.SPAN / 0.55e-6)
+        f = [10 + 0.1 * r ** -2, 10 + 0.1 / r, 10 + 0.1]
+        self.assertAlmostEqual(m.settle_db(*f, limit=1.0), -0.1, delta=1e-6)
+
+    def test_steady_tone_passes(self):
+        t = self.grid()
+        v = tailed_tone(t, self.F, 10.0, 0.0, 1e-9) + 0.3 * np.sin(4 * math.pi * self.F * t)
+        value, left = m.settled_figure(t, self.tone_figure(t, v), self.SPAN)
+        self.assertAlmostEqual(value, 10.0, delta=0.003)
+        self.assertLess(abs(left), 1e-4)
+
+    def test_fast_tail_passes(self):
+        # 2 dB at the start, tau 8 ns: about 2e-5 dB of it is left at 120 ns
+        t = self.grid()
+        tail_end = 2.0 * math.exp(-120e-9 / 8e-9)
+        for sign in (1, -1):
+            v = tailed_tone(t, self.F, 10.0, sign * tail_end, 8e-9)
+            value, left = m.settled_figure(t, self.tone_figure(t, v), self.SPAN)
+            self.assertLess(abs(left), 0.001)
+            self.assertAlmostEqual(value, 10.0, delta=0.003)
+
+    def test_tail_of_either_sign_refused_past_the_limit(self):
+        # tau 30 ns, 0.05 dB left at the end: the estimate gives it with its sign, over the limit
+        t = self.grid()
+        for tail in (0.05, -0.05):
+            v = tailed_tone(t, self.F, 10.0, tail, 30e-9)
+            with self.assertRaises(m.MeasureError):
+                m.settled_figure(t, self.tone_figure(t, v), self.SPAN)
+            value, left = m.settled_figure(t, self.tone_figure(t, v), self.SPAN, limit=1.0)
+            expect = -window_tail_db(tail, 30e-9, self.SPAN)
+            self.assertAlmostEqual(left, expect, delta=0.03 * abs(expect))
+
+    def test_tail_that_does_not_shrink_refused(self):
+        self.assertRaises(m.MeasureError, m.settle_db, 10.0, 10.001, 10.002)      # a ramp, r = 1
+        self.assertRaises(m.MeasureError, m.settle_db, 10.0, 10.001, 10.003)      # growing
+        self.assertRaises(m.MeasureError, m.settle_db, 10.0, 10.001, 10.0)        # r = -1
+        self.assertRaises(m.MeasureError, m.settle_db, 10.0, 10.0, 10.001)        # no first step
+        self.assertRaises(m.MeasureError, m.settle_db, 10.0, 10.0001, 10.0011)    # out of the floor, growing
+        self.assertRaises(m.MeasureError, m.settle_db, 10.0, math.nan, 10.0)
+        # both steps under the floor: steady within noise, however their ratio
+        self.assertAlmostEqual(m.settle_db(10.0, 10.0002, 10.0004), 0.0002, delta=1e-12)
+        # a step that shrinks to almost nothing is settled
+        self.assertAlmostEqual(m.settle_db(10.0, 10.01, 10.0101), 0.0001 * 0.01 / 0.99, delta=1e-9)
+
+    def test_floor_cannot_pass_the_slow_tail(self):
+        # the most a 0.55 us tail can keep while both its steps stay under the
+        # floor, over the shortest spacing allowed, is under the limit
+        r = math.exp(-m.SETTLE_MIN_SPAN / 0.55e-6)
+        self.assertLess(m.SETTLE_FLOOR_DB * r / (1 - r), m.SETTLE_LIMIT_DB)
+
+    def test_too_short_a_record_fails(self):
+        t = self.grid(60e-9)                           # 2.6 windows of 23 ns
+        v = tailed_tone(t, self.F, 10.0, 0.0, 1e-9)
+        with self.assertRaises(m.MeasureError):
+            m.settled_figure(t, self.tone_figure(t, v), self.SPAN)
+        with self.assertRaises(m.MeasureError):         # windows under 20 ns
+            m.settled_figure(t, post.tone_dbm(t, v, self.F), 15 / self.F)
+
+
 class Records(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
@@ -204,20 +326,33 @@ class Records(unittest.TestCase):
         self.assertNotEqual(done.returncode, 0)
         self.assertNotIn(" = ", done.stdout)
 
-    def rf_record(self, name, drive, gain_db, freq=868e6, supply_ma=(25.0, 20.0, 0.1)):
+    def write_columns(self, name, columns):
+        names = list(columns)
+        np.savetxt(os.path.join(self.folder, name), np.column_stack([columns[n] for n in names]),
+                   fmt="%.10e", header=" ".join(names), comments=" ")
+
+    def rf_record(self, name, drive, gain_db, freq=868e6, supply_ma=(25.0, 20.0, 0.1), stop=75e-9,
+                  tail_db=0.0, tau=0.55e-6):
         """A synthetic single-tone run: EMF 2*drive into 50 ohm, matched input,
-        output at a given gain, supplies at fixed currents."""
-        t = uneven_time(40e-9, 10e-12, seed=len(name))
+        output at a given gain (with an exponential tail, tail_db from settled at
+        the end), supplies at fixed currents in mA (vdd, vddpa, vcore); the
+        stage's (vddpa) is supply_ma[1](available power in mW) when callable."""
+        t = bench_time(stop, seed=len(name))
         w = 2 * math.pi * freq
         vin = drive * np.sin(w * t)
-        vout = drive * 10 ** (gain_db / 20) * np.sin(w * t + 1.0)
-        columns = {"time": t, "v(src)": 2 * vin, "v(rfin)": vin, "i(vsig)": -vin / 50, "v(rfout)": vout,
-                   "v(xtop.drain)": 3.0 + 0 * t, "v(vdd)": 3.3 + 0 * t, "v(vddpa)": 3.3 + 0 * t, "v(vcore)": 1.8 + 0 * t,
-                   "i(vsdd)": -supply_ma[0] * 1e-3 + 0 * t, "i(vsddpa)": -supply_ma[1] * 1e-3 + 0 * t,
-                   "i(vscore)": -supply_ma[2] * 1e-3 + 0 * t}
-        names = list(columns)
-        rows = np.column_stack([columns[n] for n in names])
-        self.write(name, " " + " ".join(names) + "\n" + "\n".join(" ".join(f"{x:.10e}" for x in row) for row in rows) + "\n")
+        tail = 1 + (10 ** (tail_db / 20) - 1) * np.exp((t[-1] - t) / tau)
+        vout = drive * 10 ** (gain_db / 20) * tail * np.sin(w * t + 1.0)
+        stage = supply_ma[1](1e3 * drive ** 2 / 100) if callable(supply_ma[1]) else supply_ma[1]
+        self.write_columns(name, {
+            "time": t, "v(src)": 2 * vin, "v(rfin)": vin, "i(vsig)": -vin / 50, "v(rfout)": vout,
+            "v(xtop.drain)": 3.0 + 0 * t, "v(vdd)": 3.3 + 0 * t, "v(vddpa)": 3.3 + 0 * t, "v(vcore)": 1.8 + 0 * t,
+            "i(vsdd)": -supply_ma[0] * 1e-3 + 0 * t, "i(vsddpa)": -stage * 1e-3 + 0 * t,
+            "i(vscore)": -supply_ma[2] * 1e-3 + 0 * t})
+
+    @staticmethod
+    def drive_of(pin_dbm):
+        """Peak of the matched input voltage for an available power in dBm."""
+        return math.sqrt(2 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
 
     def test_pae_end_to_end(self):
         # gain 12 dB flat: +10 dBm out at -2 dBm in (0.631 mW); supplies 3.3 V x 45 mA + 1.8 V x 0.1 mA
@@ -229,6 +364,148 @@ class Records(unittest.TestCase):
         self.assertAlmostEqual(figures["pae_pdc_mw"], pdc, delta=0.01)
         self.assertAlmostEqual(figures["pae_pin_mw"], 10 ** (-0.2), delta=0.01)
         self.assertAlmostEqual(figures["pae_pct"], 100 * (10 - 10 ** (-0.2)) / pdc, delta=0.02)
+        self.assertLess(figures["settle_db"], 1e-3)
+
+    def test_pae_refuses_an_unsettled_record(self):
+        # one drive level with the output still 0.1 dB high, tau 0.55 us
+        for k, pin_dbm in enumerate((-12, -6, -3, -1, 1)):
+            self.rf_record(f"pae_{k}.dat", self.drive_of(pin_dbm), 12.0, tail_db=0.1 if k == 3 else 0.0)
+        with self.assertRaises(m.MeasureError) as caught:
+            post.pae(self.folder)
+        self.assertIn("pae_3.dat", str(caught.exception))
+        done = subprocess.run([sys.executable, os.path.join(MEAS, "post.py"), "pae", self.folder],
+                              capture_output=True, text=True)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn(" = ", done.stdout)
+
+    def compress_records(self, stage_434, stage_895, tail=None):
+        """Both bands, gain 12 dB flat (+10 dBm out at -2 dBm available), vdd at
+        25 mA; the stage's current at each band a function of the drive in mW."""
+        for label, freq, stage in (("434", 434e6, stage_434), ("895", 895e6, stage_895)):
+            for pin_dbm in (-12, -6, -2, 0, 1):
+                name = f"compress_{label}_{pin_dbm}.dat"
+                self.rf_record(name, self.drive_of(pin_dbm), 12.0, freq, (25.0, stage, 0.1),
+                               tail_db=tail[1] if tail and tail[0] == name else 0.0, tau=tail[2] if tail else 0.55e-6)
+
+    def test_compress_stage_current_and_worst_supply_both_orders(self):
+        # stage current rises with drive: 18 mA + 4 mA/mW at 434 MHz, 15 + 10 mA/mW at 895;
+        # at -2 dBm available (0.631 mW): 20.52 and 21.31 mA
+        low, high = (lambda p: 18.0 + 4.0 * p), (lambda p: 15.0 + 10.0 * p)
+        p10 = 10 ** (-0.2)
+        for stages in ((low, high), (high, low)):
+            for name in os.listdir(self.folder):
+                os.remove(os.path.join(self.folder, name))
+            self.compress_records(*stages)
+            figures = post.compress(self.folder)
+            self.assertAlmostEqual(figures["istage434_ma"], stages[0](p10), delta=0.01)
+            self.assertAlmostEqual(figures["istage895_ma"], stages[1](p10), delta=0.01)
+            # the supply power is the higher band's: 3.3 V x (25 + stage) + 1.8 V x 0.1 mA
+            self.assertAlmostEqual(figures["pdc_mw"], 3.3 * (25 + high(p10)) + 0.18, delta=0.05)
+            self.assertAlmostEqual(figures["dev434_db"], 0.0, delta=0.005)
+            self.assertAlmostEqual(figures["dev895_db"], 0.0, delta=0.005)
+            self.assertLess(figures["settle_db"], 1e-3)
+
+    def test_compress_refuses_an_unsettled_record(self):
+        const = (lambda p: 20.0)
+        self.compress_records(const, const, ("compress_895_-2.dat", -0.1, 0.55e-6))
+        with self.assertRaises(m.MeasureError) as caught:
+            post.compress(self.folder)
+        self.assertIn("compress_895_-2.dat: output power", str(caught.exception))
+
+    def test_unsettled_record_outside_the_figures_does_not_void_them(self):
+        # +10 dBm out lies at -2 dBm available, read with a neighbour on one side;
+        # a 0.1 dB tail at +1 dBm (no figure reads it) leaves the figures, at -2 dBm
+        # it voids them
+        const = (lambda p: 20.0)
+        self.compress_records(const, const, ("compress_895_1.dat", -0.1, 0.55e-6))
+        figures = post.compress(self.folder)
+        self.assertAlmostEqual(figures["dev895_db"], 0.0, delta=0.005)
+        self.assertLess(figures["settle_db"], 1e-3)
+        for old in os.listdir(self.folder):
+            os.remove(os.path.join(self.folder, old))
+        self.compress_records(const, const, ("compress_895_-2.dat", -0.1, 0.55e-6))
+        with self.assertRaises(m.MeasureError) as caught:
+            post.compress(self.folder)
+        self.assertIn("compress_895_-2.dat", str(caught.exception))
+        # the small-signal record is read too
+        for old in os.listdir(self.folder):
+            os.remove(os.path.join(self.folder, old))
+        self.compress_records(const, const, ("compress_434_-12.dat", 0.1, 0.55e-6))
+        with self.assertRaises(m.MeasureError) as caught:
+            post.compress(self.folder)
+        self.assertIn("compress_434_-12.dat", str(caught.exception))
+        # pae: bracket -3..-1 dBm available (9 and 11 dBm out); -12 is read by no figure
+        for old in os.listdir(self.folder):
+            os.remove(os.path.join(self.folder, old))
+        for k, pin_dbm in enumerate((-12, -6, -3, -1, 1)):
+            self.rf_record(f"pae_{k}.dat", self.drive_of(pin_dbm), 12.0, tail_db=0.1 if k == 0 else 0.0)
+        self.assertLess(post.pae(self.folder)["settle_db"], 1e-3)
+
+    def test_compress_settle_figure_is_the_worst_record(self):
+        # a passing tail (tau 20 ns, 0.01 dB at the end) in one record of either band
+        const = (lambda p: 20.0)
+        found = []
+        for name in ("compress_434_-2.dat", "compress_895_-2.dat"):
+            for old in os.listdir(self.folder):
+                os.remove(os.path.join(self.folder, old))
+            self.compress_records(const, const, (name, 0.01, 20e-9))
+            found.append(post.compress(self.folder)["settle_db"])
+        span = {"compress_434_-2.dat": 10 / 434e6, "compress_895_-2.dat": 20 / 895e6}
+        for value, name in zip(found, span):
+            self.assertAlmostEqual(value, window_tail_db(0.01, 20e-9, span[name]), delta=0.001)
+            self.assertGreater(value, 0.005)
+
+    def imd3_record(self, name, tone_v, im_v, tail_db=0.0, tail_on=860e6, stop=155e-9):
+        t = bench_time(stop, seed=len(name))
+        tail = 1 + (10 ** (tail_db / 20) - 1) * np.exp((t[-1] - t) / 0.55e-6)
+        v = (tone_v[0] * (tail if tail_on == 860e6 else 1) * np.sin(2 * math.pi * 860e6 * t)
+             + tone_v[1] * (tail if tail_on == 880e6 else 1) * np.sin(2 * math.pi * 880e6 * t + 0.5)
+             + im_v[0] * np.sin(2 * math.pi * 840e6 * t) + im_v[1] * np.sin(2 * math.pi * 900e6 * t + 1.0))
+        self.write_columns(name, {"time": t, "v(rfout)": v})
+
+    def test_imd3_both_orders_and_refusal(self):
+        # tones at -4 and +4 dBm (weaker tone 0 dBm between them), products 35 and
+        # 40 dBc under the weaker tone, on either side
+        for sides in ((0, 1), (1, 0)):
+            for name in os.listdir(self.folder):
+                os.remove(os.path.join(self.folder, name))
+            for k, level in enumerate((-4.0, 4.0)):
+                tone = math.sqrt(2 * 50 * 1e-3 * 10 ** (level / 10))
+                weaker = (tone, tone * 1.1)[::1 if sides[0] == 0 else -1]
+                im = [tone * 10 ** (-35 / 20), tone * 10 ** (-40 / 20)]
+                self.imd3_record(f"imd3_{k}.dat", weaker, (im[sides[0]], im[sides[1]]))
+            figures = post.imd3(self.folder)
+            self.assertAlmostEqual(figures["imd3_dbc"], -35.0, delta=0.01)
+            self.assertLess(figures["settle_db"], 1e-3)
+        # the stronger tone of one record still 0.1 dB low (0.55 us): refused
+        self.imd3_record("imd3_1.dat", (0.501, 0.551), (0.005, 0.0025), tail_db=-0.1, tail_on=880e6)
+        with self.assertRaises(m.MeasureError) as caught:
+            post.imd3(self.folder)
+        self.assertIn("imd3_1.dat: tone at 880 MHz", str(caught.exception))
+        # too short for three windows of 50 ns
+        self.imd3_record("imd3_1.dat", (0.501, 0.551), (0.005, 0.0025), stop=140e-9)
+        with self.assertRaises(m.MeasureError):
+            post.imd3(self.folder)
+
+    def system_record(self, tail_db=0.0, done_at=10e-9, stop=100e-9):
+        t = bench_time(stop) + 6.9e-6
+        tail = 1 + (10 ** (tail_db / 20) - 1) * np.exp((t[-1] - t) / 0.55e-6)
+        peak = math.sqrt(2 * 50 * 1e-3 * 10 ** (12.0 / 10))
+        vcore = 1.8 + 0 * t
+        self.write_columns("system.dat", {"time": t, "v(rfout)": peak * tail * np.sin(2 * math.pi * 868e6 * t),
+                                          "v(done)": np.where(t > 6.9e-6 + done_at, 1.8, 0.0), "v(vcore)": vcore})
+
+    def test_system_output_settled(self):
+        self.system_record()
+        figures = post.system(self.folder)
+        self.assertAlmostEqual(figures["pout_dbm"], 12.0, delta=0.003)
+        self.assertLess(figures["settle_db"], 1e-3)
+        self.system_record(tail_db=0.1)
+        with self.assertRaises(m.MeasureError):
+            post.system(self.folder)
+        self.system_record(done_at=40e-9)              # done rises inside the three windows
+        with self.assertRaises(m.MeasureError):
+            post.system(self.folder)
 
 
 class PowerUp(unittest.TestCase):

@@ -8,6 +8,17 @@ calls cal_figures, startup_figures and powerup_peaks here.)
 FOLDER defaults to $SIGNOFF_DIR, the run's folder. Prints 'name = number' lines
 in the units of the specification's rows. Exits non-zero, printing nothing that
 looks like a figure, when a record is missing or cannot give its figure.
+
+Every RF figure is read over the last window of its record, and only from a
+settled record: the output power of each tone and the supply power (in dB) are
+also read over the two windows before it, and a record whose figure is more than
+0.02 dB from its settled value, by the estimate of rfmeas.settle_db, is refused
+(design review V1, W1). The check holds every record that a printed figure is
+read from: the small-signal record and the two records around the interpolated
+drive (+10 dBm of output; 0 dBm a tone for imd3). A record between them that no
+figure reads, kept so that the sweep brackets the target at every corner, is
+measured but does not void the run. settle_db, printed with each RF bench's
+figures, is the largest estimated distance of the records checked.
 """
 
 import glob
@@ -24,14 +35,38 @@ Z0 = 50.0
 IQ_TARGET = 12e-3          # N x M x I_ref = 12 x 50 x 20 uA
 F_LOW, F_HIGH = 434e6, 895e6
 F_PAE = 868e6
-PERIODS = 20               # whole periods in each RF window
+# Whole periods of each tone in one window: windows of 22-23 ns, three to a record
+# (rfmeas.settled_figure); 20 ns or more, the spacing the settling floor is chosen for.
+PERIODS = {F_LOW: 10, F_HIGH: 20, F_PAE: 20}
+IMD3_SPAN = 50e-9          # whole periods of every tone 20 MHz apart
 
 
-def records(folder, pattern):
+def named_records(folder, pattern):
+    """[(file name, table)] of the records matching pattern, in name order."""
     paths = sorted(glob.glob(os.path.join(folder, pattern)))
     if not paths:
         raise m.MeasureError(f"no record {pattern} in {folder}")
-    return [m.read_table(path) for path in paths]
+    return [(os.path.basename(path), m.read_table(path)) for path in paths]
+
+
+def records(folder, pattern):
+    return [table for _, table in named_records(folder, pattern)]
+
+
+def tone_dbm(t, v, freq):
+    """Power in dBm of v's component at freq over a window: figure(start, stop)."""
+    return lambda start, stop: m.dbm(abs(m.phasor(t, v, freq, stop, span=stop - start)), Z0)
+
+
+def log_of(figure):
+    """A positive figure(start, stop) as 10 log10 of it: a power (or a current at a
+    fixed supply) in dB, so that the settling limit is in dB for every figure."""
+    def in_db(start, stop):
+        value = figure(start, stop)
+        if not value > 0:
+            raise m.MeasureError(f"{value:.4g} is not positive: it has no value in dB")
+        return 10 * math.log10(value)
+    return in_db
 
 
 def supply_power(table, start, stop):
@@ -48,28 +83,65 @@ def supply_power(table, start, stop):
 SUPPLIES = (("vsdd", "vdd"), ("vsddpa", "vddpa"), ("vscore", "vcore"))
 
 
-def rf_point(table, freq, harmonics=(1,)):
+def rf_point(table, freq, harmonics=(1,), name="record"):
     """One drive level of a single-tone run: available input power, output
-    power at each harmonic, power into rfin, supply power, drain minimum."""
+    power at each harmonic, power into rfin, supply power, the stage's current
+    (vddpa), drain minimum, all over the last window; output power, supply power
+    and stage current only from a settled record (refused otherwise), with
+    their estimated distances from settled in dB ("settle")."""
     t = table["time"]
-    stop, span = t[-1], PERIODS / freq
-    source = m.phasor(t, m.column(table, "v(src)"), freq, stop, PERIODS)
-    vin = m.phasor(t, m.column(table, "v(rfin)"), freq, stop, PERIODS)
-    iin = m.phasor(t, m.column(table, "i(vsig)"), freq, stop, PERIODS)
-    out = {h: m.phasor(t, m.column(table, "v(rfout)"), h * freq, stop, PERIODS * h) for h in harmonics}
+    periods = PERIODS[freq]
+    stop, span = t[-1], periods / freq
+    source = m.phasor(t, m.column(table, "v(src)"), freq, stop, periods)
+    vin = m.phasor(t, m.column(table, "v(rfin)"), freq, stop, periods)
+    iin = m.phasor(t, m.column(table, "i(vsig)"), freq, stop, periods)
+    vout = m.column(table, "v(rfout)")
+    out = {h: m.phasor(t, vout, h * freq, stop, periods * h) for h in harmonics}
     drain = m.column(table, "v(xtop.drain)")[t >= stop - span]
+    stage = -m.column(table, "i(vsddpa)")
+    settle, unsettled = {}, []
+    figures = {"pout": tone_dbm(t, vout, freq), "pdc": log_of(lambda a, b: supply_power(table, a, b)),
+               "istage": log_of(lambda a, b: m.average(t, stage, a, b))}
+    what = {"pout": "output power", "pdc": "supply power", "istage": "stage current"}
+    last = {}
+    for key, figure in figures.items():
+        last[key] = figure(stop - span, stop)
+        try:
+            _, settle[key] = m.settled_figure(t, figure, span, f"{name}: {what[key]}")
+        except m.MeasureError as error:      # kept, and raised if a figure reads this record
+            unsettled.append(str(error))
+    pout, pdc_db, istage_db = last["pout"], last["pdc"], last["istage"]
     return {
         "avail_dbm": m.dbm(abs(source) / 2, Z0),               # open-circuit EMF into a matched load
-        "pout_dbm": m.dbm(abs(out[1]), Z0),
+        "pout_dbm": pout,
         "harm_dbm": {h: m.dbm(abs(v), Z0) if abs(v) > 0 else -300.0 for h, v in out.items()},
         "pin_mw": 1e3 * (vin * np.conj(-iin)).real / 2,        # the source's current flows out of rfin
-        "pdc_mw": 1e3 * supply_power(table, stop - span, stop),
+        "pdc_mw": 1e3 * 10 ** (pdc_db / 10),
+        "istage_ma": 1e3 * 10 ** (istage_db / 10),
         "drain_min": float(np.min(drain)),
+        "settle": settle,
+        "unsettled": unsettled,
     }
 
 
+def settled(points):
+    """The records that figures are read from, checked: raises the first record's
+    settling error; returns the largest estimated distance from settled, in dB."""
+    for p in points:
+        if p["unsettled"]:
+            raise m.MeasureError(p["unsettled"][0])
+    return max(abs(value) for p in points for value in p["settle"].values())
+
+
+def around(points, target=10.0):
+    """The two records that at_pout interpolates between."""
+    k = m.bracket([p["pout_dbm"] for p in points], target, "output power")
+    return points[k:k + 2]
+
+
 def sweep(folder, pattern, freq, harmonics=(1,)):
-    points = sorted((rf_point(table, freq, harmonics) for table in records(folder, pattern)), key=lambda p: p["avail_dbm"])
+    points = sorted((rf_point(table, freq, harmonics, name) for name, table in named_records(folder, pattern)),
+                    key=lambda p: p["avail_dbm"])
     if len(points) < 3:
         raise m.MeasureError(f"{pattern}: a drive sweep needs three levels or more")
     return points
@@ -82,6 +154,7 @@ def at_pout(points, key, target=10.0):
 def compress(folder):
     figures = {}
     pdc = []
+    settle = []
     for label, freq in (("434", F_LOW), ("895", F_HIGH)):
         points = sweep(folder, f"compress_{label}_*.dat", freq, (1, 2))
         small = points[0]["pout_dbm"] - points[0]["avail_dbm"]
@@ -90,8 +163,11 @@ def compress(folder):
         figures[f"gain_ss{label}_db"] = small
         figures[f"drain_min{label}_v"] = at_pout(points, lambda p: p["drain_min"])
         figures[f"h2_{label}_dbc"] = at_pout(points, lambda p: p["harm_dbm"][2] - p["pout_dbm"])
+        figures[f"istage{label}_ma"] = at_pout(points, lambda p: p["istage_ma"])   # Iq under full drive (R1)
         pdc.append(at_pout(points, lambda p: p["pdc_mw"]))
+        settle.append(settled([points[0], *around(points)]))    # small-signal and +10 dBm records
     figures["pdc_mw"] = max(pdc)
+    figures["settle_db"] = max(settle)
     return figures
 
 
@@ -101,24 +177,38 @@ def pae(folder):
         raise m.MeasureError("pae: the input takes no power at some drive: the source or its record is wrong")
     pin = 10 ** (at_pout(points, lambda p: math.log10(p["pin_mw"])))   # interpolated on a log scale, as pout
     pdc = at_pout(points, lambda p: p["pdc_mw"])
-    return {"pae_pct": m.pae_pct(10.0, pin, pdc), "pae_pin_mw": pin, "pae_pdc_mw": pdc}
+    return {"pae_pct": m.pae_pct(10.0, pin, pdc), "pae_pin_mw": pin, "pae_pdc_mw": pdc,
+            "settle_db": settled(around(points))}
 
 
 def imd3(folder):
+    """IMD3 in dBc at 0 dBm a tone, interpolated between the two records around
+    it. The two tones are read only from settled records; the products are not
+    checked for settling: at 47-58 dBc under the tones they lie within a factor
+    of a few of ngspice's relative tolerance, and their window-to-window scatter
+    (0.1-5 dB at ff, 85 C) is numerical, not the bias moving."""
     tones = (860e6, 880e6)
     products = (840e6, 900e6)
-    span = 100e-9                    # 2 x 50 ns: whole periods of every 20 MHz-spaced tone
     rows = []
-    for table in records(folder, "imd3_*.dat"):
+    for name, table in named_records(folder, "imd3_*.dat"):
         t, v = table["time"], m.column(table, "v(rfout)")
-        power = [m.dbm(abs(m.phasor(t, v, f, t[-1], span=span)), Z0) for f in (*tones, *products)]
-        rows.append(power)
-    rows.sort(key=lambda row: min(row[0], row[1]))
+        power, settle, unsettled = [], [], []
+        for f in tones:                                  # each tone only from a settled record
+            figure = tone_dbm(t, v, f)
+            power.append(figure(t[-1] - IMD3_SPAN, t[-1]))
+            try:
+                settle.append(abs(m.settled_figure(t, figure, IMD3_SPAN, f"{name}: tone at {f / 1e6:g} MHz")[1]))
+            except m.MeasureError as error:
+                unsettled.append(str(error))
+        power += [m.dbm(abs(m.phasor(t, v, f, t[-1], span=IMD3_SPAN)), Z0) for f in products]
+        rows.append({"power": power, "settle": dict(enumerate(settle)), "unsettled": unsettled})
+    rows.sort(key=lambda row: min(row["power"][0], row["power"][1]))
     if len(rows) < 2:
         raise m.MeasureError("imd3: two drive levels or more are needed")
-    weaker = [min(row[0], row[1]) for row in rows]
-    dbc = [m.imd3_dbc(*row) for row in rows]
-    return {"imd3_dbc": m.interpolate_at(weaker, dbc, 0.0, "tone power")}
+    weaker = [min(row["power"][0], row["power"][1]) for row in rows]
+    dbc = [m.imd3_dbc(*row["power"]) for row in rows]
+    k = m.bracket(weaker, 0.0, "tone power")
+    return {"imd3_dbc": m.interpolate_at(weaker, dbc, 0.0, "tone power"), "settle_db": settled(rows[k:k + 2])}
 
 
 def sparam(folder):
@@ -152,13 +242,14 @@ def loop(folder):
 def system(folder):
     table = records(folder, "system.dat")[0]
     t = table["time"]
-    start = t[-1] - PERIODS / F_PAE
+    span = PERIODS[F_PAE] / F_PAE
+    start = t[-1] - 3 * span                     # done must be high over all three windows
     vcore = m.column(table, "v(vcore)")
     done = m.column(table, "v(done)")
     if np.interp(start, t, done) < 0.5 * np.interp(start, t, vcore):
         raise m.MeasureError("system: done is not high in the measured window: the amplifier never released")
-    out = m.phasor(t, m.column(table, "v(rfout)"), F_PAE, t[-1], PERIODS)
-    return {"pout_dbm": m.dbm(abs(out), Z0)}
+    pout, left = m.settled_figure(t, tone_dbm(t, m.column(table, "v(rfout)"), F_PAE), span, "system: output power")
+    return {"pout_dbm": pout, "settle_db": abs(left)}
 
 
 def code_of(table, when):

@@ -107,6 +107,81 @@ def average(t, y, start, stop):
     return float(np.sum((yy[1:] + yy[:-1]) * np.diff(tt)) / 2 / (stop - start))
 
 
+# ---------------------------------------------------------------- settling
+
+SETTLE_LIMIT_DB = 0.02     # a record more than this from its settled value is refused
+SETTLE_FLOOR_DB = 5e-4     # steps this small are numerical noise: see settle_db
+SETTLE_MIN_SPAN = 20e-9    # the shortest window spacing the floor is chosen for
+
+
+def settle_db(f1, f2, f3, limit=SETTLE_LIMIT_DB, floor=SETTLE_FLOOR_DB, what="figure"):
+    """Remaining distance of F3 from its settled value, F_settled - F3 (same unit,
+    dB), from a figure read over three equally spaced, consecutive windows F1,
+    F2, F3 (F3 the last).
+
+    The tail is taken as exponential: the steps d1 = F2 - F1, d2 = F3 - F2 have
+    the ratio r = d2/d1 = exp(-spacing/tau), and the steps still to come add up to
+    d2 r / (1 - r). A tail that does not shrink (r >= 1), that grows while it
+    alternates (r <= -1), or whose first step is zero while the second is not,
+    cannot be resolved and is refused, unless both steps are under the floor:
+    then the record is steady to within numerical noise and the last step is
+    returned. Raises MeasureError when the estimate is more than limit from
+    settled.
+
+    The floor, 5e-4 dB, is 40 times under the 0.02 dB limit and 20 times over the
+    step-to-step noise of a steady tone with harmonics in the phasor on the
+    benches' 10 ps output steps (under 2.5e-5 dB, from the linear resampling;
+    about 2e-4 dB on steps scattered from 3 to 17 ps). It cannot pass a tail of
+    0.55 us (the cascode gate's time constant under drive), or a faster one, that
+    is more than the limit from settled: over windows of 20 ns or more,
+    r <= exp(-20/550) = 0.964, so a tail whose steps are both under 5e-4 dB has
+    at most 5e-4 x 0.964 / 0.036 = 0.013 dB left; a 0.55 us tail 0.1 dB from
+    settled steps by 0.0037 dB or more, 7 times the floor. A slower tail (tau of
+    several us) could hide under the floor: the bias has none known. Exact for
+    one exponential; where a fast tail and a slow one are both still moving, r
+    leans to the fast one's and the slow one's remainder is underestimated: three
+    windows cannot separate them, so the bias must have no slow tail under drive
+    (design review W1)."""
+    values = (f1, f2, f3)
+    if not all(math.isfinite(v) for v in values):
+        raise MeasureError(f"{what}: a window's value is not finite")
+    d1, d2 = f2 - f1, f3 - f2
+    if abs(d1) < floor and abs(d2) < floor:
+        return d2
+    if d1 == 0:
+        raise MeasureError(f"{what}: steps {d1:.3g} then {d2:.3g} dB: the tail cannot be resolved")
+    r = d2 / d1
+    if r >= 1 or r <= -1:
+        raise MeasureError(f"{what}: steps {d1:.3g} then {d2:.3g} dB: the figure does not settle "
+                           f"(r = {r:.3g}), refused")
+    remaining = d2 * r / (1 - r)
+    if abs(remaining) > limit:
+        raise MeasureError(f"{what}: still {remaining:+.3g} dB from settled (steps {d1:.3g}, {d2:.3g} dB), "
+                           f"more than {limit:g} dB: refused")
+    return remaining
+
+
+def settled_figure(t, figure, span, what="figure", limit=SETTLE_LIMIT_DB, floor=SETTLE_FLOOR_DB):
+    """A figure in dB read over the last window of a record, checked for settling:
+    figure(start, stop) gives its value over one window; it is read over three
+    consecutive windows of span seconds that end at the record's end.
+    Returns (the last window's value, its remaining distance from settled, as
+    settle_db). Raises MeasureError when the record is too short for three
+    windows, the span shorter than SETTLE_MIN_SPAN, or the figure not settled."""
+    t = np.asarray(t, float)
+    if len(t) < 4:
+        raise MeasureError(f"{what}: the record is too short")
+    if span < SETTLE_MIN_SPAN:
+        raise MeasureError(f"{what}: windows of {span:.3g} s are shorter than the {SETTLE_MIN_SPAN:g} s "
+                           "that the settling floor is chosen for")
+    stop = t[-1]
+    if stop - 3 * span < t[0] - 1e-15:
+        raise MeasureError(f"{what}: the record, {t[0]:.4g}..{stop:.4g} s, is too short for three "
+                           f"windows of {span:.4g} s")
+    values = [figure(stop - (k + 1) * span, stop - k * span) for k in (2, 1, 0)]
+    return values[2], settle_db(*values, limit=limit, floor=floor, what=what)
+
+
 # ---------------------------------------------------------------- figures
 
 def gain_deviation_db(drive_dbm, pout_dbm, target_dbm, small_gain_db):
@@ -120,16 +195,26 @@ def gain_deviation_db(drive_dbm, pout_dbm, target_dbm, small_gain_db):
     return abs(interpolate_at(pout, gain, target_dbm, "output power") - small_gain_db)
 
 
+def bracket(x, x0, what):
+    """Index k of the first pair of sweep points (k, k + 1) whose x bracket x0:
+    the pair that interpolate_at reads."""
+    x = np.asarray(x, float)
+    if len(x) < 2:
+        raise MeasureError(f"{what}: a sweep needs two points or more")
+    for k in range(len(x) - 1):
+        low, high = sorted((x[k], x[k + 1]))
+        if low <= x0 <= high and x[k] != x[k + 1]:
+            return k
+    raise MeasureError(f"{what}: the sweep from {x.min():.3g} to {x.max():.3g} does not reach {x0:.3g}")
+
+
 def interpolate_at(x, y, x0, what):
     """y at x0, linear between the first pair of sweep points whose x bracket x0."""
     x, y = np.asarray(x, float), np.asarray(y, float)
     if len(x) != len(y) or len(x) < 2:
         raise MeasureError(f"{what}: a sweep needs two points or more")
-    for k in range(len(x) - 1):
-        low, high = sorted((x[k], x[k + 1]))
-        if low <= x0 <= high and x[k] != x[k + 1]:
-            return float(y[k] + (y[k + 1] - y[k]) * (x0 - x[k]) / (x[k + 1] - x[k]))
-    raise MeasureError(f"{what}: the sweep from {x.min():.3g} to {x.max():.3g} does not reach {x0:.3g}")
+    k = bracket(x, x0, what)
+    return float(y[k] + (y[k + 1] - y[k]) * (x0 - x[k]) / (x[k + 1] - x[k]))
 
 
 def imd3_dbc(tone_low, tone_high, im_low, im_high):
