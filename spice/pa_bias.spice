@@ -11,25 +11,55 @@
 *           limit is I_0 x R, a resistor ratio times a Vgs; on I_b it would move
 *           with the trim code)
 *   vref    vdd - 1.1..1.2 V, class-AB buffered; R1 (1.17 kohm) joins rep_d to it
-*   vcas    cascode gate, Vgs(cascode at the stage's 10 uA/um) + 1.0 V
-*   vg -> RC (5.5 kohm, 1 pF) -> hold switch -> Rb (10.4 kohm) -> g; g clamped
+*   vcas    cascode gate, Vgs(cascode at the stage's 10 uA/um) + 1.0 V, from a
+*           PMOS follower (about 1.5 kohm, 18 ns with its 10.9 pF)
+*   vg -> RC (0.53 kohm, 7.3 pF) -> hold switch -> Rb (1.34 kohm) -> g; g clamped
 *           to gnd while rel is low
 *   bias_ok vcore-level flag: reference up and vdd above 2.5-2.7 V
 *
 * pa_top wires pa_ota inp = rep_d, inn = vref, out = vg, ibias = ibias_ota, and
 * the replica's gate rep_g to vg directly (the RC is outside the loop).
 *
-* Untrimmed reference (xp1, xp2, xm1, xm2, R0): I_0 = Vgs(xm1)/R0 with xm1
-* (W 10 L 2) at 20 uA, near its zero-temperature-coefficient point, so Vgs
-* moves only 0.95-1.10 V over the corners, and the signoff corners pair slow
-* devices (high Vgs) with high resistance, fast with low. R0 = 54 kohm
-* (res_high_po, +514 ppm/K). I_0 at the five corners (pa_dac code 23, k = 1.00,
-* through the comparator copy): tt 19.95 uA, ss -40 C 18.98, ss 85 C 16.52,
-* ff -40 C 24.67, ff 85 C 21.63: -17%..+24% of 20 uA.
+* Untrimmed reference (design review V2, W2; xp1, xf, xp2, xm1, xm2, R0):
+* I_0 = Vgs(xm1)/R0, and the code is held after calibration, so Iq follows
+* I_0 over temperature and supply. R0 is res_high_po, +514 ppm/K (the kit's
+* lowest coefficient; res_generic_po has +892). xm1 (W 1.8 L 2) runs above its
+* zero-temperature-coefficient point: at 17-23 uA its Vgs is 1.44-1.53 V and
+* rises about 0.75 mV/K, R0's coefficient times Vgs, so the ratio holds. (W 4 L 2
+* sits at the zero point, 1.25 V; the W 10 L 2 of the first design, at 1.07 V,
+* falls 0.5 mV/K and left I_0 at -1150 ppm/K: Iq -7..+6% at tt, 14-16% from
+* one end to the other at the other corners.) The loop: xp2 feeds xm1; xm1's
+* drain rb drives the follower xm2, whose source holds R0 at Vgs(xm1); R0's
+* current returns through xm2 to xp1. xp1's gate pb is driven from its drain d1
+* by the follower xf (load xfs, I_0/2), so d1 sits a Vgs above pb: with a plain
+* diode at pb (W 20 L 4 needs 1.4-1.6 V at 20 uA) xm2 had no headroom left at
+* 3.0 V and I_0 moved 2.5-4% from 3.0 to 3.6 V. 1 pF from d1 to vdd makes d1 the
+* dominant pole of that local loop. xp2, xp3 (ra's feed) and xpu (to pa_dac)
+* are cascoded by wide devices on pb (W 160 L 1, own n-wells), whose lower Vsg
+* holds the W 20 L 4 drains 0.35-0.55 V below vdd (xp1's: 0.6-0.67 V), so the
+* copies do not move with vdd (plain copies moved I_0 by 1.3-1.4% from 3.0 to
+* 3.6 V; cascoded, 0.1%).
+* ra is a W 10 L 2 diode (xma) fed I_0, so the NMOS mirrors keep their ratio.
+* Cost: xp1, xp2, xp3 and xf draw 3.5 I_0 (about 70 uA) where the first design
+* drew 2 I_0: 30 uA more from vdd.
+* Residue: the device's coefficient depends on its overdrive, so on I_0, and
+* the resistor corner moves I_0 by 14%: the fast corner (low resistance) tilts
+* up, the slow one down; both show a bow of about 0.7% (R0's second-order
+* coefficient and the mobility's curvature). W 1.8 balances them (W 1.7 left
+* 2.3% of tilt at ff, -40 C).
+* I_0 into pa_dac at 27 C, 3.3 V: tt 19.6 uA, ss 17.3, ff 23.0 (-13%..+15%).
+* Over -40..85 C at 3.0 and 3.6 V, from its lowest to its highest: tt 1.1%,
+* ss 1.6%, ff 1.3%; 0.1% of it from the supply. Iq at the held code (drift
+* bench, calibrated at the corner), lowest to highest over both sweeps: tt
+* 0.9%, ss -40 C 1.6%, ss 85 C 1.6%, ff -40 C 1.7%, ff 85 C 1.6%; the rest of
+* the chain (replica ratio, vref, vcas) adds 0.3-0.8% to I_0's share. Trim
+* codes found: 25 (tt), 36-37 (ss), 12-13 (ff) of 0-63.
 * Start-up: xst pulls pb down through a long device (W 1 L 8) while st is high;
 * st is pulled up by xsu (W 0.5 L 20, about 1 uA) and pulled low by xsd once
-* ra (= Vgs of xm1) is up, so the start-up is off when the loop runs. A strong
-* start-up (W 1 L 1) held ss, -40 C in a false state with ra at 0.65 V.
+* ra is up, so the start-up is off when the loop runs. A strong start-up
+* (W 1 L 1) held ss, -40 C in a false state with ra at 0.65 V. The loop has no
+* other state: a folded variant (R0 fed by a pb copy, xm1's drain on xm2's gate)
+* latched with R0's feed in triode and I_0 at 270 uA, and was dropped.
 *
 * Trimmed current I_b (unit: PMOS W 48 L 3 with Rs 10.3 kohm, 0.2 V at 20 uA):
 * the unit's size is set by matching: comparator copy against the 49-unit feed,
@@ -67,13 +97,30 @@
 * Loop poles are listed in pa_ota (with the devices of both blocks that set them).
 *
 * vcas (design review R5, R8): xnc (W 2 L 0.5) carries I_0, 10 uA/um like the
-* stage's cascode, on top of Rv = 50 kohm: vcas = Vgs + I_0 Rv = 2.07-2.34 V;
+* stage's cascode, on top of Rv = 50 kohm: vca = Vgs + I_0 Rv = 2.07-2.34 V;
 * the nfet_01v8 drains then sit near 1.1 V and reach at most 1.83 V when the
-* stage is off (ff, 85 C). 10.9 pF MIM to gnd (18 ohm at 868 MHz); time
-* constant 0.55 us, up about 3 us after the supply, before any release.
+* stage is off (ff, 85 C). vcas is vca through a PMOS follower (design review
+* V1, W1): the stage's cascode, swung by the drain, pumps charge into vcas
+* under drive, and fed from 50 kohm it moved for 0.55 us (6 mV at ff, 85 C,
+* 868 MHz). xpvd (W 4 L 1, I_0) shifts vca down by a Vsg to vcl; xpvf (W 12
+* L 1, 3 I_0 from xpvs) at the same current density shifts it back up, both in
+* their own n-wells (body = source), so vcas = vca within their Vt mismatch;
+* xpvf's 1/gm, about 1.5 kohm, with the 10.9 pF MIM (18 ohm at 868 MHz) gives
+* 18 ns. Headroom: xpvs keeps 0.66 V at vcas 2.34 V, vdd 3.0 V. Cost: 80 uA.
 *
-* Gate feed and hold (design review R9): vg -> Rf 5.5 kohm -> vf (Cf 1 pF) ->
-* xs1 (series switch, gate relh) -> Rb 10.4 kohm -> g. xs2 (W 1 L 0.5) clamps g
+* Gate feed and hold (design review R9): vg -> Rf 0.53 kohm -> vf (Cf 7.3 pF)
+* -> xs1 (series switch, gate relh) -> Rb 1.34 kohm -> g. Under drive the
+* stage gate's nonlinear capacitance moves g's average by several mV when a
+* tone starts (design review V1, W1); the charge must flow back through this
+* feed. With Rb 10.4 kohm over Cc2 + C_gate (about 11.5 pF) it took 100-170 ns
+* and the output power moved 0.25 dB after the tone started (ff, 85 C,
+* 868 MHz). Now Rb x 11.5 pF is 15 ns, and the charge reaches vg, whose
+* impedance (pa_ota's follower, 320 uA, about 0.3 kohm) sets how far the loop is
+* disturbed: settled within 0.005 dB 120 ns after the tone starts. RF at vg
+* (R1: rectified in the replica, it moves Iq): Cf / Rb passes 3.7% of the gate
+* swing to vf at 434 MHz and Rf / vg halves it: about 5 mV at vg at +10 dBm,
+* a rectified error near 0.1% of Iq. Rb also loads g: 1.34 kohm against the
+* driver's 50 ohm costs 0.3 dB of gain. xs2 (W 1 L 0.5) clamps g
 * to gnd while holdh is high; its off capacitance at g is about 2 fF. rel
 * (vcore level) pulls y down through xmr; y is pulled up to vdd by xyu
 * (about 1 uA), and xrpd holds rel low when nothing drives it; so with vcore at
@@ -82,17 +129,23 @@
 * 120-180 ns (five corners, 1 us and 20 us supply ramps).
 *
 * bias_ok: a comparator (xq1..xq4, tail from the reference) sets nvd high when
-* vdd x 0.43 (divider 346/261 kohm) exceeds ra; with the reference off, the
+* vdd x 0.44 (divider 340/267 kohm) exceeds ra; with the reference off, the
 * tail is off and xrqd holds nvd low. Two vdd inverters make okh; the
 * thick-oxide xo3n on vcore pulls okl (held up to vcore by 400 kohm) down, and
 * a 1.8 V inverter on vcore drives bias_ok. bias_ok is low without vdd, and
-* rises at vdd = 2.5-2.7 V (DC, five corners), 0.7-0.93 us into a 1 us ramp.
+* rises at vdd = 2.51-2.67 V (200 us ramp, five corners), 0.76-0.96 us into a
+* 1 us ramp. The divider was 0.43 vdd; with the reference of design review V2
+* that tripped at 2.58-2.74 V, so it is now 0.44 vdd.
 * Below vcore = 0.8 V the last inverter is not defined.
 *
-* Supply current from vdd at tt (besides the 1 mA feed and the driver's 100 uA):
-* 266 uA, of which I_0 into pa_dac and the comparator copy are 40 uA; 333 uA at
-* ff, -40 C. With pa_ota (86 / 106 uA) the bias takes 352-439 uA of the 0.5 mA
-* budget shared with pa_dac and pa_comp.
+* Supply current from vdd at tt (besides the 1 mA feed and the driver's 100 uA),
+* by branch: about 376 uA: 266 uA as first built (of which I_0 into pa_dac and
+* the comparator copy are 40 uA), the reference's third I_0 and its follower
+* (about 30 uA), the vcas follower and its level shift (80 uA). With pa_ota
+* (386 uA, its output follower 320 uA) the bias takes about 0.76 mA, over the
+* 0.5 mA that the architecture's Budgets share among the OTA, bias, DAC and
+* comparator: the price of settling under drive (design review V1, W1), paid
+* back by the class-AB driver (pa_driver), which takes 2.2 mA less.
 *
 * Junction areas: multi-finger devices as in pa_core: ad = 0.145 W,
 * as = 0.145 W + 0.29 W/nf, pd = W + 0.29 nf, ps = W + 2 W/nf + 0.29 nf.
@@ -105,28 +158,59 @@
 *        ibias_ota (I_0/2 out); rel (vcore level in); bias_ok (vcore level out).
 .subckt pa_bias vdd vcore gnd iunit itrim ib_cmp rep_d vref vg g vcas ibias_drv ibias_ota rel bias_ok
 
-* ======== untrimmed reference, I_0 = Vgs(xm1)/R0 ========
-xp1 pb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=40.58
-xp2 rb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=40.58
-xm2 pb rb ra gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=20.58
-xm1 rb ra gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=20.58
-* R0 54 kohm
-xr0 ra gnd gnd sky130_fd_pr__res_high_po w=1 l=164
+* ======== untrimmed reference, I_0 = Vgs(xm1)/R0, xm1 above its zero-TC point ========
+* pb diode: xp1's gate driven from its drain d1 through the follower xf, so
+* that d1 sits a Vgs above pb and xm2 keeps its headroom at 3.0 V
+xp1 d1 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=40.58
+* follower d1 -> pb, isolated p-well (body = source), W 20 L 1: Vgs 0.8-1.0 V
+xf vdd d1 pb pb sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=40.58
+* its load, I_0/2 from ra (W 5 L 2)
+xfs pb ra gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 ad=0.725 as=2.175 pd=5.29 ps=15.29
+* compensation of the d1 diode loop, 1 pF to vdd
+xcd vdd d1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
+* I_0 into xm1, cascoded by a wide device on pb (W 160 L 1, own n-well, its
+* Vsg 0.35-0.55 V under the W 20 L 4's): xp2's drain held that far below vdd
+* whatever the supply
+xp2 rbx pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=40.58
+xp2c rb pb rbx rbx sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=184.64
+* follower onto R0, isolated p-well (body = source), W 20 L 1
+xm2 d1 rb rr rr sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=40.58
+* reference device W 1.8 L 2: Vgs 1.44-1.53 V at I_0, where its coefficient
+* (about +0.75 mV/K) cancels R0's
+xm1 rb rr gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1.8 l=2 nf=1 ad=0.261 as=0.783 pd=2.09 ps=5.69
+* R0 74.2 kohm
+xr0 rr gnd gnd sky130_fd_pr__res_high_po w=1 l=227
+* ra: the NMOS mirrors' gate, a W 10 L 2 diode fed I_0 (cascoded as xp2)
+xp3 rax pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=40.58
+xp3c ra pb rax rax sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=184.64
+xma ra ra gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=20.58
 * start-up, off once ra is up
 xsu st gnd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.072 as=0.217 pd=0.79 ps=1.79
 xsd st ra gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=20.58
 xst pb st gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.145 as=0.435 pd=1.29 ps=3.29
 
-* ---- copies of I_0: to the DAC, to the OTA ----
-xpu iunit pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=40.58
+* ---- copies of I_0: to the DAC (cascoded as xp2, so that its drain stays a
+* fixed 0.35-0.55 V below vdd, near xp1's 0.6 V, whatever the supply), to the
+* OTA ----
+xpu iux pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=40.58
+xpuc iunit pb iux iux sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=184.64
 xpo ibias_ota pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=1.45 as=4.35 pd=10.29 ps=30.29
 
-* ======== vcas = Vgs(xnc at 10 uA/um) + I_0 x Rv ========
-xpv vcas pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=40.58
-xnc vcas vcas nv gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.29 as=0.87 pd=2.29 ps=6.29
+* ======== vcas: vca = Vgs(xnc at 10 uA/um) + I_0 x Rv, then a PMOS follower ========
+* two I_0 units into vca: I_0 for the diode stack, I_0 for the level shift xpvd
+xpv vca pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=40.58
+xpv2 vca pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=40.58
+xnc vca vca nv gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.29 as=0.87 pd=2.29 ps=6.29
 * Rv 50 kohm
 xrv nv gnd gnd sky130_fd_pr__res_high_po w=1 l=152
 * 10.9 pF decoupling
+* vcl = vca - Vsg(xpvd at I_0, 5 uA/um), own n-well; I_0 drawn by xnvd (ra)
+xpvd vcl vcl vca vca sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=0.58 as=1.74 pd=4.29 ps=12.29
+xnvd vcl ra gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=20.58
+* follower: 3 I_0 (xpvs, three units) at xpvd's density, so vcas = vcl + Vsg = vca
+xpvs vcas pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=81.74
+xpvf gnd vcl vcas vcas sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=24.58
+* 10.9 pF decoupling: 18 ohm at 868 MHz against the cascode's Cgd
 xcv vcas gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 
 * ======== vref = vdd - 0.5 I_0 x Rt, class-AB buffer ========
@@ -181,12 +265,14 @@ xrv1 vdd sv1 gnd sky130_fd_pr__res_high_po w=2 l=61 mult=5 m=5
 xr1 rep_d vref gnd sky130_fd_pr__res_high_po w=2 l=5
 
 * ======== gate feed: RC, hold switch, Rb, clamp ========
-* Rf 5.5 kohm, Cf 1 pF
-xrf vg vf gnd sky130_fd_pr__res_high_po w=1 l=15
-xcf vf gnd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
-xs1 vf relh gb gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=0.58 as=1.74 pd=4.29 ps=12.29
-* Rb 10.4 kohm
-xrb gb g gnd sky130_fd_pr__res_high_po w=1 l=30
+* Rf 0.53 kohm, Cf 7.3 pF (four 30 x 30 um units): RF filter of vg, short enough
+* a path for the gate's charge (see the header)
+xrf vg vf gnd sky130_fd_pr__res_high_po w=2 l=2
+xcf vf gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+* series switch, W 10: about 0.15 kohm on, small against Rb
+xs1 vf relh gb gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=20.58
+* Rb 1.34 kohm: 15 ns over Cc2 + C_gate
+xrb gb g gnd sky130_fd_pr__res_high_po w=2 l=7
 xs2 g holdh gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.145 as=0.435 pd=1.29 ps=3.29
 
 * ======== rel level shift: held unless rel is driven high ========
@@ -199,9 +285,9 @@ xi2n holdh relh gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.145 as=
 xi2p holdh relh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.29 as=0.87 pd=2.29 ps=6.29
 
 * ======== bias_ok ========
-* divider 346 / 261 kohm
-xrda vdd vdiv gnd sky130_fd_pr__res_high_po w=0.5 l=530
-xrdb vdiv gnd gnd sky130_fd_pr__res_high_po w=0.5 l=400
+* divider 340 / 267 kohm (vdiv = 0.44 vdd)
+xrda vdd vdiv gnd sky130_fd_pr__res_high_po w=0.5 l=521
+xrdb vdiv gnd gnd sky130_fd_pr__res_high_po w=0.5 l=409
 xq1 dq vdiv tq gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=0.58 as=1.74 pd=4.29 ps=12.29
 xq2 nvd ra tq gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=0.58 as=1.74 pd=4.29 ps=12.29
 xq3 dq dq vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=0.58 as=1.74 pd=4.29 ps=12.29

@@ -7,8 +7,8 @@
 *
 * ibias: 10 uA flows in (I_0/2 from pa_bias, the untrimmed reference, so that
 * the output limit below, I_0 x R, does not move with the trim code) and meets
-* the NMOS diode xmb. Static current from vdd, tt: about 86 uA (tail 5, PMOS
-* bias 10, limit reference 10, second stage 42, follower 20).
+* the NMOS diode xmb. Static current from vdd, tt: about 386 uA (tail 5, PMOS
+* bias 10, limit reference 10, second stage 42, follower 320).
 *
 * Stages and why:
 * - First stage: NMOS pair W 8 L 16 at 2.3 uA a side, strong inversion (Vov
@@ -25,9 +25,15 @@
 *   with xmlim in triode as its source resistance) into the sink xm7 (4 x ibias).
 *   Cc 15.2 pF (12 MIM of 25 x 25 um) from o2 to o1 through Rz 5.9 kohm
 *   (> 1/gm6, 4.7 kohm): the zero sits in the left half plane near 10 MHz.
-* - Output follower xmf (NMOS, 20 uA): isolates the Miller node o2 from vg's
-*   load (the replica gate, and the 5.5 kohm + 1 pF + Rb branch to the main
+* - Output follower xmf (NMOS, 320 uA): isolates the Miller node o2 from vg's
+*   load (the replica gate, and the 0.53 kohm + 7.3 pF + Rb branch to the main
 *   gate, which would otherwise take the second stage's gain away above 1 MHz).
+*   320 uA, not 20: its output resistance, about 0.3 kohm, is the path by
+*   which the main gate's charge returns when a tone starts (pa_bias, gate
+*   feed), and the replica on vg sees that charge times this resistance; the
+*   loop integrates it and takes its own 100-200 ns to recover. At 20 uA
+*   (3 kohm) and at 80 uA the output power still moved 0.01 dB 100-300 ns
+*   after a tone started at ff, 85 C; at 320 uA 0.003 dB (design review V1, W1).
 *
 * Poles of the replica loop (tt, code 23, stage released), with the devices
 * that set them:
@@ -39,7 +45,7 @@
 *   p3   ~110 MHz o2: gm6 / C(o2) (xm6, xm7, the clamp xmcl)
 *   p4   ~110 MHz rep_d: R1 x C(rep_d), 1.17 kohm x 1.3 pF (pa_bias: the feed
 *                 cascode xmf2 and the replica's cascode drain)
-*   p5   ~300 MHz vg: gm(xmf) / C(vg)
+*   p5   ~70 MHz  vg: gm(xmf) / (C(vg) + Cf through Rf), 0.3 kohm x 7.3 pF
 * Phase margin (benches/loop.sp, codes 0, 23 and 63): 72.4-88.3 deg over the
 * five corners, crossover 0.7-3.5 MHz; 74.7-90.6 deg with the stage held.
 *
@@ -83,9 +89,9 @@ xm7 o2 ibias gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 nf=2 ad=2.32 as=4.64 
 xrz o1 oz gnd sky130_fd_pr__res_high_po w=1 l=16
 xcc oz o2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=12
 
-* ---- output follower, 20 uA ----
-xmf vdd o2 out gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=40.58
-xmfs out ibias gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=16.58
+* ---- output follower, 320 uA (1 uA/um, the density xmfd copies) ----
+xmf vdd o2 out gnd sky130_fd_pr__nfet_g5v0d10v5 w=320 l=1 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.28
+xmfs out ibias gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=128 l=4 nf=16 ad=18.56 as=20.88 pd=132.64 ps=148.64
 
 * ---- limit of o2 at vlim + Vgs(follower copy) ----
 * I_a = 10 uA from xmva; I_r = 2.5 uA through xmrd into xmri; Rlim 137 kohm

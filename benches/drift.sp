@@ -1,0 +1,121 @@
+* drift: the stage's quiescent current at the held trim code over temperature
+* and supply (design review V2, W2; the architecture's Budgets, "Iq drift at
+* the held code").
+* The trim code is searched on the circuit's own comparator at the corner's
+* temperature and supply (the SAR of the logic, bit by bit in DC, as in the
+* compress bench), the stage is released, and the code is held while the
+* temperature sweeps -40..85 C at each end of the supply (3.0 and 3.6 V, both
+* vdd and vddpa). DC only: no RF drive, input and output on 50 ohm.
+* Iq is the current drawn from vddpa (the main stage alone).
+* Figures:
+*   trim           the code found (0..63; 0 or 63 means the search ran out of range)
+*   iq_cal_ma      Iq at the calibration point (the corner's temperature and supply), mA
+*   iq_drift_pct   worst |Iq / 12 mA - 1| over both sweeps, % (calibration error included)
+*   iq_span_pct    (largest - smallest Iq) over both sweeps against iq_cal_ma, %: the drift alone
+* Checks that void the run (an "Error:" line, no figure printed, exit 1): an
+* operating point of the search that failed or whose comparator output is not
+* clearly high or low (a metastable solution), a released operating point that
+* failed or lacks the stage's current (under half or over twice 12 mA), and a
+* temperature sweep that failed or stopped short of 85 C.
+* No meas is used: the figures come from whole vectors (vecmax, vecmin).
+* Every result is copied into the const plot, which outlives the analyses'
+* plots; each copy is preset to an impossible value, so an analysis that made
+* no plot leaves that value and fails its check.
+.include fixture.inc
+rsig rfin 0 50
+rload rfout 0 50
+.control
+set wr_vecnames
+let fail = 0
+* ---- trim search: set each bit MSB first, keep it unless I_b > I_ref ----
+let trim = 0
+let weight = 32
+foreach bit 5 4 3 2 1 0
+  alterparam c{$bit} = 1
+  reset
+  let cmpfrac = -1
+  op
+  let frac = v(cmp)/v(vcore)
+  set p = $curplot
+  setplot const
+  let cmpfrac = {$p}.frac
+  if cmpfrac < 0
+    echo "Error: drift: no operating point at bit $bit"
+    let fail = 1
+  end
+  if cmpfrac > 0.2
+    if cmpfrac < 0.8
+      echo "Error: drift: comparator undecided at bit $bit"
+      let fail = 1
+    end
+  end
+  if cmpfrac > 0.5
+    alterparam c{$bit} = 0
+  else
+    let trim = trim + weight
+  end
+  let weight = weight / 2
+end
+* ---- release, then the calibration point ----
+alterparam relon = 1
+reset
+let iq_cal_ma = -1
+op
+let iq = -i(vsddpa)*1e3
+set p = $curplot
+setplot const
+let iq_cal_ma = {$p}.iq
+if iq_cal_ma < 6
+  echo "Error: drift: released operating point without the stage's current"
+  let fail = 1
+end
+if iq_cal_ma > 24
+  echo "Error: drift: released operating point with twice the stage's current"
+  let fail = 1
+end
+* ---- code held: temperature sweeps at 3.0 and 3.6 V, 5 C steps (26 points) ----
+let iqmax = iq_cal_ma
+let iqmin = iq_cal_ma
+foreach vs 3.0 3.6
+  alter vsdd dc = $vs
+  alter vsddpa dc = $vs
+  let n = 0
+  dc temp -40 85 5
+  let iq = -i(vsddpa)*1e3
+  let n = length(iq)
+  let hi = vecmax(iq)
+  let lo = vecmin(iq)
+  set p = $curplot
+  setplot const
+  let n = {$p}.n
+  let hi = {$p}.hi
+  let lo = {$p}.lo
+  if n < 26
+    echo "Error: drift: temperature sweep at $vs V stopped short"
+    let fail = 1
+  else
+    if hi > iqmax
+      let iqmax = hi
+    end
+    if lo < iqmin
+      let iqmin = lo
+    end
+  end
+end
+if fail > 0
+  echo "Error: drift: run void, no figure"
+  quit 1
+end
+let errhi = abs(iqmax/12 - 1)*100
+let errlo = abs(iqmin/12 - 1)*100
+let iq_drift_pct = errhi
+if errlo > errhi
+  let iq_drift_pct = errlo
+end
+let iq_span_pct = (iqmax - iqmin)/iq_cal_ma*100
+print trim
+print iq_cal_ma
+print iq_drift_pct
+print iq_span_pct
+.endc
+.end
