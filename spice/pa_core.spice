@@ -1,4 +1,5 @@
-* pa_core: the power stage of cielo-span and its replica.
+* pa_core: the power stage of cielo-span and its replica, as drawn
+* (layout/pa_core.tcl): one instance per drawn device, one unit per line pair.
 * Single-ended class AB cascode: nfet_01v8 common source below a g5v0d10v5
 * cascode. The replica is both devices at 1/N = 1/12, fed by the bias loop.
 *
@@ -10,56 +11,79 @@
 * - g5v0d10v5 cascode W = 1.2 mm L = 0.5 um: 12 mA at Vgs 1.0 V, 54 mA peak
 *   at about 1.35 V; with vcas about 2.2 V the nfet_01v8 drain sits near
 *   1.2 V at rest and stays under 1.98 V when the stage cuts off (R8).
-* - The main devices are twelve separate instances (not m=12) so that the
-*   replica-to-main ratio sees twelve independent mismatch draws.
-* Junction areas: fingers of 10 um, drains shared between finger pairs,
-* diffusion 0.29 um: ad = 0.145 W, as = 0.145 W + 0.29 W/nf,
-* pd = W + 0.29 nf, ps = W + 2 W/nf + 0.29 nf.
+* - Drawn in identical units (design review W3): a unit is a half-slice,
+*   nfet_01v8 50/0.15 under its own g5v0d10v5 50/0.5 cascode, each device
+*   4 fingers of 12.5 um. Main = 24 units (1.2 mm), replica = 2 units
+*   (100 um, W >= 100 um for R6's matching), so main and replica have the
+*   same finger edges and contacts; the replica's units sit at the array's
+*   centre. Each unit's nfet_01v8 drain (s1..s24, rs, rs2) is its own node,
+*   as drawn, and every device is its own instance (not m=), so the ratio
+*   sees 26 independent mismatch draws per device type.
+* - The dummies at the row ends (all terminals at gnd) are not listed.
+* Junction areas, from the drawing (fingers of 12.5 um, shared diffusions;
+* perimeters exclude the gate edges):
+*   nfet_01v8: source (gnd) two end strips of 0.31 um and one of 0.33 um:
+*     as = 11.875 ps = 26.9; drain (s): two strips of 0.33 um: ad = 8.25 pd = 1.32
+*   g5v0d10v5: source (s) three strips of 0.29 um, two at the ends:
+*     as = 10.875 ps = 26.74; drain: two strips of 0.29 um: ad = 7.25 pd = 1.16
 *
 * Ports: g main gate, drain main cascode drain, vcas cascode gates,
 *        rep_g replica gate, rep_d replica cascode drain, gnd.
 .subckt pa_core g drain vcas rep_g rep_d gnd
 
-* ---- main stage: 12 x (nfet_01v8 100/0.15 + nfet_g5v0d10v5 100/0.5) ----
-* Each slice: common source into its own cascode, sources and drains joined.
-xm1  s1  g gnd gnd sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=122.9
-xm2  s1  g gnd gnd sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=122.9
-xm3  s1  g gnd gnd sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=122.9
-xm4  s1  g gnd gnd sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=122.9
-xm5  s1  g gnd gnd sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=122.9
-xm6  s1  g gnd gnd sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=122.9
-xm7  s1  g gnd gnd sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=122.9
-xm8  s1  g gnd gnd sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=122.9
-xm9  s1  g gnd gnd sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=122.9
-xm10 s1  g gnd gnd sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=122.9
-xm11 s1  g gnd gnd sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=122.9
-xm12 s1  g gnd gnd sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=122.9
-* cascode: 1.2 mm in 12 slices of 100 um, 0.5 um (the g5v0d10v5 minimum)
-xc1  drain vcas s1 gnd sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=122.9
-xc2  drain vcas s1 gnd sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=122.9
-xc3  drain vcas s1 gnd sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=122.9
-xc4  drain vcas s1 gnd sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=122.9
-xc5  drain vcas s1 gnd sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=122.9
-xc6  drain vcas s1 gnd sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=122.9
-xc7  drain vcas s1 gnd sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=122.9
-xc8  drain vcas s1 gnd sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=122.9
-xc9  drain vcas s1 gnd sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=122.9
-xc10 drain vcas s1 gnd sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=122.9
-xc11 drain vcas s1 gnd sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=122.9
-xc12 drain vcas s1 gnd sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=122.9
+* ---- main stage: 24 units of nfet_01v8 50/0.15 under g5v0d10v5 50/0.5 ----
+xm1  s1   g    gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xc1  drain vcas s1   gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xm2  s2   g    gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xc2  drain vcas s2   gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xm3  s3   g    gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xc3  drain vcas s3   gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xm4  s4   g    gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xc4  drain vcas s4   gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xm5  s5   g    gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xc5  drain vcas s5   gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xm6  s6   g    gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xc6  drain vcas s6   gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xm7  s7   g    gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xc7  drain vcas s7   gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xm8  s8   g    gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xc8  drain vcas s8   gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xm9  s9   g    gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xc9  drain vcas s9   gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xm10 s10  g    gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xc10 drain vcas s10  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xm11 s11  g    gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xc11 drain vcas s11  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xm12 s12  g    gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xc12 drain vcas s12  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xm13 s13  g    gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xc13 drain vcas s13  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xm14 s14  g    gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xc14 drain vcas s14  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xm15 s15  g    gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xc15 drain vcas s15  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xm16 s16  g    gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xc16 drain vcas s16  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xm17 s17  g    gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xc17 drain vcas s17  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xm18 s18  g    gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xc18 drain vcas s18  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xm19 s19  g    gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xc19 drain vcas s19  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xm20 s20  g    gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xc20 drain vcas s20  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xm21 s21  g    gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xc21 drain vcas s21  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xm22 s22  g    gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xc22 drain vcas s22  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xm23 s23  g    gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xc23 drain vcas s23  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xm24 s24  g    gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xc24 drain vcas s24  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
 
-* ---- replica: one slice, 1/12 of the main stage, carries 1 mA (R6: W >= 100 um) ----
-xr1  rs  rep_g gnd gnd sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=122.9
-xrc  rep_d vcas rs gnd sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=122.9
-
-* ---- estimated wire loads (until the core is drawn) ----
-* gate bus across 12 slices, ~300 um of metal 2 at ~0.1 fF/um plus crossings
-cwg   g     gnd 40f
-* drain bus, wide metal 3/4 to the pad of the network, ~300 um
-cwd   drain gnd 60f
-* the shared internal node s1, short straps between each pair
-cws   s1    gnd 30f
-* replica nets, short
-cwrd  rep_d gnd 5f
-cwrg  rep_g gnd 5f
+* ---- replica: 2 units (100 um, 1/12 of the main), 1 mA (R6: W >= 100 um) ----
+xr1  rs   rep_g gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xrc1 rep_d vcas rs   gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xr2  rs2  rep_g gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xrc2 rep_d vcas rs2  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
 .ends pa_core
