@@ -87,6 +87,8 @@ proc lcl::cabs {a} { lassign $a ar ai; expr {hypot($ar, $ai)} }
 # ---------------------------------------------------------------------------
 # Equation (1), lossy form. net: dict with LB CT CM LM RB RM (SI units).
 # Returns Zi at angular frequency w as {re im}.
+# A network as built may carry its pad apart (keys CD, PAD, RT): C_T is then
+# C_d in parallel with the pad in series with its damping resistor R_T.
 proc lcl::zi {w net Za} {
     dict with net {}
     set jw  [list 0.0 $w]
@@ -94,7 +96,12 @@ proc lcl::zi {w net Za} {
     set zm  [cadd [cscale $jw $LM] [c $RM]]          ;# j w L_M + R_M
     set y3  [cadd [cinv $zm] [cinv [c $Za]]]          ;# L_M branch || Za
     set z2  [cadd [cinv [cscale $jw $CM]] [cinv $y3]] ;# C_M in series
-    set y   [cadd [cadd [cinv $zb] [cscale $jw $CT]] [cinv $z2]]
+    if {[info exists RT] && $RT > 0 && $PAD > 0} {
+        set yt [cadd [cscale $jw $CD] [cinv [cadd [c $RT] [cinv [cscale $jw $PAD]]]]]
+    } else {
+        set yt [cscale $jw $CT]
+    }
+    set y   [cadd [cadd [cinv $zb] $yt] [cinv $z2]]
     cinv $y
 }
 
@@ -368,6 +375,10 @@ proc lcl::solve {f1 f2 Za RL args} {
 #   Q_B or R_B     L_B's Q at the higher frequency, or its series resistance
 #   Q_M or R_M     the same for L_M
 #   C_d            the drain capacitance of pa_core, F (part of C_T)
+#   R_T            optional: a damping resistor in series with the C_T pad, ohm,
+#                  drawn in res_generic_po of width rt_w um at rt_sheet ohm/sq
+#                  (both then required); the solve takes C_T lossless, the check
+#                  as built includes it
 #   mim_ca         cap_mim_m3_1 area capacitance, F/um^2
 #   mim_dw         cap_mim_m3_1 width and length bias, um
 #   mim_min mim_max  the kit's smallest and largest side of one unit, um
@@ -392,7 +403,7 @@ proc lcl::read_cfg {file} {
 }
 
 proc lcl::check_cfg {cfg {where configuration}} {
-    set known {f1 f2 Za R_L Q_B R_B Q_M R_M C_d mim_ca mim_dw mim_min mim_max mim_grid}
+    set known {f1 f2 Za R_L Q_B R_B Q_M R_M C_d R_T rt_w rt_sheet mim_ca mim_dw mim_min mim_max mim_grid}
     dict for {k v} $cfg {
         if {$k ni $known} { refuse UNKNOWN "$where: unknown key $k (known: $known)" }
     }
@@ -407,12 +418,18 @@ proc lcl::check_cfg {cfg {where configuration}} {
     dict for {k v} $cfg {
         if {![isnumber $v]} { refuse GARBLED "$where: $k = '$v' is not a number" }
     }
+    if {[dict exists $cfg R_T]} {
+        foreach k {rt_w rt_sheet} {
+            if {![dict exists $cfg $k]} { refuse MISSING "$where: R_T needs $k" }
+            if {[dict get $cfg $k] <= 0} { refuse NONPOSITIVE "$where: $k = [dict get $cfg $k] must be positive" }
+        }
+    }
     foreach k {f1 f2 Za R_L Q_B Q_M mim_ca mim_min mim_max mim_grid} {
         if {[dict exists $cfg $k] && [dict get $cfg $k] <= 0} {
             refuse NONPOSITIVE "$where: $k = [dict get $cfg $k] must be positive"
         }
     }
-    foreach k {R_B R_M C_d mim_dw} {
+    foreach k {R_B R_M C_d R_T mim_dw} {
         if {[dict exists $cfg $k] && [dict get $cfg $k] < 0} {
             refuse NONPOSITIVE "$where: $k = [dict get $cfg $k] must not be negative"
         }
@@ -507,6 +524,14 @@ proc lcl::design {cfg} {
     set built [dict create LB [dict get $d LB] RB [dict get $d RB] \
         LM [dict get $d LM] RM [dict get $d RM] \
         CT [expr {$C_d + [mim_total $cfg $ct_units]}] CM [mim_total $cfg $cm_units]]
+    if {[dict exists $cfg R_T] && $R_T > 0} {
+        # the resistor as drawn: its length on the grid, its value from it
+        set rt_l [expr {round($R_T*$rt_w/$rt_sheet/$mim_grid)*$mim_grid}]
+        dict set d rt_l $rt_l
+        dict set built CD $C_d
+        dict set built PAD [mim_total $cfg $ct_units]
+        dict set built RT [expr {$rt_sheet*$rt_l/$rt_w}]
+    }
     dict set d pad $pad
     dict set d ct_units $ct_units
     dict set d cm_units $cm_units
@@ -602,6 +627,9 @@ proc lcl::netlist {cfg d cfgname} {
     lappend o "* Inputs: f1 = $f1 Hz, f2 = $f2 Hz, Za = $Za ohm, R_L = $R_L ohm,"
     lappend o "*   [join $loss {, }],"
     lappend o "*   C_d = $C_d F (drain capacitance of pa_core, part of C_T),"
+    if {[dict exists $d rt_l]} {
+        lappend o "*   R_T = $R_T ohm in series with the C_T pad (res_generic_po, w $rt_w um, $rt_sheet ohm/sq),"
+    }
     lappend o "*   cap_mim_m3_1: C = $mim_ca F/um^2 x (w + $mim_dw)(l + $mim_dw), units $mim_min..$mim_max um square."
     lappend o "*"
     lappend o "* pa_lcl: the dual-band LCL output network. The drain sees R_L at f1 and f2"
@@ -637,10 +665,19 @@ proc lcl::netlist {cfg d cfgname} {
     lappend o [format "* C_T pad: C_T %.4f pF less C_d %.4f pF = %.4f pF, %d unit(s) (top plate c0 on drain)" \
         [expr {$ct*1e12}] [expr {$C_d*1e12}] [expr {[dict get $d pad]*1e12}] [llength $units]]
     set i 0
+    set top drain
+    if {[dict exists $d rt_l]} {
+        set top nt
+        lappend o [format "* R_T: the pad's damping resistor, %.4g ohm (res_generic_po, %g ohm/sq):" \
+            [dict get $d built RT] $rt_sheet]
+        lappend o "* at several GHz it is the drain's only loss, against the negative output"
+        lappend o "* conductance that the drawn core's drain-to-source coupling gives the cascode"
+        lappend o [format "xrt drain nt sky130_fd_pr__res_generic_po w=%g l=%g" $rt_w [dict get $d rt_l]]
+    }
     foreach u $units {
         incr i
         lassign $u w l
-        lappend o [format "xct%d drain gnd sky130_fd_pr__cap_mim_m3_1 w=%g l=%g" $i $w $l]
+        lappend o [format "xct%d %s gnd sky130_fd_pr__cap_mim_m3_1 w=%g l=%g" $i $top $w $l]
     }
     set cm [dict get $d CM]
     set units [dict get $d cm_units]

@@ -434,42 +434,92 @@ test netlist-coils {L_B and R_B in series from vddpa to drain, L_M and R_M from 
     set out
 } -result {}
 
-test netlist-mim {C_T pad (drain to gnd, c0 on drain) and C_M (rfout to drain) from square kit units, totals within 0.5%} -body {
+test netlist-mim {C_T pad (to gnd, c0 toward the drain, through R_T when given) and C_M (rfout to drain) from square kit units, totals within 0.5%} -body {
     set out {}
     set ct [dict get $designcfg C_d]; set cm 0.0
+    set top [expr {[dict exists $els xrt] ? "nt" : "drain"}]
     dict for {el spec} $els {
         if {![string match x* $el]} continue
         lassign $spec nodes model params
+        if {$el eq "xrt"} {
+            # the pad's damping resistor: drain to nt, kit poly, R_T within 2% as drawn
+            if {$nodes ne {drain nt}} { lappend out "xrt on $nodes" }
+            if {$model ne "sky130_fd_pr__res_generic_po"} { lappend out "xrt is $model" }
+            dict with designcfg {}
+            set r [expr {$rt_sheet*[dict get $params l]/[dict get $params w]}]
+            if {![near $r $R_T 0.02]} { lappend out "R_T drawn as $r ohm" }
+            continue
+        }
         if {$model ne "sky130_fd_pr__cap_mim_m3_1"} { lappend out "$el is $model" }
         set w [dict get $params w]; set l [dict get $params l]
         if {$w != $l || $w < 2 || $w > 30} { lappend out "$el is $w x $l" }
         if {[dict exists $params mult] || [dict exists $params m]} { lappend out "$el uses a multiplier" }
         set c [lcl::mim_c $designcfg $w $l]
         switch -glob -- $el {
-            xct* { if {$nodes ne {drain gnd}} { lappend out "$el on $nodes" }; set ct [expr {$ct + $c}] }
+            xct* { if {$nodes ne [list $top gnd]} { lappend out "$el on $nodes" }; set ct [expr {$ct + $c}] }
             xcm* { if {$nodes ne {rfout drain}} { lappend out "$el on $nodes" }; set cm [expr {$cm + $c}] }
             default { lappend out "unexpected $el" }
         }
     }
+    if {[dict exists $designcfg R_T] && ![dict exists $els xrt]} { lappend out "R_T given but not drawn" }
     if {![near $ct [dict get $design CT] 0.005]} { lappend out "C_T = $ct" }
     if {![near $cm [dict get $design CM] 0.005]} { lappend out "C_M = $cm" }
     set out
 } -result {}
 
-test netlist-zi {the network read back from the netlist (with C_d) gives Zi within 0.5% of R_L at f1 and f2} -body {
+# The network read back from the netlist: C_d in parallel with the pad, the
+# pad through R_T when drawn (its value from the drawn l and w).
+proc readback {els cfg} {
     set n [dict create LB [lindex [dict get $els lb] 1] RB [lindex [dict get $els rb] 1] \
         LM [lindex [dict get $els lm] 1] RM [lindex [dict get $els rm] 1] \
-        CT [dict get $designcfg C_d] CM 0.0]
+        CD [dict get $cfg C_d] PAD 0.0 CM 0.0 RT 0.0]
     dict for {el spec} $els {
         if {![string match x* $el]} continue
-        set c [lcl::mim_c $designcfg [dict get [lindex $spec 2] w] [dict get [lindex $spec 2] l]]
-        if {[string match xct* $el]} { dict set n CT [expr {[dict get $n CT] + $c}] } \
+        set p [lindex $spec 2]
+        if {$el eq "xrt"} {
+            dict set n RT [expr {[dict get $cfg rt_sheet]*[dict get $p l]/[dict get $p w]}]
+            continue
+        }
+        set c [lcl::mim_c $cfg [dict get $p w] [dict get $p l]]
+        if {[string match xct* $el]} { dict set n PAD [expr {[dict get $n PAD] + $c}] } \
         else { dict set n CM [expr {[dict get $n CM] + $c}] }
     }
+    dict set n CT [expr {[dict get $n CD] + [dict get $n PAD]}]
+    return $n
+}
+
+test netlist-zi {the network read back from the netlist (with C_d; the pad taken lossless, as the solve takes it) gives Zi within 0.5% of R_L at f1 and f2} -body {
+    set n [readback $els $designcfg]
+    dict set n RT 0.0
     dict with designcfg {}
     set r [lcl::residual $n $f1 $f2 $Za $R_L]
     expr {$r < 0.005 ? "meets" : "misses by $r"}
 } -result meets
+
+test damping-rt {R_T moves Zi as built by what its loss predicts: 10 ohm takes Re(Zi) at 895 MHz down 0.2-0.3 ohm, 20 ohm twice that; no R_T leaves it at R_L} -body {
+    set n [readback $els $designcfg]
+    set w [expr {2*$lcl::pi*895e6}]
+    set out {}
+    foreach rt {0.0 10.0 20.0} {
+        dict set n RT $rt
+        lappend out [format %.2f [expr {[dict get $designcfg R_L] - [lindex [lcl::zi $w $n 50.0] 0]}]]
+    }
+    lassign $out d0 d10 d20
+    list [expr {abs($d0) < 0.05}] [expr {$d10 > 0.15 && $d10 < 0.35}] [expr {abs($d20/$d10 - 2.0) < 0.15}]
+} -result {1 1 1}
+
+test damping-rt-refused {R_T without its resistor geometry, or negative, is refused} -body {
+    set out {}
+    foreach extra {{R_T 10} {R_T -1 rt_w 4 rt_sheet 48.9} {R_T 10 rt_w 0 rt_sheet 48.9}} {
+        set cfg [dict merge $designcfg $extra]
+        if {[dict get $extra R_T] == 10 && ![dict exists $extra rt_w]} {
+            set cfg [dict remove $cfg rt_w rt_sheet]
+        }
+        lappend out [catch {lcl::check_cfg $cfg} msg opts]
+        lappend out [lindex [dict get $opts -errorcode] 1]
+    }
+    set out
+} -result {1 MISSING 1 NONPOSITIVE 1 NONPOSITIVE}
 
 # ---- summary; exit non-zero on any failure (cleanupTests resets the counts) ----
 set failed $::tcltest::numTests(Failed)
