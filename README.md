@@ -15,8 +15,8 @@ stage has the same bias at every corner.
  vdd 3.0-3.6 V (driver, bias, OTA, DAC, comparator)          vddpa (= vdd)
                                                                  |
  rfin --+--Cc--[pa_driver]--Cc--Rg--+-- g --[pa_core]-- drain --[pa_lcl]-- rfout (50 ohm)
-        |      source follower      |       main: nfet_01v8 1.2 mm under a
-       Rin 50 ohm (kit poly)       Rb       g5v0d10v5 cascode; replica 1/12
+        |   class-AB complementary  |       main: nfet_01v8 1.2 mm under a
+       Rin 50 ohm  source follower Rb       g5v0d10v5 cascode; replica 1/12
         |                           |        rep_g=vg   rep_d      vcas
        gnd                  hold ---+            |        |          |
                                     vg ----------+   +----+   +------+
@@ -31,11 +31,11 @@ stage has the same bias at every corner.
 
 | Block | File | What it is |
 |---|---|---|
-| pa_driver | spice/pa_driver.spice | 50 ohm shunt input match (kit poly), AC-coupled g5v0d10v5 source follower at 3 mA, coupling MIM and gate stopper Rg |
-| pa_core | spice/pa_core.spice | class AB stage: 12 x 100 um nfet_01v8 under a 1.2 mm g5v0d10v5 cascode; replica of one slice (1/12) |
+| pa_driver | spice/pa_driver.spice | 50 ohm shunt input match (kit poly), AC-coupled complementary (class-AB) g5v0d10v5 source follower at 0.8 mA, coupling MIM and gate stopper Rg |
+| pa_core | spice/pa_core.spice, layout/pa_core.tcl | class AB stage: 24 half-slices (nfet_01v8 50/0.15 under a g5v0d10v5 50/0.5 cascode), replica of 2 half-slices (1/12) in the array's centre; drawn in Magic from the kit's device generators (86 x 80 um), extracted in every bench |
 | pa_lcl | spice/pa_lcl.spice | the dual-band LCL network, written by solver/lcl.tcl from solver/pa_lcl.cfg |
 | pa_ota | spice/pa_ota.spice | two-stage Miller OTA of the replica bias loop, output limited to 1.4 V |
-| pa_bias | spice/pa_bias.spice | untrimmed reference with start-up, I_b mirrors, replica feed, vcas, Rb, hold switch, bias_ok |
+| pa_bias | spice/pa_bias.spice | untrimmed reference (Vgs/R above the device's zero-TC point) with start-up, I_b mirrors, replica feed, vcas follower, gate feed and hold switch, bias_ok |
 | pa_dac | spice/pa_dac.spice | 6-bit current-steering trim, k = (58 + code)/81, with up-shifters |
 | pa_comp | spice/pa_comp.spice | clamped current comparator, I_b copy against iref, 1.8 V output |
 | pa_top | spice/pa_top.spice | wires the blocks (the decks include it) |
@@ -86,20 +86,40 @@ over the corners, short of the 11 and 13 dB budget lines (docs/design-notes.md);
 in the 868 MHz band (design review R15: the system's filter must take it);
 drain minimum at +10 dBm 1.41 V (ss_cold, 434 MHz).
 
+## Using it: power-up and recalibration
+
+After both supplies are up (bias_ok), the logic waits 8 clocks of its 4 MHz
+clock, decides the 6-bit trim in 6 clocks and releases the stage: about 3.75 us
+from bias_ok, under 7 us from the supplies (row startup). The trim code is then
+held. With the code held, Iq moves with temperature and supply by the drift of
+the untrimmed reference: 0.9% at tt and 1.6-1.7% at the ss and ff corners over
+the whole -40..85 C and 3.0-3.6 V (drift bench, schematic, own row iq_drift).
+A part whose temperature moves far from the one it was calibrated at is
+recalibrated by a rising edge on cal_en: the same 3.75 us, during which the
+stage is held.
+
 ## How to run
 
-Tools this project needs: ngspice 45, Icarus Verilog, tclsh with tcllib, GNU
-make, Python 3 with NumPy, and the machine's sign-off command `signoff`.
-`signoff` is the project's sign-off: only its last line SIGNOFF PASS means
-signed off (SIGNOFF OPEN: everything that failed is on signoff/pending).
+Tools this project needs: ngspice 45, Icarus Verilog, Magic (with the SKY130
+kit under $PDK_ROOT) and Netgen, KLayout's Python module (only for the layout
+picture), tclsh with tcllib, GNU make, Python 3 with NumPy, and the machine's
+sign-off command `signoff`. `make setup` installs the Debian packages (tcl,
+tcllib, patch) and NumPy where they are missing; `make test` and `make system`
+run it first. `signoff` is the project's sign-off: only its last line SIGNOFF
+PASS means signed off (SIGNOFF OPEN: everything that failed is on
+signoff/pending).
 
 - Main job, the whole amplifier at typical (system bench):
   `make system`
 - Tests (the solver, the measurement code, the logic's bench and reset test, the
   committed network against a fresh solve):
   `make test`
-- Sign-off, every configuration in signoff/: `make signoff`
+- Sign-off, every configuration in signoff/ (pa.toml, the whole amplifier;
+  pa_core.toml, the drawn core): `make signoff`
   (CI: `bash .ci/run` installs what it uses, builds, tests and signs off.)
+- The drawn core alone: `make layout` (build/layout/pa_core.gds; the script
+  prints the core's size, the source-path resistances and the ratio error);
+  `make layout-png` redraws docs/img/pa_core_layout.png from it.
 - One bench at one corner while designing:
   `signoff sim signoff/pa.toml BENCH --corner tt`
 
@@ -110,7 +130,9 @@ signed off (SIGNOFF OPEN: everything that failed is on signoff/pending).
   that reads their records (tests in tests/test_meas.py).
 - solver/: the dual-band LCL solver and its inputs; tests in tests/solver.test.
 - rtl/: the calibration logic; its bench in tests/cases/cal/pa_cal_tb.sv.
-- signoff/: pa.toml (the configuration), pa.limits.toml (the locked limits,
-  an exact copy), pending (every figure not met and part not built, with reasons).
+- layout/: pa_core.tcl (the drawn core, Magic), plot_layout.py (its picture).
+- signoff/: pa.toml (the amplifier's configuration), pa_core.toml (the drawn
+  core: DRC, LVS, the replica ratio, the layout fault), pa.limits.toml (the
+  locked limits, an exact copy), pending (every figure not met and part not built, with reasons).
 - docs/: design-notes.md (failures met, cause and fix), review.md (each design
   review finding and the test or run that covers it).

@@ -22,6 +22,30 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   for the lowest-gain corner, and every row holds (function 11.1 dBm, PAE
   10.4% at ff_hot). The 11/13 dB budget lines stay open.
 
+### PAE margin too thin: the driver's standing current
+- Seen: scratch runs at ff, 85 C, 3.6 V, 868 MHz, records settled (300 ns,
+  last 20 periods), PAE interpolated at +10 dBm (schematic): 10.47% with the
+  3 mA follower; supply power 84.3 mW, of which the follower 10.8 mW, input
+  power 1.18 mW (small-signal gain 9.4 dB). Design review V3 asked for 11%
+  worst before drawing.
+- Cause: the follower's current sink must carry the peak of the stage gate's
+  discharging current, so its standing current was set by the peak load
+  current; the follower's body effect and the Cc2 / stage-gate divider (9.1 pF
+  against about 2 pF) lost another 3 dB of gain, paid for in input power.
+- Attempts (same runs): follower at 2.0 mA: 10.70%; 2.4 mA: 10.67%; follower
+  in an isolated p-well (body = source): small-signal gain +1.4 dB, 10.65%;
+  that plus Cc2 doubled and 2.4 mA: small-signal gain 12.7 dB but 2.5 dB of
+  compression at +10 dBm (the 2.4 mA sink cannot discharge the larger load):
+  gain flatness fails. The Iq target lowered to 10 and 8 mA (scratch, feed
+  ratio only) gave 10.71% and 10.79%: the gain lost (1 and 2.2 dB) costs as
+  much input power as the stage saves.
+- Fix: a complementary (class-AB) source follower, NMOS from vdd and PMOS to
+  gnd, each in its own well with body = source, gates AC-coupled from rfin and
+  biased by a 1/8 chain fed with the 100 uA of ibias: 0.8 mA standing, peaks
+  of several mA each way; Cc2 18.2 pF. At ff, 85 C: small-signal gain
+  10.7 dB, 0.04 dB of compression at +10 dBm, input 0.86 mW, supply 79.7 mW,
+  PAE 11.47% (scratch, schematic, with the settling changes of the bias).
+
 ## The benches
 
 ### The pre-calibration run read no stage current
@@ -250,9 +274,169 @@ scratch decks at the five corners (tt; ss -40/85 C at 3.0 V; ff -40/85 C at
 - Fix: the NMOS diode and follower in isolated p-wells; quiescent 15-24 uA,
   vref within 20 mV of vdd - 0.5 I_0 Rt.
 
+### RF figures read while the bias still moved under drive
+- Seen: a scratch run of the whole amplifier at ff, 85 C, 3.6 V, 868 MHz,
+  +2 dBm available, the stage released and the tone on from t = 0, 800 ns
+  long, read over 20 periods every 60 ns (schematic): output power 11.377 dBm
+  at 60 ns, 11.296 at 120 ns, 11.197 at 240 ns, 11.130 from 600 ns; stage
+  current 21.22 mA at 60 ns, 20.43 mA settled. The benches read 60-120 ns
+  after the tone started (design review V1).
+- Cause: when a tone starts, the stage gate's nonlinear capacitance moves the
+  average of g (+6.3 mV at first, 0.6666 V against 0.6603 V settled); the
+  charge flows back only through Rb (10.4 kohm) into Cc2 + C_gate (about
+  11.5 pF) and then Rf (5.5 kohm) and the OTA's 20 uA follower (about
+  3 kohm): a tail of 100-170 ns. vcas, fed from 50 kohm with 10.9 pF, crept
+  6 mV over 800 ns (0.55 us), but the output power did not follow it there.
+- Fix: Rb 1.34 kohm, Rf 0.53 kohm, Cf 7.3 pF, series switch W 10 (pa_bias);
+  the OTA's output follower at 80 uA instead of 20 (pa_ota); vcas from a PMOS
+  follower at 3 I_0 behind a level-shift diode (pa_bias). Same run: 11.172 dBm
+  at 60 ns, 11.124 at 120 ns, then 11.119-11.124 to 360 ns; vcas within 1 mV
+  of settled from 120 ns. Cost: 60 uA in the OTA, 80 uA for vcas, 0.3 dB of
+  gain in Rb's load on g. Loop phase margin after the change: 72.2 deg
+  (ff, 85 C), 75.0 (ff, -40 C), 77.4 (tt), 87.9 (ss, -40 C) (loop bench,
+  schematic of the loop's blocks). A first try with Rb 1.2 kohm and the
+  follower at 80 uA but the old vcas left the replica loop disturbed (rep_d
+  13 mV) for 240 ns: 0.015 dB of slow drift, which the follower's current
+  brought down; the remaining loop tail is the loop's own bandwidth (1-3 MHz).
+
+### Iq not held over temperature after calibration
+- Seen: with the trim code held at its calibrated value, Iq moved about
+  -0.1%/K: from a calibration at 27 C, +6.4% at -40 C and -7.4% at 85 C (tt);
+  -14% from ss calibrated at -40 C, 3.0 V and run at 85 C (design review V2).
+- Cause: Iq = 12 x 50 x k(code) x I_0 follows the untrimmed reference, and
+  I_0 = Vgs(xm1)/R0 with xm1 (W 10 L 2) below its zero-temperature-coefficient
+  point carried about -1150 ppm/K: Vgs falling 0.5 mV/K while R0
+  (res_high_po, +514 ppm/K in the kit's models) rose.
+- Fix: xm1 W 1.8 L 2, above its zero-TC point: Vgs 1.44-1.53 V rising about
+  0.75 mV/K, R0's coefficient times Vgs; R0 74.2 kohm. Drift bench (own rows
+  iq_drift and iq_drift_mismatch, benches/drift.sp: calibrated at the corner,
+  code held, -40..85 C at 3.0 and 3.6 V): the drift alone (lowest to highest
+  Iq) 0.93% at tt and 1.62-1.66% at the ss and ff corners, against 8.0% (tt)
+  and 15.1% before. The 1.2% aim of the architecture's Budgets is met at tt
+  only: the resistor corner moves I_0 by about 14%, which tilts ff up and ss
+  down, and every corner keeps a bow of about 0.7%; no curvature correction
+  yet. Three attempts are recorded below. Recalibration on a rising cal_en is
+  the remedy for a part whose temperature moves far (README).
+
+### The reference above its zero-TC point lost its headroom
+- Seen: with a plain diode at pb and R0's follower draining into it, I_0 moved
+  2.5-4% from 3.0 to 3.6 V: xm2 needed about 3.1 V at ss, -40 C.
+- Cause: Vgs(xm1) near 1.5 V stacked under xm2's Vgs and the PMOS diode.
+- Fix: a follower xf drives pb from xp1's drain d1, so d1 sits a Vgs above pb;
+  1 pF at d1 makes it that small loop's dominant pole.
+
+### A folded reference latched
+- Seen: R0 fed by a pb copy, xm1's drain on the common-source gate: the loop
+  latched at 200-270 uA with R0's feed in triode; an anti-latch device made
+  other false states.
+- Cause: a second stable point of the folded loop.
+- Fix: topology dropped (attempt 2 below).
+
+### Copies of I_0 moved with vdd
+- Seen: plain W 20 L 4 copies at 1.9-2.5 V of Vsd against the diode's 0.6 V:
+  I_0 into pa_dac moved 1.3-1.4% from 3.0 to 3.6 V.
+- Cause: the copies' output resistance.
+- Fix: W 160 L 1 cascodes on pb (own n-wells) hold their drains 0.35-0.55 V
+  below vdd: 0.1% from 3.0 to 3.6 V.
+
+### bias_ok tripped late with the new reference
+- Seen: the trip rose to 2.58-2.74 V of vdd.
+- Cause: ra's level moved with the new reference.
+- Fix: divider 0.43 -> 0.44 of vdd (340/267 kohm): 2.51-2.67 V (200 us ramp).
+
+### Attempts at the 1.2% drift aim (scratch decks, DC, whole amplifier)
+1. Vgs/R, xm1 above its zero-TC point, plain diode at pb: temperature
+   cancelled, but xm2 in triode at 3.0 V; I_0 spans 3.5-4.9% (W 1.5),
+   1.8-3.4% (W 1.8) over temperature and supply.
+2. Folded loop (R0 fed by a pb copy): latched (above); dropped.
+3. Follower-driven diode: I_0 spans 2.2-3.0% with plain copies, 1.1-1.7% with
+   the cascodes. W 1.7 gave 1.38% (tt), 1.26% (ss, 85 C) and at least 2.3%
+   (ff, -40 C); W 1.8 kept: Iq spans 0.93% (tt), 1.62-1.66% elsewhere.
+
+### Drift bench figures lost between analyses
+- Seen: figures of the drift deck vanished or kept stale values.
+- Cause: ngspice's `let` vectors live in the analysis's plot and vanish when
+  the plot changes; string tests on $curplot do not work in `if`.
+- Fix: every result is copied into the const plot, preset to an impossible
+  value that a failed analysis leaves in place, and checked.
+
 ### Open
 - OTA offset: 2.7 mV sigma (25 tt_mm samples), 0.24% of the replica current
   against the budget's 0.1% (0.3% at 3 sigma); the calibrated Iq spread of the
   same samples is 1.38% sigma, set by the replica itself (1.33%).
 - Comparator copy settling (up to 250 ns for a 25% step at ss, 85 C) is at the
   edge of a 250 ns bit; the calibration bench decides.
+
+## The drawn core: pa_core
+
+Failures met while drawing layout/pa_core.tcl (Magic, the kit's device
+generators), each with its cause and fix.
+
+### The generators draw only at the cell's origin
+- Seen: the first unit had its nfet_01v8 and its cascode drawn on top of each
+  other.
+- Cause: sky130::*_draw places the device at the current cell's origin, not at
+  the cursor box.
+- Fix: one cell a device (pa_core_n01, the cascode's), placed into the unit cell.
+
+### Column pitch against the high-voltage rules
+- Seen: at a 4.5 um column pitch Magic reported high-voltage implant (HVNTM)
+  spacing under 0.7 um; at 4.52 um, guard-ring taps of neighbouring units
+  partly overlapping.
+- Cause: the cascode's thick-oxide and high-voltage layers extend past its
+  guard ring.
+- Fix: 5.1 um pitch, taps 0.31 um apart; DRC clean in the kit's KLayout deck
+  and in Magic's full rules.
+
+### Unit inner nodes lost their names in extraction
+- Seen: the extracted netlist named the units' inner nodes net_..., so the
+  benches' probes of v(xtop.xcore.s1) and v(xtop.xcore.rs) (peak nfet_01v8
+  drain voltages, design review R8) would have failed on the extracted core.
+- Cause: identical units are symmetric; netgen could not tell them apart and
+  kept Magic's names.
+- Fix: each unit's inner-node stripe is labelled with its schematic name
+  (s1..s24, rs, rs2) in the top cell.
+
+### Drain capacitance above its estimate
+- Seen: `signoff sim signoff/pa.toml drain --corner tt` on the extracted core:
+  C_d = 684 fF, against 549 fF from the schematic with its wire-load estimates
+  (485 fF without them).
+- Cause: drain-to-inner-node coupling of about 9.8 fF a unit: 4.6 fF from the
+  generator's interleaved strips, the rest from the met3 stripes and bars.
+- Fix: the bars trimmed to their own stripe (7 fF less); the network re-solved
+  on 684 fF (solver/pa_lcl.cfg): C_T stays 1.335 pF, its MIM pad falls from
+  0.786 to 0.651 pF, C_d = 0.51 C_T, inside design review R13's 0.8.
+
+### Rollet K below 1 at 4-5 GHz on the extracted core
+- Seen: `signoff run signoff/pa.toml`, sparam bench on the extracted core:
+  K 0.20 (tt) and -2.3 (ss, 85 C) at 4.7 GHz, |S22| just above 1 from
+  4.2 GHz; on the schematic core, the same circuit otherwise, K 20.6
+  (ss, 85 C). The old driver on the extracted core gave -4.3: not the driver.
+- Cause: the drawn units couple the drain to the cascodes' sources (about
+  9.8 fF a unit, 235 fF in all). A common-gate stage whose source node is
+  capacitive and fed from its drain through C_ds shows a negative output
+  conductance of about -gm x C_ds / (C_s + C_ds) once w (C_s + C_ds) passes
+  gm; at the drain, only lossless capacitors and a 50 ohm port through C_M
+  stood against it. A 30 ohm gate stopper (Rg) and 20 ohm stoppers at the
+  driver's gates made K worse (-2.7, -3.9).
+- Fix: a damping resistor R_T = 10 ohm (res_generic_po) in series with the
+  C_T pad, written by the solver (solver/pa_lcl.cfg, R_T): at 4.7 GHz it is
+  the drain's only loss, at 868 MHz it costs about 0.07 dB; the network as
+  built moves to 39.79 ohm at 895 MHz (90.4% to the load). K 15.8-24.1 over
+  the five corners (sparam bench, extracted). 30 and 60 ohm gave K 45 and 63
+  at ss, 85 C for 0.2 and 0.4 dB more loss.
+
+### The replica's mismatch is over its share of the Iq budget
+- Seen: `signoff run signoff/pa_core.toml`, row replica_ratio, 20 samples at
+  each of the five corners (extracted): worst 4.22% (ff, -40 C), 3.91%
+  (ss, -40 C), against the budget's 3.4% (3 sigma) for the replica; nominal
+  errors 0.01-0.67%.
+- Cause: the kit's mismatch gives a 100 um nfet_01v8 at gm/Id 14 a current
+  sigma of 1.4-2.2% (design review R6 estimated 1.1%). The single-instance
+  replica of the schematic before drawing gives the same (1.41% sigma at tt),
+  so the split into half-slices is not the cause.
+- Fix: none yet. Larger area (a wider replica at the same current density
+  draws more feed current, about 0.45 points of PAE for 2 mA) or more overdrive
+  both cost efficiency, and design review W5 keeps the replica at 100 um and
+  1 mA. The row stands on signoff/pending; the locked iq_cal_mismatch row,
+  which holds the whole calibrated chain, is the figure that carries it.

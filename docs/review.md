@@ -1,20 +1,21 @@
 # Review table
 
-Each finding of the design review of the plan (R1-R15) and of the second review
-(S1-S3), with the fix in the design and the test or run that covers it, or
-plainly what does not cover it yet. "Row" names a row of signoff/pa.toml or of
-the locked limits; "bench" a deck or command in benches/.
+Each finding of the design review of the plan (R1-R15), of the second review
+(S1-S3), of the review of the first landing (V1-V4) and of the review of the
+plan for the drawn core, the model and the flow (W1-W5), with the fix in the design and the test or run that covers it, or
+plainly what does not cover it yet. "Row" names a row of signoff/pa.toml,
+signoff/pa_core.toml or the locked limits; "bench" a deck or command in benches/.
 
 ## Design review of the plan
 
 | # | Finding | Fix in the design | Covered by | Not covered yet |
 |---|---|---|---|---|
-| R1 | Replica loop with three gain stages; RF through Rb moves Iq | R1 = 1.17 kohm from rep_d to a buffered vref makes the sensed node low-gain (gm x R1 = 15); RC (5.5 kohm, 1 pF) on vg; Rb 10.4 kohm; poles listed in pa_ota.spice and pa_bias.spice | row loop_pm (bench loop: Middlebrook double injection at the OTA output, codes 0, 23 and 63) at every corner | Iq under full drive is not printed by compress yet |
+| R1 | Replica loop with three gain stages; RF through Rb moves Iq | R1 = 1.17 kohm from rep_d to a buffered vref makes the sensed node low-gain (gm x R1 = 15); RC (0.53 kohm, 7.3 pF) on vg; Rb 1.34 kohm (design review V1); poles listed in pa_ota.spice and pa_bias.spice | row loop_pm (bench loop: Middlebrook double injection at the OTA output, codes 0, 23 and 63) at every corner; compress prints the stage current at +10 dBm (istage434_ma, istage895_ma) | |
 | R2 | Symmetric trim range cannot reach a ratio error | k = (58 + code)/81 = 0.716..1.494; sat flags a code pinned at 0 or 63 | logic bench (tests/cases/cal/pa_cal_tb.sv: untrimmed current at both ends and beyond, sat); row dac_carry; cal bench prints code at every corner | |
 | R3 | Start-up and calibration share 10 us | 4 MHz clock; 8-clock wait, 6 bits, release = 3.75 us | row startup (fast, slow, late-core and late-vdd ramps) | |
 | R4 | MSB decided before the bias settles | the SAR starts on a synchronised bias_ok and then waits 8 clocks | logic bench (bias wait, bias lost mid-run); rows startup and startup_iq from slow ramps | |
 | R5 | Drain headroom at 3.0 V with the 2nd harmonic | vcas tracks the cascode's Vgs (2.07-2.34 V); benches read the fundamental only | compress prints drain_min434_v, drain_min895_v and h2_434_dbc at every corner, ss_cold and ss_hot among them | the drain floor (<= 1.2 V) is printed, not a row |
-| R6 | Replica mismatch | N = 12, replica one 100 um slice of the stage (1 mA); main as twelve separate instances | row iq_cal_mismatch (20 samples at tt, ss_cold, ff_hot) | the extracted replica-to-main ratio row waits for the layout (signoff/pa_core.toml) |
+| R6 | Replica mismatch | N = 12, replica two 50 um half-slices of the stage (1 mA), main 24 identical half-slices, each its own instance | row iq_cal_mismatch (20 samples at tt, ss_cold, ff_hot) | row replica_ratio in signoff/pa_core.toml (extracted) is not met: see W3 |
 | R7 | PAE margin at ff_hot | driver 3 mA from the trimmed current (5 x I_b mirrored 30x) | row pae at every corner (input power subtracted, every supply counted) | |
 | R8 | OTA can put the supply on thin-oxide gates | OTA output limited to 1.02-1.09 V by its own stage; vcas up before release | rows nfet01_gate_powerup, nfet01_repgate_powerup, nfet01_drain_powerup, nfet01_gd_powerup (startup, four ramps), nfet01_gate_drive, nfet01_drain_drive (system, full drive) | |
 | R9 | Hold fails safe only with vcore up | hold switch and clamp in the vdd domain, rel level-shifted inside pa_bias, held without vcore | startup prints iq_held_ua, the stage current while the supplies are up and rel is low, over every ramp (late_core among them); row startup_iq | iq_held_ua is printed, not a row |
@@ -32,3 +33,17 @@ the locked limits; "bench" a deck or command in benches/.
 | S1 | Calibration can run before vdd is up: the logic's wait was tied to its reset, not to vdd; a stuck comparator gives code 0 or 63 and nothing recalibrates; the start-up row measured settling to the run's own final current | held | fixed: pa_bias gives a vdd-domain bias_ok (reference up and vdd above about 2.6 V), which the logic synchronises and waits for before its 8 clocks; the startup bench has a late-vdd ramp, and row startup_iq holds every ramp's final Iq within 5% of 12 mA |
 | S2 | cal_en low after calibration discarded the trim and left the stage on; a cal_en that resets low released an uncalibrated stage | held | fixed: a separate test-mode input tm_precal releases at the reset code; cal_en low keeps the stored code and rel, and rel stays low until a first calibration ends; a rising cal_en recalibrates. The logic bench checks both sequences |
 | S3 | Nothing limits Iq drift after the power-up calibration | held | still open, listed in signoff/pending (iq-drift): the untrimmed reference moves 16.5-24.7 uA over the corners, about -13% from -40 to 85 C at ss; no row calibrates at one extreme and measures at the other yet |
+
+## Review of the first landing (V1-V4) and of the plan for the drawn core (W1-W5)
+
+| # | Finding | Fix in the design | Covered by | Not covered yet |
+|---|---|---|---|---|
+| V1 | RF figures read before the bias settled under drive | gate feed Rb 1.34 kohm, Rf 0.53 kohm, Cf 7.3 pF; the OTA's output follower at 320 uA; vcas from a PMOS follower (pa_bias, pa_ota; docs/design-notes.md, "RF figures read while the bias still moved under drive") | rfmeas.settle_db and settled_figure: every record that compress, pae, imd3 and system read a figure from is refused when the three-window estimate puts it more than 0.02 dB from settled (tests in tests/test_meas.py); rows gain_flat_434, gain_flat_895, pae, imd3, supply_power, function at every corner | the intermodulation products of imd3 are not checked for settling: at -47 to -58 dBc they lie near ngspice's relative tolerance, and their window-to-window scatter (0.1-5 dB) is numerical; the two tones that set the drive are checked |
+| V2 | Iq not held after calibration over temperature and supply | reference device above its zero-TC point (pa_bias), cascoded copies; recalibration on a rising cal_en stated in the README | own rows iq_drift (every corner) and iq_drift_mismatch (20 samples at tt, ss_cold, ff_hot), benches/drift.sp | the 1.2% drift aim of the Budgets is met at tt only (1.6-1.7% elsewhere, docs/design-notes.md); the row's 5% holds |
+| V3 | PAE margin too thin for the drawn core | class-AB complementary follower driver (pa_driver) | row pae at every corner, extracted core | |
+| V4 | 2nd harmonic at rfout while sending at 434 MHz | none within one network (R15) | compress prints h2_434_dbc at every corner | the datasheet line waits for the datasheet |
+| W1 | A two-window settle test passes an unsettled record | three windows with an exponential-tail estimate; a numerical floor of 5e-4 dB that cannot pass a 0.55 us tail | tests/test_meas.py: a 0.1 dB tail of 0.55 us refused (either sign), a steady tone passes, known remaining distances returned | |
+| W2 | Drift adds to calibration and mismatch error | as V2; the drift bench runs on the mismatch samples | row iq_drift_mismatch | |
+| W3 | Capacitance-only extraction hides the source drop between replica and main | identical half-slice units, replica in the centre column of both rows, its source on its own via stack to the ground point; layout/pa_core.tcl prints each source path's resistance and the ratio error (0.094% at 12 mA) and fails above 0.5% | signoff/pa_core.toml: DRC, LVS, the layout fault (one slice's cascode gates off vcas, caught by LVS), row replica_ratio (extracted, 20 samples at each corner) | row replica_ratio is not met (4.22% worst against 3.4%: signoff/pending) |
+| W4 | A model fault in the drawn core or in shared blocks is never caught | the model is fitted on pa_core alone with bench-fed bias | - | the model is not built (signoff/pending) |
+| W5 | PAE levers that reopen R13 and R6 | R_L kept at 40 ohm (C_d extracted 0.684 pF = 0.51 C_T), replica kept at 100 um and 1 mA; the margin comes from the driver | row pae at every corner, extracted core | |
