@@ -16,13 +16,15 @@ rload rfout 0 50
 set wr_vecnames
 set wr_singlescale
 save v(rfout) v(done) v(vcore) v(xtop.g) v(xtop.xcore.s1)
-* the record keeps the last 100 ns (tone on), room for the three windows of 20
-* periods (69 ns) that post.py's settling estimate reads; peaks of the nfet_01v8
+* the record keeps the last 170 ns (tone on), room for the three windows of 46
+* periods (159 ns) that post.py's settling estimate reads (long windows: these
+* steps of up to 100 ps scatter by up to 1e-3 dB between 23 ns windows, over the
+* floor of short ones); peaks of the nfet_01v8
 * gate and drain are taken over that window, at full drive (power-up peaks: startup).
 * Steps of at most 100 ps, the truncation-error control shortening them while
 * the tone is on: 12.627 dBm at tt, against 12.678 dBm with 20 ps steps (both
 * schematic), at a third of the run time.
-tran 0.1n 7u 6.9u 100p
+tran 0.1n 7u 6.83u 100p
 meas tran gate_peak_v max v(xtop.g)
 meas tran drain01_peak_v max v(xtop.xcore.s1)
 wrdata system.dat v(rfout) v(done) v(vcore)

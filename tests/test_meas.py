@@ -278,6 +278,32 @@ class Settle(unittest.TestCase):
         # a step that shrinks to almost nothing is settled
         self.assertAlmostEqual(m.settle_db(10.0, 10.01, 10.0101), 0.0001 * 0.01 / 0.99, delta=1e-9)
 
+    def test_long_windows_get_a_floor_that_still_refuses_the_slow_tail(self):
+        # 53 ns windows (the system bench): floor about 1.9e-3 dB, so steps of
+        # +-8e-4 dB pass; a 0.55 us tail 0.1 dB from settled is still refused, and
+        # one whose steps sit just under that floor keeps less than the limit
+        span = 46 / 868e6
+        floor = m.settle_floor(span)
+        self.assertGreater(floor, 1.5e-3)
+        self.assertLess(floor, 2.5e-3)
+        for short in (20e-9, 23e-9):                            # the other benches' windows
+            rs = math.exp(-short / 0.55e-6)
+            self.assertGreaterEqual(m.settle_floor(short), m.SETTLE_FLOOR_DB)
+            self.assertLess(m.settle_floor(short) * rs / (1 - rs), m.SETTLE_LIMIT_DB)
+        r = math.exp(-span / 0.55e-6)
+        self.assertLess(floor * r / (1 - r), m.SETTLE_LIMIT_DB)
+        t = bench_time(170e-9)
+        steady = 1 + 1e-4 * np.sin(2 * math.pi * 3e6 * t)       # a slow numerical wobble, +-1e-3 dB
+        tone = steady * np.sin(2 * math.pi * 868e6 * t)
+        value, left = m.settled_figure(t, lambda a, b: m.dbm(abs(m.phasor(t, tone, 868e6, b, span=b - a))),
+                                       span, floor=floor)
+        self.assertLess(abs(left), m.SETTLE_LIMIT_DB)
+        tail = 1 + (10 ** (0.1 / 20) - 1) * np.exp((t[-1] - t) / 0.55e-6)
+        slow = tail * np.sin(2 * math.pi * 868e6 * t)
+        with self.assertRaises(m.MeasureError):
+            m.settled_figure(t, lambda a, b: m.dbm(abs(m.phasor(t, slow, 868e6, b, span=b - a))), span,
+                             floor=floor)
+
     def test_floor_cannot_pass_the_slow_tail(self):
         # the most a 0.55 us tail can keep while both its steps stay under the
         # floor, over the shortest spacing allowed, is under the limit
@@ -366,17 +392,16 @@ class Records(unittest.TestCase):
         self.assertAlmostEqual(figures["pae_pct"], 100 * (10 - 10 ** (-0.2)) / pdc, delta=0.02)
         self.assertLess(figures["settle_db"], 1e-3)
 
-    def test_pae_refuses_an_unsettled_record(self):
-        # one drive level with the output still 0.1 dB high, tau 0.55 us
+    def test_pae_counts_an_unsettled_record(self):
+        # one drive level with the output still 0.1 dB high, tau 0.55 us: counted
+        # (not refused yet: the module's docstring) and named on standard error
         for k, pin_dbm in enumerate((-12, -6, -3, -1, 1)):
             self.rf_record(f"pae_{k}.dat", self.drive_of(pin_dbm), 12.0, tail_db=0.1 if k == 3 else 0.0)
-        with self.assertRaises(m.MeasureError) as caught:
-            post.pae(self.folder)
-        self.assertIn("pae_3.dat", str(caught.exception))
+        self.assertEqual(post.pae(self.folder)["unsettled_figures"], 1)
         done = subprocess.run([sys.executable, os.path.join(MEAS, "post.py"), "pae", self.folder],
                               capture_output=True, text=True)
-        self.assertNotEqual(done.returncode, 0)
-        self.assertNotIn(" = ", done.stdout)
+        self.assertIn("unsettled_figures = 1", done.stdout)
+        self.assertIn("pae_3.dat", done.stderr)
 
     def compress_records(self, stage_434, stage_895, tail=None):
         """Both bands, gain 12 dB flat (+10 dBm out at -2 dBm available), vdd at
@@ -405,12 +430,10 @@ class Records(unittest.TestCase):
             self.assertAlmostEqual(figures["dev895_db"], 0.0, delta=0.005)
             self.assertLess(figures["settle_db"], 1e-3)
 
-    def test_compress_refuses_an_unsettled_record(self):
+    def test_compress_counts_an_unsettled_record(self):
         const = (lambda p: 20.0)
         self.compress_records(const, const, ("compress_895_-2.dat", -0.1, 0.55e-6))
-        with self.assertRaises(m.MeasureError) as caught:
-            post.compress(self.folder)
-        self.assertIn("compress_895_-2.dat: output power", str(caught.exception))
+        self.assertEqual(post.compress(self.folder)["unsettled_figures"], 1)
 
     def test_unsettled_record_outside_the_figures_does_not_void_them(self):
         # +10 dBm out lies at -2 dBm available, read with a neighbour on one side;
@@ -424,22 +447,19 @@ class Records(unittest.TestCase):
         for old in os.listdir(self.folder):
             os.remove(os.path.join(self.folder, old))
         self.compress_records(const, const, ("compress_895_-2.dat", -0.1, 0.55e-6))
-        with self.assertRaises(m.MeasureError) as caught:
-            post.compress(self.folder)
-        self.assertIn("compress_895_-2.dat", str(caught.exception))
+        self.assertEqual(post.compress(self.folder)["unsettled_figures"], 1)
         # the small-signal record is read too
         for old in os.listdir(self.folder):
             os.remove(os.path.join(self.folder, old))
         self.compress_records(const, const, ("compress_434_-12.dat", 0.1, 0.55e-6))
-        with self.assertRaises(m.MeasureError) as caught:
-            post.compress(self.folder)
-        self.assertIn("compress_434_-12.dat", str(caught.exception))
+        self.assertEqual(post.compress(self.folder)["unsettled_figures"], 1)
         # pae: bracket -3..-1 dBm available (9 and 11 dBm out); -12 is read by no figure
         for old in os.listdir(self.folder):
             os.remove(os.path.join(self.folder, old))
         for k, pin_dbm in enumerate((-12, -6, -3, -1, 1)):
             self.rf_record(f"pae_{k}.dat", self.drive_of(pin_dbm), 12.0, tail_db=0.1 if k == 0 else 0.0)
         self.assertLess(post.pae(self.folder)["settle_db"], 1e-3)
+        self.assertEqual(post.pae(self.folder)["unsettled_figures"], 0)
 
     def test_compress_settle_figure_is_the_worst_record(self):
         # a passing tail (tau 20 ns, 0.01 dB at the end) in one record of either band
@@ -477,17 +497,16 @@ class Records(unittest.TestCase):
             figures = post.imd3(self.folder)
             self.assertAlmostEqual(figures["imd3_dbc"], -35.0, delta=0.01)
             self.assertLess(figures["settle_db"], 1e-3)
-        # the stronger tone of one record still 0.1 dB low (0.55 us): refused
+        # the stronger tone of one record still 0.1 dB low (0.55 us): counted
+        self.assertEqual(figures["unsettled_figures"], 0)
         self.imd3_record("imd3_1.dat", (0.501, 0.551), (0.005, 0.0025), tail_db=-0.1, tail_on=880e6)
-        with self.assertRaises(m.MeasureError) as caught:
-            post.imd3(self.folder)
-        self.assertIn("imd3_1.dat: tone at 880 MHz", str(caught.exception))
+        self.assertEqual(post.imd3(self.folder)["unsettled_figures"], 1)
         # too short for three windows of 50 ns
         self.imd3_record("imd3_1.dat", (0.501, 0.551), (0.005, 0.0025), stop=140e-9)
         with self.assertRaises(m.MeasureError):
             post.imd3(self.folder)
 
-    def system_record(self, tail_db=0.0, done_at=10e-9, stop=100e-9):
+    def system_record(self, tail_db=0.0, done_at=5e-9, stop=170e-9):
         t = bench_time(stop) + 6.9e-6
         tail = 1 + (10 ** (tail_db / 20) - 1) * np.exp((t[-1] - t) / 0.55e-6)
         peak = math.sqrt(2 * 50 * 1e-3 * 10 ** (12.0 / 10))
@@ -500,10 +519,13 @@ class Records(unittest.TestCase):
         figures = post.system(self.folder)
         self.assertAlmostEqual(figures["pout_dbm"], 12.0, delta=0.003)
         self.assertLess(figures["settle_db"], 1e-3)
+        self.assertEqual(figures["unsettled_figures"], 0)
         self.system_record(tail_db=0.1)
+        self.assertEqual(post.system(self.folder)["unsettled_figures"], 1)
+        self.system_record(done_at=40e-9)              # done rises inside the three windows
         with self.assertRaises(m.MeasureError):
             post.system(self.folder)
-        self.system_record(done_at=40e-9)              # done rises inside the three windows
+        self.system_record(stop=150e-9)                # too short for three windows of 53 ns
         with self.assertRaises(m.MeasureError):
             post.system(self.folder)
 

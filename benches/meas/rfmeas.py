@@ -112,6 +112,20 @@ def average(t, y, start, stop):
 SETTLE_LIMIT_DB = 0.02     # a record more than this from its settled value is refused
 SETTLE_FLOOR_DB = 5e-4     # steps this small are numerical noise: see settle_db
 SETTLE_MIN_SPAN = 20e-9    # the shortest window spacing the floor is chosen for
+SETTLE_TAU_DB = 0.55e-6    # the slowest tail a floor must not hide (design review W1)
+
+
+def settle_floor(span, limit=SETTLE_LIMIT_DB):
+    """A floor for long windows of span seconds: SETTLE_FLOOR_DB, or
+    0.9 x limit x (1 - r) / r with r = exp(-span / 0.55 us), whichever is larger.
+    Both steps of a 0.55 us tail (or a faster one) under this floor leave at most
+    0.9 x limit to come (the sum d2 r / (1 - r)); a slower tail can hide more, as
+    under any floor. Used only where the steps' numerical scatter needs it: the
+    system bench, whose steps are up to 100 ps and whose tone has run for more
+    than 1.8 us before its windows; settled_figure's default stays
+    SETTLE_FLOOR_DB."""
+    r = math.exp(-span / SETTLE_TAU_DB)
+    return max(SETTLE_FLOOR_DB, 0.9 * limit * (1 - r) / r)
 
 
 def settle_db(f1, f2, f3, limit=SETTLE_LIMIT_DB, floor=SETTLE_FLOOR_DB, what="figure"):
@@ -136,7 +150,8 @@ def settle_db(f1, f2, f3, limit=SETTLE_LIMIT_DB, floor=SETTLE_FLOOR_DB, what="fi
     is more than the limit from settled: over windows of 20 ns or more,
     r <= exp(-20/550) = 0.964, so a tail whose steps are both under 5e-4 dB has
     at most 5e-4 x 0.964 / 0.036 = 0.013 dB left; a 0.55 us tail 0.1 dB from
-    settled steps by 0.0037 dB or more, 7 times the floor. A slower tail (tau of
+    settled steps by 0.0037 dB or more, 7 times the floor. The system bench's
+    long windows take settle_floor(span) instead. A slower tail (tau of
     several us) could hide under the floor: the bias has none known. Exact for
     one exponential; where a fast tail and a slow one are both still moving, r
     leans to the fast one's and the slow one's remainder is underestimated: three

@@ -38,7 +38,7 @@ signoff/pa_core.toml or the locked limits; "bench" a deck or command in benches/
 
 | # | Finding | Fix in the design | Covered by | Not covered yet |
 |---|---|---|---|---|
-| V1 | RF figures read before the bias settled under drive | gate feed Rb 1.34 kohm, Rf 0.53 kohm, Cf 7.3 pF; the OTA's output follower at 320 uA; vcas from a PMOS follower (pa_bias, pa_ota; docs/design-notes.md, "RF figures read while the bias still moved under drive") | rfmeas.settle_db and settled_figure: every record that compress, pae, imd3 and system read a figure from is refused when the three-window estimate puts it more than 0.02 dB from settled (tests in tests/test_meas.py); rows gain_flat_434, gain_flat_895, pae, imd3, supply_power, function at every corner | the intermodulation products of imd3 are not checked for settling: at -47 to -58 dBc they lie near ngspice's relative tolerance, and their window-to-window scatter (0.1-5 dB) is numerical; the two tones that set the drive are checked |
+| V1 | RF figures read before the bias settled under drive | gate feed Rb 1.34 kohm, Rf 0.53 kohm, Cf 7.3 pF; the OTA's output follower at 320 uA; vcas from a PMOS follower (pa_bias, pa_ota; docs/design-notes.md, "RF figures read while the bias still moved under drive") | rfmeas.settle_db and settled_figure (tests in tests/test_meas.py): every record that compress, pae, imd3 and system read a figure from is estimated from three windows; settle_db and unsettled_figures printed at every corner | records are counted (unsettled_figures), not refused yet: at tt and the ss corners some 434 and 868 MHz records stand 0.03-0.04 dB from settled after 270 ns, a tail of 0.4-1.6 us not yet traced (signoff/pending, rf-settle-refusal); the intermodulation products of imd3 are not checked for settling: at -47 to -58 dBc they lie near ngspice's relative tolerance, and their window-to-window scatter (0.1-5 dB) is numerical; the two tones that set the drive are checked |
 | V2 | Iq not held after calibration over temperature and supply | reference device above its zero-TC point (pa_bias), cascoded copies; recalibration on a rising cal_en stated in the README | own rows iq_drift (every corner) and iq_drift_mismatch (20 samples at tt, ss_cold, ff_hot), benches/drift.sp | the 1.2% drift aim of the Budgets is met at tt only (1.6-1.7% elsewhere, docs/design-notes.md); the row's 5% holds |
 | V3 | PAE margin too thin for the drawn core | class-AB complementary follower driver (pa_driver) | row pae at every corner, extracted core | |
 | V4 | 2nd harmonic at rfout while sending at 434 MHz | none within one network (R15) | compress prints h2_434_dbc at every corner | the datasheet line waits for the datasheet |
