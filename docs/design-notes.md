@@ -299,6 +299,30 @@ scratch decks at the five corners (tt; ss -40/85 C at 3.0 V; ff -40/85 C at
   13 mV) for 240 ns: 0.015 dB of slow drift, which the follower's current
   brought down; the remaining loop tail is the loop's own bandwidth (1-3 MHz).
 
+### A slow tail under drive at tt and the ss corners (open)
+- Seen: `bash .ci/run` on a clean clone (RF records of 270 ns, the tone from
+  t = 0, three windows read over the last 69 ns): records at tt and at ss,
+  -40 and 85 C, at 434 MHz (compress) and 868 MHz (pae) still step by
+  0.0004-0.0017 dB per 23 ns window, with ratios near 1: an estimated
+  0.03-0.04 dB still to come (tau 0.4-1.6 us). At ff the same records settle.
+- Cause: not traced yet. The gate feed and vcas now settle within tens of ns
+  (scratch runs at ff, 85 C, node by node); the replica loop's own recovery
+  takes 100-200 ns; something slower moves at the low-current corners.
+- Fix so far: none. The benches print settle_db and count unsettled_figures
+  instead of refusing (signoff/pending, rf-settle-refusal); refusing waits for
+  the bias.
+
+### The system bench's steps scatter over the settling floor
+- Seen: the same CI run: the system bench at ff, -40 C refused on steps of
+  -0.00065 then +0.00084 dB between 23 ns windows (alternating: numerical, not
+  a tail).
+- Cause: the system run takes steps of up to 100 ps (a third of the run time
+  of 20 ps steps); its window-to-window scatter is above the 5e-4 dB floor
+  chosen for the other benches' 10 ps steps.
+- Fix: the system record keeps 170 ns and is read over three windows of 46
+  periods (53 ns), with a floor scaled to them (rfmeas.settle_floor, 1.8e-3
+  dB), under which a 0.55 us tail keeps at most 0.9 x the 0.02 dB limit.
+
 ### Iq not held over temperature after calibration
 - Seen: with the trim code held at its calibrated value, Iq moved about
   -0.1%/K: from a calibration at 27 C, +6.4% at -40 C and -7.4% at 85 C (tt);
