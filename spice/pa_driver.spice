@@ -1,25 +1,33 @@
 * pa_driver: input match and complementary (class AB) source-follower driver
 * of cielo-span.
 * rfin sees a 50 ohm shunt resistor (kit poly) and two AC-coupled follower
-* gates: an NMOS from vdd and a PMOS to gnd, both sources on nout, each device
-* in its own well with body = source (no body effect). The NMOS pushes the
-* stage gate's charging current, the PMOS pulls its discharging current, so the
-* standing current is the quiescent current of the pair, not the peak of the
-* load current (design review V3, W5). nout drives the power stage's gate
-* (about 2 pF) through a coupling MIM and a series gate resistor Rg.
+* gates: an NMOS from vdd and a PMOS to gnd, sources joined at nout. The NMOS
+* pushes the stage gate's charging current and the PMOS pulls its discharging
+* current, so the standing current is the pair's quiescent current, not the
+* peak of the load current (design review V3, W5). nout drives the power
+* stage's gate (about 2 pF) through a coupling MIM and a series gate resistor Rg.
 *
-* Quiescent current: the gates are biased by a chain of scaled copies of the
-* output pair, xnd over xpd, fed with the 100 uA of ibias: the pair's gate-to-
-* gate voltage equals the chain's Vgs(xnd) + Vsg(xpd), so the pair carries
-* 8 x 100 uA = 0.8 mA nominal, from the trimmed current (R7). The output NMOS
-* sees 1.4-2.7 V of Vds against the chain diode's 0.7-1.0 V; with the kit's
-* drain-induced barrier lowering at L = 0.5 um that puts 0.66-0.90 mA in the
-* pair over the five corners (schematic, trim from the circuit's comparator).
+* Quiescent current: each gate is biased from a chain of 1/8 copies of the
+* output pair, xnd over xpd, that carries the 100 uA of ibias; the pair's
+* gate-to-gate voltage is the chain's Vgs(xnd) + Vsg(xpd), so the pair carries
+* 8 x 100 uA = 0.8 mA nominal, a ratio of the trimmed current (R7). The output
+* NMOS sees 1.8-2.7 V of Vds against its copy's 0.9-1.2 V (drain-induced
+* barrier lowering at L = 0.5 um), so the pair carries 0.88-1.07 mA over the
+* five corners. Under a +10 dBm drive the driver's supply current rises by
+* 0.1-0.2 mA (class AB).
 *
-* DC levels (five corners): nout = mid (the chain's middle) = Vsg(xpd) =
-* 0.88-1.18 V; ibias = 1.64-2.16 V, leaving pa_bias's feed PMOS (xmv1) at least
-* 0.6 V of Vsd at ss, 3.0 V, -40 C (Vdsat 0.2 V). The PMOS gate gp sits at gnd
-* (DC) and swings below it under drive; only the gate oxide sees that.
+* DC levels (five corners): nout = mid = Vsg(xpd) = 0.94-1.22 V;
+* ibias = mid + Vgs(xnd) = 1.85-2.43 V, which leaves pa_bias's feed PMOS (xmv1)
+* 0.35 V of Vsd at ss, 3.0 V, -40 C (its Vdsat 0.2 V). The PMOS gate gp
+* sits at gnd (DC) and swings below it under drive; only its oxide sees that.
+*
+* Wells: xpo and xpd each in an n-well tied to their source (no body effect);
+* the n-well to substrate junctions are the kit's pd2nw diode. The NMOS devices
+* sit on the substrate, body on gnd. An isolated p-well over deep n-well
+* (body = source) gave 0.15-0.45 dB more gain at 868 MHz (ff, 85 C) and
+* 0.25 V more headroom at ibias, but its p-well to deep n-well junction, as
+* the kit's pw2dn diode on nout and mid, slowed each RF transient from about
+* 1 minute to 1.5-10 minutes.
 *
 * Ports: rfin RF input; out to the stage gate g (through Cc2 and Rg here);
 *        vdd supply 3.0-3.6 V; gnd; ibias: 100 uA flows in from pa_bias
@@ -27,7 +35,7 @@
 *
 * Junction areas: multi-finger devices with fingers of 10 um, as in pa_bias:
 * ad = 0.145 W, as = 0.145 W + 0.29 W/nf, pd = W + 0.29 nf,
-* ps = W + 2 W/nf + 0.29 nf. Wells: pitch 1.2 um a finger, 3 um of well
+* ps = W + 2 W/nf + 0.29 nf. n-wells: pitch 1.2 um a finger, 3 um of well
 * around the fingers on every side.
 .subckt pa_driver rfin out vdd gnd ibias
 
@@ -38,10 +46,9 @@ xrin rfin gnd sky130_fd_pr__res_generic_po w=20 l=20.4
 
 * ---- coupling into the two follower gates: 7.3 pF MIM each ----
 * 4 units of 30 x 30 um (the kit generator's largest) on each gate: against
-* each gate's 0.1-0.2 pF of unbootstrapped capacitance (Cgd plus the part of
-* Cgs and Cgb the follower does not bootstrap) they lose about 0.2 dB; three
-* units lost 0.1 dB more at 868 MHz. Their series input capacitance sets S11 at
-* 930 MHz (-14.8 dB worst, ss, 85 C).
+* each gate's capacitance that the follower does not bootstrap (Cgd plus
+* part of Cgs, an estimated 0.1-0.2 pF); three units a gate gave 0.1-0.15 dB
+* less gain. Their series input capacitance sets S11 at 930 MHz.
 xccn1 gn rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccn2 gn rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccn3 gn rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -54,12 +61,13 @@ xccp4 gp rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * ---- gate bias: each gate from its chain node through 4 kohm ----
 * res_high_po w 1 um, l 12.3 um (325 ohm/sq plus heads): 4 kohm with 7.3 pF
 * is 30 ns, so the gates' DC is back within tens of ns of a tone starting;
-* the two 4 kohm in parallel across the 50 ohm input move S11 by < 0.1 dB.
+* the two 4 kohm (2 kohm in parallel) load the 50 ohm input by 2.5%.
 xrbn ibias gn gnd sky130_fd_pr__res_high_po w=1 l=12.3
 xrbp gp gnd gnd sky130_fd_pr__res_high_po w=1 l=12.3
 
 * ---- bias chain: 1/8 copies of the output pair (same 10 um fingers, L) ----
-* xnd: 6 fingers against xno's 48, body = source (isolated p-well, as xno);
+* xnd: 6 fingers against xno's 48, body on gnd as xno's, source at mid, which
+* sits where nout does, so both see the same body effect;
 * xpd: 9 fingers against xpo's 72, body = source (own n-well, as xpo).
 * 100 uA through both: ibias = mid + Vgs(xnd), mid = Vsg(xpd) above gnd.
 xnd ibias ibias mid gnd sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=81.74
@@ -70,28 +78,27 @@ xpd gnd gnd mid mid sky130_fd_pr__pfet_g5v0d10v5 w=90 l=0.5 nf=9 ad=13.05 as=15.
 xcdt1 ibias gnd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcdt2 ibias gnd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* ---- output pair, sources on nout, bodies on nout ----
-* xno: g5v0d10v5 W = 480 um (48 x 10 um), L = 0.5 um (minimum, least
-* capacitance for its gm), drain on vdd, in an isolated p-well over deep
-* n-well: at 0.8 mA gm 11-13 mS (gm/Id about 15) with no body effect. It
-* carries the positive half of the load current, up to about 5 mA peak.
+* ---- output pair, sources on nout ----
+* xno: g5v0d10v5 W = 480 um (48 x 10 um), L = 0.5 um (minimum: least
+* capacitance for its gm), drain on vdd: at its 0.9-1.1 mA, gm 14-17 mS
+* (gm/Id 13-20), body effect gmb 2.2-2.6 mS. It carries the positive half of
+* the load current, peaks of several mA. W = 640 um gave no more gain.
 xno vdd gn nout gnd sky130_fd_pr__nfet_g5v0d10v5 w=480 l=0.5 nf=48 ad=69.6 as=72.5 pd=493.9 ps=513.9
 * xpo: pfet_g5v0d10v5 W = 720 um (72 x 10 um), L = 0.5 um, drain on gnd, in
-* its own n-well: gm 10 mS at 0.8 mA. 1440 um gave 0.3 dB less gain and
-* 2 dB worse S11 (its gate capacitance on rfin); 720 um keeps the same gain.
+* its own n-well: gm 10.6-11.7 mS at 0.9-1.1 mA; it carries the negative half.
+* W = 1440 um gave no more gain and 2 dB worse S11 (-12.7 dB at ss, 85 C:
+* its gate capacitance on rfin); 960 um, the same gain as 720 um.
 xpo gnd gp nout nout sky130_fd_pr__pfet_g5v0d10v5 w=720 l=0.5 nf=72 ad=104.4 as=107.3 pd=740.9 ps=760.9
-* well junctions (the transistor models leave them out): the isolated p-wells
-* to their deep n-well on vdd, the n-wells to the substrate on gnd.
-* xno's p-well 63.6 x 16 um, xnd's 13.2 x 16 um; xpo's n-well 92.4 x 16 um,
-* xpd's 16.8 x 16 um.
+* n-well to substrate junctions (the transistor models leave them out):
+* xpo's n-well 92.4 x 16 um on nout, xpd's 16.8 x 16 um on mid.
 xnwn gnd nout sky130_fd_pr__model__parasitic__diode_pd2nw area=1478 perim=216.8
 xnwd gnd mid sky130_fd_pr__model__parasitic__diode_pd2nw area=268.8 perim=65.6
 
 * ---- output coupling and gate stopper ----
 * Cc2 18.2 pF (10 units of 30 x 30 um MIM) in series with the ~2 pF stage
 * gate: a 0.9 dB divider (9.1 pF lost 1.7 dB); the pair delivers the larger
-* gate current both ways. Cc2 does not slow the gate's DC under drive: nout
-* moves by 2 mV when a +10 dBm tone starts (ff, 85 C).
+* gate current both ways. nout moves by under 2 mV when a +10 dBm tone
+* starts (ff, 85 C), so Cc2 passes no slow step to the gate.
 xcc2a nout ocm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc2b nout ocm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc2c nout ocm sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -39,12 +39,23 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   gain flatness fails. The Iq target lowered to 10 and 8 mA (scratch, feed
   ratio only) gave 10.71% and 10.79%: the gain lost (1 and 2.2 dB) costs as
   much input power as the stage saves.
-- Fix: a complementary (class-AB) source follower, NMOS from vdd and PMOS to
-  gnd, each in its own well with body = source, gates AC-coupled from rfin and
-  biased by a 1/8 chain fed with the 100 uA of ibias: 0.8 mA standing, peaks
-  of several mA each way; Cc2 18.2 pF. At ff, 85 C: small-signal gain
-  10.7 dB, 0.04 dB of compression at +10 dBm, input 0.86 mW, supply 79.7 mW,
-  PAE 11.47% (scratch, schematic, with the settling changes of the bias).
+- Fix: a complementary (class-AB) source follower, NMOS from vdd (body on
+  gnd) and PMOS to gnd (own n-well, body = source), gates AC-coupled from rfin
+  and biased by a 1/8 chain fed with the 100 uA of ibias: 0.88-1.07 mA
+  standing over the corners (the output NMOS sees more drain voltage than its
+  copy), peaks of several mA each way; Cc2 18.2 pF. At ff, 85 C: small-signal
+  gain 10.7 dB, 0.04 dB of compression at +10 dBm, input 0.86 mW, supply
+  79.7 mW, PAE 11.47% (scratch benches, schematic core, bias as of the
+  settling changes); 11.30% on the extracted core.
+- An NMOS in an isolated p-well, with the kit's p-well-to-deep-n-well diode
+  modelled, made each RF transient 1.6 to 10 times slower and cost part of
+  the gain it won: the NMOS stays on the substrate (0.15-0.45 dB of gain).
+- A x12 chain gave 1.7 mA instead of 1.2 mA at ff, 85 C (drain-induced barrier
+  lowering at L 0.5 um): ratio 8. A 1440 um PMOS left S11 at -12.7 dB
+  (ss, 85 C): 720 um gives -15.75 dB at the same gain.
+- Open: pa_bias's driver feed (xmv1) keeps 0.35 V of Vsd at ss, -40 C
+  (it needs 0.2 V); Cc2 18.2 pF moves the gate's charge more when a tone
+  starts than the 9.1 pF the gate feed was first tuned for.
 
 ## The benches
 
