@@ -43,48 +43,47 @@ stage has the same bias at every corner.
 
 ## Results
 
-All figures below are from the schematic (transistors with junction areas and
-estimated wire loads; pa_core is not drawn yet, so rows that the specification
-holds on extracted transistors are shown on the schematic), worst over the five
-locked corners (tt; ss at 3.0 V, -40 and 85 C; ff at 3.6 V, -40 and 85 C), made
-by `signoff run signoff/pa.toml` in `bash .ci/run` on a clean clone, 2026-12-21,
-with the stock ngspice 45 (build/signoff/pa/spec/table.md; 19 minutes on 8 cores).
-Verdict of that run: every row that has its bench is met; the rows of the model
-and of the logic's flow are not built yet and stand on signoff/pending, with the
-layout, so the sign-off is SIGNOFF OPEN, not signed off.
+Figures below are from `bash .ci/run` on a clean clone of commit 0f4339b,
+2026-12-22 (`signoff run signoff/pa.toml`, build/signoff/pa/spec), with pa_core
+drawn and extracted (capacitance only) in every bench, the rest of the
+amplifier as schematic transistors; worst over the five locked corners (tt; ss
+at 3.0 V, -40 and 85 C; ff at 3.6 V, -40 and 85 C). Rows marked (*) had RF
+records that the three-window settling estimate does not yet pass at some
+corners (unsettled_figures > 0; signoff/pending, rf-settle-refusal): their
+figures may still be 0.03-0.04 dB from settled. The verdict is SIGNOFF OPEN at
+best, not signed off: the model, the logic's flow and their faults are not built,
+and the replica-ratio row of the drawn core is not met (signoff/pending).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| function_typ: +10 dBm at 868 MHz from power-up, logic calibrating | >= 10 dBm | 12.63 dBm | tt | schematic |
-| function: the same at every corner | >= 10 dBm | 11.08 dBm | ff_hot | schematic |
-| gain_flat_434: gain at +10 dBm against small-signal, 434 MHz | <= 1 dB | 0.47 dB | ss_cold | schematic (row asks extracted) |
-| gain_flat_895: the same at 895 MHz | <= 1 dB | 0.27 dB | ss_cold | schematic (row asks extracted) |
+| function_typ, function: +10 dBm at 868 MHz from power-up, logic calibrating | >= 10 dBm | 12.23 dBm | ff_hot | extracted core |
+| gain_flat_434 (*): gain at +10 dBm against small-signal, 434 MHz | <= 1 dB | 0.40 dB | ss_cold | extracted core |
+| gain_flat_895 (*): the same at 895 MHz | <= 1 dB | 0.18 dB | ss_cold | extracted core |
 | p1db_433band, p1db_868band: P1dB from the model | >= 8 dBm | not built | - | model (pending) |
-| pae: PAE at +10 dBm, 868 MHz | >= 10 % | 10.44 % | ff_hot | schematic (row asks extracted) |
-| imd3: two tones 860/880 MHz at 0 dBm each | <= -30 dBc | -43.6 dBc | ss_hot | schematic |
-| s11: input, 430-930 MHz | <= -10 dB | -17.0 dB | ss_hot | schematic (row asks extracted) |
-| rollet_k: least K, 10 MHz-5 GHz | > 1 | 29.2 | ff_cold | schematic (row asks extracted) |
-| iq_cal: Iq after calibration against 12 mA | <= 5 % | 0.82 % | ff_hot | schematic |
-| iq_cal_mismatch: 20 samples at tt, ss_cold, ff_hot | <= 5 % | 3.63 % | ss_cold, sample 7 | schematic |
-| iq_precal: Iq at the reset code (reported) | - | 23.8 % | ff_cold | schematic |
-| supply_power: all rails at +10 dBm, typical | <= 130 mW | 83.0 mW | tt | schematic |
-| pae_stretch: PAE at typical (model) | >= 20 % (stretch) | not built | - | model (pending) |
-| loop_pm: replica loop phase margin | >= 60 deg | 72.4 deg | ff_hot | schematic |
-| startup: supplies at 90% to Iq within 2% | <= 10 us | 6.48 us | ss_cold | schematic |
-| model_agree: model against transistors | <= 1 dB | not built | - | pending |
-| logic_bench, logic_reset: failures, unknowns after reset | 0, 0 | 0, 0 | RTL | Icarus |
+| pae (*): PAE at +10 dBm, 868 MHz | >= 10 % | 11.33 % | ff_hot | extracted core |
+| imd3 (*): two tones 860/880 MHz at 0 dBm each | <= -30 dBc | -49.1 dBc | tt | extracted core |
+| s11: input, 430-930 MHz | <= -10 dB | -15.7 dB | ss_hot | extracted core |
+| rollet_k: least K, 10 MHz-5 GHz | > 1 | 15.8 | ff_cold | extracted core |
+| supply_power (*): all rails at +10 dBm, typical | <= 130 mW | 78.8 mW | tt | extracted core |
+| loop_pm: replica loop phase margin | >= 60 deg | 73.6 deg | ff_hot | schematic (loop blocks) |
+| pae_stretch, model_agree: model rows | - | not built | - | model (pending) |
 | flow_setup, flow_hold, flow_drc | >= 0 ns, 0 | not built | - | pending |
+| replica_ratio (signoff/pa_core.toml): replica against main, 20 samples a corner | <= 3.4 % | 4.22 % | ff_cold, sample 2 | extracted core (pending) |
 
-Own rows (signoff/pa.toml): comparator decision 36.7 ns worst (<= 150 ns, at
-vcore 1.62 and 1.98 V); DAC up-shifter high 1.00 / low 3e-9 of vdd; DAC step at
-the major carry 0.98 LSB; final Iq of every power-up within 0.99% of 12 mA;
-peak nfet_01v8 voltages: gate 0.81 V (power-up) and 1.01 V (full drive), drain
-1.83 V, drain-gate 1.78 V (<= 1.98 V). Printed beside the rows (compress bench,
-schematic): small-signal gain 9.0-12.2 dB at 434 MHz and 9.4-12.9 dB at 895 MHz
-over the corners, short of the 11 and 13 dB budget lines (docs/design-notes.md);
-2nd harmonic at rfout with a 434 MHz tone -8.7 dBc worst (ss_cold), which falls
-in the 868 MHz band (design review R15: the system's filter must take it);
-drain minimum at +10 dBm 1.41 V (ss_cold, 434 MHz).
+The calibration, start-up and drift rows (iq_cal, iq_cal_mismatch, iq_precal,
+startup, iq_drift, iq_drift_mismatch) and the logic's rows run in the same CI
+run after the RF benches; their figures are in its table
+(build/signoff/pa/spec/table.md). Scratch runs of the same decks earlier in
+the work, on intermediate states of the circuit (before the class-AB driver),
+gave: iq_cal 0.45% (tt), iq_precal 3.0% (tt), startup 6.1-6.5 us (tt, ss_cold,
+ff_hot), iq_drift 0.93-2.19% (five corners). Printed beside the rows (compress bench, extracted core):
+small-signal gain 11.3-14.0 dB at 434 MHz and 11.3-14.2 dB at 895 MHz over the
+corners; 2nd harmonic at rfout with a 434 MHz tone -9.6 dBc worst (ss_cold),
+which falls in the 868 MHz band (design review R15: the system's filter must
+take it); drain minimum at +10 dBm 1.47 V (ss_cold, 434 MHz); stage current at
++10 dBm 21.8 mA (ss_hot, 434 MHz). The drawn core: 86.4 x 80.4 um, DRC and LVS
+clean, source-drop ratio error 0.094% (docs/img/pa_core_layout.png, drawn from
+the GDS that `make layout` builds).
 
 ## Using it: power-up and recalibration
 
