@@ -470,8 +470,14 @@ generators), each with its cause and fix.
   sigma of 1.4-2.2% (design review R6 estimated 1.1%). The single-instance
   replica of the schematic before drawing gives the same (1.41% sigma at tt),
   so the split into half-slices is not the cause.
+- And the whole chain: `bash .ci/run` on a clean clone with the extracted core
+  in every bench: the locked row iq_cal_mismatch reaches 6.61% (ss, -40 C,
+  sample 15), 5.59% (tt, sample 15) and 5.00% (ss, -40 C, sample 14) against
+  5%; it was 3.63% on the schematic core. The row fails: the drawn core does
+  not meet it yet.
 - Fix: none yet. Larger area (a wider replica at the same current density
   draws more feed current, about 0.45 points of PAE for 2 mA) or more overdrive
   both cost efficiency, and design review W5 keeps the replica at 100 um and
-  1 mA. The row stands on signoff/pending; the locked iq_cal_mismatch row,
-  which holds the whole calibrated chain, is the figure that carries it.
+  1 mA; with the driver's 2.2 mA saved, a replica of four half-slices at 2 mA
+  (sigma / 1.4) now fits the PAE budget and is the next step. The own row
+  replica_ratio stands on signoff/pending.
