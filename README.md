@@ -50,9 +50,10 @@ amplifier as schematic transistors; worst over the five locked corners (tt; ss
 at 3.0 V, -40 and 85 C; ff at 3.6 V, -40 and 85 C). Rows marked (*) had RF
 records that the three-window settling estimate does not yet pass at some
 corners (unsettled_figures > 0; signoff/pending, rf-settle-refusal): their
-figures may still be 0.03-0.04 dB from settled. The verdict is SIGNOFF OPEN at
-best, not signed off: the model, the logic's flow and their faults are not built,
-and the replica-ratio row of the drawn core is not met (signoff/pending).
+figures may still be 0.03-0.04 dB from settled. Not signed off: the locked
+row iq_cal_mismatch fails with the extracted core (below), and the model, the
+logic's flow and their faults are not built, and the replica-ratio row of the
+drawn core is not met (signoff/pending).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -65,14 +66,16 @@ and the replica-ratio row of the drawn core is not met (signoff/pending).
 | s11: input, 430-930 MHz | <= -10 dB | -15.7 dB | ss_hot | extracted core |
 | rollet_k: least K, 10 MHz-5 GHz | > 1 | 15.8 | ff_cold | extracted core |
 | supply_power (*): all rails at +10 dBm, typical | <= 130 mW | 78.8 mW | tt | extracted core |
+| iq_cal: Iq after calibration against 12 mA | <= 5 % | 1.15 % | ss_cold | extracted core |
+| iq_cal_mismatch: 20 samples at tt, ss_cold, ff_hot | <= 5 % | 6.61 % (fails) | ss_cold, sample 15 | extracted core |
+| iq_precal: Iq at the reset code (reported) | - | 14.8 % | ff_hot | extracted core |
 | loop_pm: replica loop phase margin | >= 60 deg | 73.6 deg | ff_hot | schematic (loop blocks) |
 | pae_stretch, model_agree: model rows | - | not built | - | model (pending) |
 | flow_setup, flow_hold, flow_drc | >= 0 ns, 0 | not built | - | pending |
 | replica_ratio (signoff/pa_core.toml): replica against main, 20 samples a corner | <= 3.4 % | 4.22 % | ff_cold, sample 2 | extracted core (pending) |
 
-The calibration, start-up and drift rows (iq_cal, iq_cal_mismatch, iq_precal,
-startup, iq_drift, iq_drift_mismatch) and the logic's rows run in the same CI
-run after the RF benches; their figures are in its table
+The start-up and drift rows (startup, iq_drift, iq_drift_mismatch) and the
+logic's rows run in the same CI run after these; their figures are in its table
 (build/signoff/pa/spec/table.md). Scratch runs of the same decks earlier in
 the work, on intermediate states of the circuit (before the class-AB driver),
 gave: iq_cal 0.45% (tt), iq_precal 3.0% (tt), startup 6.1-6.5 us (tt, ss_cold,
