@@ -66,9 +66,9 @@ drawn core is not met (signoff/pending).
 | s11: input, 430-930 MHz | <= -10 dB | -15.7 dB | ss_hot | extracted core |
 | rollet_k: least K, 10 MHz-5 GHz | > 1 | 15.8 | ff_cold | extracted core |
 | supply_power (*): all rails at +10 dBm, typical | <= 130 mW | 78.8 mW | tt | extracted core |
-| iq_cal: Iq after calibration against 12 mA | <= 5 % | 1.15 % | ss_cold | extracted core |
+| iq_cal: Iq after calibration against 12 mA | <= 5 % | 1.16 % | ss_hot | extracted core |
 | iq_cal_mismatch: 20 samples at tt, ss_cold, ff_hot | <= 5 % | 6.61 % (fails) | ss_cold, sample 15 | extracted core |
-| iq_precal: Iq at the reset code (reported) | - | 14.8 % | ff_hot | extracted core |
+| iq_precal: Iq at the reset code (reported) | - | 15.7 % | ss_hot | extracted core |
 | loop_pm: replica loop phase margin | >= 60 deg | 73.6 deg | ff_hot | schematic (loop blocks) |
 | pae_stretch, model_agree: model rows | - | not built | - | model (pending) |
 | flow_setup, flow_hold, flow_drc | >= 0 ns, 0 | not built | - | pending |
