@@ -9,12 +9,11 @@ FOLDER defaults to $SIGNOFF_DIR, the run's folder. Prints 'name = number' lines
 in the units of the specification's rows. Exits non-zero, printing nothing that
 looks like a figure, when a record is missing or cannot give its figure.
 
-Every RF figure is read over the last window of its record, and only from a
-settled record: the output power of each tone and the supply power (in dB) are
-also read over the two windows before it, and a record whose figure is more than
-0.02 dB from its settled value, by the estimate of rfmeas.settle_db, is refused
-(design review V1, W1). Not refused yet: such a record is counted in the
-figure unsettled_figures, printed with each RF bench, and its figures are still
+Every RF figure is read over the last window of its record: the output power of
+each tone and the supply power (in dB) are also read over the two windows before
+it, and a record whose figure is more than 0.02 dB from its settled value, by the
+estimate of rfmeas.settle_db, is to be refused (design review V1, W1). Not
+refused yet: such a record is counted in the figure unsettled_figures, printed with each RF bench, and its figures are still
 printed. At tt and the ss corners some 434 and 868 MHz records stand 0.03-0.04 dB
 from settled after 270 ns, a tail of 0.4-1.6 us under drive not found yet;
 refusing them would leave rows unmeasured that the bias must first earn
@@ -99,12 +98,24 @@ def need_three(t, span, name):
                              f"windows of {span:.4g} s")
 
 
+def estimate(t, figure, span, what, floor=m.SETTLE_FLOOR_DB):
+    """A figure(start, stop) over the last window of a record, with its settling
+    estimate: (value, distance from settled in dB, None), or (value, None, the
+    estimate's refusal) for a record that the estimate refuses, which is counted,
+    not refused yet (the module's docstring)."""
+    value = figure(t[-1] - span, t[-1])
+    try:
+        return value, m.settled_figure(t, figure, span, what, floor=floor)[1], None
+    except m.MeasureError as error:
+        return value, None, str(error)
+
+
 def rf_point(table, freq, harmonics=(1,), name="record"):
     """One drive level of a single-tone run: available input power, output
     power at each harmonic, power into rfin, supply power, the stage's current
-    (vddpa), drain minimum, all over the last window; output power, supply power
-    and stage current only from a settled record (refused otherwise), with
-    their estimated distances from settled in dB ("settle")."""
+    (vddpa), drain minimum, all over the last window; for output power, supply
+    power and stage current also their estimated distances from settled in dB
+    ("settle") or the estimate's refusals ("unsettled")."""
     t = table["time"]
     periods = PERIODS[freq]
     stop, span = t[-1], periods / freq
@@ -122,11 +133,11 @@ def rf_point(table, freq, harmonics=(1,), name="record"):
     what = {"pout": "output power", "pdc": "supply power", "istage": "stage current"}
     last = {}
     for key, figure in figures.items():
-        last[key] = figure(stop - span, stop)
-        try:
-            _, settle[key] = m.settled_figure(t, figure, span, f"{name}: {what[key]}")
-        except m.MeasureError as error:      # kept, and raised if a figure reads this record
-            unsettled.append(str(error))
+        last[key], left, refusal = estimate(t, figure, span, f"{name}: {what[key]}")
+        if refusal is None:
+            settle[key] = left
+        else:
+            unsettled.append(refusal)
     pout, pdc_db, istage_db = last["pout"], last["pdc"], last["istage"]
     return {
         "avail_dbm": m.dbm(abs(source) / 2, Z0),               # open-circuit EMF into a matched load
@@ -218,13 +229,13 @@ def imd3(folder):
         t, v = table["time"], m.column(table, "v(rfout)")
         need_three(t, IMD3_SPAN, name)
         power, settle, unsettled = [], [], []
-        for f in tones:                                  # each tone only from a settled record
-            figure = tone_dbm(t, v, f)
-            power.append(figure(t[-1] - IMD3_SPAN, t[-1]))
-            try:
-                settle.append(abs(m.settled_figure(t, figure, IMD3_SPAN, f"{name}: tone at {f / 1e6:g} MHz")[1]))
-            except m.MeasureError as error:
-                unsettled.append(str(error))
+        for f in tones:                                  # each tone with its settling estimate
+            value, left, refusal = estimate(t, tone_dbm(t, v, f), IMD3_SPAN, f"{name}: tone at {f / 1e6:g} MHz")
+            power.append(value)
+            if refusal is None:
+                settle.append(abs(left))
+            else:
+                unsettled.append(refusal)
         power += [m.dbm(abs(m.phasor(t, v, f, t[-1], span=IMD3_SPAN)), Z0) for f in products]
         rows.append({"power": power, "settle": dict(enumerate(settle)), "unsettled": unsettled})
     rows.sort(key=lambda row: min(row["power"][0], row["power"][1]))
@@ -275,14 +286,16 @@ def system(folder):
     done = m.column(table, "v(done)")
     if np.interp(start, t, done) < 0.5 * np.interp(start, t, vcore):
         raise m.MeasureError("system: done is not high in the measured window: the amplifier never released")
-    figure = tone_dbm(t, m.column(table, "v(rfout)"), F_PAE)
     need_three(t, span, "system")
-    try:
-        pout, left = m.settled_figure(t, figure, span, "system: output power", floor=m.settle_floor(span))
-        return {"pout_dbm": pout, "settle_db": abs(left), "unsettled_figures": 0}
-    except m.MeasureError as error:             # counted, not refused yet (the docstring)
-        print(f"post.py: not settled: {error}", file=sys.stderr)
-        return {"pout_dbm": figure(t[-1] - span, t[-1]), "settle_db": 0.0, "unsettled_figures": 1}
+    point = {"settle": {}, "unsettled": []}
+    pout, left, refusal = estimate(t, tone_dbm(t, m.column(table, "v(rfout)"), F_PAE), span,
+                                   "system: output power", floor=m.settle_floor(span))
+    if refusal is None:
+        point["settle"]["pout"] = left
+    else:
+        point["unsettled"].append(refusal)
+    worst, count = settled([point])
+    return {"pout_dbm": pout, "settle_db": worst, "unsettled_figures": count}
 
 
 def code_of(table, when):
