@@ -3,10 +3,11 @@
 * 2.2 V (pa_bias's vcas, 2.07-2.34 V over the corners); the main drain at
 * vdd - 0.25 V (the supply less the coil's DC drop), the replica drain at
 * vdd - 1.2 V (vref). The quiescent point is where the main carries 12 mA.
-* Figures: ratio = I_main / (12 I_rep), and ratio_err_pct, the error of the
-* calibrated Iq that the replica gives: pa_bias feeds the replica 49 units
-* against the comparator's 50, so Iq = I_main x 49 / (12 x 50 x I_rep) of
-* its target; printed as |that - 1| x 100.
+* Figures: ratio = I_main / (6 I_rep) (main 24 units, replica 4: N = 6),
+* and ratio_err_pct, the error of the calibrated Iq that the replica gives:
+* pa_bias feeds the replica 98 units of I_b against the comparator's 100
+* (the same 2% short as 49 against 50), so Iq = I_main x 98 /
+* (6 x 100 x I_rep) of its target; printed as |that - 1| x 100.
 .include ../spice/pa_core.spice
 vgg gg 0 0.75
 vcs vcas 0 2.2
@@ -20,8 +21,8 @@ let irep = -i(vdr)
 meas dc vq when imain=12m
 meas dc im find imain at=vq
 meas dc ir find irep at=vq
-let ratio = im/(12*ir)
-let ratio_err_pct = abs(im*49/(12*50*ir) - 1)*100
+let ratio = im/(6*ir)
+let ratio_err_pct = abs(im*98/(6*100*ir) - 1)*100
 let vq_v = vq
 print vq_v ratio ratio_err_pct
 .endc

@@ -73,14 +73,18 @@ if iq_cal_ma > 24
   echo "Error: drift: released operating point with twice the stage's current"
   let fail = 1
 end
-* ---- code held: temperature sweeps at 3.0 and 3.6 V, 5 C steps (26 points) ----
+* ---- code held: temperature sweeps at 3.0 and 3.6 V, 12.5 C steps (11 points) ----
+* Each point of a temperature sweep converges from scratch (gmin stepping,
+* about 1 s a point): 5 C steps took 49 of a run's 92 s. At tt the two agree:
+* iq_drift_pct 1.4281% both, iq_span_pct 0.9043% (5 C) and 0.9018% (12.5 C);
+* Iq over temperature is a bow with both extremes near the ends.
 let iqmax = iq_cal_ma
 let iqmin = iq_cal_ma
 foreach vs 3.0 3.6
   alter vsdd dc = $vs
   alter vsddpa dc = $vs
   let n = 0
-  dc temp -40 85 5
+  dc temp -40 85 12.5
   let iq = -i(vsddpa)*1e3
   let n = length(iq)
   let hi = vecmax(iq)
@@ -90,7 +94,7 @@ foreach vs 3.0 3.6
   let n = {$p}.n
   let hi = {$p}.hi
   let lo = {$p}.lo
-  if n < 26
+  if n < 11
     echo "Error: drift: temperature sweep at $vs V stopped short"
     let fail = 1
   else

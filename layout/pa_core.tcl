@@ -7,23 +7,30 @@
 # Floorplan (design review W3, the architecture's Budgets):
 #   one unit = a half-slice: nfet_01v8 50/0.15 (4 fingers of 12.5 um) under a
 #   nfet_g5v0d10v5 50/0.5 cascode (4 x 12.5 um), each in the generator's guard
-#   ring; main = 24 units, replica = 2, dummies at both ends of each row.
-#   Two rows of 15 columns (5.1 um pitch): dummy, 6 main, replica, 6 main,
-#   dummy. Row 0 is flipped so that the nfet_01v8 halves of both rows face
-#   the middle channel;
-#   the replica units sit in the centre column of both rows, so the replica's
-#   centroid is the array's centre (common-centroid with the main).
+#   ring; main = 24 units (12 mA), replica = 4 (2 mA, N = 6), every unit
+#   0.5 mA; dummies at both ends of each row.
+#   Two rows of 16 columns (5.1 um pitch): dummy, 6 main, replica, replica,
+#   6 main, dummy. Row 0 is flipped so that the nfet_01v8 halves of both rows
+#   face the middle channel;
+#   the replica units fill the two centre columns of both rows, so each row
+#   is mirror-symmetric about the array's centre and the replica's centroid
+#   is the array's centre (common-centroid with the main).
 #     top channel:    vcas (met2), drain (met3) of row 1
 #     row 1:          cascodes above, nfet_01v8 below
-#     middle channel: g (met2), one met3 source bar a column, via stack to the
-#                     met5 ground sheet (over the channel and both rows'
-#                     nfet_01v8 halves); the replica column's stack is the
-#                     common ground point (gnd label)
+#     middle channel: g (met2), one met3 source bar a column with its via3
+#                     to a met4 pad; each main column's pad reaches the met5
+#                     ground sheet (over the channel and both rows'
+#                     nfet_01v8 halves) through its own via4; the two replica
+#                     columns' pads are one met4 strap whose via4 area,
+#                     between them, is the common ground point (gnd label)
 #     row 0:          nfet_01v8 above, cascodes below (flipped)
 #     bottom channel: vcas (met2), drain (met3) of row 0
 #   Right side: drain strap (met3) and vcas strap (met2) join the two rows.
-# Kelvin source: each column's source bar reaches the met5 sheet through its
-# own via stack; the replica column's stack lands on the sheet at the ground
+#   Replica drain: met4 stubs over both rows' replica cascodes, joined by a
+#   met4 line that crosses the middle channel left of the replica strap.
+# Kelvin source: each column's source bar reaches the met4 level through its
+# own via3; the main columns go on to the met5 sheet, the replica's two
+# columns only through their own met4 strap and its via4 at the ground
 # point, so the replica's source shares no metal with the main's return.
 # The guard rings reach gnd by metal only through the dummies.
 
@@ -31,8 +38,8 @@ set pdk_units 200            ;# Magic internal units per um in this kit
 
 # ---- sizes (um) ----
 set P    5.1                 ;# column pitch: guard-ring taps 0.31 apart, hvntm 1.3 apart
-set NCOL 15                  ;# 13 active columns + 2 dummy columns
-set CREP 7                   ;# the replica's column (the centre)
+set NCOL 16                  ;# 14 active columns + 2 dummy columns
+set REPC {7 8}               ;# the replica's columns: the centre pair
 set WF   12.5                ;# finger width, both devices
 set NF   4                   ;# fingers a device: 4 x 12.5 = 50 um
 set YL   7.245               ;# nfet_01v8 centre in the unit
@@ -164,40 +171,55 @@ for {set c 0} {$c < $NCOL} {incr c} {
 set CL [expr {[xc 0] - 2.0}]                    ;# left of the array's metal
 set CR [expr {[xc [expr {$NCOL - 1}]] + 2.0}]   ;# right
 
-# ---- middle channel: per column a met3 source bar and its via stack ----
+# ---- middle channel: per column a met3 source bar, its via3 and met4 pad;
+# a main column's pad goes on to the met5 sheet through its own via4 ----
 for {set c 0} {$c < $NCOL} {incr c} {
     set x [xc $c]
     rect m3 [expr {$x - 2.0}] $YM0 [expr {$x - 0.3}] $YM1
     via 3 [expr {$x - 1.9}] [expr {$YM0 + 0.3}] [expr {$x - 0.4}] [expr {$YM1 - 0.3}]
     rect m4 [expr {$x - 1.95}] [expr {$YM0 + 0.25}] [expr {$x - 0.35}] [expr {$YM1 - 0.25}]
-    via 4 [expr {$x - 1.85}] [expr {$YM0 + 0.4}] [expr {$x - 0.45}] [expr {$YM1 - 0.4}]
+    if {$c ni $REPC} {
+        via 4 [expr {$x - 1.85}] [expr {$YM0 + 0.4}] [expr {$x - 0.45}] [expr {$YM1 - 0.4}]
+    }
 }
+# the replica's own strap: its two columns' met4 pads as one plate, and one
+# via4 area between them, twice a main column's (2 x 3 cuts for its 2 mA, the
+# same drop as a main column's 3 cuts at 1 mA). Its centre is the centre of
+# the column stacks (the array's centre less the bars' 1.15 um offset), so
+# the main's met5 paths to it are the same on both sides: the ground point.
+set xa [xc [lindex $REPC 0]]
+set xb [xc [lindex $REPC 1]]
+set xg [expr {($xa + $xb) / 2.0 - 1.15}]
+set WG4 3.0                                    ;# via4 area width: 2 cuts of 0.8 um
+rect m4 [expr {$xa - 1.95}] [expr {$YM0 + 0.25}] [expr {$xb - 0.35}] [expr {$YM1 - 0.25}]
+via 4 [expr {$xg - $WG4 / 2.0}] [expr {$YM0 + 0.4}] [expr {$xg + $WG4 / 2.0}] [expr {$YM1 - 0.4}]
 # met5 ground sheet over the channel and the nfet_01v8 halves of both rows
 set M5Y0 [expr {$YM0 - 13.5}]
 set M5Y1 [expr {$YM1 + 13.5}]
 rect m5 $CL $M5Y0 $CR $M5Y1
-set xr [xc $CREP]
-lab gnd m5 [expr {$xr - 1.85}] [expr {$YM0 + 0.4}] [expr {$xr - 0.45}] [expr {$YM1 - 0.4}]
+lab gnd m5 [expr {$xg - $WG4 / 2.0}] [expr {$YM0 + 0.4}] [expr {$xg + $WG4 / 2.0}] [expr {$YM1 - 0.4}]
 
-# g bus (met2) through the middle channel; at the replica column it drops
-# to a metal1 bridge under the replica's own gate line
+# g bus (met2) through the middle channel; across the replica's two columns
+# it drops to a metal1 bridge under the replica's own gate lines (rep_g,
+# met2, joined between the two columns at the bus's height)
 set gy0 [expr {$YM0 + 2.6}]
 set gy1 [expr {$YM0 + 3.4}]
-rect m2 [expr {$X0 - 3.0}] $gy0 [expr {$xr - 1.0}] $gy1
-rect m2 [expr {$xr + 1.0}] $gy0 [expr {[xc 13] + 0.5}] $gy1
-via 1 [expr {$xr - 1.6}] [expr {$gy0 + 0.27}] [expr {$xr - 1.1}] [expr {$gy1 - 0.27}]
-via 1 [expr {$xr + 1.1}] [expr {$gy0 + 0.27}] [expr {$xr + 1.6}] [expr {$gy1 - 0.27}]
-rect m1 [expr {$xr - 1.65}] [expr {$gy0 + 0.2}] [expr {$xr + 1.65}] [expr {$gy1 - 0.2}]
+rect m2 [expr {$X0 - 3.0}] $gy0 [expr {$xa - 1.0}] $gy1
+rect m2 [expr {$xb + 1.0}] $gy0 [expr {[xc [expr {$NCOL - 2}]] + 0.5}] $gy1
+via 1 [expr {$xa - 1.6}] [expr {$gy0 + 0.27}] [expr {$xa - 1.1}] [expr {$gy1 - 0.27}]
+via 1 [expr {$xb + 1.1}] [expr {$gy0 + 0.27}] [expr {$xb + 1.6}] [expr {$gy1 - 0.27}]
+rect m1 [expr {$xa - 1.65}] [expr {$gy0 + 0.2}] [expr {$xb + 1.65}] [expr {$gy1 - 0.2}]
+rect m2 [expr {$xa - 0.2}] $gy0 [expr {$xb + 0.2}] $gy1     ;# rep_g: the two replica columns joined
 lab g m2 [expr {$X0 - 3.0}] $gy0 [expr {$X0 - 2.2}] $gy1
 for {set c 1} {$c < $NCOL - 1} {incr c} {
     set x [xc $c]
-    if {$c == $CREP} {
-        rect m2 [expr {$x - 0.2}] $YM0 [expr {$x + 0.2}] $YM1    ;# rep_g joins both replica gates
-        lab rep_g m2 [expr {$x - 0.2}] [expr {$YM0 + 0.5}] [expr {$x + 0.2}] [expr {$YM0 + 1.5}]
+    if {$c in $REPC} {
+        rect m2 [expr {$x - 0.2}] $YM0 [expr {$x + 0.2}] $YM1    ;# rep_g: both rows' replica gates
     } else {
         rect m2 [expr {$x - 0.2}] $YM0 [expr {$x + 0.2}] $YM1    ;# both rows' gates onto g
     }
 }
+lab rep_g m2 [expr {$xa - 0.2}] [expr {$YM0 + 0.5}] [expr {$xa + 0.2}] [expr {$YM0 + 1.5}]
 
 # ---- outer channels: vcas (met2) and drain (met3) of each row ----
 set XS [expr {$CR + $MARG + 0.25}]            ;# drain strap, met3
@@ -216,7 +238,7 @@ foreach r {0 1} {
     }
     # main drains onto the drain bus; the replica's drain stays off it
     for {set c 1} {$c < $NCOL - 1} {incr c} {
-        if {$c == $CREP} continue
+        if {$c in $REPC} continue
         set x [xc $c]
         rect m3 [expr {$x - 2.0}] [expr {min($e,$d1)}] [expr {$x - 0.3}] [expr {max($e,$d1)}]
     }
@@ -229,17 +251,26 @@ set ymid [expr {($YM0 + $YM1) / 2.0}]
 lab drain m3 $XS [expr {$ymid - 1.0}] [expr {$XS + $WDR}] [expr {$ymid + 1.0}]
 lab vcas m2 $XV [expr {$ymid - 1.0}] [expr {$XV + 1.0}] [expr {$ymid + 1.0}]
 
-# ---- replica drain: via3 on both replica drain stripes, met4 line between ----
+# ---- replica drain: in each row a met4 stub with via3 on both replica
+# drain stripes; a met4 line joins the stubs, crossing the middle channel
+# 0.45 um left of the replica strap (wide-metal spacing 0.4), mostly over
+# the gap between columns 6 and 7, so that it overlaps little of column
+# 6's inner nodes; 1.0 um wide for 2 mA ----
 set yr 25.3
+set WRD 1.0
+set xd1 [expr {$xa - 2.4}]; set xd0 [expr {$xd1 - $WRD}]
 foreach r {0 1} {
     set y [uy $r $yr]
-    via 3 [expr {$xr - 1.9}] [expr {$y - 0.3}] [expr {$xr - 0.4}] [expr {$y + 0.3}]
-    rect m4 [expr {$xr - 1.95}] [expr {$y - 0.35}] [expr {$xr + 1.6}] [expr {$y + 0.35}]
+    foreach c $REPC {
+        set x [xc $c]
+        via 3 [expr {$x - 1.9}] [expr {$y - 0.3}] [expr {$x - 0.4}] [expr {$y + 0.3}]
+    }
+    rect m4 $xd0 [expr {$y - 0.35}] [expr {$xb - 0.35}] [expr {$y + 0.35}]
 }
-rect m4 [expr {$xr + 0.4}] [expr {[uy 0 $yr] - 0.35}] [expr {$xr + 1.6}] [expr {[uy 1 $yr] + 0.35}]
-lab rep_d m4 [expr {$xr + 0.4}] [expr {$ymid - 1.0}] [expr {$xr + 1.6}] [expr {$ymid + 1.0}]
+rect m4 $xd0 [expr {[uy 0 $yr] - 0.35}] $xd1 [expr {[uy 1 $yr] + 0.35}]
+lab rep_d m4 $xd0 [expr {$ymid - 1.0}] $xd1 [expr {$ymid + 1.0}]
 
-# ---- dummies (columns 0 and 14): every terminal to gnd ----
+# ---- dummies (columns 0 and 15): every terminal to gnd ----
 foreach c [list 0 [expr {$NCOL - 1}]] {
     set x [xc $c]
     foreach r {0 1} {
@@ -259,12 +290,16 @@ foreach c [list 0 [expr {$NCOL - 1}]] {
     }
 }
 # ---- names of the units' inner nodes, as in the schematic (s1..s24 main,
-# rs and rs2 replica), so that probes of the extracted core find them ----
+# rs rs2 rs3 rs4 replica, row 0 then row 1, left to right), so that probes
+# of the extracted core find them ----
 set k 0
+set repnames {rs rs2 rs3 rs4}
+set kr 0
 foreach r {0 1} {
     for {set c 1} {$c < $NCOL - 1} {incr c} {
-        if {$c == $CREP} {
-            set name [expr {$r == 0 ? "rs" : "rs2"}]
+        if {$c in $REPC} {
+            set name [lindex $repnames $kr]
+            incr kr
         } else {
             set name s[incr k]
         }
@@ -296,19 +331,95 @@ cd ../..
 # ======================================================================
 # Source paths to the ground point, from the drawn widths and lengths.
 # Sheet and via resistances: the kit's technology LEF (sky130_fd_sc_hd,
-# nominal): met3 0.047, met5 0.0285 ohm/sq; via2 3.41, via3 3.41,
-# via4 0.38 ohm a cut. Cuts a via area holds: Magic's GDS rules for the
-# kit (border, size, spacing in um): via2 0.04 0.2 0.2, via3 0.06 0.2 0.2,
-# via4 0.19 0.8 0.8. Each unit (main or replica) carries Iq/24 = 0.5 mA;
-# everything up to its column's via stack is the same drawing in every
-# column, so only the met5 sheet between a main column and the ground point
-# separates the main's source from the replica's.
+# nominal): met3 0.047, met4 0.047, met5 0.0285 ohm/sq; via2 3.41, via3
+# 3.41, via4 0.38 ohm a cut. Cuts a via area holds: Magic's GDS rules for
+# the kit (border, size, spacing in um): via2 0.04 0.2 0.2, via3 0.06 0.2
+# 0.2, via4 0.19 0.8 0.8. Each unit (main or replica) carries Iq/24 =
+# 0.5 mA: the main 12 mA, the replica 2 mA. Everything up to a column's
+# via3 is the same drawing in every column (1-D paths along stripes and
+# bars). Beyond it, a main column goes through its own via4 (3 cuts, 1 mA)
+# and the met5 sheet to the ground point; a replica column through the
+# replica's met4 strap and the strap's via4 (6 cuts, 2 mA), which lands at
+# the ground point. Sheet and strap are solved in two dimensions below.
 # ======================================================================
-set RM3 0.047; set RM5 0.0285; set RV2 3.41; set RV3 3.41; set RV4 0.38
+# A sheet's drop, from its equation: a rectangle Lx x Ly um of Rs ohm/sq
+# with insulating edges, each box {x0 y0 x1 y1 I} (um from the sheet's
+# corner) taking its current I (A, + into the sheet, the sum zero) evenly
+# over its area A. The potential solves lap(phi) = -Rs s as a cosine
+# series (k_m = m pi / Lx, k_n = n pi / Ly, e_0 = 1, e_>0 = 2):
+#   phi(x,y) = Rs / (Lx Ly) sum e_m e_n S_mn / (k_m^2 + k_n^2) cos(k_m x) cos(k_n y)
+#   S_mn = sum_i I_i / A_i X_i(m) Y_i(n), X_i(m) = int cos(k_m x) dx over box i
+# and a box's mean potential is the same sum against X_j(m) Y_j(n) / A_j.
+# Returns the boxes' mean potentials (V). A sink spread evenly over its box
+# reads a little higher than an equipotential one would. Modes: 400 x 100
+# on the met5 sheet and 100 x 100 on the met4 strap agree with twice as
+# many within 0.1 uV.
+proc cosint {k a b} {
+    if {$k == 0.0} { return [expr {$b - $a}] }
+    return [expr {(sin($k * $b) - sin($k * $a)) / $k}]
+}
+proc sheet_means {Lx Ly Rs boxes M N} {
+    set pi 3.141592653589793
+    set nb [llength $boxes]
+    set V [lrepeat $nb 0.0]
+    for {set n 0} {$n <= $N} {incr n} {
+        set kn [expr {$n * $pi / $Ly}]
+        set Y($n) {}
+        foreach b $boxes { lappend Y($n) [cosint $kn [lindex $b 1] [lindex $b 3]] }
+    }
+    for {set m 0} {$m <= $M} {incr m} {
+        set km [expr {$m * $pi / $Lx}]
+        set X {}; set q {}
+        foreach b $boxes {
+            lassign $b x0 y0 x1 y1 I
+            lappend X [cosint $km $x0 $x1]
+            lappend q [expr {$I / (($x1 - $x0) * ($y1 - $y0))}]
+        }
+        for {set n 0} {$n <= $N} {incr n} {
+            if {$m == 0 && $n == 0} continue
+            set kn [expr {$n * $pi / $Ly}]
+            set S 0.0
+            foreach qi $q xi $X yi $Y($n) { set S [expr {$S + $qi * $xi * $yi}] }
+            set f [expr {($m ? 2 : 1) * ($n ? 2 : 1) * $S / ($km * $km + $kn * $kn)}]
+            set j 0
+            foreach xj $X yj $Y($n) b $boxes {
+                lassign $b x0 y0 x1 y1
+                lset V $j [expr {[lindex $V $j] + $f * $xj * $yj / (($x1 - $x0) * ($y1 - $y0))}]
+                incr j
+            }
+        }
+    }
+    set out {}
+    foreach v $V { lappend out [expr {$Rs * $v / ($Lx * $Ly)}] }
+    return $out
+}
+
+# Known answer, before the series is trusted: a strip Lx x Ly that takes
+# I in evenly over [0, a] and gives it out over [Lx - a, Lx], each across
+# its whole width, has a mean drop of Rs I (Lx - 4 a / 3) / Ly; the strip
+# is solved lying along x and along y (the two mode sums), within 1%.
+foreach {Lx Ly a} {20.0 5.0 2.0} {
+    set want [expr {0.05 * 1e-3 * ($Lx - 4.0 * $a / 3.0) / $Ly}]
+    set vx [sheet_means $Lx $Ly 0.05 [list [list 0 0 $a $Ly 1e-3] \
+               [list [expr {$Lx - $a}] 0 $Lx $Ly -1e-3]] 200 20]
+    set vy [sheet_means $Ly $Lx 0.05 [list [list 0 0 $Ly $a 1e-3] \
+               [list 0 [expr {$Lx - $a}] $Ly $Lx -1e-3]] 20 200]
+    foreach v [list $vx $vy] {
+        set got [expr {[lindex $v 0] - [lindex $v 1]}]
+        if {abs($got / $want - 1.0) > 0.01} {
+            puts stderr [format "pa_core: sheet series gives %.4g V for a strip of known drop %.4g V" $got $want]
+            exit 1
+        }
+    }
+}
+
+set RM3 0.047; set RM4 0.047; set RM5 0.0285; set RV2 3.41; set RV3 3.41; set RV4 0.38
 proc cuts {len border size sep} {
     return [expr {int(floor(($len - 2.0 * $border + $sep) / ($size + $sep) + 1e-9))}]
 }
 set IU [expr {12e-3 / 24.0}]
+set NREP [expr {2 * [llength $REPC]}]          ;# replica units
+set IREP [expr {$NREP * $IU}]
 # unit: two met2 source bars, each through its via2 area (1.5 x 1.4 um)
 # into the 1.7 um met3 stripe, 2.1 and 8.3 um from the channel edge
 set n2 [expr {[cuts 1.5 0.04 0.2 0.2] * [cuts 1.4 0.04 0.2 0.2]}]
@@ -317,40 +428,68 @@ set rs_b [expr {$RM3 * (8.3 - 2.1) / 1.7}]
 set vunit [expr {($IU * $rs_a + 0.5 * $IU * $RV2 / $n2) * 0.5 \
                + ($IU * $rs_a + 0.5 * $IU * $rs_b + 0.5 * $IU * $RV2 / $n2) * 0.5}]
 # column: met3 bar across the channel (each row's unit current over a
-# quarter of its length), via3 and via4 areas to the met5 sheet
+# quarter of its length), its via3 area; a main column's via4 area
 set n3 [expr {[cuts 1.5 0.06 0.2 0.2] * [cuts [expr {$CHM - 0.6}] 0.06 0.2 0.2]}]
 set n4 [expr {[cuts 1.4 0.19 0.8 0.8] * [cuts [expr {$CHM - 0.8}] 0.19 0.8 0.8]}]
 set rbar [expr {$RM3 * ($CHM / 4.0) / 1.7}]
-set vcol [expr {$IU * $rbar + 2 * $IU * ($RV3 / $n3 + $RV4 / $n4)}]
-# met5 sheet: 1-D ladder from each main column to the replica's column
-set wm5 [expr {$M5Y1 - $M5Y0}]
-set rseg [expr {$RM5 * $P / $wm5}]
-set nside [expr {$CREP - 1}]
-set vsum 0.0; set v 0.0
-for {set j 1} {$j <= $nside} {incr j} {
-    set v [expr {$v + ($nside - $j + 1) * 2 * $IU * $rseg}]
-    set vsum [expr {$vsum + $v}]
+set v3 [expr {$IU * $rbar + 2 * $IU * $RV3 / $n3}]
+set vcol [expr {$v3 + 2 * $IU * $RV4 / $n4}]
+# replica strap (met4 plate): each column's via3 area takes in 1 mA, the
+# via4 area gives out the replica's 2 mA
+set n4r [expr {[cuts $WG4 0.19 0.8 0.8] * [cuts [expr {$CHM - 0.8}] 0.19 0.8 0.8]}]
+set px0 [expr {$xa - 1.95}]; set px1 [expr {$xb - 0.35}]
+set py0 [expr {$YM0 + 0.25}]; set py1 [expr {$YM1 - 0.25}]
+set boxes {}
+foreach x [list $xa $xb] {
+    lappend boxes [list [expr {$x - 1.9 - $px0}] [expr {$YM0 + 0.3 - $py0}] \
+                        [expr {$x - 0.4 - $px0}] [expr {$YM1 - 0.3 - $py0}] [expr {2 * $IU}]]
 }
-set vlat [expr {$vsum / $nside}]
+lappend boxes [list [expr {$xg - $WG4 / 2.0 - $px0}] [expr {$YM0 + 0.4 - $py0}] \
+                    [expr {$xg + $WG4 / 2.0 - $px0}] [expr {$YM1 - 0.4 - $py0}] [expr {-$IREP}]]
+set Vs [sheet_means [expr {$px1 - $px0}] [expr {$py1 - $py0}] $RM4 $boxes 100 100]
+set vstrap [expr {([lindex $Vs 0] + [lindex $Vs 1]) / 2.0 - [lindex $Vs 2]}]
+set vrcol [expr {$v3 + $vstrap + $IREP * $RV4 / $n4r}]
+# met5 sheet: each main column's via4 area takes in its 1 mA, the ground
+# point (the replica strap's via4 area) gives out the main's 12 mA; the
+# main's drop is the mean over its columns (each carries the same current)
+set wm5 [expr {$M5Y1 - $M5Y0}]
+set boxes {}
+set nmain 0
+for {set c 1} {$c < $NCOL - 1} {incr c} {
+    if {$c in $REPC} continue
+    set x [xc $c]
+    lappend boxes [list [expr {$x - 1.85 - $CL}] [expr {$YM0 + 0.4 - $M5Y0}] \
+                        [expr {$x - 0.45 - $CL}] [expr {$YM1 - 0.4 - $M5Y0}] [expr {2 * $IU}]]
+    incr nmain
+}
+lappend boxes [list [expr {$xg - $WG4 / 2.0 - $CL}] [expr {$YM0 + 0.4 - $M5Y0}] \
+                    [expr {$xg + $WG4 / 2.0 - $CL}] [expr {$YM1 - 0.4 - $M5Y0}] [expr {-$nmain * 2 * $IU}]]
+set Vm [sheet_means [expr {$CR - $CL}] $wm5 $RM5 $boxes 400 100]
+set vgp [lindex $Vm end]
+set vsum 0.0
+foreach v [lrange $Vm 0 end-1] { set vsum [expr {$vsum + $v - $vgp}] }
+set vlat [expr {$vsum / $nmain}]
 set vmain [expr {$vunit + $vcol + $vlat}]
-set vrep  [expr {$vunit + $vcol}]
+set vrep  [expr {$vunit + $vrcol}]
 set rmain [expr {$vmain / 12e-3}]
-set rrep  [expr {$vrep / 1e-3}]
-set err [expr {14.0 * ($vmain - $vrep) * 100.0}]
+set rrep  [expr {$vrep / $IREP}]
+set err [expr {14.0 * abs($vmain - $vrep) * 100.0}]
 puts [format "source path, main:    %.2f mohm to the ground point at 12 mA (%.1f uV; met5 sheet %.1f uV of it)" \
     [expr {$rmain * 1e3}] [expr {$vmain * 1e6}] [expr {$vlat * 1e6}]]
-puts [format "source path, replica: %.2f mohm to the ground point at 1 mA (%.1f uV), own strap" \
-    [expr {$rrep * 1e3}] [expr {$vrep * 1e6}]]
-puts [format "  a unit %.1f uV, its column %.1f uV (via2 %d, via3 %d, via4 %d cuts); met5 sheet %.1f um wide, %.2f mohm a column" \
-    [expr {$vunit * 1e6}] [expr {$vcol * 1e6}] $n2 $n3 $n4 $wm5 [expr {$rseg * 1e3}]]
+puts [format "source path, replica: %.2f mohm to the ground point at %.0f mA (%.1f uV; met4 strap %.1f uV of it), own strap" \
+    [expr {$rrep * 1e3}] [expr {$IREP * 1e3}] [expr {$vrep * 1e6}] [expr {$vstrap * 1e6}]]
+puts [format "  a unit %.1f uV; a main column %.1f uV (via2 %d, via3 %d, via4 %d cuts), a replica column %.1f uV (strap via4 %d cuts); met5 sheet %.1f um wide, main columns %.1f-%.1f uV" \
+    [expr {$vunit * 1e6}] [expr {$vcol * 1e6}] $n2 $n3 $n4 [expr {$vrcol * 1e6}] $n4r $wm5 \
+    [expr {([tcl::mathfunc::min {*}[lrange $Vm 0 end-1]] - $vgp) * 1e6}] [expr {([tcl::mathfunc::max {*}[lrange $Vm 0 end-1]] - $vgp) * 1e6}]]
 puts [format "ratio error from the source drop: %.3f %% of Iq (gm/Id 14, %.1f uV between the sources; limit 0.5 %%)" \
     $err [expr {($vmain - $vrep) * 1e6}]]
 
 # Current density: 25 mA DC and 60 mA peak on drain and source. Rule: the
 # kit's technology LEF, Tj 90 C: DCCURRENTDENSITY AVERAGE against the DC
-# current (met3 6.8 mA/um; per cut via1 0.29, via2 0.48, via3 0.48, via4
-# 2.49 mA), ACCURRENTDENSITY RMS against the peak (met3 14.9 mA/um; a peak
-# is never below the RMS); vias hold the peak at their DC figure as well.
+# current (met3 and met4 6.8 mA/um; per cut via1 0.29, via2 0.48, via3
+# 0.48, via4 2.49 mA), ACCURRENTDENSITY RMS against the peak (met3
+# 14.9 mA/um; a peak is never below the RMS); vias hold the peak at their
+# DC figure as well.
 set idc 25e-3; set ipk 60e-3
 set n1d [expr {2 * 2 * [cuts 1.4 0.055 0.15 0.17]}]
 puts [format "drain met3 bus and strap %.1f um: %.1f mA DC (needs 25), %.1f mA RMS (needs 60)" \
@@ -360,6 +499,12 @@ puts [format "a unit (1/24): met3 1.7 um %.1f/%.1f mA; drain via1 %d cuts %.2f m
     [expr {$idc / 24 * 1e3}] [expr {$ipk / 24 * 1e3}]]
 puts [format "a column's source (1/12): via3 %d cuts %.1f mA, via4 %d cuts %.2f mA (needs %.2f DC, %.2f peak); met5 sheet %.0f um" \
     $n3 [expr {0.48 * $n3}] $n4 [expr {2.49 * $n4}] [expr {$idc / 12 * 1e3}] [expr {$ipk / 12 * 1e3}] $wm5]
+# the replica carries its bias current: its gate is the loop's, behind Rb
+# and the gate feed's RC, not the drive
+set n3d [expr {[cuts 1.5 0.06 0.2 0.2] * [cuts 0.6 0.06 0.2 0.2]}]
+puts [format "the replica (%.0f mA DC): strap via4 %d cuts %.1f mA, met4 strap %.1f um %.1f mA; drain via3 %d cuts a unit %.2f mA (needs %.2f), met4 line %.1f um %.1f mA" \
+    [expr {$IREP * 1e3}] $n4r [expr {2.49 * $n4r}] [expr {$CHM - 0.5}] [expr {6.8 * ($CHM - 0.5)}] \
+    $n3d [expr {0.48 * $n3d}] [expr {$IU * 1e3}] $WRD [expr {6.8 * $WRD}]]
 
 if {$ndrc != 0 || $err >= 0.5 || $wx > 120 || $wy > 120} {
     puts stderr "pa_core: DRC errors, ratio error or size out of bounds"

@@ -5,12 +5,12 @@
 *   I_0     untrimmed reference, 20 uA nominal, sourced into iunit (pa_dac's diode)
 *   I_b     the trimmed current: pa_dac sinks I_b = k x I_0 from itrim
 *   ib_cmp  1 x I_b into pa_comp (cascoded)
-*   rep_d   49 x I_b into the replica's cascode drain (cascoded), about 1 mA
+*   rep_d   98 x I_b into the replica's cascode drain (cascoded), about 2 mA
 *   ibias_drv  5 x I_b = 100 uA into pa_driver
 *   ibias_ota  I_0/2 = 10 uA into pa_ota (untrimmed on purpose: the OTA's output
 *           limit is I_0 x R, a resistor ratio times a Vgs; on I_b it would move
 *           with the trim code)
-*   vref    vdd - 1.1..1.2 V, class-AB buffered; R1 (1.17 kohm) joins rep_d to it
+*   vref    vdd - 1.1..1.2 V, class-AB buffered; R1 (0.585 kohm) joins rep_d to it
 *   vcas    cascode gate, Vgs(cascode at the stage's 10 uA/um) + 1.0 V, from a
 *           PMOS follower (about 1.5 kohm, 18 ns with its 10.9 pF)
 *   vg -> RC (0.53 kohm, 7.3 pF) -> hold switch -> Rb (1.34 kohm) -> g; g clamped
@@ -62,34 +62,40 @@
 * latched with R0's feed in triode and I_0 at 270 uA, and was dropped.
 *
 * Trimmed current I_b (unit: PMOS W 48 L 3 with Rs 10.3 kohm, 0.2 V at 20 uA):
-* the unit's size is set by matching: comparator copy against the 49-unit feed,
-* 25 tt_mm samples: 0.27% sigma (3 sigma 0.8%, budget 1%); units of 64 um2
-* without Rs gave 0.57%. All copies hang on the line lb, 56 units (about 14 pF):
+* the unit's size is set by matching: comparator copy against the feed (then
+* 49 units), 25 tt_mm samples: 0.27% sigma (3 sigma 0.8%, budget 1%); units of
+* 64 um2 without Rs gave 0.57%. All copies hang on the line lb, 105 units
+* (about 26 pF; 56 units and 14 pF before the replica was doubled):
 * a plain diode at itrim would settle in 0.4 us, too slow for the comparator's
 * 250 ns a bit. So the diode xmd is regulated: pa_dac sinks I_b from xmd's drain
 * (itrim), and lb is driven from itrim through a PMOS follower (xpf, own n-well),
 * a 0.3 V drop (Rls, bypassed by Cls) and an NMOS follower (xmf, isolated
-* p-well, 40 uA): lb = itrim + Vsg(xpf) - 0.3 V - Vgs(xmf), which keeps itrim
+* p-well, 80 uA): lb = itrim + Vsg(xpf) - 0.3 V - Vgs(xmf), which keeps itrim
 * 1.27-1.69 V below vdd at the five corners (pa_dac's NMOS switches need it) and
 * xmd saturated. Compensation: Ci 1.6 pF at itrim (dominant pole of this local
-* loop); the line pole is gm(xmf)/C(lb).
+* loop); the line pole is gm(xmf)/C(lb). With the feed doubled (105 units) and
+* xmf at 40 uA the copy took 440 ns to settle at tt (6% overshoot); at 80 uA
+* (xnf W 40) the pole is back.
 * Comparator copy after a 25% step of I_b (20 -> 25 uA, 2 ns edge): within
-* 0.1 uA in 100-250 ns (rising), 100-145 ns (falling), overshoot up to 3%
-* (tests/cases/bias/ib_step.cir).
+* 0.1 uA in 155-255 ns (rising), 95-115 ns (falling), overshoot up to 4%
+* (tests/cases/bias/ib_step.cir at tt, ss -40 C, ff -40 C and ff 85 C).
 * Cascodes: the comparator copy and the feed have identical cascodes whose
 * gates pcasc, pcas sit at lb - I_0/4 x 140 kohm (0.7 V below lb), each
 * bypassed to lb, so both units see the same Vsd and follow lb; two separate
 * nodes so that the feed's swing does not reach the comparator copy.
-* Feed ratio 49, not 50: the replica (pa_core) draws 1.4-2.2% less than 1/12 of
-* the main stage at the same gate, because its drain sits at vref, 0.9-1.2 V
-* below the main drain; 49 units make the calibrated Iq land within
-* -0.7..+0.3% of 12 x 50 x I_b at the five corners (replica within 5 corners,
-* drain fed through 15 ohm).
+* Feed ratio 98, not 100: the replica (pa_core, 4 of the 28 units, N = 6)
+* draws 1.4-2.2% less than 1/6 of the main stage at the same gate, because
+* its drain sits at vref, 0.9-1.2 V below the main drain; 98 units make the
+* calibrated Iq land within -0.7..+0.3% of 6 x 100 x I_b at the five corners
+* (replica within 5 corners, drain fed through 15 ohm). The replica is 2 mA
+* (design review R6 asked for at least 100 um and 1 mA): at 100 um its
+* current sigma, 1.8-2.2% with the kit's mismatch, left the calibrated Iq
+* over 5% in 3 of 60 samples (pa_core's header).
 *
 * R1 and vref (design review R1): R1 makes rep_d a low-gain node,
-* gm(replica) x R1 = 13 mS x 1.17 kohm = 15. vref = vdd - 0.5 I_0 x Rt
+* gm(replica) x R1 = 26 mS x 0.585 kohm = 15. vref = vdd - 0.5 I_0 x Rt
 * (Rt 121 kohm, about 1.2 V), buffered by a class-AB pair (xvn from vdd, xvp to
-* gnd, 15-24 uA through both) so that R1's current at imbalance, up to 1 mA
+* gnd, 15-24 uA through both) so that R1's current at imbalance, up to 2 mA
 * either way at start-up, does not drag the OTA's input out of its range. A
 * plain divider or a one-sided follower let the loop lock with rep_d at 0.1 V
 * and the OTA dead, or oscillate rail to rail.
@@ -138,7 +144,7 @@
 * that tripped at 2.58-2.74 V, so it is now 0.44 vdd.
 * Below vcore = 0.8 V the last inverter is not defined.
 *
-* Supply current from vdd at tt (besides the 1 mA feed and the driver's 100 uA),
+* Supply current from vdd at tt (besides the 2 mA feed and the driver's 100 uA),
 * by branch: about 376 uA: 266 uA as first built (of which I_0 into pa_dac and
 * the comparator copy are 40 uA), the reference's third I_0 and its follower
 * (about 30 uA), the vcas follower and its level shift (80 uA). With pa_ota
@@ -237,7 +243,7 @@ xrls n1s n1 gnd sky130_fd_pr__res_high_po w=1 l=92
 xcls n1s n1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
 xnls n1 ra gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 ad=0.725 as=2.175 pd=5.29 ps=15.29
 xmf vdd n1 lb lb sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.32
-xnf lb ra gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.16
+xnf lb ra gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.32
 * compensation of the regulated diode, 1.6 pF
 xci itrim vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28 m=1
 
@@ -253,16 +259,16 @@ xcpcc lb pcasc sky130_fd_pr__cap_mim_m3_1 w=15 l=15 m=1
 xmc1 c1 lb sc1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=3 nf=6 ad=6.96 as=9.28 pd=49.74 ps=65.74
 xrc1 vdd sc1 gnd sky130_fd_pr__res_high_po w=2 l=61
 xmc2 ib_cmp pcasc c1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=32.58
-* ---- replica feed: 49 units, cascoded ----
-xmf1 f1 lb sf1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2352 l=3 nf=294 ad=341.04 as=343.36 pd=2437.26 ps=2453.26
-xrf1 vdd sf1 gnd sky130_fd_pr__res_high_po w=2 l=61 mult=49 m=49
-xmf2 rep_d pcas f1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=784 l=1 nf=98 ad=113.68 as=116 pd=812.42 ps=828.42
+* ---- replica feed: 98 units, cascoded ----
+xmf1 f1 lb sf1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4704 l=3 nf=588 ad=682.08 as=684.4 pd=4874.52 ps=4890.52
+xrf1 vdd sf1 gnd sky130_fd_pr__res_high_po w=2 l=61 mult=98 m=98
+xmf2 rep_d pcas f1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1568 l=1 nf=196 ad=227.36 as=229.68 pd=1624.84 ps=1640.84
 * ---- driver bias: 5 units ----
 xmv1 ibias_drv lb sv1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=240 l=3 nf=30 ad=34.8 as=37.12 pd=248.7 ps=264.7
 xrv1 vdd sv1 gnd sky130_fd_pr__res_high_po w=2 l=61 mult=5 m=5
 
-* ======== R1: replica drain to vref, 1.17 kohm ========
-xr1 rep_d vref gnd sky130_fd_pr__res_high_po w=2 l=5
+* ======== R1: replica drain to vref, 0.585 kohm ========
+xr1 rep_d vref gnd sky130_fd_pr__res_high_po w=4 l=5
 
 * ======== gate feed: RC, hold switch, Rb, clamp ========
 * Rf 0.53 kohm, Cf 7.3 pF (four 30 x 30 um units): RF filter of vg, short enough

@@ -1,11 +1,11 @@
 * pa_core: the power stage of cielo-span and its replica, as drawn
 * (layout/pa_core.tcl): one instance per drawn device, one unit per line pair.
 * Single-ended class AB cascode: nfet_01v8 common source below a g5v0d10v5
-* cascode. The replica is both devices at 1/N = 1/12, fed by the bias loop.
+* cascode. The replica is both devices at 1/N = 1/6, fed by the bias loop.
 *
 * Sizing (first cut, tt, 27 C; numbers from a DC sweep of the kit models):
 * - nfet_01v8 W = 100 um L = 0.15 um carries 1.0 mA at Vgs 0.75 V with
-*   gm 14 mS (gm/Id 14): the replica. Twelve of them make the main device,
+*   gm 14 mS (gm/Id 14): a slice. Twelve of them make the main device,
 *   1.2 mm: Iq 12 mA with gm 170 mS, enough for 23 mA of fundamental drain
 *   current (11 mW into R_L = 40 ohm) from about 0.2 V of gate swing.
 * - g5v0d10v5 cascode W = 1.2 mm L = 0.5 um: 12 mA at Vgs 1.0 V, 54 mA peak
@@ -13,12 +13,20 @@
 *   1.2 V at rest and stays under 1.98 V when the stage cuts off (R8).
 * - Drawn in identical units (design review W3): a unit is a half-slice,
 *   nfet_01v8 50/0.15 under its own g5v0d10v5 50/0.5 cascode, each device
-*   4 fingers of 12.5 um. Main = 24 units (1.2 mm), replica = 2 units
-*   (100 um, W >= 100 um for R6's matching), so main and replica have the
-*   same finger edges and contacts; the replica's units sit at the array's
-*   centre. Each unit's nfet_01v8 drain (s1..s24, rs, rs2) is its own node,
-*   as drawn, and every device is its own instance (not m=), so the ratio
-*   sees 26 independent mismatch draws per device type.
+*   4 fingers of 12.5 um. Main = 24 units (1.2 mm), replica = 4 units
+*   (200 um, 2 mA), so main and replica have the same finger edges and
+*   contacts; the replica's units sit at the array's centre. Each unit's
+*   nfet_01v8 drain (s1..s24, rs, rs2, rs3, rs4) is its own node, as drawn,
+*   and every device is its own instance (not m=), so the ratio sees 28
+*   independent mismatch draws per device type.
+* - Replica size: the kit's mismatch gives one unit's nfet_01v8 a threshold
+*   sigma of 3.36 mV/sqrt(W L) times its short-channel factors, 3.5 mV for a
+*   12.5/0.15 finger; at gm/Id 14-17 a 100 um replica's current has a sigma
+*   of 1.8-2.2% (extracted, 20 samples at ss, -40 C: 2.2%), twice design
+*   review R6's 1.1%, and the calibrated Iq missed its 5% in 3 of 60
+*   samples. The sigma goes as 1/sqrt(area) at a fixed current density: four
+*   units (N = 6), for 1 mA more from vdd, gave a ratio sigma of 0.84-1.25%
+*   (pa_core.toml's replica_ratio row, extracted, 20 samples a corner).
 * - The dummies at the row ends (all terminals at gnd) are not listed.
 * Junction areas, from the drawing (fingers of 12.5 um, shared diffusions;
 * perimeters exclude the gate edges):
@@ -81,9 +89,13 @@ xc23 drain vcas s23  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as
 xm24 s24  g    gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
 xc24 drain vcas s24  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
 
-* ---- replica: 2 units (100 um, 1/12 of the main), 1 mA (R6: W >= 100 um) ----
+* ---- replica: 4 units (200 um, 1/6 of the main), 2 mA (R6: W >= 100 um) ----
 xr1  rs   rep_g gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
 xrc1 rep_d vcas rs   gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
 xr2  rs2  rep_g gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
 xrc2 rep_d vcas rs2  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xr3  rs3  rep_g gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xrc3 rep_d vcas rs3  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xr4  rs4  rep_g gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xrc4 rep_d vcas rs4  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
 .ends pa_core

@@ -13,11 +13,12 @@
 * Stages and why:
 * - First stage: NMOS pair W 8 L 16 at 2.3 uA a side, strong inversion (Vov
 *   about 0.4 V), so gm1 is only 14.5 uS at tt: the replica after the OTA adds
-*   a gain of gm(replica) x R1 = 13 mS x 1.17 kohm = 15, and the loop's
+*   a gain of gm(replica) x R1 = 26 mS x 0.585 kohm = 15, and the loop's
 *   crossover is gm1 x 15 x 0.8 / (2 pi Cc). 128 um2 a device keeps the pair's
 *   offset at 1.3 mV sigma; the PMOS mirror (W 12 L 6, W/L 2, gm 17.5 uS, so
 *   gm3/gm1 = 1.2) adds about 2.5 mV. 25 tt_mm samples of the whole bias: OTA
-*   offset 2.7 mV sigma = 0.24% of the replica current (R1 1.17 kohm).
+*   offset 2.7 mV sigma = 0.24% of the replica current (then R1 1.17 kohm and
+*   a 1 mA replica; the ratio is the same with 0.585 kohm and 2 mA).
 *   Mirror pole gm3 / C(d2) = 17.5 uS / 0.25 pF: 11 MHz (its zero at 22 MHz).
 *   The input common mode is vref, 1.1-1.2 V below vdd (1.82-2.41 V): the tail
 *   keeps 0.4 V at ss, -40 C, 3.0 V.
@@ -43,7 +44,7 @@
 *   z1   ~10 MHz  LHP zero of xrz/xcc (Rz - 1/gm6 = 1.2 kohm)
 *   p2   11 MHz   first-stage mirror xm3/xm4 (zero at 22 MHz)
 *   p3   ~110 MHz o2: gm6 / C(o2) (xm6, xm7, the clamp xmcl)
-*   p4   ~110 MHz rep_d: R1 x C(rep_d), 1.17 kohm x 1.3 pF (pa_bias: the feed
+*   p4   ~110 MHz rep_d: R1 x C(rep_d), 0.585 kohm x 2.6 pF (pa_bias: the feed
 *                 cascode xmf2 and the replica's cascode drain)
 *   p5   ~70 MHz  vg: gm(xmf) / (C(vg) + Cf through Rf), 0.3 kohm x 7.3 pF
 * Phase margin (benches/loop.sp, codes 0, 23 and 63): 72.4-88.3 deg over the

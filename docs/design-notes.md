@@ -475,9 +475,40 @@ generators), each with its cause and fix.
   sample 15), 5.59% (tt, sample 15) and 5.00% (ss, -40 C, sample 14) against
   5%; it was 3.63% on the schematic core. The row fails: the drawn core does
   not meet it yet.
-- Fix: none yet. Larger area (a wider replica at the same current density
-  draws more feed current, about 0.45 points of PAE for 2 mA) or more overdrive
-  both cost efficiency, and design review W5 keeps the replica at 100 um and
-  1 mA; with the driver's 2.2 mA saved, a replica of four half-slices at 2 mA
-  (sigma / 1.4) now fits the PAE budget and is the next step. The own row
-  replica_ratio stands on signoff/pending.
+- Fix: the replica doubled to four half-slice units (200 um, 2 mA, N = 6) in
+  the two centre columns of both rows (layout/pa_core.tcl, 91.5 x 80.4 um);
+  pa_bias feeds it 98 units of I_b against the comparator's 100 (the same 2%
+  short as 49/50), R1 halved to 0.585 kohm so that gm(replica) x R1 stays 15
+  and the loop's poles stay where they were. Design review W5 had kept the
+  replica at 100 um and 1 mA for PAE; the 1 mA more costs about 0.45 points
+  at ff, 85 C, paid from the class-AB driver's savings. Figures:
+  `signoff run signoff/pa_core.toml`, replica_ratio, extracted, 20 samples a
+  corner: worst 3.17% (ss, -40 C, sample 14), ratio sigma 0.84-1.25%; with the
+  schematic core (`signoff sim ... cal drift --schematic`, 60 samples):
+  iq_cal_mismatch 3.43% worst (ss, -40 C, sample 2) and iq_drift_mismatch
+  4.38% worst (ss, -40 C, sample 2); loop phase margin 72.5-88.6 deg over the
+  five corners (schematic).
+
+### The doubled feed slowed the comparator copy
+- Seen: tests/cases/bias/ib_step.cir with the 98-unit feed: the comparator
+  copy took 440 ns to settle within 0.1 uA after a 25% step of I_b at tt
+  (6% overshoot), against 100-250 ns before and a 250 ns bit.
+- Cause: the line lb carries 105 units (about 26 pF) instead of 56; its pole,
+  gm(xmf) / C(lb), halved and left the regulated diode's loop underdamped.
+- Fix: xmf's bias doubled (xnf W 40, 80 uA, 40 uA more from vdd): 155-255 ns
+  rising and 95-115 ns falling at tt, ss -40 C, ff -40 C and ff 85 C, overshoot
+  up to 4%.
+
+### The met5 source-drop estimate was too low
+- Seen: the layout script's one-dimensional ladder gave 80 uV of met5 drop for
+  the main; a grid solve of the sheet (scratch, NumPy, equipotential ground
+  point) gave 126.5 uV. For the two-unit replica drawing it had printed a
+  0.094% ratio error that the grid puts near 0.17%.
+- Cause: the ladder spreads each column's current over the whole 33 um of the
+  sheet, but the current enters through a 1.4 x 5.2 um via area and leaves at
+  a small ground point; the crowding near both was left out.
+- Fix: the script solves the met5 sheet and the met4 strap in two dimensions
+  (a cosine series of the sheet equation, each via area an even source or
+  sink), checked first against a strip of known drop laid along x and along
+  y (within 1%, or the script exits 1): 141 uV, ratio error 0.182% against
+  the 0.5% limit.

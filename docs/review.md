@@ -15,7 +15,7 @@ signoff/pa_core.toml or the locked limits; "bench" a deck or command in benches/
 | R3 | Start-up and calibration share 10 us | 4 MHz clock; 8-clock wait, 6 bits, release = 3.75 us | row startup (fast, slow, late-core and late-vdd ramps) | |
 | R4 | MSB decided before the bias settles | the SAR starts on a synchronised bias_ok and then waits 8 clocks | logic bench (bias wait, bias lost mid-run); rows startup and startup_iq from slow ramps | |
 | R5 | Drain headroom at 3.0 V with the 2nd harmonic | vcas tracks the cascode's Vgs (2.07-2.34 V); benches read the fundamental only | compress prints drain_min434_v, drain_min895_v and h2_434_dbc at every corner, ss_cold and ss_hot among them | the drain floor (<= 1.2 V) is printed, not a row |
-| R6 | Replica mismatch | N = 12, replica two 50 um half-slices of the stage (1 mA), main 24 identical half-slices, each its own instance | row iq_cal_mismatch (20 samples at tt, ss_cold, ff_hot) | row replica_ratio in signoff/pa_core.toml (extracted) is not met: see W3 |
+| R6 | Replica mismatch | N = 6, replica four 50 um half-slices of the stage (200 um, 2 mA: at two half-slices, 100 um and 1 mA, the kit's mismatch gave the calibrated Iq over 5% in 3 of 60 samples), main 24 identical half-slices, each its own instance | row iq_cal_mismatch (20 samples at tt, ss_cold, ff_hot); row replica_ratio in signoff/pa_core.toml (extracted, 20 samples at each corner) | |
 | R7 | PAE margin at ff_hot | driver 3 mA from the trimmed current (5 x I_b mirrored 30x) | row pae at every corner (input power subtracted, every supply counted) | |
 | R8 | OTA can put the supply on thin-oxide gates | OTA output limited to 1.02-1.09 V by its own stage; vcas up before release | rows nfet01_gate_powerup, nfet01_repgate_powerup, nfet01_drain_powerup, nfet01_gd_powerup (startup, four ramps), nfet01_gate_drive, nfet01_drain_drive (system, full drive) | |
 | R9 | Hold fails safe only with vcore up | hold switch and clamp in the vdd domain, rel level-shifted inside pa_bias, held without vcore | startup prints iq_held_ua, the stage current while the supplies are up and rel is low, over every ramp (late_core among them); row startup_iq | iq_held_ua is printed, not a row |
@@ -44,6 +44,6 @@ signoff/pa_core.toml or the locked limits; "bench" a deck or command in benches/
 | V4 | 2nd harmonic at rfout while sending at 434 MHz | none within one network (R15) | compress prints h2_434_dbc at every corner | the datasheet line waits for the datasheet |
 | W1 | A two-window settle test passes an unsettled record | three windows with an exponential-tail estimate; a numerical floor of 5e-4 dB that cannot pass a 0.55 us tail | tests/test_meas.py: a 0.1 dB tail of 0.55 us refused (either sign), a steady tone passes, known remaining distances returned | |
 | W2 | Drift adds to calibration and mismatch error | as V2; the drift bench runs on the mismatch samples | row iq_drift_mismatch | |
-| W3 | Capacitance-only extraction hides the source drop between replica and main | identical half-slice units, replica in the centre column of both rows, its source on its own via stack to the ground point; layout/pa_core.tcl prints each source path's resistance and the ratio error (0.094% at 12 mA) and fails above 0.5% | signoff/pa_core.toml: DRC, LVS, the layout fault (one slice's cascode gates off vcas, caught by LVS), row replica_ratio (extracted, 20 samples at each corner) | row replica_ratio is not met (4.22% worst against 3.4%: signoff/pending) |
+| W3 | Capacitance-only extraction hides the source drop between replica and main | identical half-slice units, replica in the two centre columns of both rows, its sources on their own met4 strap to the ground point; layout/pa_core.tcl prints each source path's resistance (the met5 sheet and the strap solved in two dimensions) and the ratio error (0.182% at 12 mA) and fails above 0.5% | signoff/pa_core.toml: DRC, LVS, the layout fault (one slice's cascode gates off vcas, caught by LVS), row replica_ratio (extracted, 20 samples at each corner) | |
 | W4 | A model fault in the drawn core or in shared blocks is never caught | the model is fitted on pa_core alone with bench-fed bias | - | the model is not built (signoff/pending) |
-| W5 | PAE levers that reopen R13 and R6 | R_L kept at 40 ohm (C_d extracted 0.684 pF = 0.51 C_T), replica kept at 100 um and 1 mA; the margin comes from the driver | row pae at every corner, extracted core | |
+| W5 | PAE levers that reopen R13 and R6 | R_L kept at 40 ohm (C_d extracted 0.684 pF = 0.51 C_T), replica first kept at 100 um and 1 mA, then doubled to 200 um and 2 mA for R6 (about 0.45 points of PAE); the margin comes from the driver | row pae at every corner, extracted core | |
