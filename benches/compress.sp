@@ -27,21 +27,48 @@ foreach bit 5 4 3 2 1 0
   let weight = weight / 2
 end
 print trim
-* ---- release and drive: available power -20, -6 .. +1 dBm (amp = sqrt(2 x 50 x P));
-* +10 dBm of output falls between -4.3 dBm (ff, -40 C) and -0.8 dBm (ff, 85 C) ----
+* ---- release and drive. The small-signal record (available power -20 dBm,
+* amp = 0.0316 V; amp = sqrt(2 x 50 x P)) gives the gain, and with it alin,
+* the drive that would give +10 dBm (1 V peak at rfout) if that gain held;
+* alin is then run at -1, 0 and +1 dB. At +10 dBm the gain is within 1 dB of
+* its small-signal value wherever the row can pass, so two of the three
+* bracket +10 dBm and post.py interpolates between them (a drive that does
+* not bracket it fails there). alin is read from the small-signal record's
+* peaks: at -6..-9 dBm out the harmonics are 25-30 dB down, a 0.3 dB error at
+* most. A fixed sweep of eight levels (-20, -6 .. +1 dBm) ran twice as long
+* for the same two records around +10 dBm: 21 min a corner at tt, against the
+* 30 minutes a bench may take. ----
 alterparam relon = 1
 save v(src) v(rfin) v(rfout) v(xtop.drain) i(vsig) v(vdd) v(vddpa) v(vcore) i(vsdd) i(vsddpa) i(vscore)
 foreach f 434 895
   alterparam fsig = {$f}e6
-  foreach a 0.0316 0.158 0.2 0.224 0.251 0.282 0.316 0.355
-    alterparam amp = $a
-    reset
+  alterparam amp = 0.0316
+  reset
 *   three windows of whole periods (10 at 434 MHz, 20 at 895 MHz: 23.0 and 22.3 ns)
 *   after 195 ns of tone: the replica loop takes 100-200 ns to recover from the
-*   stage gate's charge when the tone starts; post.py refuses a figure still
-*   moving (design review W1)
+*   stage gate's charge when the tone starts; post.py reads each figure with its
+*   settling estimate (design review W1)
+  tran 10p 270n 195n
+  wrdata compress_{$f}_ss.dat v(src) v(rfin) v(rfout) v(xtop.drain) i(vsig) v(vdd) v(vddpa) v(vcore) i(vsdd) i(vsddpa) i(vscore)
+  let vo = v(rfout)
+  let alin = 0.0316 * 2 / (vecmax(vo) - vecmin(vo))
+  set p = $curplot
+  setplot const
+  let alin = {$p}.alin
+  if alin < 0.1
+    echo "Error: compress: small-signal gain out of range at $f MHz"
+    quit 1
+  end
+  if alin > 0.6
+    echo "Error: compress: small-signal gain out of range at $f MHz"
+    quit 1
+  end
+  foreach db -1 0 1
+    let adrv = alin * 10^($db/20)
+    alterparam amp = $&adrv
+    reset
     tran 10p 270n 195n
-    wrdata compress_{$f}_{$a}.dat v(src) v(rfin) v(rfout) v(xtop.drain) i(vsig) v(vdd) v(vddpa) v(vcore) i(vsdd) i(vsddpa) i(vscore)
+    wrdata compress_{$f}_{$db}.dat v(src) v(rfin) v(rfout) v(xtop.drain) i(vsig) v(vdd) v(vddpa) v(vcore) i(vsdd) i(vsddpa) i(vscore)
   end
 end
 .endc

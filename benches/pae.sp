@@ -25,18 +25,40 @@ foreach bit 5 4 3 2 1 0
   let weight = weight / 2
 end
 print trim
-* ---- release and drive: available power -6 .. +1 dBm; +10 dBm of output falls
-* between -4.3 dBm (ff, -40 C) and -0.6 dBm (ff, 85 C) ----
+* ---- release and drive: a small-signal record (amp = 0.0316 V, -20 dBm
+* available) gives alin, the drive for +10 dBm (1 V peak at rfout) if the
+* gain held, which is then run at -1, 0 and +1 dB; two of them bracket +10 dBm
+* (as in compress, whose comments give the reasons), and post.py interpolates
+* Pin and Pdc between them. The small-signal record is not read for PAE. A
+* fixed sweep of seven levels (-6 .. +1 dBm) ran 1.75 times as long. ----
 alterparam relon = 1
 save v(src) v(rfin) v(rfout) v(xtop.drain) i(vsig) v(vdd) v(vddpa) v(vcore) i(vsdd) i(vsddpa) i(vscore)
-foreach a 0.158 0.2 0.224 0.251 0.282 0.316 0.355
-  alterparam amp = $a
-  reset
+alterparam amp = 0.0316
+reset
 * three windows of 20 periods (23.0 ns) after 195 ns of tone (the replica loop's
-* recovery, as in compress); post.py refuses a figure still moving (design
-* review W1)
+* recovery, as in compress); post.py reads each figure with its settling
+* estimate (design review W1)
+tran 10p 270n 195n
+wrdata pae_ss.dat v(src) v(rfin) v(rfout) v(xtop.drain) i(vsig) v(vdd) v(vddpa) v(vcore) i(vsdd) i(vsddpa) i(vscore)
+let vo = v(rfout)
+let alin = 0.0316 * 2 / (vecmax(vo) - vecmin(vo))
+set p = $curplot
+setplot const
+let alin = {$p}.alin
+if alin < 0.1
+  echo "Error: pae: small-signal gain out of range"
+  quit 1
+end
+if alin > 0.6
+  echo "Error: pae: small-signal gain out of range"
+  quit 1
+end
+foreach db -1 0 1
+  let adrv = alin * 10^($db/20)
+  alterparam amp = $&adrv
+  reset
   tran 10p 270n 195n
-  wrdata pae_{$a}.dat v(src) v(rfin) v(rfout) v(xtop.drain) i(vsig) v(vdd) v(vddpa) v(vcore) i(vsdd) i(vsddpa) i(vscore)
+  wrdata pae_{$db}.dat v(src) v(rfin) v(rfout) v(xtop.drain) i(vsig) v(vdd) v(vddpa) v(vcore) i(vsdd) i(vsddpa) i(vscore)
 end
 .endc
 .end

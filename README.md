@@ -16,7 +16,7 @@ stage has the same bias at every corner.
                                                                  |
  rfin --+--Cc--[pa_driver]--Cc--Rg--+-- g --[pa_core]-- drain --[pa_lcl]-- rfout (50 ohm)
         |   class-AB complementary  |       main: nfet_01v8 1.2 mm under a
-       Rin 50 ohm  source follower Rb       g5v0d10v5 cascode; replica 1/12
+       Rin 50 ohm  source follower Rb       g5v0d10v5 cascode; replica 1/6
         |                           |        rep_g=vg   rep_d      vcas
        gnd                  hold ---+            |        |          |
                                     vg ----------+   +----+   +------+
@@ -32,7 +32,7 @@ stage has the same bias at every corner.
 | Block | File | What it is |
 |---|---|---|
 | pa_driver | spice/pa_driver.spice | 50 ohm shunt input match (kit poly), AC-coupled complementary (class-AB) g5v0d10v5 source follower at 0.9-1.1 mA, coupling MIM and gate stopper Rg |
-| pa_core | spice/pa_core.spice, layout/pa_core.tcl | class AB stage: 24 half-slices (nfet_01v8 50/0.15 under a g5v0d10v5 50/0.5 cascode), replica of 2 half-slices (1/12) in the array's centre; drawn in Magic from the kit's device generators (86 x 80 um), extracted in every bench |
+| pa_core | spice/pa_core.spice, layout/pa_core.tcl | class AB stage: 24 half-slices (nfet_01v8 50/0.15 under a g5v0d10v5 50/0.5 cascode), replica of 4 half-slices (1/6, 2 mA) in the array's two centre columns; drawn in Magic from the kit's device generators (91.5 x 80.4 um), extracted in every bench |
 | pa_lcl | spice/pa_lcl.spice | the dual-band LCL network, written by solver/lcl.tcl from solver/pa_lcl.cfg |
 | pa_ota | spice/pa_ota.spice | two-stage Miller OTA of the replica bias loop, output limited to 1.4 V |
 | pa_bias | spice/pa_bias.spice | untrimmed reference (Vgs/R above the device's zero-TC point) with start-up, I_b mirrors, replica feed, vcas follower, gate feed and hold switch, bias_ok |

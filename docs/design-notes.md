@@ -512,3 +512,25 @@ generators), each with its cause and fix.
   sink), checked first against a strip of known drop laid along x and along
   y (within 1%, or the script exits 1): 141 uV, ratio error 0.182% against
   the 0.5% limit.
+
+## Sign-off run time
+
+### The compress bench ran past its 30 minutes
+- Seen: `bash .ci/run` on a clean clone (the replica of four units), with two
+  more simulations running beside it: the compress bench had not finished
+  after 30 minutes at any corner (15 of its 16 records written), so
+  gain_flat_434, gain_flat_895 and supply_power were not measured. Alone at
+  tt it took 21 min; the whole run took 65 min, against the architecture's
+  30 (CI budget).
+- Cause: 16 records of 270 ns at 10 ps steps (eight drive levels a band), of
+  which post.py reads the small-signal one and the two around +10 dBm. Larger
+  steps are no way out: 20 ps steps moved dev434_db from 0.392 to 0.287 dB
+  and dev895_db from 0.180 to 0.089 dB (tt).
+- Fix: compress and pae run a small-signal record, take from it the drive
+  that would give +10 dBm at that gain, and run that drive at -1, 0 and
+  +1 dB: four records a band. Same corner, fixed sweep against the new decks:
+  dev434_db 0.3921 / 0.3924, dev895_db 0.1801 / 0.1789, pdc_mw 82.16 / 82.25
+  (tt); pae_pct 12.189 / 12.187 (tt) and 10.829 / 10.842 (ff, 85 C). compress
+  takes 11.5 min a corner, pae 8.5 min. The drift bench's temperature sweeps,
+  whose every point converges from scratch, went from 5 C to 12.5 C steps
+  (92 s to 43 s a run; iq_drift_pct unchanged at tt).
