@@ -319,6 +319,12 @@ scratch decks at the five corners (tt; ss -40/85 C at 3.0 V; ff -40/85 C at
 - Cause: not traced yet. The gate feed and vcas now settle within tens of ns
   (scratch runs at ff, 85 C, node by node); the replica loop's own recovery
   takes 100-200 ns; something slower moves at the low-current corners.
+- Seen again with the four-unit replica and the drive placed from the
+  small-signal gain (`bash .ci/run` on a clean clone of 578a34b): 31 figures
+  refused over 9 corner runs, ff, 85 C among them now; steps up to 0.0022 dB
+  per 23 ns window; at tt, 434 MHz, +10 dBm the steps are nearly equal (-0.00178
+  then -0.00177 dB) and the estimate puts the settled output power 0.2 dB
+  lower: a drift of about 0.08 dB/us that outlasts the record.
 - Fix so far: none. The benches print settle_db and count unsettled_figures
   instead of refusing (signoff/pending, rf-settle-refusal); refusing waits for
   the bias.
