@@ -74,7 +74,7 @@ traced).
 | iq_cal: Iq after calibration against 12 mA | <= 5 % | 1.10 % | ss_cold | extracted core |
 | iq_cal_mismatch: 20 samples at tt, ss_cold, ff_hot | <= 5 % | 3.41 % | ss_cold, sample 14 | extracted core |
 | iq_precal: Iq at the reset code (reported) | - | 15.6 % | ss_hot | extracted core |
-| loop_pm: replica loop phase margin | >= 60 deg | 72.8 deg | ff_hot | schematic (loop blocks) |
+| loop_pm: replica loop phase margin | >= 60 deg | 72.8 deg | ff_hot | extracted core with the loop's blocks (pa_bias, pa_ota, pa_dac) |
 | startup: supplies at 90% to Iq within 2%, every ramp | <= 10 us | 5.79 us | ss_hot | extracted core |
 | logic_bench, logic_reset: failed checks, unknowns after reset | 0, 0 | 0, 0 | - | RTL |
 | pae_stretch, model_agree: model rows | - | not built | - | model (pending) |
