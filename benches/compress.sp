@@ -45,10 +45,12 @@ foreach f 434 895
   alterparam amp = 0.0316
   reset
 *   three windows of whole periods (10 at 434 MHz, 20 at 895 MHz: 23.0 and 22.3 ns)
-*   after 195 ns of tone: the replica loop takes 100-200 ns to recover from the
-*   stage gate's charge when the tone starts; post.py reads each figure with its
-*   settling estimate (design review W1)
-  tran 10p 270n 195n
+*   that post.py reads each figure over, with its settling estimate (design
+*   review W1): the small-signal record after 80 ns of tone (at -20 dBm the
+*   bias hardly moves; the driver's gate feed and the network settle in tens of
+*   ns), the driven records after 195 ns (the replica loop's recovery from the
+*   stage gate's and cascode's charge when the tone starts)
+  tran 10p 150n 75n
   wrdata compress_{$f}_ss.dat v(src) v(rfin) v(rfout) v(xtop.drain) i(vsig) v(vdd) v(vddpa) v(vcore) i(vsdd) i(vsddpa) i(vscore)
   let vo = v(rfout)
   let alin = 0.0316 * 2 / (vecmax(vo) - vecmin(vo))

@@ -73,18 +73,23 @@ if iq_cal_ma > 24
   echo "Error: drift: released operating point with twice the stage's current"
   let fail = 1
 end
-* ---- code held: temperature sweeps at 3.0 and 3.6 V, 12.5 C steps (11 points) ----
-* Each point of a temperature sweep converges from scratch (gmin stepping,
-* about 1 s a point): 5 C steps took 49 of a run's 92 s. At tt the two agree:
-* iq_drift_pct 1.4281% both, iq_span_pct 0.9043% (5 C) and 0.9018% (12.5 C);
-* Iq over temperature is a bow with both extremes near the ends.
+* ---- code held: temperature sweeps at 3.0 and 3.6 V, 25 C steps (6 points) ----
+* Each point of a temperature sweep converges from scratch (ngspice's
+* continuation from the last point fails within its 50 iterations, then gmin
+* stepping; 200 iterations converge but take longer): about 1.9 s a point.
+* Iq over temperature is a bow whose extremes lie at the ends or, where the
+* tilt is small, at its vertex: with a bow of 0.7% over the range, a vertex
+* 12.5 C from the nearest point reads at most 0.03% low, against the 0.2%
+* margin of the tightest row. At tt, on the same netlist: iq_drift_pct
+* 1.4281% with 5 C, 12.5 C and 25 C steps; iq_span_pct 0.904%, 0.902% and
+* 0.891%. A run: 39 s, against 56 s with 12.5 C steps.
 let iqmax = iq_cal_ma
 let iqmin = iq_cal_ma
 foreach vs 3.0 3.6
   alter vsdd dc = $vs
   alter vsddpa dc = $vs
   let n = 0
-  dc temp -40 85 12.5
+  dc temp -40 85 25
   let iq = -i(vsddpa)*1e3
   let n = length(iq)
   let hi = vecmax(iq)
@@ -94,7 +99,7 @@ foreach vs 3.0 3.6
   let n = {$p}.n
   let hi = {$p}.hi
   let lo = {$p}.lo
-  if n < 11
+  if n < 6
     echo "Error: drift: temperature sweep at $vs V stopped short"
     let fail = 1
   else

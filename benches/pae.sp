@@ -35,10 +35,10 @@ alterparam relon = 1
 save v(src) v(rfin) v(rfout) v(xtop.drain) i(vsig) v(vdd) v(vddpa) v(vcore) i(vsdd) i(vsddpa) i(vscore)
 alterparam amp = 0.0316
 reset
-* three windows of 20 periods (23.0 ns) after 195 ns of tone (the replica loop's
-* recovery, as in compress); post.py reads each figure with its settling
-* estimate (design review W1)
-tran 10p 270n 195n
+* the small-signal record only places the drive: 100 ns, of which the last 75 ns
+* are kept (post.py measures every record over three windows of 23.0 ns, and
+* judges the settling only of the two records that PAE is read from)
+tran 10p 100n 25n
 wrdata pae_ss.dat v(src) v(rfin) v(rfout) v(xtop.drain) i(vsig) v(vdd) v(vddpa) v(vcore) i(vsdd) i(vsddpa) i(vscore)
 let vo = v(rfout)
 let alin = 0.0316 * 2 / (vecmax(vo) - vecmin(vo))
@@ -57,6 +57,9 @@ foreach db -1 0 1
   let adrv = alin * 10^($db/20)
   alterparam amp = $&adrv
   reset
+* three windows of 20 periods (23.0 ns) after 195 ns of tone (the replica loop's
+* recovery, as in compress); post.py reads each figure with its settling
+* estimate (design review W1)
   tran 10p 270n 195n
   wrdata pae_{$db}.dat v(src) v(rfin) v(rfout) v(xtop.drain) i(vsig) v(vdd) v(vddpa) v(vcore) i(vsdd) i(vsddpa) i(vscore)
 end

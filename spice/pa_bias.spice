@@ -12,7 +12,8 @@
 *           with the trim code)
 *   vref    vdd - 1.1..1.2 V, class-AB buffered; R1 (0.585 kohm) joins rep_d to it
 *   vcas    cascode gate, Vgs(cascode at the stage's 10 uA/um) + 1.0 V, from a
-*           PMOS follower (about 1.5 kohm, 18 ns with its 10.9 pF)
+*           PMOS follower at 9 I_0 (vcas back within 0.1 mV 60 ns after a
+*           tone starts)
 *   vg -> RC (0.53 kohm, 7.3 pF) -> hold switch -> Rb (1.34 kohm) -> g; g clamped
 *           to gnd while rel is low
 *   bias_ok vcore-level flag: reference up and vdd above 2.5-2.7 V
@@ -108,11 +109,21 @@
 * stage is off (ff, 85 C). vcas is vca through a PMOS follower (design review
 * V1, W1): the stage's cascode, swung by the drain, pumps charge into vcas
 * under drive, and fed from 50 kohm it moved for 0.55 us (6 mV at ff, 85 C,
-* 868 MHz). xpvd (W 4 L 1, I_0) shifts vca down by a Vsg to vcl; xpvf (W 12
-* L 1, 3 I_0 from xpvs) at the same current density shifts it back up, both in
-* their own n-wells (body = source), so vcas = vca within their Vt mismatch;
-* xpvf's 1/gm, about 1.5 kohm, with the 10.9 pF MIM (18 ohm at 868 MHz) gives
-* 18 ns. Headroom: xpvs keeps 0.66 V at vcas 2.34 V, vdd 3.0 V. Cost: 80 uA.
+* 868 MHz). xpvd (W 4 L 1, I_0) shifts vca down by a Vsg to vcl; xpvf (W 36
+* L 1, 9 I_0 from xpvs) at the same current density shifts it back up, both in
+* their own n-wells (body = source), so vcas = vca within their Vt mismatch.
+* Under drive the RF at vcas (the 10.9 pF MIM, 18 ohm at 868 MHz) is
+* rectified by the follower: vcas rises 5-11 mV when a tone starts. With xpvf
+* at 3 I_0 (W 12) it rose with a 55 ns time constant, which the replica loop
+* followed and the output power showed as a tail still 0.006-0.010 dB from
+* settled 270 ns after the tone started (design notes); at 9 I_0 vcas settles
+* within 60 ns and the tail is 0.001-0.002 dB. Headroom: xpvs keeps 0.66 V at
+* vcas 2.34 V, vdd 3.0 V. Cost: 200 uA (xpvs 9 I_0, the level shift I_0).
+* vca's 7.3 pF (xcva, 0.37 us with Rv): at power-up the reference's start-up
+* drives every pb copy hard, vca overshot to 3.1 V at the end of a 1 us
+* ramp, and the faster follower carried it to vcas: the nfet_01v8 drain
+* reached 2.29 V (ff, 85 C; 1.98 V allowed). With the capacitor: 1.955 V
+* (with the follower at 3 I_0 and no capacitor it was 1.957 V).
 *
 * Gate feed and hold (design review R9): vg -> Rf 0.53 kohm -> vf (Cf 7.3 pF)
 * -> xs1 (series switch, gate relh) -> Rb 1.34 kohm -> g. Under drive the
@@ -145,10 +156,10 @@
 * Below vcore = 0.8 V the last inverter is not defined.
 *
 * Supply current from vdd at tt (besides the 2 mA feed and the driver's 100 uA),
-* by branch: about 376 uA: 266 uA as first built (of which I_0 into pa_dac and
+* by branch: about 496 uA: 266 uA as first built (of which I_0 into pa_dac and
 * the comparator copy are 40 uA), the reference's third I_0 and its follower
-* (about 30 uA), the vcas follower and its level shift (80 uA). With pa_ota
-* (386 uA, its output follower 320 uA) the bias takes about 0.76 mA, over the
+* (about 30 uA), the vcas follower and its level shift (200 uA). With pa_ota
+* (386 uA, its output follower 320 uA) the bias takes about 0.88 mA, over the
 * 0.5 mA that the architecture's Budgets share among the OTA, bias, DAC and
 * comparator: the price of settling under drive (design review V1, W1), paid
 * back by the class-AB driver (pa_driver), which takes 2.2 mA less.
@@ -213,11 +224,13 @@ xrv nv gnd gnd sky130_fd_pr__res_high_po w=1 l=152
 * vcl = vca - Vsg(xpvd at I_0, 5 uA/um), own n-well; I_0 drawn by xnvd (ra)
 xpvd vcl vcl vca vca sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=0.58 as=1.74 pd=4.29 ps=12.29
 xnvd vcl ra gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=20.58
-* follower: 3 I_0 (xpvs, three units) at xpvd's density, so vcas = vcl + Vsg = vca
-xpvs vcas pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=81.74
-xpvf gnd vcl vcas vcas sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=24.58
+* follower: 9 I_0 (xpvs, nine units) at xpvd's density, so vcas = vcl + Vsg = vca
+xpvs vcas pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=180 l=4 nf=18 ad=26.1 as=29.0 pd=185.22 ps=205.22
+xpvf gnd vcl vcas vcas sky130_fd_pr__pfet_g5v0d10v5 w=36 l=1 nf=6 ad=5.22 as=6.96 pd=37.74 ps=49.74
 * 10.9 pF decoupling: 18 ohm at 868 MHz against the cascode's Cgd
 xcv vcas gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
+* 7.3 pF on vca: filters the start-up overshoot (see the header)
+xcva vca gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 
 * ======== vref = vdd - 0.5 I_0 x Rt, class-AB buffer ========
 xvt vgn pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=40.58

@@ -24,15 +24,21 @@
 *   keeps 0.4 V at ss, -40 C, 3.0 V.
 * - Second stage: PMOS common source xm6 (W 32 L 1, 42 uA, gm 344 uS; 213 uS
 *   with xmlim in triode as its source resistance) into the sink xm7 (4 x ibias).
-*   Cc 15.2 pF (12 MIM of 25 x 25 um) from o2 to o1 through Rz 5.9 kohm
-*   (> 1/gm6, 4.7 kohm): the zero sits in the left half plane near 10 MHz.
+*   Cc 7.6 pF (6 MIM of 25 x 25 um) from o2 to o1 through Rz 7.9 kohm
+*   (> 1/gm6, 4.7 kohm): the zero sits in the left half plane near 6.5 MHz.
+*   Cc was 15.2 pF with Rz 5.9 kohm (crossover 1.3 MHz at tt): the loop then
+*   took 100-120 ns to recover from the disturbance a tone start gives it (the
+*   main gate's charge, vcas), and the output power was still moving 270 ns
+*   after the tone started (design notes). Halving Cc with Rz 6.6 kohm left
+*   57.6 deg at ff, -40 C; 9.7 kohm gave 76 deg but a zero at 4 MHz whose
+*   doublet slowed the recovery again; 7.9 kohm keeps 68 deg.
 * - Output follower xmf (NMOS, 320 uA): isolates the Miller node o2 from vg's
 *   load (the replica gate, and the 0.53 kohm + 7.3 pF + Rb branch to the main
 *   gate, which would otherwise take the second stage's gain away above 1 MHz).
 *   320 uA, not 20: its output resistance, about 0.3 kohm, is the path by
 *   which the main gate's charge returns when a tone starts (pa_bias, gate
 *   feed), and the replica on vg sees that charge times this resistance; the
-*   loop integrates it and takes its own 100-200 ns to recover. At 20 uA
+*   loop integrates it and takes its own 60-100 ns to recover. At 20 uA
 *   (3 kohm) and at 80 uA the output power still moved 0.01 dB 100-300 ns
 *   after a tone started at ff, 85 C; at 320 uA 0.003 dB (design review V1, W1).
 *
@@ -40,15 +46,16 @@
 * that set them:
 *   p1   ~1 kHz   o1: R(o1) 19 Mohm x Cc x (1 + A2) (xm2/xm4 output resistance,
 *                 xcc, second-stage gain 65); loop gain at 1 kHz 63 dB
-*   fc   1.3 MHz  crossover: gm(xm1) x 15 x 0.8 / (2 pi 15.2 pF)
-*   z1   ~10 MHz  LHP zero of xrz/xcc (Rz - 1/gm6 = 1.2 kohm)
+*   fc   3.7 MHz  crossover (tt): gm(xm1) x 15 x 0.8 / (2 pi 7.6 pF), lifted
+*                 by the zero below
+*   z1   ~6.5 MHz LHP zero of xrz/xcc (Rz - 1/gm6 = 3.2 kohm)
 *   p2   11 MHz   first-stage mirror xm3/xm4 (zero at 22 MHz)
 *   p3   ~110 MHz o2: gm6 / C(o2) (xm6, xm7, the clamp xmcl)
 *   p4   ~110 MHz rep_d: R1 x C(rep_d), 0.585 kohm x 2.6 pF (pa_bias: the feed
 *                 cascode xmf2 and the replica's cascode drain)
 *   p5   ~70 MHz  vg: gm(xmf) / (C(vg) + Cf through Rf), 0.3 kohm x 7.3 pF
-* Phase margin (benches/loop.sp, codes 0, 23 and 63): 72.4-88.3 deg over the
-* five corners, crossover 0.7-3.5 MHz; 74.7-90.6 deg with the stage held.
+* Phase margin (benches/loop.sp, codes 0, 23 and 63, pa_core extracted):
+* 67.9-91.0 deg over the five corners (least at ff), crossover 2.5-7.6 MHz.
 *
 * Output limit (design review R8): out <= 1.4 V at every corner and at power-up.
 * The pull-up is bounded twice. xmlim (gate from the PMOS diode xmpd at 10 uA)
@@ -86,9 +93,9 @@ xm4 o1 d2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=6 nf=2 ad=1.74 as=3.48 pd=
 xmlim sl pbn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.32
 xm6 o2 o1 sl vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.16
 xm7 o2 ibias gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=32.58
-* Miller capacitor 15.2 pF with its nulling resistor 5.9 kohm (w 1, l 16)
-xrz o1 oz gnd sky130_fd_pr__res_high_po w=1 l=16
-xcc oz o2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=12
+* Miller capacitor 7.6 pF with its nulling resistor 7.9 kohm (w 1, l 22)
+xrz o1 oz gnd sky130_fd_pr__res_high_po w=1 l=22
+xcc oz o2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=6
 
 * ---- output follower, 320 uA (1 uA/um, the density xmfd copies) ----
 xmf vdd o2 out gnd sky130_fd_pr__nfet_g5v0d10v5 w=320 l=1 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.28

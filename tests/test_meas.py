@@ -392,15 +392,17 @@ class Records(unittest.TestCase):
         self.assertAlmostEqual(figures["pae_pct"], 100 * (10 - 10 ** (-0.2)) / pdc, delta=0.02)
         self.assertLess(figures["settle_db"], 1e-3)
 
-    def test_pae_counts_an_unsettled_record(self):
-        # one drive level with the output still 0.1 dB high, tau 0.55 us: counted
-        # (not refused yet: the module's docstring) and named on standard error
+    def test_pae_refuses_an_unsettled_record(self):
+        # one drive level that PAE is read from, its output still 0.1 dB high
+        # (tau 0.55 us): the bench fails, names the record and prints no figure
         for k, pin_dbm in enumerate((-12, -6, -3, -1, 1)):
             self.rf_record(f"pae_{k}.dat", self.drive_of(pin_dbm), 12.0, tail_db=0.1 if k == 3 else 0.0)
-        self.assertEqual(post.pae(self.folder)["unsettled_figures"], 1)
+        with self.assertRaises(m.MeasureError):
+            post.pae(self.folder)
         done = subprocess.run([sys.executable, os.path.join(MEAS, "post.py"), "pae", self.folder],
                               capture_output=True, text=True)
-        self.assertIn("unsettled_figures = 1", done.stdout)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn(" = ", done.stdout)
         self.assertIn("pae_3.dat", done.stderr)
 
     def compress_records(self, stage_434, stage_895, tail=None):
@@ -430,10 +432,11 @@ class Records(unittest.TestCase):
             self.assertAlmostEqual(figures["dev895_db"], 0.0, delta=0.005)
             self.assertLess(figures["settle_db"], 1e-3)
 
-    def test_compress_counts_an_unsettled_record(self):
+    def test_compress_refuses_an_unsettled_record(self):
         const = (lambda p: 20.0)
         self.compress_records(const, const, ("compress_895_-2.dat", -0.1, 0.55e-6))
-        self.assertEqual(post.compress(self.folder)["unsettled_figures"], 1)
+        with self.assertRaisesRegex(m.MeasureError, "compress_895_-2.dat"):
+            post.compress(self.folder)
 
     def test_unsettled_record_outside_the_figures_does_not_void_them(self):
         # +10 dBm out lies at -2 dBm available, read with a neighbour on one side;
@@ -447,19 +450,20 @@ class Records(unittest.TestCase):
         for old in os.listdir(self.folder):
             os.remove(os.path.join(self.folder, old))
         self.compress_records(const, const, ("compress_895_-2.dat", -0.1, 0.55e-6))
-        self.assertEqual(post.compress(self.folder)["unsettled_figures"], 1)
+        with self.assertRaises(m.MeasureError):
+            post.compress(self.folder)
         # the small-signal record is read too
         for old in os.listdir(self.folder):
             os.remove(os.path.join(self.folder, old))
         self.compress_records(const, const, ("compress_434_-12.dat", 0.1, 0.55e-6))
-        self.assertEqual(post.compress(self.folder)["unsettled_figures"], 1)
+        with self.assertRaisesRegex(m.MeasureError, "compress_434_-12.dat"):
+            post.compress(self.folder)
         # pae: bracket -3..-1 dBm available (9 and 11 dBm out); -12 is read by no figure
         for old in os.listdir(self.folder):
             os.remove(os.path.join(self.folder, old))
         for k, pin_dbm in enumerate((-12, -6, -3, -1, 1)):
             self.rf_record(f"pae_{k}.dat", self.drive_of(pin_dbm), 12.0, tail_db=0.1 if k == 0 else 0.0)
         self.assertLess(post.pae(self.folder)["settle_db"], 1e-3)
-        self.assertEqual(post.pae(self.folder)["unsettled_figures"], 0)
 
     def test_compress_settle_figure_is_the_worst_record(self):
         # a passing tail (tau 20 ns, 0.01 dB at the end) in one record of either band
@@ -497,10 +501,10 @@ class Records(unittest.TestCase):
             figures = post.imd3(self.folder)
             self.assertAlmostEqual(figures["imd3_dbc"], -35.0, delta=0.01)
             self.assertLess(figures["settle_db"], 1e-3)
-        # the stronger tone of one record still 0.1 dB low (0.55 us): counted
-        self.assertEqual(figures["unsettled_figures"], 0)
+        # the stronger tone of one record still 0.1 dB low (0.55 us): refused
         self.imd3_record("imd3_1.dat", (0.501, 0.551), (0.005, 0.0025), tail_db=-0.1, tail_on=880e6)
-        self.assertEqual(post.imd3(self.folder)["unsettled_figures"], 1)
+        with self.assertRaisesRegex(m.MeasureError, "imd3_1.dat: tone at 880 MHz"):
+            post.imd3(self.folder)
         # too short for three windows of 50 ns
         self.imd3_record("imd3_1.dat", (0.501, 0.551), (0.005, 0.0025), stop=140e-9)
         with self.assertRaises(m.MeasureError):
@@ -519,9 +523,9 @@ class Records(unittest.TestCase):
         figures = post.system(self.folder)
         self.assertAlmostEqual(figures["pout_dbm"], 12.0, delta=0.003)
         self.assertLess(figures["settle_db"], 1e-3)
-        self.assertEqual(figures["unsettled_figures"], 0)
         self.system_record(tail_db=0.1)
-        self.assertEqual(post.system(self.folder)["unsettled_figures"], 1)
+        with self.assertRaises(m.MeasureError):
+            post.system(self.folder)
         self.system_record(done_at=40e-9)              # done rises inside the three windows
         with self.assertRaises(m.MeasureError):
             post.system(self.folder)

@@ -12,17 +12,14 @@ looks like a figure, when a record is missing or cannot give its figure.
 Every RF figure is read over the last window of its record: the output power of
 each tone and the supply power (in dB) are also read over the two windows before
 it, and a record whose figure is more than 0.02 dB from its settled value, by the
-estimate of rfmeas.settle_db, is to be refused (design review V1, W1). Not
-refused yet: such a record is counted in the figure unsettled_figures, printed with each RF bench, and its figures are still
-printed. At tt and the ss corners some 434 and 868 MHz records stand 0.03-0.04 dB
-from settled after 270 ns, a tail of 0.4-1.6 us under drive not found yet;
-refusing them would leave rows unmeasured that the bias must first earn
-(signoff/pending, rf-settle-refusal). The check holds every record that a printed figure is
-read from: the small-signal record and the two records around the interpolated
-drive (+10 dBm of output; 0 dBm a tone for imd3). A record between them that no
-figure reads, kept so that the sweep brackets the target at every corner, is
-measured but does not void the run. settle_db, printed with each RF bench's
-figures, is the largest estimated distance of the records checked.
+estimate of rfmeas.settle_db, is refused (design review V1, W1): the bench fails,
+naming the record and the estimate on standard error, and prints no figure. The
+check holds every record that a printed figure is read from: the small-signal
+record (compress) and the two records around the interpolated drive (+10 dBm of
+output; 0 dBm a tone for imd3). A record between them that no figure reads,
+kept so that the sweep brackets the target at every corner, is measured but is
+not judged. settle_db, printed with each RF bench's figures, is the largest
+estimated distance of the records checked.
 """
 
 import glob
@@ -98,11 +95,20 @@ def need_three(t, span, name):
                              f"windows of {span:.4g} s")
 
 
-def estimate(t, figure, span, what, floor=m.SETTLE_FLOOR_DB):
+def estimate(t, figure, span, what):
     """A figure(start, stop) over the last window of a record, with its settling
     estimate: (value, distance from settled in dB, None), or (value, None, the
-    estimate's refusal) for a record that the estimate refuses, which is counted,
-    not refused yet (the module's docstring)."""
+    estimate's refusal); settled() refuses the records that a figure reads.
+    The floor under which both steps pass is rfmeas.settle_floor(span): about
+    7.5-7.7e-4 dB for the 22-23 ns windows of compress and pae, 1.7e-3 dB for
+    imd3's 50 ns and 1.8e-3 dB for the system bench's 53 ns. Under it a tail of
+    0.55 us (the slowest the design review names) or a faster one has at most
+    0.018 dB to come. The bias's remaining tails under drive are 50-70 ns (the
+    replica loop's recovery and the main gate's rectified offset, with
+    opposite signs, design notes): where they cross, two steps can come out
+    nearly equal at 5-8e-4 dB while 0.002 dB is left, which the fixed floor
+    of 5e-4 dB refused."""
+    floor = m.settle_floor(span)
     value = figure(t[-1] - span, t[-1])
     try:
         return value, m.settled_figure(t, figure, span, what, floor=floor)[1], None
@@ -153,15 +159,13 @@ def rf_point(table, freq, harmonics=(1,), name="record"):
 
 
 def settled(points):
-    """The records that figures are read from, checked: returns the largest
-    estimated distance from settled, in dB, of the figures whose estimate holds,
-    and the number of figures whose record the estimate refuses (each reported on
-    standard error)."""
-    for p in points:
-        for error in p["unsettled"]:
-            print(f"post.py: not settled: {error}", file=sys.stderr)
-    worst = max((abs(value) for p in points for value in p["settle"].values()), default=0.0)
-    return worst, sum(len(p["unsettled"]) for p in points)
+    """The records that figures are read from, judged: returns the largest
+    estimated distance from settled, in dB, of their figures; raises MeasureError,
+    naming each refusal, when the estimate refuses any of them."""
+    refusals = [error for p in points for error in p["unsettled"]]
+    if refusals:
+        raise m.MeasureError("a record that a figure is read from is not settled: " + "; ".join(refusals))
+    return max((abs(value) for p in points for value in p["settle"].values()), default=0.0)
 
 
 def around(points, target=10.0):
@@ -185,7 +189,7 @@ def at_pout(points, key, target=10.0):
 def compress(folder):
     figures = {}
     pdc = []
-    settle, unsettled = [], 0
+    settle = []
     for label, freq in (("434", F_LOW), ("895", F_HIGH)):
         points = sweep(folder, f"compress_{label}_*.dat", freq, (1, 2))
         small = points[0]["pout_dbm"] - points[0]["avail_dbm"]
@@ -196,12 +200,9 @@ def compress(folder):
         figures[f"h2_{label}_dbc"] = at_pout(points, lambda p: p["harm_dbm"][2] - p["pout_dbm"])
         figures[f"istage{label}_ma"] = at_pout(points, lambda p: p["istage_ma"])   # Iq under full drive (R1)
         pdc.append(at_pout(points, lambda p: p["pdc_mw"]))
-        worst, count = settled([points[0], *around(points)])    # small-signal and +10 dBm records
-        settle.append(worst)
-        unsettled += count
+        settle.append(settled([points[0], *around(points)]))    # small-signal and +10 dBm records
     figures["pdc_mw"] = max(pdc)
     figures["settle_db"] = max(settle)
-    figures["unsettled_figures"] = unsettled
     return figures
 
 
@@ -211,9 +212,8 @@ def pae(folder):
         raise m.MeasureError("pae: the input takes no power at some drive: the source or its record is wrong")
     pin = 10 ** (at_pout(points, lambda p: math.log10(p["pin_mw"])))   # interpolated on a log scale, as pout
     pdc = at_pout(points, lambda p: p["pdc_mw"])
-    worst, count = settled(around(points))
     return {"pae_pct": m.pae_pct(10.0, pin, pdc), "pae_pin_mw": pin, "pae_pdc_mw": pdc,
-            "settle_db": worst, "unsettled_figures": count}
+            "settle_db": settled(around(points))}
 
 
 def imd3(folder):
@@ -244,9 +244,7 @@ def imd3(folder):
     weaker = [min(row["power"][0], row["power"][1]) for row in rows]
     dbc = [m.imd3_dbc(*row["power"]) for row in rows]
     k = m.bracket(weaker, 0.0, "tone power")
-    worst, count = settled(rows[k:k + 2])
-    return {"imd3_dbc": m.interpolate_at(weaker, dbc, 0.0, "tone power"), "settle_db": worst,
-            "unsettled_figures": count}
+    return {"imd3_dbc": m.interpolate_at(weaker, dbc, 0.0, "tone power"), "settle_db": settled(rows[k:k + 2])}
 
 
 def sparam(folder):
@@ -289,13 +287,12 @@ def system(folder):
     need_three(t, span, "system")
     point = {"settle": {}, "unsettled": []}
     pout, left, refusal = estimate(t, tone_dbm(t, m.column(table, "v(rfout)"), F_PAE), span,
-                                   "system: output power", floor=m.settle_floor(span))
+                                   "system: output power")
     if refusal is None:
         point["settle"]["pout"] = left
     else:
         point["unsettled"].append(refusal)
-    worst, count = settled([point])
-    return {"pout_dbm": pout, "settle_db": worst, "unsettled_figures": count}
+    return {"pout_dbm": pout, "settle_db": settled([point])}
 
 
 def code_of(table, when):

@@ -120,9 +120,8 @@ def settle_floor(span, limit=SETTLE_LIMIT_DB):
     0.9 x limit x (1 - r) / r with r = exp(-span / 0.55 us), whichever is larger.
     Both steps of a 0.55 us tail (or a faster one) under this floor leave at most
     0.9 x limit to come (the sum d2 r / (1 - r)); a slower tail can hide more, as
-    under any floor. Used only where the steps' numerical scatter needs it: the
-    system bench, whose steps are up to 100 ps and whose tone has run for more
-    than 1.8 us before its windows; settled_figure's default stays
+    under any floor. The benches' measurement (benches/meas/post.py) judges
+    every record with it; settled_figure's and settle_db's default stays
     SETTLE_FLOOR_DB."""
     r = math.exp(-span / SETTLE_TAU_DB)
     return max(SETTLE_FLOOR_DB, 0.9 * limit * (1 - r) / r)
