@@ -310,24 +310,54 @@ scratch decks at the five corners (tt; ss -40/85 C at 3.0 V; ff -40/85 C at
   13 mV) for 240 ns: 0.015 dB of slow drift, which the follower's current
   brought down; the remaining loop tail is the loop's own bandwidth (1-3 MHz).
 
-### A slow tail under drive at tt and the ss corners (open)
+### A slow tail under drive: the replica loop and vcas
 - Seen: `bash .ci/run` on a clean clone (RF records of 270 ns, the tone from
   t = 0, three windows read over the last 69 ns): records at tt and at ss,
-  -40 and 85 C, at 434 MHz (compress) and 868 MHz (pae) still step by
+  -40 and 85 C, at 434 MHz (compress) and 868 MHz (pae) still stepped by
   0.0004-0.0017 dB per 23 ns window, with ratios near 1: an estimated
-  0.03-0.04 dB still to come (tau 0.4-1.6 us). At ff the same records settle.
-- Cause: not traced yet. The gate feed and vcas now settle within tens of ns
-  (scratch runs at ff, 85 C, node by node); the replica loop's own recovery
-  takes 100-200 ns; something slower moves at the low-current corners.
-- Seen again with the four-unit replica and the drive placed from the
-  small-signal gain (`bash .ci/run` on a clean clone of 578a34b): 31 figures
-  refused over 9 corner runs, ff, 85 C among them now; steps up to 0.0022 dB
-  per 23 ns window; at tt, 434 MHz, +10 dBm the steps are nearly equal (-0.00178
-  then -0.00177 dB) and the estimate puts the settled output power 0.2 dB
-  lower: a drift of about 0.08 dB/us that outlasts the record.
-- Fix so far: none. The benches print settle_db and count unsettled_figures
-  instead of refusing (signoff/pending, rf-settle-refusal); refusing waits for
-  the bias.
+  0.03-0.04 dB still to come. Seen again with the four-unit replica and the
+  drive placed from the small-signal gain (clean clone of 578a34b): 31
+  figures refused over 9 corner runs; at tt, 434 MHz, +10 dBm the steps were
+  nearly equal (-0.00178 then -0.00177 dB) and the estimate put the settled
+  output power 0.2 dB lower.
+- Traced: records of 3 us at 434 MHz and 2 us at 895 MHz (tt, ss -40 C,
+  ff 85 C, the +10 dBm drive, extracted core, node averages over 10-20
+  periods). The output power peaks 160-190 ns after the tone starts and
+  then falls to its settled value: at 270 ns it stood 0.009 dB (tt),
+  0.006 dB (ss, -40 C) and 0.010 dB (ff, 85 C) above it at 434 MHz, 0.004 dB
+  at 895 MHz, settled by 0.6-0.9 us. The estimate's 0.2 dB was wrong, not the
+  bias: a rise and a fall of opposite sign crossing in the three windows
+  give two equal steps, which one exponential reads as a tail of
+  microseconds. Node by node: vcas rose 5-11 mV with a 55 ns time constant
+  (the follower at 3 I_0 rectifying the RF on vcas; 18 ns was its
+  small-signal figure), the replica drain dipped 16-20 mV and the loop
+  (crossover 1.3 MHz at tt) took it back with 100-120 ns; the main gate's
+  rectified offset (2.4-2.8 mV over vg) settles with 45-70 ns. lb, itrim,
+  the driver's bias nodes, vca and vcl were settled within 100 ns.
+- Fix: the replica loop twice as fast (pa_ota: Cc 7.6 pF, Rz 7.9 kohm;
+  phase margin 67.9-91.0 deg, extracted; Rz 6.6 kohm left 57.6 deg at ff,
+  -40 C, 9.7 kohm slowed the recovery through its zero's doublet) and the
+  vcas follower at 9 I_0 (pa_bias). Same records at 270 ns: 0.0016 dB (tt),
+  0.0013 (ss, -40 C), 0.0014 (ff, 85 C) from settled at 434 MHz; at 868 MHz
+  0.0005-0.0016 dB (tt, ss 85 C, ff 85 C). Cost: 120 uA more from vdd
+  (pae at ff, 85 C: 10.78% against 10.84%). The benches now refuse a record
+  whose estimate is over 0.02 dB (post.py), with the floor of
+  rfmeas.settle_floor for every window length (7.5-7.7e-4 dB for 23 ns):
+  the +1 dB record at tt, 434 MHz, which no figure reads there, stepped by
+  7.4e-4 then 7.2e-4 dB (r 0.97) where the fixed 5e-4 dB floor refused it.
+  Under that floor a tail of 0.55 us or faster has at most 0.018 dB to come.
+
+### The faster vcas follower overstressed the core at power-up
+- Seen: startup bench at ff, 85 C with the follower at 9 I_0: nfet_01v8
+  drain 2.29 V and drain-gate 2.29 V (1.98 V allowed) at the end of the 1 us
+  ramp; the follower at 6 I_0: 2.05 V.
+- Cause: during start-up the reference drives pb low, every pb copy carries
+  several I_0, and vca (fed into a diode and 50 kohm) overshot to 3.1 V; the
+  stronger follower carried vcas with it, and the held cascode's source
+  followed vcas.
+- Fix: 7.3 pF on vca (0.37 us with Rv): 1.955 V (1.957 V before the change;
+  14.6 pF gave 1.951 V). vca is static in operation, so the capacitor costs
+  only area.
 
 ### The system bench's steps scatter over the settling floor
 - Seen: the same CI run: the system bench at ff, -40 C refused on steps of
@@ -540,3 +570,18 @@ generators), each with its cause and fix.
   takes 11.5 min a corner, pae 8.5 min. The drift bench's temperature sweeps,
   whose every point converges from scratch, went from 5 C to 12.5 C steps
   (92 s to 43 s a run; iq_drift_pct unchanged at tt).
+
+### Still over the 30 minutes
+- Seen: the clean-clone run of 578a34b took 48 min here with a helper beside
+  it (35.6 min on the CI machine). Single runs at tt (one thread each, this
+  machine): system 391 s, imd3 383 s, compress about 690 s, pae about 510 s,
+  startup 114 s, drift 58 s, cal 33 s, loop 30 s, sparam 18 s; with 60
+  mismatch samples each for cal and drift, about 17,000 s of simulation.
+- Fix: imd3 places its drive from a short two-tone small-signal record and
+  runs three records of 300 ns instead of five; pae's small-signal record,
+  which only places the drive, is 100 ns; compress's small-signal records
+  (a figure: the reference gain) are 150 ns, settled to 4e-5 dB at tt;
+  drift sweeps temperature in 25 C steps (ngspice's temperature sweep
+  converges every point from scratch, about 1.9 s a point; more Newton
+  iterations, `noopiter` and KLU were tried and were slower or no faster):
+  39 s a run against 56 s, iq_drift_pct unchanged at tt.

@@ -38,11 +38,11 @@ signoff/pa_core.toml or the locked limits; "bench" a deck or command in benches/
 
 | # | Finding | Fix in the design | Covered by | Not covered yet |
 |---|---|---|---|---|
-| V1 | RF figures read before the bias settled under drive | gate feed Rb 1.34 kohm, Rf 0.53 kohm, Cf 7.3 pF; the OTA's output follower at 320 uA; vcas from a PMOS follower (pa_bias, pa_ota; docs/design-notes.md, "RF figures read while the bias still moved under drive") | rfmeas.settle_db and settled_figure (tests in tests/test_meas.py): every record that compress, pae, imd3 and system read a figure from is estimated from three windows; settle_db and unsettled_figures printed at every corner | records are counted (unsettled_figures), not refused yet: at tt and the ss corners some 434 and 868 MHz records stand 0.03-0.04 dB from settled after 270 ns, a tail of 0.4-1.6 us not yet traced (signoff/pending, rf-settle-refusal); the intermodulation products of imd3 are not checked for settling: at -47 to -58 dBc they lie near ngspice's relative tolerance, and their window-to-window scatter (0.1-5 dB) is numerical; the two tones that set the drive are checked |
+| V1 | RF figures read before the bias settled under drive | gate feed Rb 1.34 kohm, Rf 0.53 kohm, Cf 7.3 pF; the OTA's output follower at 320 uA; vcas from a PMOS follower at 9 I_0; the replica loop at 2.5-7.6 MHz (Cc 7.6 pF) (pa_bias, pa_ota; docs/design-notes.md, "RF figures read while the bias still moved under drive" and "A slow tail under drive: the replica loop and vcas") | rfmeas.settle_db and settled_figure (tests in tests/test_meas.py): every record that compress, pae, imd3 and system read a figure from is estimated from three windows and refused (the bench fails) when more than 0.02 dB from settled; settle_db printed at every corner | the intermodulation products of imd3 are not checked for settling: at -47 to -58 dBc they lie near ngspice's relative tolerance, and their window-to-window scatter (0.1-5 dB) is numerical; the two tones that set the drive are checked |
 | V2 | Iq not held after calibration over temperature and supply | reference device above its zero-TC point (pa_bias), cascoded copies; recalibration on a rising cal_en stated in the README | own rows iq_drift (every corner) and iq_drift_mismatch (20 samples at tt, ss_cold, ff_hot), benches/drift.sp | the 1.2% drift aim of the Budgets is met at tt only (1.6-1.7% elsewhere, docs/design-notes.md); the row's 5% holds |
 | V3 | PAE margin too thin for the drawn core | class-AB complementary follower driver (pa_driver) | row pae at every corner, extracted core | |
 | V4 | 2nd harmonic at rfout while sending at 434 MHz | none within one network (R15) | compress prints h2_434_dbc at every corner | the datasheet line waits for the datasheet |
-| W1 | A two-window settle test passes an unsettled record | three windows with an exponential-tail estimate; a numerical floor of 5e-4 dB that cannot pass a 0.55 us tail | tests/test_meas.py: a 0.1 dB tail of 0.55 us refused (either sign), a steady tone passes, known remaining distances returned | |
+| W1 | A two-window settle test passes an unsettled record | three windows with an exponential-tail estimate; under the floor of rfmeas.settle_floor (7.5-7.7e-4 dB for 23 ns windows, 1.7-1.8e-3 dB for 50-53 ns) a tail of 0.55 us or faster has at most 0.018 dB to come; the bias settles under drive within 0.002 dB of its value 270 ns after a tone starts (records of 2-3 us, tt, ss and ff) | tests/test_meas.py: a 0.1 dB tail of 0.55 us refused (either sign) by settle_db and by the compress, pae, imd3 and system measurements (which then print no figure), a steady tone passes, known remaining distances returned | |
 | W2 | Drift adds to calibration and mismatch error | as V2; the drift bench runs on the mismatch samples | row iq_drift_mismatch | |
 | W3 | Capacitance-only extraction hides the source drop between replica and main | identical half-slice units, replica in the two centre columns of both rows, its sources on their own met4 strap to the ground point; layout/pa_core.tcl prints each source path's resistance (the met5 sheet and the strap solved in two dimensions) and the ratio error (0.182% at 12 mA) and fails above 0.5% | signoff/pa_core.toml: DRC, LVS, the layout fault (one slice's cascode gates off vcas, caught by LVS), row replica_ratio (extracted, 20 samples at each corner) | |
 | W4 | A model fault in the drawn core or in shared blocks is never caught | the model is fitted on pa_core alone with bench-fed bias | - | the model is not built (signoff/pending) |
