@@ -3,6 +3,7 @@
 #   make            build everything from source (logic image, network netlist)
 #   make test       every test of the project (solver, measurements, logic)
 #   make system     the main job: the whole amplifier at typical (system bench)
+#   make flow       the logic through the stock OpenROAD flow (mk/flow.mk)
 #   make signoff    the sign-off, every configuration in signoff/
 SHELL := /bin/bash
 .DEFAULT_GOAL := all
@@ -10,6 +11,7 @@ SIGNOFF ?= signoff
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/flow.mk
 
 .PHONY: all setup lcl test system signoff clean
 

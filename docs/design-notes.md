@@ -585,3 +585,41 @@ generators), each with its cause and fix.
   converges every point from scratch, about 1.9 s a point; more Newton
   iterations, `noopiter` and KLU were tried and were slower or no faster):
   39 s a run against 56 s, iq_drift_pct unchanged at tt.
+
+## The logic through the flow
+
+rtl/pa_cal.sv through the stock OpenROAD flow on sky130hd (`make flow`:
+mk/flow.mk, flow/config.mk, flow/pa_cal.sdc; work folders under build/flow),
+read by flow/report.py; the flow bench of signoff/pa.toml runs both with the
+work folders in its own run folder.
+
+- Set-up: yosys's slang front end (SYNTH_HDL_FRONTEND = slang); CORNERS =
+  slow fast, ss 1.60 V 100 C and ff 1.95 V -40 C; 5% derate early and late;
+  HOLD_SLACK_MARGIN 0.1 ns; a 90 x 90 um die with 70 x 70 um of rows; two
+  threads. Clock 250 ns. The code and the flags are due 25 ns after the edge
+  and cmp may arrive 225 ns after it: the analog path (up-shifters, DAC,
+  mirror, comparator) gets 200 ns of the period. cmp is not synchronised (see
+  the logic's header) and keeps its setup and hold checks, hold from 0 ns.
+  bias_ok, cal_en, tm_precal and rst_n are bounded by a 5 ns max delay from
+  the pin, without clock latency, with no hold or removal check.
+- Result (`signoff sim signoff/pa.toml flow`, routed and extracted, finish
+  report): 34 flip-flops, 237 instances with the taps (fill aside), 41% of the rows;
+  worst setup slack 4.38 ns (slow: the max delay from cal_en into its first
+  synchroniser stage; the worst clocked path, cmp into the code, has
+  22.19 ns); worst hold slack 0.10 ns (fast: removal from the reset
+  synchroniser into the state register); 0 violations after detailed routing
+  (112 after the first pass, 0 after the fourth). The bench takes 87 s.
+  Without the derate the same design gives 4.39 ns and 0.12 ns (OpenSTA on
+  6_final.odb with its SPEF, at both corners).
+
+### Twenty hold buffers from the clock uncertainty
+- Seen: the first run met every row, but the flow had inserted 21 hold
+  buffers, for about 100 cells of logic (38 timing-repair buffers in all).
+- Cause: the 0.25 ns clock uncertainty applied to hold as well: with the
+  0.1 ns margin, every short register-to-register path (synchronisers, the
+  trial shift) needed 0.35 ns plus the hold time beyond the clock-to-output
+  delay.
+- Fix: uncertainty 0.25 ns for setup (the reference's jitter from one edge to
+  the next) and 0.05 ns for hold (one edge against itself, the tree's skew
+  being timed): 2 delay cells, 19 timing-repair buffers, hold slack
+  0.10 ns (was 0.09), setup unchanged.
