@@ -12,10 +12,11 @@ SIGNOFF ?= signoff
 include mk/logic.mk
 include mk/layout.mk
 include mk/flow.mk
+include mk/model.mk
 
 .PHONY: all setup lcl test system signoff clean
 
-all: logic lcl layout
+all: logic lcl layout model
 
 # The dual-band LCL network, solved from its inputs; the netlist is committed
 # with its generator, and tests check that a fresh solve gives the same file.

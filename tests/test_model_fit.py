@@ -1,0 +1,180 @@
+"""Tests of the stage model's fit (model/fit.py): records made from known
+parameters of pa_stage's equations give them back, tight enough to catch a
+factor of 2 in gm or Imax; a missing or garbled record fails."""
+
+import contextlib
+import io
+import math
+import os
+import shutil
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+sys.path.insert(0, os.path.join(HERE, "..", "benches", "meas"))
+import fit  # noqa: E402
+import rfmeas as m  # noqa: E402
+
+CASES = os.path.join(HERE, "cases", "model")
+
+TRUE = {"Vgq": 0.73, "Iq": 12e-3, "gm": 0.16, "tau": 25e-12, "Ve": 0.25, "Imax": 0.045, "p": 1.6, "q": 0.9,
+        "Vsat": 0.1, "Vk": 0.45, "lam": 0.02, "Vdq": 3.16, "Cin": 2.4e-12, "Cout": 0.7e-12}
+AMPLITUDES = (0.01, 0.03, 0.06, 0.1, 0.14, 0.18, 0.22, 0.26, 0.3, 0.35, 0.4, 0.5)
+OFFSETS = (0, 0.1, 0.2, 0.3, 0.4)
+VDC = 3.16
+
+
+def write(path, names, columns):
+    """A record as ngspice's wrdata writes it with wr_vecnames and wr_singlescale."""
+    with open(path, "w") as stream:
+        stream.write(" ".join(f"{n:<17}" for n in names) + "\n")
+        for row in np.column_stack(columns):
+            stream.write(" ".join(f"{v: .10e}" for v in row) + "\n")
+
+
+def synthesize(folder, par, loads=(40, 80), amplitudes=AMPLITUDES):
+    """The records of benches/core_amam.sp, made by pa_stage's equations."""
+    vg = np.arange(0.4, 1.2001, 0.002)
+    write(os.path.join(folder, "core_amam_dc.dat"), ["v-sweep", "imain"],
+          [vg, fit.channel_current(vg, np.full_like(vg, VDC), par)])
+    vd = np.arange(0, 3.6001, 0.02)
+    for off in OFFSETS:
+        write(os.path.join(folder, f"core_amam_iv_{off:g}.dat"), ["v-sweep", "id2"],
+              [vd, fit.channel_current(np.full_like(vd, par["Vgq"] + off), vd, par)])
+    w = 2 * math.pi * fit.F_FIT
+    rng = np.random.default_rng(3)
+    t = 50e-9 + np.concatenate([[0], np.cumsum(10e-12 * (0.9 + 0.2 * rng.random(3100)))])
+    t = t[t <= 80e-9]
+    for load in loads:
+        for amp in amplitudes:
+            g = par["Vgq"] + amp * np.sin(w * t)
+            wt = w * par["tau"]            # the lagged gate V(gx) of a sine, exactly
+            gx = par["Vgq"] + amp / math.hypot(1, wt) * np.sin(w * t - math.atan(wt))
+            drain = np.full_like(t, VDC)
+            for _ in range(200):          # the drain of a resistive load at every harmonic, damped
+                i = fit.channel_current(gx, drain, par)
+                drain = 0.7 * drain + 0.3 * (VDC - load * (i - i.mean()))
+            idrain = fit.channel_current(gx, drain, par) + par["Cout"] * np.gradient(drain, t)
+            igate = -par["Cin"] * amp * w * np.cos(w * t)
+            write(os.path.join(folder, f"core_amam_{load}_{amp:g}.dat"),
+                  ["time", "v(g)", "i(vgate)", "i(vid)", "v(drain)"], [t, g, igate, idrain, drain])
+
+
+class Fit(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.mkdtemp(prefix="fit")
+        synthesize(cls.folder, TRUE)
+        cls.result = fit.fit(cls.folder)
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder)
+
+    def test_quiescent_point(self):
+        self.assertAlmostEqual(self.result["Vgq"], TRUE["Vgq"], delta=1e-3)
+        self.assertEqual(self.result["Iq"], 12e-3)
+
+    def test_transconductance_and_limit(self):
+        # 5% and 10%: a factor of 2 (or of 1.2) in either is far outside
+        self.assertAlmostEqual(self.result["gm"] / TRUE["gm"], 1, delta=0.05)
+        self.assertAlmostEqual(self.result["Imax"] / TRUE["Imax"], 1, delta=0.10)
+
+    def test_shape(self):
+        self.assertAlmostEqual(self.result["Ve"] / TRUE["Ve"], 1, delta=0.15)
+        self.assertAlmostEqual(self.result["p"] / TRUE["p"], 1, delta=0.2)
+        self.assertAlmostEqual(self.result["q"] / TRUE["q"], 1, delta=0.2)
+
+    def test_drain_limit(self):
+        self.assertAlmostEqual(self.result["Vsat"], TRUE["Vsat"], delta=0.02)
+        self.assertAlmostEqual(self.result["Vk"] / TRUE["Vk"], 1, delta=0.05)
+        self.assertAlmostEqual(self.result["lam"], TRUE["lam"], delta=0.002)
+        self.assertAlmostEqual(self.result["Vdq"], TRUE["Vdq"], delta=0.005)
+
+    def test_capacitances(self):
+        self.assertAlmostEqual(self.result["Cin"] / TRUE["Cin"], 1, delta=0.02)
+        self.assertAlmostEqual(self.result["Cout"] / TRUE["Cout"], 1, delta=0.05)
+        self.assertAlmostEqual(self.result["tau"] / TRUE["tau"], 1, delta=0.1)
+
+    def test_residuals_small(self):
+        self.assertLess(self.result["rms_amam_pct"], 0.5)
+        self.assertLess(self.result["rms_idc_pct"], 0.5)
+
+    def test_doubled_gm_is_seen(self):
+        folder = tempfile.mkdtemp(prefix="fit2")
+        try:
+            synthesize(folder, dict(TRUE, gm=2 * TRUE["gm"], Imax=2 * TRUE["Imax"]))
+            other = fit.fit(folder)
+        finally:
+            shutil.rmtree(folder)
+        self.assertAlmostEqual(other["gm"] / TRUE["gm"], 2, delta=0.1)
+        self.assertAlmostEqual(other["Imax"] / TRUE["Imax"], 2, delta=0.2)
+
+
+class Refusals(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="fitbad")
+        synthesize(self.folder, TRUE, amplitudes=AMPLITUDES[:6])
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def test_missing_transfer_curve(self):
+        os.remove(os.path.join(self.folder, "core_amam_dc.dat"))
+        with self.assertRaises(m.MeasureError):
+            fit.fit(self.folder)
+
+    def test_missing_amplitude(self):
+        os.remove(os.path.join(self.folder, "core_amam_80_0.1.dat"))
+        with self.assertRaises(m.MeasureError):
+            fit.fit(self.folder)
+
+    def test_one_load_only(self):
+        for amp in AMPLITUDES[:6]:
+            os.remove(os.path.join(self.folder, f"core_amam_80_{amp:g}.dat"))
+        with self.assertRaises(m.MeasureError):
+            fit.fit(self.folder)
+
+    def test_missing_output_characteristics(self):
+        for off in OFFSETS[1:]:
+            os.remove(os.path.join(self.folder, f"core_amam_iv_{off:g}.dat"))
+        with self.assertRaises(m.MeasureError):
+            fit.fit(self.folder)
+
+    def test_garbled_record(self):
+        shutil.copy(os.path.join(CASES, "garbled.dat"), os.path.join(self.folder, "core_amam_40_0.06.dat"))
+        with self.assertRaises(m.MeasureError):
+            fit.fit(self.folder)
+
+    def test_missing_column(self):
+        path = os.path.join(self.folder, "core_amam_40_0.03.dat")
+        with open(path) as stream:
+            text = stream.read()
+        with open(path, "w") as stream:
+            stream.write(text.replace("v(drain)", "v(drian)", 1))
+        with self.assertRaises(m.MeasureError):
+            fit.fit(self.folder)
+
+    def test_amplitude_not_as_named(self):
+        os.rename(os.path.join(self.folder, "core_amam_40_0.06.dat"), os.path.join(self.folder, "core_amam_40_0.07.dat"))
+        with self.assertRaises(m.MeasureError):
+            fit.fit(self.folder)
+
+    def test_empty_folder_exits_nonzero(self):
+        empty = tempfile.mkdtemp(prefix="fitnone")
+        try:
+            errors = io.StringIO()
+            with contextlib.redirect_stderr(errors), contextlib.redirect_stdout(io.StringIO()) as out:
+                self.assertEqual(fit.main(["fit.py", empty]), 1)
+            self.assertIn("cannot fit", errors.getvalue())
+            self.assertNotIn("=", out.getvalue())     # no parameter printed
+        finally:
+            shutil.rmtree(empty)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -623,3 +623,141 @@ work folders in its own run folder.
   the next) and 0.05 ns for hold (one edge against itself, the tree's skew
   being timed): 2 delay cells, 19 timing-repair buffers, hold slack
   0.10 ns (was 0.09), setup unchanged.
+
+## The stage's model: first cut
+
+model/pa_stage.va is the main path of pa_core (gate, drain, ground) as its
+equations: a class AB transfer about the quiescent point (slope gm, an
+exponential expansion of voltage Ve) limited in Rapp form above (Imax, p) and
+at cut-off below (Iq, q), a first-order lag tau of the transconductance, a
+drain fold tanh(max(V(d) - Vsat, 0) / Vk) with the plateau's slope lam about
+the quiescent drain Vdq (design review R12), and Cin, Cout. `make model`
+compiles it with OpenVAF into build/model/pa_stage.osdi and checks that it
+loads in ngspice and carries 12 mA at its quiescent gate voltage.
+benches/core_amam.sp records pa_core alone with the bench's own bias (design
+review W4): ideal gate source at the voltage that gives 12 mA (DC search),
+cascode gate 2.26 V, drain from vdd through R_B and a 100 nH choke, loaded by
+40 ohm (R_L) and by 80 ohm; 868 MHz, gate amplitudes 0.01-0.5 V; and the
+output characteristic at gate offsets 0-0.4 V. model/fit.py fits them.
+
+Runs (all at tt, one thread each, extracted pa_core; scratch configuration
+in build/ that adds the bench, the OSDI library and the fitted card):
+- `signoff sim <scratch>.toml core_amam --corner tt`: 9.7 min alone, 12.3 min
+  beside another simulation (24 RF records of 80 ns at 10 ps steps, the
+  transfer curve and five output characteristics); vq_v = 0.73008 V,
+  iq_ma = 12.000, vdq_v = 3.162 V.
+- `python3 model/fit.py <run folder>` (3 s): Vgq 0.7301 V, Iq 12 mA,
+  gm 0.1525 S (DC slope 0.1510 S), tau 26.1 ps, Ve 0.141 V, Imax 130 mA,
+  p 0.89, q 1.89, Vsat -0.052 V, Vk 0.520 V (knee, where the fold leaves 95%:
+  0.90 V), lam 0.018 /V, Vdq 3.162 V, Cin 2.01 pF, Cout 0.660 pF (the drain
+  bench's C_d: 0.686 pF). Residuals: |I1| 1.8% rms, 5.0% worst; DC current
+  2.9% of Iq rms, 6.2% worst; output characteristics 3.3% rms. The worst
+  records are those whose drain dips to 0.3-1.2 V (40 ohm at 0.22-0.3 V of
+  gate swing: |I1| 2.5-4% high; 80 ohm at 0.22-0.3 V: 3.5-7% low): the tanh
+  fold's knee is too round for the cascode's. Two runs of the bench gave the
+  same parameters to all printed digits.
+- The compiled model against fit.py's equations (scratch, plain ngspice with
+  the OSDI library): the fitted model in core_amam's loads at the same 24
+  drives; fit.py's prediction on the simulated waveforms matches the
+  simulated |I1| within 0.16% and the DC current within 0.32% of Iq.
+- The chain with the model, source -> pa_driver -> pa_stage -> pa_lcl -> 50
+  ohm (scratch deck; gate bias Vgq through pa_bias's gate feed, Rf 0.53 kohm,
+  Cf 7.3 pF, Rb 1.34 kohm; the driver fed 100 uA): 28 s for both bands (32
+  records of 250 ns). Drive: a -20 dBm record gives the small-signal gain and
+  the drive that would give +10 dBm at that gain; it is run from -2 to +12 dB
+  about it in 1 dB steps, available power from the 50 ohm source, so that two
+  records bracket +10 dBm of output (the gain is interpolated there as the
+  compress and pae benches do) and the sweep reaches 1 dB under the
+  small-signal gain past the model's expansion (+0.6 dB). Every record that
+  a figure is read from passes the benches' settling estimate.
+- The transistor chain: `signoff sim signoff/pa.toml pae --corner tt`
+  (6.5 min), its records read by the same interpolation.
+
+| At tt | Model chain | Transistor chain |
+|---|---|---|
+| Small-signal gain, 868 MHz | 12.10 dB | 11.72 dB |
+| Gain at +10 dBm, 868 MHz | 12.33 dB | 11.90 dB |
+| Drain minimum at +10 dBm, 868 MHz | 1.88 V | 1.93 V |
+| Stage current at +10 dBm, 868 MHz | 18.8 mA | 19.2 mA |
+| P1dB, 868 MHz | 17.5 dBm | TP868 |
+| P1dB, 434 MHz | 16.2 dBm | TP434 |
+
+Agreement at +10 dBm, 868 MHz: 0.43 dB (the model_agree row allows 1 dB).
+The model's P1dB lies far past the design's drain floor: at P1dB its drain
+dips to 0.47 V (868 MHz) and 0.50 V (434 MHz), where neither the nfet_01v8
+limits (design review R8) nor the fit's accuracy (the records' worst region)
+hold; the p1db rows read it as it stands.
+
+### pre_osdi is not a .spiceinit command
+- Seen: the load check printed "pre_osdi: no such command available in
+  ngspice" and "Unable to find definition of model".
+- Cause: in ngspice 45 the pre_ prefix is for commands in a deck's control
+  section, run before the circuit is read; .spiceinit takes the plain command.
+- Fix: `osdi <library>` in the check's .spiceinit; signoff's runs take the
+  library from [spice] osdi.
+
+### A warning voided the bench's first run
+- Seen: the first core_amam run wrote all its records, then signoff reported
+  "vector vq_v is not available or has zero length" as the run's error.
+- Cause: vq_v, measured in the DC plot, was printed after `reset` and `op`,
+  whose plot no longer holds it; signoff voids a run on any ngspice error.
+- Fix: vq_v is printed in the DC plot, iq_ma and vdq_v after the operating
+  point.
+
+### Cout at twice the drain capacitance
+- Seen: Cout from the small-signal record at 40 ohm alone came out 1.33 pF
+  (1.00 pF at 80 ohm), against 0.686 pF from the drain bench.
+- Cause: the drain current lags the gate by 8.1 deg at 868 MHz beyond what
+  the drain's capacitance gives (the cascode's source node and the channel);
+  with one load, a lag in phase with the drain swing reads as capacitance.
+- Fix: the two loads' different drain swings separate them: Cout 0.660 pF and
+  a lag of 26.1 ps, which the model carries as an internal node
+  (V(gx) + tau dV(gx)/dt = V(g)): continuous-time, no delay operator.
+
+### The AM-AM fit stopped in a local minimum
+- Seen: on records made from known parameters with gm and Imax doubled, the
+  fit returned gm 6% off with p 0.2 and q 3.1 (residual 1%).
+- Cause: one start (Imax 3 Iq, p = q = 1) far from the answer; the shape
+  parameters trade against each other.
+- Fix: Imax starts from the highest current the records reach, from four
+  starts (Ve 0.15 or 0.5 V, p 0.8 or 2); the best is kept. Both synthetic
+  sets come back within 1%.
+
+### The drain floor came out below 0 V
+- Seen: the first fit of the fold, tanh(max(V(d) - Vsat, 0) / Vk), to the
+  output characteristics normalised at their top gave Vsat -0.08 V and
+  Vk 0.63 V; the model's declared range [0, inf) then stopped the chain's run
+  ("Parameter Vsat is out of bounds!"). Holding Vsat >= 0 made the fit worse
+  (output characteristics 5.6% rms, |I1| 5.4%, DC 9.2%), and fitting Vsat and
+  Vk on the RF records together with the AM-AM diverged (28% rms).
+- Cause: the characteristics rise 2% a volt on their plateau, which the
+  normalisation at 3.6 V charged to a wide fold; and the stage's current
+  falls smoothly from its knee to zero at 0 V, with no flat floor for Vsat to
+  sit on.
+- Fix: a plateau slope lam about the quiescent drain (curves normalised there)
+  and Vsat free down to -1 V: Vsat -0.05 V, Vk 0.52 V, knee 0.90 V; residuals
+  |I1| 1.8%, DC 2.9%, characteristics 3.3% rms. Vsat is the fold's origin,
+  the knee the drain floor that R12 names.
+
+### The model's P1dB lay outside the first sweep
+- Seen: the first model chain swept 6 dB above the drive for +10 dBm and
+  never fell 1 dB under its small-signal gain; at 434 MHz, records of 150 ns
+  failed the settling estimate.
+- Cause: the class AB transfer expands (gain +0.6 dB at 14.5 dBm) before the
+  drain fold compresses it; the gate feed's RC (Rb with the coupling
+  capacitor) moves the gate's average for longer at 434 MHz.
+- Fix: the sweep reaches +12 dB, records of 250 ns: every record settled.
+
+### Open
+- The tanh fold's knee is rounder than the cascode's: |I1| errs by 4-7% where
+  the drain dips to 0.3-1.2 V, which is where P1dB is read. The knee moves
+  with the current (the output characteristics reach 95% of their
+  quiescent-drain current at about 1.2 V at 12 mA, 0.9 V at 66 mA, 1.0 V at
+  135 mA), which no fold of V(d) alone follows: a Rapp-form fold with its
+  own sharpness gave 3.15% rms on the characteristics against tanh's 3.30%
+  (scratch), not worth its parameter.
+- Gain at +10 dBm differs by 0.43 dB at 868 MHz, 0.38 dB of it already at
+  small signal; the model chain's gate bias is ideal and the transistor
+  chain's comes from the calibrated loop: not traced further.
+- Fitted at tt only, with vcas at its tt level; a corner's bench must bias the
+  cascode gate as pa_bias does at that corner.
