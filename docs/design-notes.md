@@ -671,7 +671,8 @@ in build/ that adds the bench, the OSDI library and the fitted card):
   small-signal gain past the model's expansion (+0.6 dB). Every record that
   a figure is read from passes the benches' settling estimate.
 - The transistor chain: `signoff sim signoff/pa.toml pae --corner tt`
-  (6.5 min), its records read by the same interpolation.
+  (6.5 min) for 868 MHz, its records read by the same interpolation; the
+  P1dB sweep below (30 min, cut short).
 
 | At tt | Model chain | Transistor chain |
 |---|---|---|
@@ -679,20 +680,29 @@ in build/ that adds the bench, the OSDI library and the fitted card):
 | Gain at +10 dBm, 868 MHz | 12.33 dB | 11.90 dB |
 | Drain minimum at +10 dBm, 868 MHz | 1.88 V | 1.93 V |
 | Stage current at +10 dBm, 868 MHz | 18.8 mA | 19.2 mA |
-| P1dB, 868 MHz | 17.5 dBm | TP868 |
-| P1dB, 434 MHz | 16.2 dBm | TP434 |
+| Small-signal gain, 434 MHz | 11.88 dB | 11.57 dB |
+| Gain at +10 dBm, 434 MHz | 12.25 dB | 11.97 dB |
+| P1dB, 868 MHz | 17.5 dBm | above 16.75 dBm (gain 0.23 dB under small-signal there) |
+| P1dB, 434 MHz | 16.19 dBm | 16.17 dBm |
 
-Agreement at +10 dBm, 868 MHz: 0.43 dB (the model_agree row allows 1 dB).
-The model's P1dB lies far past the design's drain floor: at P1dB its drain
-dips to 0.47 V (868 MHz) and 0.50 V (434 MHz), where neither the nfet_01v8
-limits (design review R8) nor the fit's accuracy (the records' worst region)
-hold; the p1db rows read it as it stands.
+Agreement at +10 dBm: 0.43 dB at 868 MHz (the model_agree row allows 1 dB),
+0.28 dB at 434 MHz (design review R12's own row). The transistor chain's
+P1dB is from a scratch copy of the compress deck with the same trim search
+and records of 270 ns, driven 0, 2, 4, 5, 6, 7 and 8 dB above the drive for
++10 dBm at the small-signal gain: it ran into the 30-minute limit of a run
+(about 2 min a record at tt) before the last 868 MHz record, so the 868 MHz
+sweep ends at 16.75 dBm of output, short of its P1dB.
+Both chains reach P1dB far past the design's drain floor: at 434 MHz the
+drain dips to 0.50 V (model) and 0.52 V (transistors) there, at 868 MHz to
+0.47 V (model). The nfet_01v8 voltage limits (design review R8) are not
+checked at those drives, and the model's fit is least accurate there (the
+records' worst region).
 
 ### pre_osdi is not a .spiceinit command
 - Seen: the load check printed "pre_osdi: no such command available in
   ngspice" and "Unable to find definition of model".
-- Cause: in ngspice 45 the pre_ prefix is for commands in a deck's control
-  section, run before the circuit is read; .spiceinit takes the plain command.
+- Cause: ngspice 45 does not take pre_osdi in .spiceinit; the command that
+  loads a library there is osdi.
 - Fix: `osdi <library>` in the check's .spiceinit; signoff's runs take the
   library from [spice] osdi.
 
@@ -761,3 +771,10 @@ hold; the p1db rows read it as it stands.
   chain's comes from the calibrated loop: not traced further.
 - Fitted at tt only, with vcas at its tt level; a corner's bench must bias the
   cascode gate as pa_bias does at that corner.
+- Not yet a sign-off bench: the model rows need one command bench that, at
+  each corner, records pa_core from $SIGNOFF_NETLIST, fits, runs the model
+  chain over 430-440 and 860-930 MHz and the transistor chain at 868 and
+  434 MHz, and exits non-zero on any failure; a bar on the fit's residuals;
+  the model's PAE; the model fault of design review W4 with a run that shows
+  its catch; and a run time that fits the CI budget (tt alone: records 10 min,
+  transistor gain 6.5 min, model chain 0.5 min).
