@@ -5,9 +5,10 @@
 * vdd - 1.2 V (vref). The quiescent point is where the main carries 12 mA.
 * Figures: ratio = I_main / (6 I_rep) (main 24 units, replica 4: N = 6),
 * and ratio_err_pct, the error of the calibrated Iq that the replica gives:
-* pa_bias feeds the replica 98 units of I_b against the comparator's 100
-* (the same 2% short as 49 against 50), so Iq = I_main x 98 /
-* (6 x 100 x I_rep) of its target; printed as |that - 1| x 100.
+* the replica's drain at vref costs it about 2%, which 98 of pa_bias's 99
+* feed units take out (the 99th centres the search's one-sided quantization,
+* outside pa_core), so the replica's share of the Iq error is
+* I_main x 98 / (6 x 100 x I_rep) against 1; printed as |that - 1| x 100.
 .include ../spice/pa_core.spice
 vgg gg 0 0.75
 vcs vcas 0 2.2

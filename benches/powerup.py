@@ -27,10 +27,13 @@ import rfmeas as m  # noqa: E402
 # Each run: .param overrides of powerup.inc and the transient's stop time.
 RUNS = {
     "cal": {
-        # calibrated: the logic decides the code and releases the stage
-        "run": ({}, "8u"),
-        # test mode tm_precal: released at the reset code, no calibration (R14)
-        "pre": ({"tmode": 1}, "8u"),
+        # calibrated: the logic decides the code and releases the stage at
+        # 5.75 us; Iq is read over the last 0.5 us, 1.0-1.5 us after release
+        # (within 0.004% of its value at 7.5-8 us, five corners and sample 14)
+        "run": ({}, "7.25u"),
+        # test mode tm_precal: released at the reset code, no calibration
+        # (R14), at 2.0 us; read 2.0-2.5 us after (within 0.05%)
+        "pre": ({"tmode": 1}, "4.5u"),
     },
     "startup": {
         "fast": ({"tvdd": 0, "rvdd": "1u", "tcore": "0.2u", "rcore": "0.5u"}, "14u"),

@@ -24,7 +24,12 @@ save v(rfout) v(done) v(vcore) v(xtop.g) v(xtop.xcore.s1)
 * Steps of at most 100 ps, the truncation-error control shortening them while
 * the tone is on: 12.627 dBm at tt, against 12.678 dBm with 20 ps steps (both
 * schematic), at a third of the run time.
-tran 0.1n 7u 6.83u 100p
+* done rises 5.753 us into the run at every corner (the logic's clock count
+* from reset; cal bench records): the run stops 0.85 us later, the windows
+* starting 0.69 us after the tone and the release (the stage current is within
+* 2% 120-180 ns after release, the bias's tails under drive are 50-70 ns).
+* Stopping at 7 us (1.25 us of tone) cost a third more run time.
+tran 0.1n 6.6u 6.43u 100p
 meas tran gate_peak_v max v(xtop.g)
 meas tran drain01_peak_v max v(xtop.xcore.s1)
 wrdata system.dat v(rfout) v(done) v(vcore)

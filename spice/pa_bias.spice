@@ -5,7 +5,7 @@
 *   I_0     untrimmed reference, 20 uA nominal, sourced into iunit (pa_dac's diode)
 *   I_b     the trimmed current: pa_dac sinks I_b = k x I_0 from itrim
 *   ib_cmp  1 x I_b into pa_comp (cascoded)
-*   rep_d   98 x I_b into the replica's cascode drain (cascoded), about 2 mA
+*   rep_d   99 x I_b into the replica's cascode drain (cascoded), about 2 mA
 *   ibias_drv  5 x I_b = 100 uA into pa_driver
 *   ibias_ota  I_0/2 = 10 uA into pa_ota (untrimmed on purpose: the OTA's output
 *           limit is I_0 x R, a resistor ratio times a Vgs; on I_b it would move
@@ -84,11 +84,13 @@
 * gates pcasc, pcas sit at lb - I_0/4 x 140 kohm (0.7 V below lb), each
 * bypassed to lb, so both units see the same Vsd and follow lb; two separate
 * nodes so that the feed's swing does not reach the comparator copy.
-* Feed ratio 98, not 100: the replica (pa_core, 4 of the 28 units, N = 6)
+* Feed ratio 99, not 100: the replica (pa_core, 4 of the 28 units, N = 6)
 * draws 1.4-2.2% less than 1/6 of the main stage at the same gate, because
-* its drain sits at vref, 0.9-1.2 V below the main drain; 98 units make the
-* calibrated Iq land within -0.7..+0.3% of 6 x 100 x I_b at the five corners
-* (replica within 5 corners, drain fed through 15 ohm). The replica is 2 mA
+* its drain sits at vref, 0.9-1.2 V below the main drain, which 98 units
+* take out; and the search keeps I_b at or under I_ref, so the code lands up
+* to one LSB (1.2%) low: with 98 units the calibrated Iq was 0.6-1.1% low at
+* all five corners (cal bench). The 99th unit centres it: +0.08..+0.44% (cal
+* bench, five corners, extracted core). The replica is 2 mA
 * (design review R6 asked for at least 100 um and 1 mA): at 100 um its
 * current sigma, 1.8-2.2% with the kit's mismatch, left the calibrated Iq
 * over 5% in 3 of 60 samples (pa_core's header).
@@ -272,10 +274,10 @@ xcpcc lb pcasc sky130_fd_pr__cap_mim_m3_1 w=15 l=15 m=1
 xmc1 c1 lb sc1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=3 nf=6 ad=6.96 as=9.28 pd=49.74 ps=65.74
 xrc1 vdd sc1 gnd sky130_fd_pr__res_high_po w=2 l=61
 xmc2 ib_cmp pcasc c1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=32.58
-* ---- replica feed: 98 units, cascoded ----
-xmf1 f1 lb sf1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4704 l=3 nf=588 ad=682.08 as=684.4 pd=4874.52 ps=4890.52
-xrf1 vdd sf1 gnd sky130_fd_pr__res_high_po w=2 l=61 mult=98 m=98
-xmf2 rep_d pcas f1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1568 l=1 nf=196 ad=227.36 as=229.68 pd=1624.84 ps=1640.84
+* ---- replica feed: 99 units, cascoded ----
+xmf1 f1 lb sf1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4752 l=3 nf=594 ad=689.04 as=691.36 pd=4924.26 ps=4940.26
+xrf1 vdd sf1 gnd sky130_fd_pr__res_high_po w=2 l=61 mult=99 m=99
+xmf2 rep_d pcas f1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1584 l=1 nf=198 ad=229.68 as=232.0 pd=1641.42 ps=1657.42
 * ---- driver bias: 5 units ----
 xmv1 ibias_drv lb sv1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=240 l=3 nf=30 ad=34.8 as=37.12 pd=248.7 ps=264.7
 xrv1 vdd sv1 gnd sky130_fd_pr__res_high_po w=2 l=61 mult=5 m=5

@@ -438,6 +438,20 @@ scratch decks at the five corners (tt; ss -40/85 C at 3.0 V; ff -40/85 C at
 - Comparator copy settling (up to 250 ns for a 25% step at ss, 85 C) is at the
   edge of a 250 ns bit; the calibration bench decides.
 
+### The mismatch draw moved with a new capacitor; Iq centred on its target
+- Seen: `bash .ci/run` on a clean clone of 5f31a36 (the loop and vcas changes
+  above): iq_drift_mismatch 5.63% at ff, 85 C, sample 14 (limit 5%; 4.78% in
+  the run before), iq_cal_mismatch 3.83% (3.41%); every other row met.
+- Cause: the samples' mismatch is drawn device by device in netlist order:
+  the capacitor added on vca redrew every later device. With it removed
+  (the rest as built) sample 14 gave 4.78% again; with it, the same sample
+  index is a worse draw. Beneath that, a systematic offset: the search keeps
+  I_b at or under I_ref, so the code lands up to one LSB (1.2%) low, and the
+  calibrated Iq sat 0.58-1.10% under 12 mA at all five corners.
+- Fix: the replica feed at 99 units of I_b instead of 98 (pa_bias): cal bench
+  +0.08..+0.44% at the five corners; drift bench at ff, 85 C, 20 samples:
+  sample 14 4.66% (iq_cal_ma 11.69-12.30 mA over the samples).
+
 ## The drawn core: pa_core
 
 Failures met while drawing layout/pa_core.tcl (Magic, the kit's device
