@@ -40,60 +40,65 @@ stage has the same bias at every corner.
 | pa_comp | spice/pa_comp.spice | clamped current comparator, I_b copy against iref, 1.8 V output |
 | pa_top | spice/pa_top.spice | wires the blocks (the decks include it) |
 | pa_cal | rtl/pa_cal.sv | the calibration SAR: waits for bias_ok and 8 clocks, 6 bits, then rel and done; sat; tm_precal test mode |
+| pa_cal, routed | flow/ | the same logic through the stock OpenROAD flow on sky130hd at 4 MHz, slow and fast corners |
+| pa_stage (model) | model/pa_stage.va, model/fit.py | Verilog-A model of pa_core's main path: class AB transconductance with Rapp limits, its lag, the drain-voltage fold (R12), input and output capacitance; fitted on the extracted core (first cut, tt only) |
 
 ## Results
 
-Figures below are from `bash .ci/run` on a clean clone of commit 578a34b,
+Figures below are from `bash .ci/run` on a clean clone of commit 2c3f0db,
 2026-12-22 (`signoff run signoff/pa.toml` and `signoff/pa_core.toml`, tables in
 build/signoff/pa/spec/table.md and build/signoff/pa_core/spec/table.md), with
 pa_core drawn and extracted (capacitance only) in every bench, the rest of the
 amplifier as schematic transistors; worst over the five locked corners (tt; ss
 at 3.0 V, -40 and 85 C; ff at 3.6 V, -40 and 85 C), and over 20 mismatch
-samples at tt, ss_cold and ff_hot where a row has samples. The run took 48
-minutes on 8 cores. The amplifier's sign-off ends SIGNOFF OPEN: every row
-that has a bench is met; the model, the logic's flow and their faults are not
-built (signoff/pending). The drawn core's ends SIGNOFF PASS. Rows marked (*)
-read RF records that the three-window settling estimate does not yet pass at
-some corners (unsettled_figures > 0; signoff/pending, rf-settle-refusal):
-their figures are still moving when read, by up to 0.0022 dB per 23 ns
-window (ff_hot, 434 MHz); at tt, 434 MHz, +10 dBm, the estimate puts the
-settled output power about 0.2 dB lower (a tail of microseconds, not yet
-traced).
+samples at tt, ss_cold and ff_hot where a row has samples. The run took 43.6
+minutes on this machine's 8 cores, with nothing else running. The amplifier's
+sign-off ends SIGNOFF OPEN: every row that has a bench is met; the model's
+rows wait for the model's bench (signoff/pending). The drawn core's ends
+SIGNOFF PASS. Every RF figure is read from records that the three-window
+settling estimate passed (a record more than 0.02 dB from settled fails its
+bench): the largest estimated distance was 0.0023 dB (compress, tt and
+ff_hot).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| function_typ, function: +10 dBm at 868 MHz from power-up, logic calibrating | >= 10 dBm | 12.23 dBm | ff_hot | extracted core |
-| gain_flat_434 (*): gain at +10 dBm against small-signal, 434 MHz | <= 1 dB | 0.40 dB | ss_cold | extracted core |
-| gain_flat_895 (*): the same at 895 MHz | <= 1 dB | 0.18 dB | tt | extracted core |
-| p1db_433band, p1db_868band: P1dB from the model | >= 8 dBm | not built | - | model (pending) |
-| pae (*): PAE at +10 dBm, 868 MHz | >= 10 % | 10.84 % (0.84 points of margin) | ff_hot | extracted core |
-| imd3 (*): two tones 860/880 MHz at 0 dBm each | <= -30 dBc | -49.1 dBc | tt | extracted core |
+| function_typ, function: +10 dBm at 868 MHz from power-up, logic calibrating | >= 10 dBm | 12.27 dBm | ff_hot | extracted core |
+| gain_flat_434: gain at +10 dBm against small-signal, 434 MHz | <= 1 dB | 0.37 dB | ss_cold | extracted core |
+| gain_flat_895: the same at 895 MHz | <= 1 dB | 0.16 dB | ss_cold | extracted core |
+| p1db_433band, p1db_868band: P1dB from the model | >= 8 dBm | no bench yet | - | model (pending) |
+| pae: PAE at +10 dBm, 868 MHz | >= 10 % | 10.75 % (0.75 points of margin) | ff_hot | extracted core |
+| imd3: two tones 860/880 MHz at 0 dBm each | <= -30 dBc | -49.3 dBc | tt | extracted core |
 | s11: input, 430-930 MHz | <= -10 dB | -15.7 dB | ss_hot | extracted core |
-| rollet_k: least K, 10 MHz-5 GHz | > 1 | 15.7 | ff_cold | extracted core |
-| supply_power (*): all rails at +10 dBm, typical | <= 130 mW | 82.3 mW | tt | extracted core |
-| iq_cal: Iq after calibration against 12 mA | <= 5 % | 1.10 % | ss_cold | extracted core |
-| iq_cal_mismatch: 20 samples at tt, ss_cold, ff_hot | <= 5 % | 3.41 % | ss_cold, sample 14 | extracted core |
-| iq_precal: Iq at the reset code (reported) | - | 15.6 % | ss_hot | extracted core |
-| loop_pm: replica loop phase margin | >= 60 deg | 72.8 deg | ff_hot | extracted core with the loop's blocks (pa_bias, pa_ota, pa_dac) |
-| startup: supplies at 90% to Iq within 2%, every ramp | <= 10 us | 5.79 us | ss_hot | extracted core |
+| rollet_k: least K, 10 MHz-5 GHz | > 1 | 15.8 | ff_cold | extracted core |
+| supply_power: all rails at +10 dBm, typical | <= 130 mW | 82.9 mW | tt | extracted core |
+| iq_cal: Iq after calibration against 12 mA | <= 5 % | 0.44 % | ff_hot | extracted core |
+| iq_cal_mismatch: 20 samples at tt, ss_cold, ff_hot | <= 5 % | 2.84 % | ss_cold, sample 14 | extracted core |
+| iq_precal: Iq at the reset code (reported) | - | 16.1 % | ff_hot | extracted core |
+| loop_pm: replica loop phase margin | >= 60 deg | 66.5 deg | ff_cold | extracted core with the loop's blocks (pa_bias, pa_ota, pa_dac) |
+| startup: supplies at 90% to Iq within 2%, every ramp | <= 10 us | 5.56 us | ss_cold | extracted core |
 | logic_bench, logic_reset: failed checks, unknowns after reset | 0, 0 | 0, 0 | - | RTL |
-| pae_stretch, model_agree: model rows | - | not built | - | model (pending) |
-| flow_setup, flow_hold, flow_drc | >= 0 ns, 0 | not built | - | pending |
+| flow_setup, flow_hold: worst slack, slow and fast corners, 5% derate | >= 0 ns | 4.38 ns, 0.10 ns | slow, fast | routed logic (stock OpenROAD flow, sky130hd) |
+| flow_drc: violations after detailed routing | 0 | 0 | - | routed logic |
+| pae_stretch, model_agree: model rows | - | no bench yet | - | model (pending) |
 
 The project's own rows in the same run: iq_drift (Iq at the held code over
--40..85 C at 3.0 and 3.6 V, calibrated at the corner) 2.12% worst (ss_cold),
-iq_drift_mismatch 4.78% worst (ff_hot, sample 14), both against 5%;
-startup_iq 1.10%; comparator decision 36.7 ns (150 ns); DAC carry 0.98 LSB;
-peak nfet_01v8 voltages at power-up and full drive 1.96 V worst (1.98 V);
-replica_ratio (signoff/pa_core.toml, replica against main, 20 samples at each
-corner) 3.17% worst (ss_cold, sample 14) against 3.4%. Printed beside the rows
-(compress bench, extracted core): small-signal gain 10.7-13.8 dB at 434 MHz and
-10.4-14.0 dB at 895 MHz over the corners; 2nd harmonic at rfout with a 434 MHz
-tone -9.6 dBc worst (ss_cold), which falls in the 868 MHz band (design review
-R15: the system's filter must take it); drain minimum at +10 dBm 1.47 V
-(ss_cold, 434 MHz); stage current at +10 dBm 21.8 mA (ss_hot, 434 MHz). The
-drawn core: 91.5 x 80.4 um, DRC and LVS clean, source-drop ratio error 0.182%
+-40..85 C at 3.0 and 3.6 V, calibrated at the corner) 2.06% worst (ff_cold),
+iq_drift_mismatch 4.66% worst (ff_hot, sample 14), both against 5%;
+startup_iq 0.44%; comparator decision 36.7 ns (150 ns); DAC carry 0.98 LSB;
+peak nfet_01v8 voltages at power-up and full drive 1.955 V worst (ff_hot,
+drain at power-up; 1.98 V); replica_ratio (signoff/pa_core.toml, replica
+against main, 20 samples at each corner) 3.17% worst (ss_cold, sample 14)
+against 3.4%. Printed beside the rows (compress bench, extracted core):
+small-signal gain 10.7-13.9 dB at 434 MHz and 10.4-14.1 dB at 895 MHz over
+the corners; 2nd harmonic at rfout with a 434 MHz tone -9.7 dBc worst
+(ss_cold), which falls in the 868 MHz band (design review R15: the system's
+filter must take it); drain minimum at +10 dBm 1.47 V (ss_cold, 434 MHz);
+stage current at +10 dBm 21.8 mA (ss_hot, 434 MHz). The drawn core: 91.5 x
+80.4 um, DRC and LVS clean, source-drop ratio error 0.182%
 (docs/img/pa_core_layout.png, drawn from the GDS that `make layout` builds).
+The stage's Verilog-A model (model/pa_stage.va) is fitted at tt only so far,
+by a scratch run outside the sign-off: docs/design-notes.md, "The stage's
+model: first cut".
 
 ## Using it: power-up and recalibration
 
@@ -110,9 +115,11 @@ stage is held.
 ## How to run
 
 Tools this project needs: ngspice 45, Icarus Verilog, Magic (with the SKY130
-kit under $PDK_ROOT) and Netgen, KLayout's Python module (only for the layout
-picture), tclsh with tcllib, GNU make, Python 3 with NumPy, and the machine's
-sign-off command `signoff`. `make setup` installs the Debian packages (tcl,
+kit under $PDK_ROOT) and Netgen, KLayout (the drawn core's DRC; its Python
+module for the layout picture), OpenVAF (the stage's Verilog-A model), Yosys
+and OpenROAD with the stock OpenROAD flow in $FLOW_HOME (the logic's flow),
+tclsh with tcllib, GNU make, Python 3 with NumPy, and the machine's sign-off
+command `signoff`. `make setup` installs the Debian packages (tcl,
 tcllib, patch) and NumPy where they are missing; `make test` and `make system`
 run it first. `signoff` is the project's sign-off: only its last line SIGNOFF
 PASS means signed off (SIGNOFF OPEN: everything that failed is on
@@ -126,6 +133,11 @@ signoff/pending).
 - Sign-off, every configuration in signoff/ (pa.toml, the whole amplifier;
   pa_core.toml, the drawn core): `make signoff`
   (CI: `bash .ci/run` installs what it uses, builds, tests and signs off.)
+- The logic through the stock OpenROAD flow: `make flow` (work folders under
+  build/flow; flow/report.py reads the slacks and routing violations).
+- The stage's Verilog-A model: `make model` (compiled with OpenVAF, load-checked
+  in ngspice); its fit: `python3 model/fit.py RUNFOLDER` on the records of
+  benches/core_amam.sp.
 - The drawn core alone: `make layout` (build/layout/pa_core.gds; the script
   prints the core's size, the source-path resistances and the ratio error);
   `make layout-png` redraws docs/img/pa_core_layout.png from it.
@@ -139,6 +151,10 @@ signoff/pending).
   that reads their records (tests in tests/test_meas.py).
 - solver/: the dual-band LCL solver and its inputs; tests in tests/solver.test.
 - rtl/: the calibration logic; its bench in tests/cases/cal/pa_cal_tb.sv.
+- flow/: the logic's configuration and constraints for the stock OpenROAD flow,
+  and the reader of its reports (tests in tests/test_flow_report.py).
+- model/: the power stage's Verilog-A model and its fit (tests in
+  tests/test_model_fit.py).
 - layout/: pa_core.tcl (the drawn core, Magic), plot_layout.py (its picture).
 - signoff/: pa.toml (the amplifier's configuration), pa_core.toml (the drawn
   core: DRC, LVS, the replica ratio, the layout fault), pa.limits.toml (the
