@@ -43,7 +43,7 @@ signoff/pa_core.toml or the locked limits; "bench" a deck or command in benches/
 | V3 | PAE margin too thin for the drawn core | class-AB complementary follower driver (pa_driver) | row pae at every corner, extracted core | |
 | V4 | 2nd harmonic at rfout while sending at 434 MHz | none within one network (R15) | compress prints h2_434_dbc at every corner | the datasheet line waits for the datasheet |
 | W1 | A two-window settle test passes an unsettled record | three windows with an exponential-tail estimate; under the floor of rfmeas.settle_floor (7.5-7.7e-4 dB for 23 ns windows, 1.7-1.8e-3 dB for 50-53 ns) a tail of 0.55 us or faster has at most 0.018 dB to come; the bias settles under drive within 0.002 dB of its value 270 ns after a tone starts (records of 2-3 us, tt, ss and ff) | tests/test_meas.py: a 0.1 dB tail of 0.55 us refused (either sign) by settle_db and by the compress, pae, imd3 and system measurements (which then print no figure), a steady tone passes, known remaining distances returned | |
-| W2 | Drift adds to calibration and mismatch error | as V2; the drift bench runs on the mismatch samples | row iq_drift_mismatch | |
+| W2 | Drift adds to calibration and mismatch error | as V2; the drift bench runs on the mismatch samples; the calibrated Iq centred on 12 mA (replica feed at 99 units against the search's one-sided quantization) | row iq_drift_mismatch | |
 | W3 | Capacitance-only extraction hides the source drop between replica and main | identical half-slice units, replica in the two centre columns of both rows, its sources on their own met4 strap to the ground point; layout/pa_core.tcl prints each source path's resistance (the met5 sheet and the strap solved in two dimensions) and the ratio error (0.182% at 12 mA) and fails above 0.5% | signoff/pa_core.toml: DRC, LVS, the layout fault (one slice's cascode gates off vcas, caught by LVS), row replica_ratio (extracted, 20 samples at each corner) | |
 | W4 | A model fault in the drawn core or in shared blocks is never caught | the model is fitted on pa_core alone with bench-fed bias | - | the model is not built (signoff/pending) |
 | W5 | PAE levers that reopen R13 and R6 | R_L kept at 40 ohm (C_d extracted 0.684 pF = 0.51 C_T), replica first kept at 100 um and 1 mA, then doubled to 200 um and 2 mA for R6 (about 0.45 points of PAE); the margin comes from the driver | row pae at every corner, extracted core | |
