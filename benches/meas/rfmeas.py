@@ -149,8 +149,9 @@ def settle_db(f1, f2, f3, limit=SETTLE_LIMIT_DB, floor=SETTLE_FLOOR_DB, what="fi
     is more than the limit from settled: over windows of 20 ns or more,
     r <= exp(-20/550) = 0.964, so a tail whose steps are both under 5e-4 dB has
     at most 5e-4 x 0.964 / 0.036 = 0.013 dB left; a 0.55 us tail 0.1 dB from
-    settled steps by 0.0037 dB or more, 7 times the floor. The system bench's
-    long windows take settle_floor(span) instead. A slower tail (tau of
+    settled steps by 0.0037 dB or more, 7 times the floor. The benches'
+    measurement passes settle_floor(span) instead, which keeps the same bound
+    (at most 0.9 x limit left under it) for each window length. A slower tail (tau of
     several us) could hide under the floor: the bias has none known. Exact for
     one exponential; where a fast tail and a slow one are both still moving, r
     leans to the fast one's and the slow one's remainder is underestimated: three
