@@ -52,7 +52,9 @@ pa_core drawn and extracted (capacitance only) in every bench, the rest of the
 amplifier as schematic transistors; worst over the five locked corners (tt; ss
 at 3.0 V, -40 and 85 C; ff at 3.6 V, -40 and 85 C), and over 20 mismatch
 samples at tt, ss_cold and ff_hot where a row has samples. The run took 43.6
-minutes on this machine's 8 cores, with nothing else running. The amplifier's
+minutes on this machine's 8 cores, with nothing else running; a second
+clean-clone run, of b036efa (README and comments changed since), gave the
+same figures in 38.1 minutes. The amplifier's
 sign-off ends SIGNOFF OPEN: every row that has a bench is met; the model's
 rows wait for the model's bench (signoff/pending). The drawn core's ends
 SIGNOFF PASS. Every RF figure is read from records that the three-window
