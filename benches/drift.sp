@@ -27,7 +27,8 @@ rload rfout 0 50
 .control
 set wr_vecnames
 let fail = 0
-* ---- trim search: set each bit MSB first, keep it unless I_b > I_ref ----
+* ---- trim search: set each bit MSB first, keep it unless I_b > I_ref; each
+* operating point sets the nodesets for the next (benches/nodeset.inc) ----
 let trim = 0
 let weight = 32
 foreach bit 5 4 3 2 1 0
@@ -36,6 +37,19 @@ foreach bit 5 4 3 2 1 0
   let cmpfrac = -1
   op
   let frac = v(cmp)/v(vcore)
+  * the nodesets (benches/nodeset.inc) from this operating point
+  foreach n drain g ibdrv ibota itrim iunit rep_d vcas vg vref
+    let ns = v(xtop.$n)
+    alterparam ns_$n = $&ns
+  end
+  foreach n c1 d1 dq f1 gb holdh iux lb n1 n1s nv nvb nvd okh okl pb pcas pcasc ra rax rb rbx relh rr sc1 sd sf1 st sv1 tq vca vcl vdiv vf vgn vgp vx y
+    let ns = v(xtop.xbias.$n)
+    alterparam ns_b_$n = $&ns
+  end
+  foreach n d2 o1 o2 oz pbn sl tail vcl vkn vlim
+    let ns = v(xtop.xota.$n)
+    alterparam ns_o_$n = $&ns
+  end
   set p = $curplot
   setplot const
   let cmpfrac = {$p}.frac
@@ -74,20 +88,40 @@ if iq_cal_ma > 24
   let fail = 1
 end
 * ---- code held: temperature sweeps at 3.0 and 3.6 V, 25 C steps (6 points) ----
-* Each point of a temperature sweep converges from scratch (ngspice's
-* continuation from the last point fails within its 50 iterations, then gmin
-* stepping; 200 iterations converge but take longer): about 1.9 s a point.
+* Each point of a temperature sweep is an operating point from scratch
+* (ngspice does not continue from the last point, even 0.2 C away): without
+* guesses Newton fails and gmin stepping takes about 1.9 s a point. Before
+* each sweep an operating point at its supply sets the nodesets (guesses,
+* benches/nodeset.inc): most points then converge directly in about 0.08 s;
+* those far from the corner's temperature may still fall back (at 85 C
+* corners, up to half of them). Iq is unchanged (iq_drift_pct the same to 5
+* digits at the five corners, with and without the guesses).
 * Iq over temperature is a bow whose extremes lie at the ends or, where the
 * tilt is small, at its vertex: with a bow of 0.7% over the range, a vertex
 * 12.5 C from the nearest point reads at most 0.03% low, against the 0.2%
 * margin of the tightest row. At tt, on the same netlist: iq_drift_pct
 * 1.4281% with 5 C, 12.5 C and 25 C steps; iq_span_pct 0.904%, 0.902% and
-* 0.891%. A run: 39 s, against 56 s with 12.5 C steps.
+* 0.891%.
 let iqmax = iq_cal_ma
 let iqmin = iq_cal_ma
 foreach vs 3.0 3.6
-  alter vsdd dc = $vs
-  alter vsddpa dc = $vs
+  alterparam vdd = $vs
+  reset
+  op
+  * the nodesets (benches/nodeset.inc) from this operating point
+  foreach n drain g ibdrv ibota itrim iunit rep_d vcas vg vref
+    let ns = v(xtop.$n)
+    alterparam ns_$n = $&ns
+  end
+  foreach n c1 d1 dq f1 gb holdh iux lb n1 n1s nv nvb nvd okh okl pb pcas pcasc ra rax rb rbx relh rr sc1 sd sf1 st sv1 tq vca vcl vdiv vf vgn vgp vx y
+    let ns = v(xtop.xbias.$n)
+    alterparam ns_b_$n = $&ns
+  end
+  foreach n d2 o1 o2 oz pbn sl tail vcl vkn vlim
+    let ns = v(xtop.xota.$n)
+    alterparam ns_o_$n = $&ns
+  end
+  reset
   let n = 0
   dc temp -40 85 25
   let iq = -i(vsddpa)*1e3

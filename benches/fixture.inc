@@ -3,6 +3,8 @@
 * levels through 1 kohm (the logic's drive), and the amplifier itself.
 * The RF source and load are each deck's own.
 .include ../spice/pa_top.spice
+* starting guesses for the operating point, set by each deck from its own
+.include nodeset.inc
 .param c5=0 c4=0 c3=0 c2=0 c1=0 c0=0 relon=0
 vsdd   vdd   0 {vdd}
 vsddpa vddpa 0 {vdd}

@@ -35,11 +35,17 @@ RUNS = {
         # (R14), at 2.0 us; read 2.0-2.5 us after (within 0.05%)
         "pre": ({"tmode": 1}, "4.5u"),
     },
+    # each stops 2.25 us after the release (5.75, 14.75, 14.75 and 10.75-11.25 us
+    # at the five corners), so that the final value, the mean of the last 5% of
+    # the record (0.4-0.85 us), lies 1.4 us or more after it (the cal runs
+    # read Iq 1.0-1.5 us after the release, within 0.004% of its value 0.75 us
+    # later); against stops at 14, 23, 22 and 19 us: settle_us the same to 4
+    # digits, iq_final_err_pct within 0.0005 points (tt and ff_hot)
     "startup": {
-        "fast": ({"tvdd": 0, "rvdd": "1u", "tcore": "0.2u", "rcore": "0.5u"}, "14u"),
-        "slow": ({"tvdd": 0, "rvdd": "10u", "tcore": "0.5u", "rcore": "10u"}, "23u"),
-        "late_core": ({"tvdd": 0, "rvdd": "1u", "tcore": "5u", "rcore": "5u"}, "22u"),
-        "late_vdd": ({"tvdd": "5u", "rvdd": "2u", "tcore": 0, "rcore": "0.5u"}, "19u"),
+        "fast": ({"tvdd": 0, "rvdd": "1u", "tcore": "0.2u", "rcore": "0.5u"}, "8u"),
+        "slow": ({"tvdd": 0, "rvdd": "10u", "tcore": "0.5u", "rcore": "10u"}, "17u"),
+        "late_core": ({"tvdd": 0, "rvdd": "1u", "tcore": "5u", "rcore": "5u"}, "17u"),
+        "late_vdd": ({"tvdd": "5u", "rvdd": "2u", "tcore": 0, "rcore": "0.5u"}, "13.5u"),
     },
 }
 
@@ -69,6 +75,26 @@ def deck(params, stop):
     return "\n".join(lines) + "\n"
 
 
+def mismatch_sample(header):
+    """True when the sign-off tool's header runs a mismatch sample: it sets the
+    kit's mismatch switch, .param MC_MM_SWITCH=1 (0 for a corner run). A header
+    without exactly one such line fails."""
+    found = re.findall(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*(\S+)\s*$", open(header).read(), re.M | re.I)
+    if len(found) != 1 or found[0] not in ("0", "1"):
+        raise m.MeasureError(f"{header}: no single '.param MC_MM_SWITCH=0|1' line: corner or sample unknown")
+    return found[0] == "1"
+
+
+def runs(bench, sample):
+    """The power-ups a bench runs: on a mismatch sample the cal bench runs only
+    the calibrated one (the sample rows read iq_err_pct alone; iq_precal is a
+    corner row), about 40% of the time simulated (4.5 of 11.75 us)."""
+    chosen = dict(RUNS[bench])
+    if bench == "cal" and sample:
+        del chosen["pre"]
+    return chosen
+
+
 def simulate(bench):
     folder = os.environ.get("SIGNOFF_DIR", "")
     for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
@@ -78,7 +104,7 @@ def simulate(bench):
     if not os.path.isfile(image):
         raise m.MeasureError(f"no logic image {image}: run make first")
     tables = {}
-    for name, (params, stop) in RUNS[bench].items():
+    for name, (params, stop) in runs(bench, mismatch_sample(os.environ["SIGNOFF_HEADER"])).items():
         place = os.path.join(folder, name)
         os.makedirs(place, exist_ok=True)
         link = os.path.join(place, "pa_cal.vvp")
@@ -106,7 +132,7 @@ def main(argv):
     try:
         tables = simulate(argv[1])
         if argv[1] == "cal":
-            figures = post.cal_figures(tables["run"], tables["pre"])
+            figures = post.cal_figures(tables["run"], tables.get("pre"))
         else:
             figures = post.startup_figures(tables.values())
         figures |= post.powerup_peaks(tables.values())

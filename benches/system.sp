@@ -18,18 +18,15 @@ set wr_singlescale
 save v(rfout) v(done) v(vcore) v(xtop.g) v(xtop.xcore.s1)
 * the record keeps the last 170 ns (tone on), room for the three windows of 46
 * periods (159 ns) that post.py's settling estimate reads (long windows: these
-* steps of up to 100 ps scatter by up to 1e-3 dB between 23 ns windows, over the
-* floor of short ones); peaks of the nfet_01v8
+* steps, which the truncation-error control sets, scatter by up to 1e-3 dB
+* between 23 ns windows, over the floor of short ones); peaks of the nfet_01v8
 * gate and drain are taken over that window, at full drive (power-up peaks: startup).
-* Steps of at most 100 ps, the truncation-error control shortening them while
-* the tone is on: 12.627 dBm at tt, against 12.678 dBm with 20 ps steps (both
-* schematic), at a third of the run time.
-* done rises 5.753 us into the run at every corner (the logic's clock count
-* from reset; cal bench records): the run stops 0.85 us later, the windows
-* starting 0.69 us after the tone and the release (the stage current is within
-* 2% 120-180 ns after release, the bias's tails under drive are 50-70 ns).
-* Stopping at 7 us (1.25 us of tone) cost a third more run time.
-tran 0.1n 6.6u 6.43u 100p
+* Steps: at most 5 ns, as in the power-up benches, the truncation-error
+* control shortening them while the tone is on (29 ps median, 54 ps at most
+* in the record at tt: the same steps and figures as with a 100 ps limit over
+* the whole run, which took twice the time, 517 s against 272 s); with 20 ps steps 12.678 dBm at
+* tt against 12.627 dBm (schematic, an earlier design).
+tran 1n 6.6u 6.43u 5n
 meas tran gate_peak_v max v(xtop.g)
 meas tran drain01_peak_v max v(xtop.xcore.s1)
 wrdata system.dat v(rfout) v(done) v(vcore)

@@ -16,6 +16,8 @@ MEAS = os.path.join(HERE, "..", "benches", "meas")
 sys.path.insert(0, MEAS)
 import post  # noqa: E402
 import rfmeas as m  # noqa: E402
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import powerup  # noqa: E402
 
 
 def uneven_time(stop, step, seed=7):
@@ -405,76 +407,115 @@ class Records(unittest.TestCase):
         self.assertNotIn(" = ", done.stdout)
         self.assertIn("pae_3.dat", done.stderr)
 
-    def compress_records(self, stage_434, stage_895, tail=None):
+    def ac_record(self, name, freq, gain_db):
+        """An AC record as the compress deck writes it: |v(rfout)| for a 1 V EMF
+        behind 50 ohm at three frequencies around freq, a flat gain_db."""
+        hmag = 0.5 * 10 ** (gain_db / 20)
+        self.write_columns(name, {"frequency": np.array([freq - 1e6, freq, freq + 1e6]),
+                                  "hmag": np.full(3, hmag)})
+
+    def compress_records(self, stage_434, stage_895, tail=None, pins=(-2.5, 0)):
         """Both bands, gain 12 dB flat (+10 dBm out at -2 dBm available), vdd at
-        25 mA; the stage's current at each band a function of the drive in mW."""
+        25 mA; the stage's current at each band a function of the drive in mW.
+        Two driven records (compress_<band>_1 and _2, at the available powers
+        pins) and the AC record, as the deck writes them."""
         for label, freq, stage in (("434", 434e6, stage_434), ("895", 895e6, stage_895)):
-            for pin_dbm in (-12, -6, -2, 0, 1):
-                name = f"compress_{label}_{pin_dbm}.dat"
+            self.ac_record(f"compress_{label}_ac.dat", freq, 12.0)
+            for k, pin_dbm in enumerate(pins, 1):
+                name = f"compress_{label}_{k}.dat"
                 self.rf_record(name, self.drive_of(pin_dbm), 12.0, freq, (25.0, stage, 0.1),
                                tail_db=tail[1] if tail and tail[0] == name else 0.0, tau=tail[2] if tail else 0.55e-6)
 
+    def test_ac_gain_known_answer(self):
+        # |H| = 1.99 for a 1 V EMF: gain 4 |H|^2, 12.0 dB (a factor of 2 in |H| is 6 dB)
+        self.ac_record("g_ac.dat", 434e6, 12.0)
+        self.assertAlmostEqual(post.ac_gain_db(self.folder, "g_ac.dat", 434e6), 12.0, places=6)
+        self.write_columns("h_ac.dat", {"frequency": np.array([433e6, 434e6, 435e6]),
+                                        "hmag": np.array([1.0, 2.0, 3.0])})
+        self.assertAlmostEqual(post.ac_gain_db(self.folder, "h_ac.dat", 434.5e6), 20 * math.log10(5.0), places=6)
+        # a record that does not span the frequency, or none at all, fails
+        with self.assertRaises(m.MeasureError):
+            post.ac_gain_db(self.folder, "g_ac.dat", 895e6)
+        with self.assertRaises(m.MeasureError):
+            post.ac_gain_db(self.folder, "absent_ac.dat", 434e6)
+
+    def test_compress_gain_deviation_known_answer(self):
+        # the driven records at 12 dB, the AC analysis at 12.5 dB: 0.5 dB of compression
+        const = (lambda p: 20.0)
+        self.compress_records(const, const)
+        for label, freq in (("434", 434e6), ("895", 895e6)):
+            self.ac_record(f"compress_{label}_ac.dat", freq, 12.5)
+        figures = post.compress(self.folder)
+        self.assertAlmostEqual(figures["dev434_db"], 0.5, delta=0.005)
+        self.assertAlmostEqual(figures["gain_ss895_db"], 12.5, delta=0.001)
+        # no AC record: no figure
+        os.remove(os.path.join(self.folder, "compress_895_ac.dat"))
+        with self.assertRaisesRegex(m.MeasureError, "compress_895_ac.dat"):
+            post.compress(self.folder)
+
+    def test_compress_records_that_do_not_bracket_fail(self):
+        const = (lambda p: 20.0)
+        self.compress_records(const, const, pins=(-1, 0))      # +11 and +12 dBm out
+        with self.assertRaises(m.MeasureError):
+            post.compress(self.folder)
+
     def test_compress_stage_current_and_worst_supply_both_orders(self):
         # stage current rises with drive: 18 mA + 4 mA/mW at 434 MHz, 15 + 10 mA/mW at 895;
-        # at -2 dBm available (0.631 mW): 20.52 and 21.31 mA
+        # the records at -2.5 and 0 dBm available (9.5 and 12 dBm out): +10 dBm is a
+        # fifth of the way, read linearly in output power between them: 20.59 and 21.48 mA
         low, high = (lambda p: 18.0 + 4.0 * p), (lambda p: 15.0 + 10.0 * p)
-        p10 = 10 ** (-0.2)
+
+        def at10(stage):
+            return stage(10 ** -0.25) + 0.2 * (stage(1.0) - stage(10 ** -0.25))
+
         for stages in ((low, high), (high, low)):
             for name in os.listdir(self.folder):
                 os.remove(os.path.join(self.folder, name))
             self.compress_records(*stages)
             figures = post.compress(self.folder)
-            self.assertAlmostEqual(figures["istage434_ma"], stages[0](p10), delta=0.01)
-            self.assertAlmostEqual(figures["istage895_ma"], stages[1](p10), delta=0.01)
+            self.assertAlmostEqual(figures["istage434_ma"], at10(stages[0]), delta=0.01)
+            self.assertAlmostEqual(figures["istage895_ma"], at10(stages[1]), delta=0.01)
             # the supply power is the higher band's: 3.3 V x (25 + stage) + 1.8 V x 0.1 mA
-            self.assertAlmostEqual(figures["pdc_mw"], 3.3 * (25 + high(p10)) + 0.18, delta=0.05)
+            self.assertAlmostEqual(figures["pdc_mw"], 3.3 * (25 + at10(high)) + 0.18, delta=0.05)
             self.assertAlmostEqual(figures["dev434_db"], 0.0, delta=0.005)
             self.assertAlmostEqual(figures["dev895_db"], 0.0, delta=0.005)
             self.assertLess(figures["settle_db"], 1e-3)
 
     def test_compress_refuses_an_unsettled_record(self):
         const = (lambda p: 20.0)
-        self.compress_records(const, const, ("compress_895_-2.dat", -0.1, 0.55e-6))
-        with self.assertRaisesRegex(m.MeasureError, "compress_895_-2.dat"):
+        self.compress_records(const, const, ("compress_895_1.dat", -0.1, 0.55e-6))
+        with self.assertRaisesRegex(m.MeasureError, "compress_895_1.dat"):
+            post.compress(self.folder)
+        for old in os.listdir(self.folder):
+            os.remove(os.path.join(self.folder, old))
+        self.compress_records(const, const, ("compress_434_2.dat", 0.1, 0.55e-6))
+        with self.assertRaisesRegex(m.MeasureError, "compress_434_2.dat"):
             post.compress(self.folder)
 
     def test_unsettled_record_outside_the_figures_does_not_void_them(self):
-        # +10 dBm out lies at -2 dBm available, read with a neighbour on one side;
-        # a 0.1 dB tail at +1 dBm (no figure reads it) leaves the figures, at -2 dBm
-        # it voids them
-        const = (lambda p: 20.0)
-        self.compress_records(const, const, ("compress_895_1.dat", -0.1, 0.55e-6))
-        figures = post.compress(self.folder)
-        self.assertAlmostEqual(figures["dev895_db"], 0.0, delta=0.005)
-        self.assertLess(figures["settle_db"], 1e-3)
-        for old in os.listdir(self.folder):
-            os.remove(os.path.join(self.folder, old))
-        self.compress_records(const, const, ("compress_895_-2.dat", -0.1, 0.55e-6))
-        with self.assertRaises(m.MeasureError):
-            post.compress(self.folder)
-        # the small-signal record is read too
-        for old in os.listdir(self.folder):
-            os.remove(os.path.join(self.folder, old))
-        self.compress_records(const, const, ("compress_434_-12.dat", 0.1, 0.55e-6))
-        with self.assertRaisesRegex(m.MeasureError, "compress_434_-12.dat"):
-            post.compress(self.folder)
-        # pae: bracket -3..-1 dBm available (9 and 11 dBm out); -12 is read by no figure
-        for old in os.listdir(self.folder):
-            os.remove(os.path.join(self.folder, old))
+        # pae: +10 dBm out lies between -3 and -1 dBm available (9 and 11 dBm
+        # out); a 0.1 dB tail at -12 dBm, which no figure reads, leaves the
+        # figures; at -3 dBm it voids them
         for k, pin_dbm in enumerate((-12, -6, -3, -1, 1)):
             self.rf_record(f"pae_{k}.dat", self.drive_of(pin_dbm), 12.0, tail_db=0.1 if k == 0 else 0.0)
         self.assertLess(post.pae(self.folder)["settle_db"], 1e-3)
+        for old in os.listdir(self.folder):
+            os.remove(os.path.join(self.folder, old))
+        for k, pin_dbm in enumerate((-12, -6, -3, -1, 1)):
+            self.rf_record(f"pae_{k}.dat", self.drive_of(pin_dbm), 12.0, tail_db=0.1 if k == 2 else 0.0)
+        with self.assertRaisesRegex(m.MeasureError, "pae_2.dat"):
+            post.pae(self.folder)
 
     def test_compress_settle_figure_is_the_worst_record(self):
         # a passing tail (tau 20 ns, 0.01 dB at the end) in one record of either band
         const = (lambda p: 20.0)
         found = []
-        for name in ("compress_434_-2.dat", "compress_895_-2.dat"):
+        for name in ("compress_434_1.dat", "compress_895_1.dat"):
             for old in os.listdir(self.folder):
                 os.remove(os.path.join(self.folder, old))
             self.compress_records(const, const, (name, 0.01, 20e-9))
             found.append(post.compress(self.folder)["settle_db"])
-        span = {"compress_434_-2.dat": 10 / 434e6, "compress_895_-2.dat": 20 / 895e6}
+        span = {"compress_434_1.dat": 10 / 434e6, "compress_895_1.dat": 20 / 895e6}
         for value, name in zip(found, span):
             self.assertAlmostEqual(value, window_tail_db(0.01, 20e-9, span[name]), delta=0.001)
             self.assertGreater(value, 0.005)
@@ -558,6 +599,15 @@ class PowerUp(unittest.TestCase):
         figures = post.cal_figures(self.record(10.8e-3), self.record(12.6e-3, done=False))
         self.assertAlmostEqual(figures["iq_err_pct"], 10.0, delta=0.01)
 
+    def test_cal_without_the_test_mode_record(self):
+        # a mismatch sample: the calibrated figures alone, no pre-calibration figure
+        figures = post.cal_figures(self.record(11.4e-3, code=12))
+        self.assertAlmostEqual(figures["iq_err_pct"], 5.0, delta=0.01)
+        self.assertEqual(figures["code"], 12)
+        self.assertNotIn("iq_precal_err_pct", figures)
+        with self.assertRaises(m.MeasureError):
+            post.cal_figures(self.record(12e-3, done=False))
+
     def test_cal_fails_without_done_or_release(self):
         with self.assertRaises(m.MeasureError):
             post.cal_figures(self.record(12e-3, done=False), self.record(12e-3))
@@ -609,3 +659,29 @@ class PowerUp(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class PowerUpRuns(unittest.TestCase):
+    """benches/powerup.py: which power-ups a corner and a mismatch sample run."""
+
+    def header(self, text):
+        handle, path = tempfile.mkstemp(suffix=".spice")
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        self.addCleanup(os.remove, path)
+        return path
+
+    def test_corner_and_sample(self):
+        corner = self.header("* run at tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1\n")
+        sample = self.header("* run at tt\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.option seed=1\n")
+        self.assertFalse(powerup.mismatch_sample(corner))
+        self.assertTrue(powerup.mismatch_sample(sample))
+        self.assertEqual(sorted(powerup.runs("cal", False)), ["pre", "run"])
+        self.assertEqual(sorted(powerup.runs("cal", True)), ["run"])
+        self.assertEqual(len(powerup.runs("startup", True)), 4)     # startup rows have no samples; nothing dropped
+
+    def test_header_without_a_single_switch_fails(self):
+        for text in ("* run at tt\n.option seed=1\n", ".param MC_MM_SWITCH=1\n.param MC_MM_SWITCH=0\n",
+                     ".param MC_MM_SWITCH=yes\n"):
+            with self.assertRaises(m.MeasureError):
+                powerup.mismatch_sample(self.header(text))

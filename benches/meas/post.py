@@ -14,12 +14,11 @@ each tone and the supply power (in dB) are also read over the two windows before
 it, and a record whose figure is more than 0.02 dB from its settled value, by the
 estimate of rfmeas.settle_db, is refused (design review V1, W1): the bench fails,
 naming the record and the estimate on standard error, and prints no figure. The
-check holds every record that a printed figure is read from: the small-signal
-record (compress) and the two records around the interpolated drive (+10 dBm of
-output; 0 dBm a tone for imd3). A record between them that no figure reads,
-kept so that the sweep brackets the target at every corner, is measured but is
-not judged. settle_db, printed with each RF bench's figures, is the largest
-estimated distance of the records checked.
+check holds every record that a printed figure is read from: the two driven
+records around the interpolated drive (+10 dBm of output; 0 dBm a tone for
+imd3). The small-signal gain is an AC analysis's (compress), which has no tail.
+settle_db, printed with each RF bench's figures, is the largest estimated
+distance of the records checked.
 """
 
 import glob
@@ -39,8 +38,9 @@ F_PAE = 868e6
 # Whole periods of each tone in one window: windows of 22-23 ns, three to a record
 # (rfmeas.settled_figure); 20 ns or more, the spacing the settling floor is chosen for.
 PERIODS = {F_LOW: 10, F_HIGH: 20, F_PAE: 20}
-# The system bench's steps are up to 100 ps, whose numerical scatter (up to
-# 1e-3 dB between 23 ns windows) needs longer windows: 46 periods, 53 ns, whose
+# The system bench's steps are set by the truncation-error control (29-54 ps
+# while the tone is on), whose numerical scatter (up to 1e-3 dB between 23 ns
+# windows) needs longer windows: 46 periods, 53 ns, whose
 # floor (rfmeas.settle_floor) is 1.8e-3 dB.
 SYSTEM_PERIODS = 46
 IMD3_SPAN = 50e-9          # whole periods of every tone 20 MHz apart
@@ -177,9 +177,25 @@ def around(points, target=10.0):
 def sweep(folder, pattern, freq, harmonics=(1,)):
     points = sorted((rf_point(table, freq, harmonics, name) for name, table in named_records(folder, pattern)),
                     key=lambda p: p["avail_dbm"])
-    if len(points) < 3:
-        raise m.MeasureError(f"{pattern}: a drive sweep needs three levels or more")
+    if len(points) < 2:
+        raise m.MeasureError(f"{pattern}: a drive sweep needs two levels or more")
     return points
+
+
+def ac_gain_db(folder, pattern, freq):
+    """Small-signal transducer gain in dB at freq from an AC record: hmag is
+    |v(rfout)| for a generator EMF of 1 V behind 50 ohm (available power
+    1/(8 x 50) W, output |v|^2/(2 x 50) W: gain 4 |H|^2), interpolated in
+    frequency; a record that does not span freq fails."""
+    table = records(folder, pattern)[0]
+    freqs = np.real(m.column(table, "frequency"))
+    hmag = np.abs(m.column(table, "hmag"))
+    if np.any(np.diff(freqs) <= 0) or not freqs[0] <= freq <= freqs[-1]:
+        raise m.MeasureError(f"{pattern}: the AC record, {freqs[0]:.4g}..{freqs[-1]:.4g} Hz, does not span {freq:.4g} Hz")
+    h = float(np.interp(freq, freqs, hmag))
+    if not h > 0:
+        raise m.MeasureError(f"{pattern}: no transfer at {freq:.4g} Hz")
+    return 20 * math.log10(2 * h)
 
 
 def at_pout(points, key, target=10.0):
@@ -191,8 +207,8 @@ def compress(folder):
     pdc = []
     settle = []
     for label, freq in (("434", F_LOW), ("895", F_HIGH)):
-        points = sweep(folder, f"compress_{label}_*.dat", freq, (1, 2))
-        small = points[0]["pout_dbm"] - points[0]["avail_dbm"]
+        points = sweep(folder, f"compress_{label}_[0-9].dat", freq, (1, 2))
+        small = ac_gain_db(folder, f"compress_{label}_ac.dat", freq)
         gain = m.gain_deviation_db([p["avail_dbm"] for p in points], [p["pout_dbm"] for p in points], 10.0, small)
         figures[f"dev{label}_db"] = gain
         figures[f"gain_ss{label}_db"] = small
@@ -200,7 +216,7 @@ def compress(folder):
         figures[f"h2_{label}_dbc"] = at_pout(points, lambda p: p["harm_dbm"][2] - p["pout_dbm"])
         figures[f"istage{label}_ma"] = at_pout(points, lambda p: p["istage_ma"])   # Iq under full drive (R1)
         pdc.append(at_pout(points, lambda p: p["pdc_mw"]))
-        settle.append(settled([points[0], *around(points)]))    # small-signal and +10 dBm records
+        settle.append(settled(around(points)))    # the two records around +10 dBm
     figures["pdc_mw"] = max(pdc)
     figures["settle_db"] = max(settle)
     return figures
@@ -307,25 +323,30 @@ def quiescent(table, window=0.5e-6):
     return m.average(t, -m.column(table, "i(vsddpa)"), t[-1] - window, t[-1])
 
 
-def cal_figures(calibrated, precal):
-    """Quiescent current after calibration and in the test mode that releases the
-    stage at the reset code, against 12 mA; the final code. Records of power-ups."""
+def cal_figures(calibrated, precal=None):
+    """Quiescent current after calibration and, when its record is given, in the
+    test mode that releases the stage at the reset code, against 12 mA; the
+    final code. Records of power-ups. Without the test mode's record (a
+    mismatch sample, whose rows read the calibrated current alone) the
+    pre-calibration figures are not printed."""
     t = calibrated["time"]
     vcore = np.interp(t[-1], t, m.column(calibrated, "v(vcore)"))
     if np.interp(t[-1], t, m.column(calibrated, "v(done)")) < 0.5 * vcore:
         raise m.MeasureError("cal: done never rose: the calibration did not finish")
-    tp = precal["time"]
-    if np.interp(tp[-1], tp, m.column(precal, "v(rel)")) < 0.5 * np.interp(tp[-1], tp, m.column(precal, "v(vcore)")):
-        raise m.MeasureError("cal: the test mode never released the stage")
     iq = quiescent(calibrated)
-    iq_pre = quiescent(precal)
-    return {
+    figures = {
         "iq_err_pct": abs(iq / IQ_TARGET - 1) * 100,
-        "iq_precal_err_pct": abs(iq_pre / IQ_TARGET - 1) * 100,
         "code": int(code_of(calibrated, t[-1])),
         "iq_ma": iq * 1e3,
-        "iq_precal_ma": iq_pre * 1e3,
     }
+    if precal is not None:
+        tp = precal["time"]
+        if np.interp(tp[-1], tp, m.column(precal, "v(rel)")) < 0.5 * np.interp(tp[-1], tp, m.column(precal, "v(vcore)")):
+            raise m.MeasureError("cal: the test mode never released the stage")
+        iq_pre = quiescent(precal)
+        figures["iq_precal_err_pct"] = abs(iq_pre / IQ_TARGET - 1) * 100
+        figures["iq_precal_ma"] = iq_pre * 1e3
+    return figures
 
 
 def startup_figures(tables):

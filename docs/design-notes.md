@@ -600,6 +600,58 @@ generators), each with its cause and fix.
   iterations, `noopiter` and KLU were tried and were slower or no faster):
   39 s a run against 56 s, iq_drift_pct unchanged at tt.
 
+### Operating points from scratch, and simulated time nobody reads
+- Seen: the clean-clone run of b0fca57 took 38-44 min here and 35.4 min on
+  the CI machine. Summed over the run folders (full load): compress 3562 s,
+  drift 2992, cal 2701, system 2229, pae 1957, imd3 1824, startup 1019; the
+  rest under 500 s; 16,800 s in all over 8 cores.
+- Cause 1, every operating point from scratch: Newton's method does not
+  converge on the amplifier from scratch; ngspice falls back to gmin stepping
+  (the dynamic kind folds near gmin = 1.4e-8 S, then true gmin stepping
+  converges), 1.6 s an operating point against 0.07 s for a direct solution.
+  Every point of a `dc temp` sweep starts from scratch the same way, even
+  0.2 C from the last. Tolerances (abstol, vntol, reltol), more iterations
+  (itl1 400, 2000), rshunt and gmin did not help (rshunt 1e9 and gmin 1e-10
+  moved Iq by 0.5%). Guesses of every net of pa_bias and pa_ota and the nets
+  between the blocks, from the same corner's own operating point, let Newton
+  converge directly (ss, -40 C: all six temperature points); tt's guesses at
+  ss mostly did not, nor did guesses of the reference's five nets, of the
+  gate nets or of the OTA alone; adding the DAC's up-shifters, set from the
+  code, changed nothing.
+- Fix 1: benches/nodeset.inc (nodesets as parameters, tt defaults) in the
+  fixture; the drift, compress, pae and imd3 decks set them from each
+  operating point of their trim search, and drift again before each
+  temperature sweep at its supply. drift's figures are the same to 5 digits
+  at the five corners; a run fell from 43 s to 20-46 s (hot corners still
+  fall back at the far end of the sweep).
+- Cause 2, simulated time that no figure reads:
+  - system ran its whole 6.6 us power-up at steps of at most 100 ps for a
+    tone that starts at 5.75 us;
+  - compress, pae and imd3 ran a small-signal transient record, then three
+    driven records, of which post.py reads two;
+  - the cal bench's test-mode power-up (iq_precal, a corner row) also ran on
+    each of the 60 mismatch samples, whose rows read only iq_err_pct;
+  - the startup power-ups ran 7-8 us past their release.
+- Fix 2:
+  - system: steps of at most 5 ns; the truncation-error control takes
+    29-54 ps steps while the tone is on, the same steps and figures as
+    before to 5 digits at tt, in 272 s against 517 s.
+  - compress, pae, imd3: the small-signal gain and the first drive from an
+    AC analysis; the first record at that drive; its fundamental, read in
+    the control section (the record resampled at 10 ps, projected over the
+    last whole periods), places the second record 1.5 times the remaining
+    distance plus 0.1 dB beyond the target, so that the two bracket it.
+    At tt: gain_ss434 11.620 dB from AC against 11.629 dB from the -20 dBm
+    record (dev434 0.374 against 0.365 dB; 895 MHz likewise 0.010 dB),
+    pae 12.099% against 12.093%, imd3 -49.317 against -49.321 dBc.
+    Simulated time: compress 1.08 us a corner against 1.92, pae 0.54
+    against 0.91, imd3 0.60 against 1.03.
+  - cal: a mismatch sample runs only the calibrated power-up (the header's
+    MC_MM_SWITCH tells a sample from a corner run).
+  - startup: each power-up stops 2.25 us after its release (14, 23, 22,
+    19 us became 8, 17, 17, 13.5 us); the same settle_us to 4 digits at tt
+    and ff_hot.
+
 ## The logic through the flow
 
 rtl/pa_cal.sv through the stock OpenROAD flow on sky130hd (`make flow`:
