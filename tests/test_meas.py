@@ -4,6 +4,7 @@ both orders; missing and garbled records, which must fail."""
 
 import math
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -142,6 +143,7 @@ class Figures(unittest.TestCase):
 
     def test_loop_figure_is_the_least_margin(self):
         folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
         freq = np.logspace(3, 9, 400)
         margins = []
         for name, p2 in (("loop_a.dat", 3e6), ("loop_b.dat", 30e6)):
@@ -324,6 +326,7 @@ class Settle(unittest.TestCase):
 class Records(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, self.folder)
 
     def write(self, name, text):
         path = os.path.join(self.folder, name)
