@@ -53,7 +53,7 @@ foreach bit 5 4 3 2 1 0
   set p = $curplot
   setplot const
   let cmpfrac = {$p}.frac
-  if cmpfrac < 0
+  if cmpfrac < -0.5
     echo "Error: drift: no operating point at bit $bit"
     let fail = 1
   end

@@ -622,8 +622,13 @@ generators), each with its cause and fix.
   fixture; the drift, compress, pae and imd3 decks set them from each
   operating point of their trim search, and drift again before each
   temperature sweep at its supply. drift's figures are the same to 5 digits
-  at the five corners; a run fell from 43 s to 20-46 s (hot corners still
-  fall back at the far end of the sweep).
+  at the five corners and in the 40 samples of ss_cold and ff_hot; a run fell
+  from 43 s to 20-46 s (hot corners still fall back at the far end of the
+  sweep).
+- Found on the way: 4 of the 20 ss_cold samples voided the drift bench,
+  "no operating point at bit 0". The check took a comparator output a
+  hair under 0 V (cmp low, now solved from other guesses) for the missing
+  operating point's preset of -1; it now tests under -0.5.
 - Cause 2, simulated time that no figure reads:
   - system ran its whole 6.6 us power-up at steps of at most 100 ps for a
     tone that starts at 5.75 us;
