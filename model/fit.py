@@ -2,15 +2,23 @@
 
     python3 model/fit.py FOLDER [--card FILE]
 
-FOLDER holds the records of benches/core_amam.sp (wrdata, wr_vecnames,
+FOLDER holds the records of pa_core alone that the model bench writes
+(benches/model.py with benches/model_core.inc; wrdata, wr_vecnames,
 wr_singlescale):
-  core_amam_dc.dat           the transfer curve at the quiescent drain: the
-                             swept gate voltage (v-sweep) and imain
-  core_amam_iv_<off>.dat     output characteristic of the stage at a gate
-                             offset off (V) from the quiescent point: v-sweep
-                             (the drain) and id2
-  core_amam_<R>_<amp>.dat    868 MHz, gate amplitude amp (V), load R (ohm):
-                             time, v(g), i(vgate), i(vid), v(drain)
+  core_dc.dat             the transfer curve at the quiescent drain: the
+                          swept gate voltage (v-sweep) and imain
+  core_iv_<off>.dat       output characteristic of the stage at a gate
+                          offset off (V) from the quiescent point: v-sweep
+                          (the drain) and id2
+  core_rf_<R>_<amp>.dat   868 MHz, gate amplitude amp (V), load R (ohm):
+                          time, v(g), i(vgate), i(vid), v(drain)
+Each RF record is read over its last WINDOW periods, and must be settled
+there: the drain current's fundamental and its average, each in dB, over
+three windows of SETTLE_PERIODS ending at the record's end, are judged by
+rfmeas.settle_db (more than 0.02 dB from settled is refused). The windows are
+short because the core's bias is ideal: the only tail is the drain feed's
+(1-2 ns), none of the slow bias tails that the RF benches' longer windows are
+chosen for; the floor under which both steps pass is SETTLE_FLOOR_DB.
 
 What is fitted, in the model's own equations (pa_stage.va):
   Vgq, Iq      from the transfer curve: the gate voltage at 12 mA, and 12 mA
@@ -55,6 +63,11 @@ F_FIT = F_PAE                 # the AM-AM records are at 868 MHz
 WINDOW = PERIODS[F_PAE]       # 20 periods, 23.0 ns: the window the RF benches read
 VSM = 0.02                    # V: pa_stage's Vsm, the smoothing of the floor (not fitted)
 MIN_AMPLITUDES = 6            # records a load needs for an AM-AM curve
+SETTLE_PERIODS = 6            # periods of each of the three windows of the settling check (6.9 ns)
+SETTLE_FLOOR_DB = 2e-3        # steps both under this pass: a tail of 50 ns (40 times the drain
+                              # feed's) then has at most 0.013 dB to come; the records' own
+                              # window-to-window scatter is 1e-4 dB (10 ps steps) to 1e-3 dB
+                              # (the tests' records, on scattered steps)
 FITTED = ("gm", "Ve", "Imax", "p", "q")
 ORDER = ("Vgq", "Iq", "gm", "tau", "Ve", "Imax", "p", "q", "Vsat", "Vk", "lam", "Vdq", "Cin", "Cout")
 GRID = 64                     # points a period of the uniform grid the model is evaluated on
@@ -66,9 +79,16 @@ def gate_current(v, par):
     """The current that the gate asks for (pa_stage.va, i_g), v = V(g) - Vgq."""
     v = np.asarray(v, float)
     x = par["gm"] * par["Ve"] * np.expm1(np.minimum(v / par["Ve"], 40.0))
-    up = x / (1.0 + np.minimum(np.maximum(x, 0.0) / par["Imax"], 1e6) ** (2 * par["p"])) ** (0.5 / par["p"])
-    down = x / (1.0 + np.minimum(np.maximum(-x, 0.0) / par["Iq"], 1e6) ** (2 * par["q"])) ** (0.5 / par["q"])
-    return par["Iq"] + np.where(x >= 0, up, down)
+    return par["Iq"] + np.where(x >= 0, rapp(x, par["Imax"], par["p"]), -rapp(-x, par["Iq"], par["q"]))
+
+
+def rapp(x, limit, p):
+    """x / (1 + (x/limit)^(2p))^(1/(2p)) for x >= 0 (0 elsewhere), in logs so that
+    no power overflows while the fit tries a large p."""
+    x = np.maximum(np.asarray(x, float), 0.0)
+    with np.errstate(divide="ignore"):
+        log_ratio = np.log(x / limit)
+    return x * np.exp(-np.logaddexp(0.0, 2 * p * log_ratio) / (2 * p))
 
 
 def drain_factor(vd, par):
@@ -113,8 +133,8 @@ def sweep_axis(table, path):
 
 
 def quiescent(folder):
-    """(Vgq, Iq, dc gm) from core_amam_dc.dat: the gate voltage at IQ_TARGET."""
-    name, table = named_records(folder, "core_amam_dc.dat")[0]
+    """(Vgq, Iq, dc gm) from core_dc.dat: the gate voltage at IQ_TARGET."""
+    name, table = named_records(folder, "core_dc.dat")[0]
     vg = sweep_axis(table, name)
     i = np.real(m.column(table, "imain"))
     if np.any(np.diff(vg) <= 0):
@@ -125,10 +145,10 @@ def quiescent(folder):
 
 
 def iv_curves(folder):
-    """[(gate offset, drain voltages, currents)] from core_amam_iv_<off>.dat."""
+    """[(gate offset, drain voltages, currents)] from core_iv_<off>.dat."""
     curves = []
-    for name, table in named_records(folder, "core_amam_iv_*.dat"):
-        found = re.fullmatch(r"core_amam_iv_(.+)\.dat", name)
+    for name, table in named_records(folder, "core_iv_*.dat"):
+        found = re.fullmatch(r"core_iv_(.+)\.dat", name)
         off = _number(found.group(1), "gate offset", name)
         vd = sweep_axis(table, name)
         i = np.real(m.column(table, "id2"))
@@ -136,7 +156,7 @@ def iv_curves(folder):
             raise m.MeasureError(f"{name}: the drain sweep is too short or does not increase")
         curves.append((off, vd, i))
     if len(curves) < 2:
-        raise m.MeasureError("core_amam_iv_*.dat: two gate offsets or more are needed")
+        raise m.MeasureError("core_iv_*.dat: two gate offsets or more are needed")
     return sorted(curves, key=lambda c: c[0])
 
 
@@ -145,10 +165,10 @@ def rf_records(folder):
     load, the gate amplitude and the waveforms over the window."""
     out = []
     period = 1.0 / F_FIT
-    for name, table in named_records(folder, "core_amam_*_*.dat"):
-        found = re.fullmatch(r"core_amam_([^_]+)_([^_]+)\.dat", name)
-        if not found or found.group(1) in ("iv",):
-            continue
+    for name, table in named_records(folder, "core_rf_*_*.dat"):
+        found = re.fullmatch(r"core_rf_([^_]+)_([^_]+)\.dat", name)
+        if not found:
+            raise m.MeasureError(f"{name}: not a record name core_rf_<load>_<amplitude>.dat")
         load = _number(found.group(1), "load", name)
         nominal = _number(found.group(2), "amplitude", name)
         t = np.real(m.column(table, "time"))
@@ -167,13 +187,18 @@ def rf_records(folder):
             "idc": m.average(t, idr, stop - span, stop), "vdc": m.average(t, vd, stop - span, stop),
             "ipeak": float(np.max(idr[t >= stop - span])),
         }
+        for what, figure in (("fundamental", lambda a, b: 20 * math.log10(abs(m.phasor(t, idr, F_FIT, b, span=b - a)))),
+                             ("average", lambda a, b: 10 * math.log10(m.average(t, idr, a, b)))):
+            short = SETTLE_PERIODS * period
+            values = [figure(stop - (k + 1) * short, stop - k * short) for k in (2, 1, 0)]
+            m.settle_db(*values, floor=SETTLE_FLOOR_DB, what=f"{name}: drain current's {what}")
         rec["amp"] = abs(rec["vg1"])
         if rec["amp"] <= 0 or abs(rec["amp"] / nominal - 1) > 0.05:
             raise m.MeasureError(f"{name}: gate amplitude {rec['amp']:.4g} V is not the {nominal:g} V its name says")
         out.append(rec)
     loads = sorted({r["load"] for r in out})
     if not loads:
-        raise m.MeasureError(f"no RF record core_amam_<R>_<amp>.dat in {folder}")
+        raise m.MeasureError(f"no RF record core_rf_<R>_<amp>.dat in {folder}")
     for load in loads:
         count = sum(r["load"] == load for r in out)
         if count < MIN_AMPLITUDES:

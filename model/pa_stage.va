@@ -31,8 +31,9 @@
 //
 // Continuous-time only (no events, no delays): the model runs in ngspice
 // through OpenVAF's OSDI. Parameters default to a first fit of the drawn,
-// extracted core at tt, 27 C, vcas 2.26 V (model/fit.py on the records of
-// benches/core_amam.sp).
+// extracted core at tt, 27 C, vcas 2.26 V; the model bench (benches/model.py)
+// fits them again at each corner (model/fit.py on its records of pa_core
+// alone) and places the model with that card.
 `include "constants.vams"
 `include "disciplines.vams"
 

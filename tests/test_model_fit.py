@@ -36,14 +36,38 @@ def write(path, names, columns):
             stream.write(" ".join(f"{v: .10e}" for v in row) + "\n")
 
 
+def drain_of(gx, load, par):
+    """The drain of a resistive load fed from VDC at every harmonic, for the lagged
+    gate gx: at each point d + load (i(d) - mean) = VDC, solved by bisection (d
+    + load i(d) rises with d), the mean current by the secant method."""
+    def solve(mean):
+        level = VDC + load * mean
+        low, high = np.full_like(gx, -2.0), np.full_like(gx, level + 1.0)
+        for _ in range(40):
+            mid = 0.5 * (low + high)
+            above = mid + load * fit.channel_current(gx, mid, par) > level
+            high, low = np.where(above, mid, high), np.where(above, low, mid)
+        drain = 0.5 * (low + high)
+        return drain, float(np.mean(fit.channel_current(gx, drain, par))) - mean
+    m0 = float(np.mean(fit.channel_current(gx, np.full_like(gx, VDC), par)))
+    m1 = 1.1 * m0
+    (_, f0), (drain, f1) = solve(m0), solve(m1)
+    for _ in range(30):
+        if abs(f1) < 1e-12:
+            break
+        m0, m1, f0 = m1, m1 - f1 * (m1 - m0) / (f1 - f0), f1
+        drain, f1 = solve(m1)
+    return drain
+
+
 def synthesize(folder, par, loads=(40, 80), amplitudes=AMPLITUDES):
-    """The records of benches/core_amam.sp, made by pa_stage's equations."""
+    """The records of the model bench's core deck, made by pa_stage's equations."""
     vg = np.arange(0.4, 1.2001, 0.002)
-    write(os.path.join(folder, "core_amam_dc.dat"), ["v-sweep", "imain"],
+    write(os.path.join(folder, "core_dc.dat"), ["v-sweep", "imain"],
           [vg, fit.channel_current(vg, np.full_like(vg, VDC), par)])
     vd = np.arange(0, 3.6001, 0.02)
     for off in OFFSETS:
-        write(os.path.join(folder, f"core_amam_iv_{off:g}.dat"), ["v-sweep", "id2"],
+        write(os.path.join(folder, f"core_iv_{off:g}.dat"), ["v-sweep", "id2"],
               [vd, fit.channel_current(np.full_like(vd, par["Vgq"] + off), vd, par)])
     w = 2 * math.pi * fit.F_FIT
     rng = np.random.default_rng(3)
@@ -54,13 +78,17 @@ def synthesize(folder, par, loads=(40, 80), amplitudes=AMPLITUDES):
             g = par["Vgq"] + amp * np.sin(w * t)
             wt = w * par["tau"]            # the lagged gate V(gx) of a sine, exactly
             gx = par["Vgq"] + amp / math.hypot(1, wt) * np.sin(w * t - math.atan(wt))
-            drain = np.full_like(t, VDC)
-            for _ in range(200):          # the drain of a resistive load at every harmonic, damped
-                i = fit.channel_current(gx, drain, par)
-                drain = 0.7 * drain + 0.3 * (VDC - load * (i - i.mean()))
-            idrain = fit.channel_current(gx, drain, par) + par["Cout"] * np.gradient(drain, t)
+            drain = drain_of(gx, load, par)
+            # dV(drain)/dt from the drain's equation, d + load (i(gx, d) - mean) = VDC:
+            # (1 + load di/dd) dd = -load di/dgx dgx, exact where a difference of
+            # the scattered steps would scatter from window to window
+            def cc(dg, dd):
+                return fit.channel_current(gx + dg, drain + dd, par)
+            di_dg, di_dd = (cc(1e-6, 0) - cc(-1e-6, 0)) / 2e-6, (cc(0, 1e-6) - cc(0, -1e-6)) / 2e-6
+            gx_dot = amp / math.hypot(1, wt) * w * np.cos(w * t - math.atan(wt))
+            idrain = cc(0, 0) - par["Cout"] * load * di_dg * gx_dot / (1 + load * di_dd)
             igate = -par["Cin"] * amp * w * np.cos(w * t)
-            write(os.path.join(folder, f"core_amam_{load}_{amp:g}.dat"),
+            write(os.path.join(folder, f"core_rf_{load}_{amp:g}.dat"),
                   ["time", "v(g)", "i(vgate)", "i(vid)", "v(drain)"], [t, g, igate, idrain, drain])
 
 
@@ -124,34 +152,34 @@ class Refusals(unittest.TestCase):
         shutil.rmtree(self.folder)
 
     def test_missing_transfer_curve(self):
-        os.remove(os.path.join(self.folder, "core_amam_dc.dat"))
+        os.remove(os.path.join(self.folder, "core_dc.dat"))
         with self.assertRaises(m.MeasureError):
             fit.fit(self.folder)
 
     def test_missing_amplitude(self):
-        os.remove(os.path.join(self.folder, "core_amam_80_0.1.dat"))
+        os.remove(os.path.join(self.folder, "core_rf_80_0.1.dat"))
         with self.assertRaises(m.MeasureError):
             fit.fit(self.folder)
 
     def test_one_load_only(self):
         for amp in AMPLITUDES[:6]:
-            os.remove(os.path.join(self.folder, f"core_amam_80_{amp:g}.dat"))
+            os.remove(os.path.join(self.folder, f"core_rf_80_{amp:g}.dat"))
         with self.assertRaises(m.MeasureError):
             fit.fit(self.folder)
 
     def test_missing_output_characteristics(self):
         for off in OFFSETS[1:]:
-            os.remove(os.path.join(self.folder, f"core_amam_iv_{off:g}.dat"))
+            os.remove(os.path.join(self.folder, f"core_iv_{off:g}.dat"))
         with self.assertRaises(m.MeasureError):
             fit.fit(self.folder)
 
     def test_garbled_record(self):
-        shutil.copy(os.path.join(CASES, "garbled.dat"), os.path.join(self.folder, "core_amam_40_0.06.dat"))
+        shutil.copy(os.path.join(CASES, "garbled.dat"), os.path.join(self.folder, "core_rf_40_0.06.dat"))
         with self.assertRaises(m.MeasureError):
             fit.fit(self.folder)
 
     def test_missing_column(self):
-        path = os.path.join(self.folder, "core_amam_40_0.03.dat")
+        path = os.path.join(self.folder, "core_rf_40_0.03.dat")
         with open(path) as stream:
             text = stream.read()
         with open(path, "w") as stream:
@@ -159,8 +187,19 @@ class Refusals(unittest.TestCase):
         with self.assertRaises(m.MeasureError):
             fit.fit(self.folder)
 
+    def test_unsettled_record(self):
+        # the drain current still 0.1 dB from settled at the record's end, on a 20 ns tail
+        path = os.path.join(self.folder, "core_rf_40_0.1.dat")
+        table = m.read_table(path)
+        t = table["time"]
+        table["i(vid)"] = table["i(vid)"] * (1 + 0.05 * np.exp(-(t - t[0]) / 20e-9))
+        names = list(table)
+        write(path, names, [table[n] for n in names])
+        with self.assertRaises(m.MeasureError):
+            fit.fit(self.folder)
+
     def test_amplitude_not_as_named(self):
-        os.rename(os.path.join(self.folder, "core_amam_40_0.06.dat"), os.path.join(self.folder, "core_amam_40_0.07.dat"))
+        os.rename(os.path.join(self.folder, "core_rf_40_0.06.dat"), os.path.join(self.folder, "core_rf_40_0.07.dat"))
         with self.assertRaises(m.MeasureError):
             fit.fit(self.folder)
 
