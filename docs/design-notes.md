@@ -706,7 +706,8 @@ drain fold tanh(max(V(d) - Vsat, 0) / Vk) with the plateau's slope lam about
 the quiescent drain Vdq (design review R12), and Cin, Cout. `make model`
 compiles it with OpenVAF into build/model/pa_stage.osdi and checks that it
 loads in ngspice and carries 12 mA at its quiescent gate voltage.
-benches/core_amam.sp records pa_core alone with the bench's own bias (design
+benches/core_amam.sp (since replaced by the model bench's core deck, see
+"The model's bench") recorded pa_core alone with the bench's own bias (design
 review W4): ideal gate source at the voltage that gives 12 mA (DC search),
 cascode gate 2.26 V, drain from vdd through R_B and a 100 nH choke, loaded by
 40 ohm (R_L) and by 80 ohm; 868 MHz, gate amplitudes 0.01-0.5 V; and the
@@ -850,3 +851,144 @@ records' worst region).
   the model's PAE; the model fault of design review W4 with a run that shows
   its catch; and a run time that fits the CI budget (tt alone: records 10 min,
   transistor gain 6.5 min, model chain 0.5 min).
+
+## The model's bench
+
+benches/model.py is the model bench of signoff/pa.toml, a command bench run
+at each corner (design review R12, W4). In its own folder a step: the
+transistor chain (pa_top through the shared fixture) with the trim searched
+on its own comparator and the stage released, its operating point (vcas, the
+main gate, Iq, the driver's bias current) and an ac analysis; two records of
+it at 868 MHz and two at 434 MHz, placed about +10 dBm (the first at the ac
+gain, the second from what the first gave); pa_core alone (the extracted
+netlist, benches/model_core.inc) with its gate at 12 mA and its cascode at
+the chain's vcas, fed by the bench; the fit (model/fit.py) and its card; the
+model chain (benches/model_chain.inc: the same pa_driver fed the chain's
+bias current, pa_stage with the card, the same pa_lcl; the gate fed through
+a copy of pa_bias's gate feed) at 430-440 and 860-930 MHz for P1dB and at 868
+and 434 MHz for the gain at +10 dBm and PAE. Two ngspice runs at once.
+
+| Figure (model bench) | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| p1db_low_dbm (least of 430, 435, 440 MHz) | 16.18 (430) | 15.91 (430) | 15.98 (430) | model chain |
+| p1db_high_dbm (least of 860, 895, 930 MHz) | 17.51 (860) | 16.92 (860) | 17.75 (860) | model chain |
+| pae_typ_pct (868 MHz, +10 dBm) | 12.44 | 14.08 | 11.06 | model chain; vdd and vcore from the transistors |
+| gain at +10 dBm, 868 MHz: model / transistors | 12.38 / 11.94 | 14.26 / 13.81 | 10.96 / 10.42 | both |
+| gain at +10 dBm, 434 MHz: model / transistors | 12.31 / 11.99 | 13.79 / 13.40 | 11.23 / 10.80 | both |
+| agree_db (868 MHz) | 0.435 | 0.454 | 0.546 | both |
+| agree_434_db | 0.321 | 0.392 | 0.430 | both |
+| fit residuals, rms: I1, DC, output characteristics (%) | 1.6, 3.4, 3.3 | 2.0, 4.2, 3.5 | 1.9, 2.9, 3.3 | extracted core |
+| largest settling estimate of a record read (dB) | 0.0042 | 0.0030 | 0.0017 | both |
+| run time, wall and CPU (min) | 4.9, 8.5 | 4.5, 8.1 | 4.7, 8.1 | - |
+
+tt is run m4 (`signoff sim signoff/pa.toml model --corner tt`), ss_cold and
+ff_hot runs m5 (the same, one after the other), each with other sessions'
+simulations on the machine (load 1.5-4); the extracted pa_core, the other
+blocks schematic. The model's PAE is under the 20% stretch row at every
+corner (the design review's estimate of drain efficiency, about 18% at tt,
+put it out of reach). At tt the figures are close to the first cut's
+scratch run (P1dB 16.19 and 17.5 dBm, agreement 0.43 and 0.28 dB).
+
+### The first core deck took ten minutes
+- Seen: benches/core_amam.sp took 9.7 min at tt for 24 records.
+- Cause: a second pa_core (for the output characteristics) was in every
+  transient, and each record gave the drain feed (a 100 nH choke on 100 pF,
+  a 3.9 ns decay) 50 ns before its window: records of 80 ns.
+- Fix: one core; its output characteristics by sweeping the feed with R_B set
+  to 1 mohm. A 30 nH choke on 30 pF (Q 0.6): the drain current is steady
+  within 1e-4 dB 14 ns after the tone starts (scratch, tt, 0.01-0.5 V of gate
+  at 40 and 80 ohm). Twelve records (0.01, 0.1 ... 0.5 V at each load) of
+  37.5 ns: 71 s at tt. fit.py judges each record's drain current (its
+  fundamental and average, three windows of 6 periods, floor 2e-3 dB). The
+  fit at tt (run m4: gm 0.1525 S, tau 26.3 ps, Ve 0.143 V, Imax 130 mA,
+  p 0.92, q 2.05, knee 0.91 V, Cin 2.01 pF, Cout 0.660 pF) is the first cut's
+  within 4% on every parameter but q (2.05 against 1.89).
+
+### ac lin 2 wrote one frequency
+- Seen: `ac lin 2 434e6 868e6` followed by wrdata wrote only the 434 MHz row.
+- Fix: `ac lin 3 434e6 868e6` for the transistor chain (434, 651 and
+  868 MHz), a 1 MHz grid (`ac lin 501 430e6 930e6`) for the model chain; the
+  reader refuses a frequency the table lacks.
+
+### The fit's test records were not steady
+- Seen: the new settling check of fit.py refused the tests' synthetic records
+  at 80 ohm with gm doubled (steps of 0.1 dB between windows).
+- Cause: the tests solved the drain of a resistive load by a damped fixed
+  point, d = VDC - R (i(d) - mean); near the fold its loop gain is about 16
+  and the iteration jumped between two values at some points.
+- Fix: at each point a bisection of d + R i(d) = VDC + R mean (it rises with
+  d), the mean by the secant method; dV(drain)/dt for Cout's current from the
+  drain's own equation, not from differences on the scattered steps.
+
+### The Rapp limit overflowed in the fit
+- Seen: numpy overflow warnings from fit.py; (x / Imax)^(2p) overflowed for
+  the large p of some trial steps, and x / inf gave 0 where the limit is Imax.
+- Fix: the Rapp form in logs (logaddexp).
+
+### Records refused at their settling floor
+- Seen: the first settings (transistor records of 200 ns, model records of
+  250 ns at 20 ps) passed at tt and ff_hot; at ss_cold a model record near
+  P1dB (435 MHz) was refused, its steps 8.8e-4 and 9.8e-4 dB just over the
+  floor (7.7e-4 dB) and not shrinking; with the transistor records at 250 ns
+  both 434 MHz records were refused at tt the same way (steps 7.9e-4 and
+  8.3e-4 dB), where at 200 ns they had passed.
+- Cause: tails of about 70 ns that are not single exponentials. At tt, 434 MHz,
+  +10 dBm (scratch record of 700 ns) the transistor chain's output rises
+  0.005 dB over the first 170 ns, with the main gate's DC (0.2 mV), then
+  falls back: at 200 ns the steps are small because they turn, at 250 ns they
+  are at their steepest. Near P1dB at ss_cold (435 MHz) the model chain's
+  gate DC falls by 0.7 mV with a time constant of about 70 ns, and its output
+  with it.
+- Fix: transistor records of 300 ns at 434 MHz (the scratch record passes at
+  every end from 300 ns on) and 250 ns at 868 MHz; model records of 300 ns (a
+  scratch record of the refused drive, 600 ns, passes at every end from
+  250 ns, at 10 ps and at 20 ps; the bench's own 250 ns record had failed on
+  its scatter). 20 ps for the
+  model chain holds the figures: against 10 ps, gain within 0.01 dB at tt;
+  40 ps moved the gain up to 0.03 dB and its scatter failed a settling
+  estimate.
+
+### The bench's run time
+- Seen: four transistor records of 270 ns (the compress bench's length) take
+  8 min at tt on one core, over the 6 minutes the bench may take.
+- Fix: the first drive from an ac analysis at the released operating point
+  (no small-signal record), two records a frequency, the driven records at
+  the code the bias run's search found (six operating points fewer each:
+  5.9 and then 4.9 min at tt, runs m3 and m4, other sessions' simulations
+  running beside them, load 2-4), and the runs two at a time:
+  434 MHz's records first, then 868 MHz's, the core, fit and model chain in
+  the gaps. The model chain is cheap (about 1 s a record at 20 ps).
+
+### The first model faults were not caught
+- Seen, at tt on patched copies: pa_bias's Rb drawn in res_generic_po
+  (0.17 kohm against 1.34 kohm) lowered the transistor chain's gain at
+  +10 dBm by 0.40 dB at 868 MHz and 0.52 dB at 434 MHz: agreement 0.83 and
+  0.84 dB, under the 1 dB limit. vcas's decoupling wired to vca instead
+  leaves vcas undecoupled (removed, in a scratch record: 2.8 dB less gain at
+  868 MHz), but the records did not settle (0.077 dB left at 868 MHz after
+  200 ns): the
+  bench exited with no figure, which is no catch.
+- Cause: the driver, a source follower behind Cc2 and Rg, drives the stage
+  gate from about 50 ohm, so a resistive load there costs little. Without
+  vcas's decoupling, vcas's DC moves under drive (decoupling removed: +85 mV
+  at 868 MHz, scratch) and the output took hundreds of ns to settle; not
+  traced further.
+- Fix: the planted slip is vcas's decoupling written with mult=6 for m=6
+  (the kit's capacitor takes mult only into its mismatch term: 1.8 pF of
+  10.9 pF, the pitfall of "mult= on cap_mim_m3_1 does not scale the
+  capacitance"). Its records settle at the lengths above; at tt (run f2 on a
+  patched copy) the transistor chain's gain at +10 dBm falls from 11.94 to
+  10.96 dB at 868 MHz and from 11.99 to 11.22 dB at 434 MHz while the model
+  chain's stays at 12.38 and 12.32 dB: agree_db 0.435 to 1.414 dB
+  (model_agree fails), agree_434_db 0.321 to 1.100 dB. Listed as a fault in
+  signoff/pa.toml.
+
+### Open
+- The model chain's gain at +10 dBm is above the transistor chain's by
+  0.3-0.55 dB at every corner run, most of it at small signal (tt: 0.35 dB at
+  868 MHz). The fit's cascode gate is an ideal source: in the transistor
+  chain, vcas's 10.9 pF (18 ohm at 868 MHz) lets the cascode gates move, and
+  ten times that capacitance raises the transistor chain's small-signal gain
+  by 0.24 dB at 868 MHz and 0.17 dB at 434 MHz (tt, ac, scratch). The rest is
+  not traced.
+- Not run: ss_hot and ff_cold; mismatch samples (no model row asks for them).
