@@ -17,7 +17,7 @@
 * (80 ohm), which takes the drain swing to its floor. The choke and the
 * coupling capacitor carry the drain current's DC step when a tone starts:
 * their loop (Q 0.6, 1.2 ns decay at 40 ohm, faster at 80 ohm) settles within
-* 12 ns, so a record is 14 ns of lead and a 20-period window (23.0 ns). At
+* 12 ns, so a record is 14 ns before a 20-period window (23.0 ns). At
 * 868 MHz the choke (j164 ohm) takes about a quarter of the current: the fit
 * reads the drain's own record, so the load only sets how far the drain
 * swings. (A 100 nH choke on 100 pF decays in 3.9 ns and was given 50 ns.)

@@ -882,7 +882,7 @@ and 434 MHz for the gain at +10 dBm and PAE. Two ngspice runs at once.
 | run time, wall and CPU (min) | 4.9, 8.5 | 4.5, 8.1 | 4.7, 8.1 | - |
 
 tt is run m4 (`signoff sim signoff/pa.toml model --corner tt`), ss_cold and
-ff_hot runs m5 (the same, one after the other), each with other sessions'
+ff_hot runs m5 (the same, one after the other), each with other
 simulations on the machine (load 1.5-4); the extracted pa_core, the other
 blocks schematic. The model's PAE is under the 20% stretch row at every
 corner (the design review's estimate of drain efficiency, about 18% at tt,
@@ -954,8 +954,8 @@ scratch run (P1dB 16.19 and 17.5 dBm, agreement 0.43 and 0.28 dB).
 - Fix: the first drive from an ac analysis at the released operating point
   (no small-signal record), two records a frequency, the driven records at
   the code the bias run's search found (six operating points fewer each:
-  5.9 and then 4.9 min at tt, runs m3 and m4, other sessions' simulations
-  running beside them, load 2-4), and the runs two at a time:
+  5.9 and then 4.9 min at tt, runs m3 and m4, other simulations running
+  beside them, load 2-4), and the runs two at a time:
   434 MHz's records first, then 868 MHz's, the core, fit and model chain in
   the gaps. The model chain is cheap (about 1 s a record at 20 ps).
 
