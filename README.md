@@ -41,7 +41,7 @@ stage has the same bias at every corner.
 | pa_top | spice/pa_top.spice | wires the blocks (the decks include it) |
 | pa_cal | rtl/pa_cal.sv | the calibration SAR: waits for bias_ok and 8 clocks, 6 bits, then rel and done; sat; tm_precal test mode |
 | pa_cal, routed | flow/ | the same logic through the stock OpenROAD flow on sky130hd at 4 MHz, slow and fast corners |
-| pa_stage (model) | model/pa_stage.va, model/fit.py | Verilog-A model of pa_core's main path: class AB transconductance with Rapp limits, its lag, the drain-voltage fold (R12), input and output capacitance; fitted on the extracted core (first cut, tt only) |
+| pa_stage (model) | model/pa_stage.va, model/fit.py, benches/model.py | Verilog-A model of pa_core's main path: class AB transconductance with Rapp limits, its lag, the drain-voltage fold (R12), input and output capacitance; fitted at each corner on records of the extracted core alone at the corner's calibrated bias (model bench), then placed behind the transistor driver and the network for P1dB over both bands |
 
 ## Results
 
@@ -138,8 +138,12 @@ signoff/pending).
 - The logic through the stock OpenROAD flow: `make flow` (work folders under
   build/flow; flow/report.py reads the slacks and routing violations).
 - The stage's Verilog-A model: `make model` (compiled with OpenVAF, load-checked
-  in ngspice); its fit: `python3 model/fit.py RUNFOLDER` on the records of
-  benches/core_amam.sp.
+  in ngspice); the model bench, which fits it at a corner and sweeps the model
+  chain: `signoff sim signoff/pa.toml model --corner tt` (benches/model.py;
+  the fit alone: `python3 model/fit.py RUNFOLDER` on its core records).
+- The transistors' compression sweeps at tt, 430-930 MHz (not part of CI,
+  about an hour): `make sweeps` (records in build/sweeps; docs/sweeps.py
+  writes the table, docs/sweeps.md).
 - The drawn core alone: `make layout` (build/layout/pa_core.gds; the script
   prints the core's size, the source-path resistances and the ratio error);
   `make layout-png` redraws docs/img/pa_core_layout.png from it.
@@ -156,7 +160,9 @@ signoff/pending).
 - flow/: the logic's configuration and constraints for the stock OpenROAD flow,
   and the reader of its reports (tests in tests/test_flow_report.py).
 - model/: the power stage's Verilog-A model and its fit (tests in
-  tests/test_model_fit.py).
+  tests/test_model_fit.py); benches/model.py the bench that fits and places
+  it (measurements in benches/meas/modelmeas.py, tests in
+  tests/test_model_meas.py).
 - layout/: pa_core.tcl (the drawn core, Magic), plot_layout.py (its picture).
 - signoff/: pa.toml (the amplifier's configuration), pa_core.toml (the drawn
   core: DRC, LVS, the replica ratio, the layout fault), pa.limits.toml (the

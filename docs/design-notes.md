@@ -658,6 +658,17 @@ generators), each with its cause and fix.
     19 us became 8, 17, 17, 13.5 us); the same settle_us to 4 digits at tt
     and ff_hot.
 
+### The model fault's run would have doubled the model bench
+- Seen (read in the sign-off tool's fault check, not run): a [[fault]] with
+  fails = "spec:ROW" re-runs ROW at every corner ROW has, with
+  cores // faults cores (2 of 8 with three faults), after the rest of the run.
+  With fails = "spec:model_agree" the model bench's five corners, about
+  8 CPU-minutes each, would add 15-20 minutes to CI.
+- Fix: the own row model_agree_typ holds model_agree's figure (agree_db) and
+  limit at tt alone, and the model fault names it; model_agree itself still
+  holds the figure at every corner. The catch at tt: 0.435 dB clean, 1.414 dB
+  with the fault (the model bench's design notes below).
+
 ## The logic through the flow
 
 rtl/pa_cal.sv through the stock OpenROAD flow on sky130hd (`make flow`:
