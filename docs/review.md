@@ -21,7 +21,7 @@ signoff/pa_core.toml or the locked limits; "bench" a deck or command in benches/
 | R9 | Hold fails safe only with vcore up | hold switch and clamp in the vdd domain, rel level-shifted inside pa_bias, held without vcore | startup prints iq_held_ua, the stage current while the supplies are up and rel is low, over every ramp (late_core among them); row startup_iq | iq_held_ua is printed, not a row |
 | R10 | Level shifters at crossed rail extremes | up-shifters sized at ss, -40 C, vdd 3.6 V, vcore 1.62 V; thick-oxide input in the comparator's down-shift | rows dac_shift_high, dac_shift_low and comp_decision at vcore 1.62 and 1.98 V at every corner | |
 | R11 | Comparator too slow at balance | comparison node clamped | row comp_decision (0.1 uA of either sign after a 10 uA step, <= 150 ns) | |
-| R12 | Model without a drain-voltage limit | pa_stage carries a drain fold fitted on the extracted core's output characteristics, and a DC-current fit | model bench at every corner: rows p1db_433band, p1db_868band, model_agree, and model_agree_434 (own row, 434 MHz) | ss_hot and ff_cold not yet run by hand; the fold's knee is rounder than the cascode's (design notes) |
+| R12 | Model without a drain-voltage limit | pa_stage carries a drain fold fitted on the extracted core's output characteristics, and a DC-current fit | model bench at every corner: rows p1db_433band, p1db_868band, model_agree, and model_agree_434 (own row, 434 MHz) | ss_hot and ff_cold first run in CI; the fold's knee is rounder than the cascode's (design notes) |
 | R13 | R_L window partly infeasible | R_L = 40 ohm; solver refuses R_L >= Za and C_d > C_T, warns above 0.8 C_T | tests/solver.test | |
 | R14 | Pre-calibration Iq reads zero | test-mode input tm_precal releases the stage at the reset code (cal_en low keeps the stage held, S2) | cal bench, second run; row iq_precal (printed) | |
 | R15 | 2nd harmonic of 434 MHz lands in the 868 MHz band | reported, not a limit | compress prints h2_434_dbc | datasheet line waits for the datasheet |
@@ -45,5 +45,5 @@ signoff/pa_core.toml or the locked limits; "bench" a deck or command in benches/
 | W1 | A two-window settle test passes an unsettled record | three windows with an exponential-tail estimate; under the floor of rfmeas.settle_floor (7.5-7.7e-4 dB for 23 ns windows, 1.7-1.8e-3 dB for 50-53 ns) a tail of 0.55 us or faster has at most 0.018 dB to come; the bias settles under drive within 0.002 dB of its value 270 ns after a tone starts (records of 2-3 us, tt, ss and ff) | tests/test_meas.py: a 0.1 dB tail of 0.55 us refused (either sign) by settle_db and by the compress, pae, imd3 and system measurements (which then print no figure), a steady tone passes, known remaining distances returned | |
 | W2 | Drift adds to calibration and mismatch error | as V2; the drift bench runs on the mismatch samples; the calibrated Iq centred on 12 mA (replica feed at 99 units against the search's one-sided quantization) | row iq_drift_mismatch | |
 | W3 | Capacitance-only extraction hides the source drop between replica and main | identical half-slice units, replica in the two centre columns of both rows, its sources on their own met4 strap to the ground point; layout/pa_core.tcl prints each source path's resistance (the met5 sheet and the strap solved in two dimensions) and the ratio error (0.182% at 12 mA) and fails above 0.5% | signoff/pa_core.toml: DRC, LVS, the layout fault (one slice's cascode gates off vcas, caught by LVS), row replica_ratio (extracted, 20 samples at each corner) | |
-| W4 | A model fault in the drawn core or in shared blocks is never caught | the model is fitted on pa_core alone (extracted) with bench-fed bias: the gate at 12 mA, the cascode at the chain's vcas from an ideal source | the model fault in signoff/pa.toml: pa_bias's vcas decoupling written with mult=6 for m=6 (1.8 pF for 10.9 pF), caught by row model_agree at tt (1.41 dB against 0.44 dB without it) | the fault was shown at tt only |
+| W4 | A model fault in the drawn core or in shared blocks is never caught | the model is fitted on pa_core alone (extracted) with bench-fed bias: the gate at 12 mA, the cascode at the chain's vcas from an ideal source | the model fault in signoff/pa.toml: pa_bias's vcas decoupling written with mult=6 for m=6 (1.8 pF for 10.9 pF), caught by the model bench's agreement at tt (1.41 dB against 0.44 dB without it), through the own row model_agree_typ (model_agree's figure and limit at tt; a fault run re-simulates every corner of its row) | the fault is run at tt only |
 | W5 | PAE levers that reopen R13 and R6 | R_L kept at 40 ohm (C_d extracted 0.684 pF = 0.51 C_T), replica first kept at 100 um and 1 mA, then doubled to 200 um and 2 mA for R6 (about 0.45 points of PAE); the margin comes from the driver | row pae at every corner, extracted core | |
