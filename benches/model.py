@@ -98,8 +98,8 @@ TX_STOP = {868e6: 250e-9, 434e6: 300e-9}    # transistor records: length at each
 TX_KEEP = 75e-9                               # and the end that is written
 MODEL_STOP, MODEL_KEEP = 300e-9, 75e-9
 # The fit must stand for the core: its residuals (model/fit.py, rms, %) at most
-# about twice the worst of tt, ss_cold and ff_hot (|I1| 2.0%, DC current 4.2%,
-# output characteristics 3.5%, all at ss_cold).
+# about 1.5 times the worst of the five corners (|I1| 2.8%, DC current 4.7%,
+# output characteristics 4.3%, all at ff_cold).
 FIT_BARS = {"rms_amam_pct": 4.0, "rms_idc_pct": 8.0, "rms_iv_pct": 7.0}
 CORE_LOADS = (40, 80)
 CORE_AMPLITUDES = (0.01, 0.1, 0.2, 0.3, 0.4, 0.5)

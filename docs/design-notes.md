@@ -879,22 +879,22 @@ bias current, pa_stage with the card, the same pa_lcl; the gate fed through
 a copy of pa_bias's gate feed) at 430-440 and 860-930 MHz for P1dB and at 868
 and 434 MHz for the gain at +10 dBm and PAE. Two ngspice runs at once.
 
-| Figure (model bench) | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|
-| p1db_low_dbm (least of 430, 435, 440 MHz) | 16.18 (430) | 15.91 (430) | 15.98 (430) | model chain |
-| p1db_high_dbm (least of 860, 895, 930 MHz) | 17.51 (860) | 16.92 (860) | 17.75 (860) | model chain |
-| pae_typ_pct (868 MHz, +10 dBm) | 12.44 | 14.08 | 11.06 | model chain; vdd and vcore from the transistors |
-| gain at +10 dBm, 868 MHz: model / transistors | 12.38 / 11.94 | 14.26 / 13.81 | 10.96 / 10.42 | both |
-| gain at +10 dBm, 434 MHz: model / transistors | 12.31 / 11.99 | 13.79 / 13.40 | 11.23 / 10.80 | both |
-| agree_db (868 MHz) | 0.435 | 0.454 | 0.546 | both |
-| agree_434_db | 0.321 | 0.392 | 0.430 | both |
-| fit residuals, rms: I1, DC, output characteristics (%) | 1.6, 3.4, 3.3 | 2.0, 4.2, 3.5 | 1.9, 2.9, 3.3 | extracted core |
-| largest settling estimate of a record read (dB) | 0.0042 | 0.0030 | 0.0017 | both |
-| run time, wall and CPU (min) | 4.9, 8.5 | 4.5, 8.1 | 4.7, 8.1 | - |
+| Figure (model bench) | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| p1db_low_dbm (least of 430, 435, 440 MHz; all at 430) | 16.18 | 15.91 | 14.82 | 16.37 | 15.98 | model chain |
+| p1db_high_dbm (least of 860, 895, 930 MHz; all at 860) | 17.51 | 16.92 | 16.02 | 18.21 | 17.75 | model chain |
+| pae_typ_pct (868 MHz, +10 dBm) | 12.44 | 14.08 | 13.57 | 11.66 | 11.06 | model chain; vdd and vcore from the transistors |
+| gain at +10 dBm, 868 MHz: model / transistors (dB) | 12.38 / 11.94 | 14.26 / 13.81 | 12.03 / 11.52 | 14.50 / 14.16 | 10.96 / 10.42 | both |
+| gain at +10 dBm, 434 MHz: model / transistors (dB) | 12.31 / 11.99 | 13.79 / 13.40 | 12.00 / 11.62 | 14.39 / 14.08 | 11.23 / 10.80 | both |
+| agree_db (868 MHz) | 0.435 | 0.454 | 0.510 | 0.349 | 0.546 | both |
+| agree_434_db | 0.321 | 0.392 | 0.372 | 0.308 | 0.430 | both |
+| fit residuals, rms: I1, DC, output characteristics (%) | 1.6, 3.4, 3.3 | 2.0, 4.2, 3.5 | 1.7, 4.1, 3.8 | 2.8, 4.7, 4.3 | 1.9, 2.9, 3.3 | extracted core |
+| largest settling estimate of a record read (dB) | 0.0042 | 0.0030 | 0.0023 | 0.0003 | 0.0017 | both |
+| run time, wall and CPU (min) | 4.9, 8.5 | 4.5, 8.1 | 3.9, 7.0 | 4.3, 7.6 | 4.7, 8.1 | - |
 
 tt is run m4 (`signoff sim signoff/pa.toml model --corner tt`), ss_cold and
-ff_hot runs m5 (the same, one after the other), each with other
-simulations on the machine (load 1.5-4); the extracted pa_core, the other
+ff_hot runs m5, ss_hot and ff_cold runs m6 (the same, one after the other),
+each with other simulations on the machine (load 1.5-4); the extracted pa_core, the other
 blocks schematic. The model's PAE is under the 20% stretch row at every
 corner (the design review's estimate of drain efficiency, about 18% at tt,
 put it out of reach). At tt the figures are close to the first cut's
@@ -907,8 +907,8 @@ scratch run (P1dB 16.19 and 17.5 dBm, agreement 0.43 and 0.28 dB).
   a 3.9 ns decay) 50 ns before its window: records of 80 ns.
 - Fix: one core; its output characteristics by sweeping the feed with R_B set
   to 1 mohm. A 30 nH choke on 30 pF (Q 0.6): the drain current is steady
-  within 1e-4 dB 14 ns after the tone starts (scratch, tt, 0.01-0.5 V of gate
-  at 40 and 80 ohm). Twelve records (0.01, 0.1 ... 0.5 V at each load) of
+  within 1e-4 dB by 14 ns after the tone starts (scratch, tt, 0.01 and 0.5 V
+  of gate at 40 and 80 ohm). Twelve records (0.01, 0.1 ... 0.5 V at each load) of
   37.5 ns: 71 s at tt. fit.py judges each record's drain current (its
   fundamental and average, three windows of 6 periods, floor 2e-3 dB). The
   fit at tt (run m4: gm 0.1525 S, tau 26.3 ps, Ve 0.143 V, Imax 130 mA,
@@ -954,10 +954,9 @@ scratch run (P1dB 16.19 and 17.5 dBm, agreement 0.43 and 0.28 dB).
   every end from 300 ns on) and 250 ns at 868 MHz; model records of 300 ns (a
   scratch record of the refused drive, 600 ns, passes at every end from
   250 ns, at 10 ps and at 20 ps; the bench's own 250 ns record had failed on
-  its scatter). 20 ps for the
-  model chain holds the figures: against 10 ps, gain within 0.01 dB at tt;
-  40 ps moved the gain up to 0.03 dB and its scatter failed a settling
-  estimate.
+  its scatter). 20 ps for the model chain holds the figures: against 10 ps,
+  gain within 0.01 dB at tt; 40 ps moved the gain up to 0.03 dB and its
+  scatter failed a settling estimate.
 
 ### The bench's run time
 - Seen: four transistor records of 270 ns (the compress bench's length) take
@@ -966,9 +965,9 @@ scratch run (P1dB 16.19 and 17.5 dBm, agreement 0.43 and 0.28 dB).
   (no small-signal record), two records a frequency, the driven records at
   the code the bias run's search found (six operating points fewer each:
   5.9 and then 4.9 min at tt, runs m3 and m4, other simulations running
-  beside them, load 2-4), and the runs two at a time:
-  434 MHz's records first, then 868 MHz's, the core, fit and model chain in
-  the gaps. The model chain is cheap (about 1 s a record at 20 ps).
+  beside them, load 2-4), and the runs two at a time: 434 MHz's records
+  first, then 868 MHz's, the core, fit and model chain in the gaps. The model
+  chain is cheap (about 1 s a record at 20 ps).
 
 ### The first model faults were not caught
 - Seen, at tt on patched copies: pa_bias's Rb drawn in res_generic_po
@@ -977,8 +976,7 @@ scratch run (P1dB 16.19 and 17.5 dBm, agreement 0.43 and 0.28 dB).
   0.84 dB, under the 1 dB limit. vcas's decoupling wired to vca instead
   leaves vcas undecoupled (removed, in a scratch record: 2.8 dB less gain at
   868 MHz), but the records did not settle (0.077 dB left at 868 MHz after
-  200 ns): the
-  bench exited with no figure, which is no catch.
+  200 ns): the bench exited with no figure, which is no catch.
 - Cause: the driver, a source follower behind Cc2 and Rg, drives the stage
   gate from about 50 ohm, so a resistive load there costs little. Without
   vcas's decoupling, vcas's DC moves under drive (decoupling removed: +85 mV
@@ -987,8 +985,9 @@ scratch run (P1dB 16.19 and 17.5 dBm, agreement 0.43 and 0.28 dB).
 - Fix: the planted slip is vcas's decoupling written with mult=6 for m=6
   (the kit's capacitor takes mult only into its mismatch term: 1.8 pF of
   10.9 pF, the pitfall of "mult= on cap_mim_m3_1 does not scale the
-  capacitance"). Its records settle at the lengths above; at tt (run f2 on a
-  patched copy) the transistor chain's gain at +10 dBm falls from 11.94 to
+  capacitance"). With records of 200 ns its 434 MHz records drifted too
+  (steps of 0.003 dB, not shrinking); at the lengths above they settle, and at
+  tt (run f2 on a patched copy) the transistor chain's gain at +10 dBm falls from 11.94 to
   10.96 dB at 868 MHz and from 11.99 to 11.22 dB at 434 MHz while the model
   chain's stays at 12.38 and 12.32 dB: agree_db 0.435 to 1.414 dB
   (model_agree fails), agree_434_db 0.321 to 1.100 dB. Listed as a fault in
@@ -996,10 +995,11 @@ scratch run (P1dB 16.19 and 17.5 dBm, agreement 0.43 and 0.28 dB).
 
 ### Open
 - The model chain's gain at +10 dBm is above the transistor chain's by
-  0.3-0.55 dB at every corner run, most of it at small signal (tt: 0.35 dB at
+  0.31-0.55 dB at every corner, most of it at small signal (tt: 0.35 dB at
   868 MHz). The fit's cascode gate is an ideal source: in the transistor
   chain, vcas's 10.9 pF (18 ohm at 868 MHz) lets the cascode gates move, and
   ten times that capacitance raises the transistor chain's small-signal gain
   by 0.24 dB at 868 MHz and 0.17 dB at 434 MHz (tt, ac, scratch). The rest is
   not traced.
-- Not run: ss_hot and ff_cold; mismatch samples (no model row asks for them).
+- Not run: mismatch samples (no model row asks for them); the model fault at
+  corners other than tt.

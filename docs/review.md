@@ -21,7 +21,7 @@ signoff/pa_core.toml or the locked limits; "bench" a deck or command in benches/
 | R9 | Hold fails safe only with vcore up | hold switch and clamp in the vdd domain, rel level-shifted inside pa_bias, held without vcore | startup prints iq_held_ua, the stage current while the supplies are up and rel is low, over every ramp (late_core among them); row startup_iq | iq_held_ua is printed, not a row |
 | R10 | Level shifters at crossed rail extremes | up-shifters sized at ss, -40 C, vdd 3.6 V, vcore 1.62 V; thick-oxide input in the comparator's down-shift | rows dac_shift_high, dac_shift_low and comp_decision at vcore 1.62 and 1.98 V at every corner | |
 | R11 | Comparator too slow at balance | comparison node clamped | row comp_decision (0.1 uA of either sign after a 10 uA step, <= 150 ns) | |
-| R12 | Model without a drain-voltage limit | pa_stage carries a drain fold fitted on the extracted core's output characteristics, and a DC-current fit | model bench at every corner: rows p1db_433band, p1db_868band, model_agree, and model_agree_434 (own row, 434 MHz) | ss_hot and ff_cold first run in CI; the fold's knee is rounder than the cascode's (design notes) |
+| R12 | Model without a drain-voltage limit | pa_stage carries a drain fold fitted on the extracted core's output characteristics, and a DC-current fit | model bench at every corner: rows p1db_433band, p1db_868band, model_agree, and model_agree_434 (own row, 434 MHz) | the fold's knee is rounder than the cascode's (design notes) |
 | R13 | R_L window partly infeasible | R_L = 40 ohm; solver refuses R_L >= Za and C_d > C_T, warns above 0.8 C_T | tests/solver.test | |
 | R14 | Pre-calibration Iq reads zero | test-mode input tm_precal releases the stage at the reset code (cal_en low keeps the stage held, S2) | cal bench, second run; row iq_precal (printed) | |
 | R15 | 2nd harmonic of 434 MHz lands in the 868 MHz band | reported, not a limit | compress prints h2_434_dbc | datasheet line waits for the datasheet |
