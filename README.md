@@ -111,8 +111,9 @@ held. With the code held, Iq moves with temperature and supply by the drift of
 the untrimmed reference: 0.9% at tt and 1.6-1.7% at the ss and ff corners over
 the whole -40..85 C and 3.0-3.6 V (drift bench, extracted core, iq_span_pct of the CI run above; own row iq_drift).
 A part whose temperature moves far from the one it was calibrated at is
-recalibrated by a rising edge on cal_en: the same 3.75 us, during which the
-stage is held.
+recalibrated by a rising edge on cal_en: about 2.5 us (10 clocks: the 8-clock
+wait is skipped unless bias_ok fell since the last calibration; rtl/pa_cal.sv
+and its logic bench), during which the stage is held.
 
 ## How to run
 

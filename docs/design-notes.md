@@ -627,9 +627,10 @@ generators), each with its cause and fix.
   sweep).
 - Found on the way: 4 of the 20 ss_cold samples voided the drift bench,
   "no operating point at bit 0". The check read any cmp/vcore under 0 as
-  the missing operating point's preset (-1), and a low cmp can solve a hair
-  under 0 V (the values were not printed). It now tests under -0.5: all 20
-  samples pass, with the figures of the last CI run.
+  the missing operating point's preset (-1), and a low cmp solves a hair
+  under 0 V (sample 5: cmp/vcore = -2.2e-9, in a separate test run of the
+  same deck). It now tests under -0.5: all 20 samples pass, with the figures
+  of the last CI run.
 - Cause 2, simulated time that no figure reads:
   - system ran its whole 6.6 us power-up at steps of at most 100 ps for a
     tone that starts at 5.75 us;
