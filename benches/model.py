@@ -138,12 +138,13 @@ def text_of(name):
 
 
 def fixture():
-    """benches/fixture.inc with its include of pa_top made absolute."""
+    """benches/fixture.inc with its includes (pa_top, the nodesets) made
+    absolute, for a deck written in the run's folder."""
     text = text_of("fixture.inc")
-    fixed = text.replace(".include ../spice/pa_top.spice", f'.include "{ROOT}/spice/pa_top.spice"')
-    if fixed == text:
+    if not re.search(r"^\.include \.\./spice/pa_top\.spice\s*$", text, re.M):
         raise m.MeasureError("benches/fixture.inc does not include ../spice/pa_top.spice as expected")
-    return fixed
+    return re.sub(r"^\.include (\S+)\s*$",
+                  lambda found: f'.include "{os.path.normpath(os.path.join(HERE, found.group(1)))}"', text, flags=re.M)
 
 
 def deck(title, parts, params, control):
