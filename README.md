@@ -45,34 +45,34 @@ stage has the same bias at every corner.
 
 ## Results
 
-Figures below are from `bash .ci/run` on a clean clone of commit 2c3f0db,
+Figures below are from `bash .ci/run` on a clean clone of commit fcd3557,
 2026-12-22 (`signoff run signoff/pa.toml` and `signoff/pa_core.toml`, tables in
 build/signoff/pa/spec/table.md and build/signoff/pa_core/spec/table.md), with
 pa_core drawn and extracted (capacitance only) in every bench, the rest of the
 amplifier as schematic transistors; worst over the five locked corners (tt; ss
 at 3.0 V, -40 and 85 C; ff at 3.6 V, -40 and 85 C), and over 20 mismatch
-samples at tt, ss_cold and ff_hot where a row has samples. The run took 43.6
-minutes on this machine's 8 cores, with nothing else running; a second
-clean-clone run, of b036efa (README and comments changed since), gave the
-same figures in 38.1 minutes. The amplifier's
-sign-off ends SIGNOFF OPEN: every row that has a bench is met; the model's
-rows wait for the model's bench (signoff/pending). The drawn core's ends
-SIGNOFF PASS. Every RF figure is read from records that the three-window
+samples at tt, ss_cold and ff_hot where a row has samples. The run took 28.8
+minutes on this machine's 8 cores (a run of the model bench at tt, two
+processes, beside its first 7 minutes). The amplifier's sign-off ends SIGNOFF
+PASS: every row met at every corner (the stretch row pae_stretch printed and
+missed), its three planted faults caught; the drawn core's ends SIGNOFF PASS.
+Left on signoff/pending: the datasheet. Every RF figure is read from records
+that the three-window
 settling estimate passed (a record more than 0.02 dB from settled fails its
-bench): the largest estimated distance was 0.0023 dB (compress, tt and
-ff_hot).
+bench): the largest estimated distance was 0.0052 dB (compress, tt, 434 MHz).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | function_typ, function: +10 dBm at 868 MHz from power-up, logic calibrating | >= 10 dBm | 12.27 dBm | ff_hot | extracted core |
-| gain_flat_434: gain at +10 dBm against small-signal, 434 MHz | <= 1 dB | 0.37 dB | ss_cold | extracted core |
-| gain_flat_895: the same at 895 MHz | <= 1 dB | 0.16 dB | ss_cold | extracted core |
-| p1db_433band, p1db_868band: P1dB from the model | >= 8 dBm | no bench yet | - | model (pending) |
+| gain_flat_434: gain at +10 dBm against small-signal (AC), 434 MHz | <= 1 dB | 0.38 dB | ss_cold | extracted core |
+| gain_flat_895: the same at 895 MHz | <= 1 dB | 0.18 dB | ss_cold | extracted core |
+| p1db_433band: least P1dB at 430, 435, 440 MHz | >= 8 dBm | 14.82 dBm | ss_hot | model (fitted on the extracted core) |
+| p1db_868band: least P1dB at 860, 895, 930 MHz | >= 8 dBm | 16.02 dBm | ss_hot | model (fitted on the extracted core) |
 | pae: PAE at +10 dBm, 868 MHz | >= 10 % | 10.75 % (0.75 points of margin) | ff_hot | extracted core |
 | imd3: two tones 860/880 MHz at 0 dBm each | <= -30 dBc | -49.3 dBc | tt | extracted core |
 | s11: input, 430-930 MHz | <= -10 dB | -15.7 dB | ss_hot | extracted core |
 | rollet_k: least K, 10 MHz-5 GHz | > 1 | 15.8 | ff_cold | extracted core |
-| supply_power: all rails at +10 dBm, typical | <= 130 mW | 82.9 mW | tt | extracted core |
+| supply_power: all rails at +10 dBm, typical | <= 130 mW | 82.8 mW | tt | extracted core |
 | iq_cal: Iq after calibration against 12 mA | <= 5 % | 0.44 % | ff_hot | extracted core |
 | iq_cal_mismatch: 20 samples at tt, ss_cold, ff_hot | <= 5 % | 2.84 % | ss_cold, sample 14 | extracted core |
 | iq_precal: Iq at the reset code (reported) | - | 16.1 % | ff_hot | extracted core |
@@ -81,12 +81,14 @@ ff_hot).
 | logic_bench, logic_reset: failed checks, unknowns after reset | 0, 0 | 0, 0 | - | RTL |
 | flow_setup, flow_hold: worst slack, slow and fast corners, 5% derate | >= 0 ns | 4.38 ns, 0.10 ns | slow, fast | routed logic (stock OpenROAD flow, sky130hd) |
 | flow_drc: violations after detailed routing | 0 | 0 | - | routed logic |
-| pae_stretch, model_agree: model rows | - | no bench yet | - | model (pending) |
+| model_agree: gain at +10 dBm, 868 MHz, model against transistors | <= 1 dB | 0.55 dB | ff_hot | model and extracted core |
+| pae_stretch: PAE at +10 dBm, 868 MHz (stretch, typical) | >= 20 % | 12.4 % (missed; a stretch row, out of reach by the design review's estimate) | tt | model |
 
 The project's own rows in the same run: iq_drift (Iq at the held code over
 -40..85 C at 3.0 and 3.6 V, calibrated at the corner) 2.06% worst (ff_cold),
 iq_drift_mismatch 4.66% worst (ff_hot, sample 14), both against 5%;
-startup_iq 0.44%; comparator decision 36.7 ns (150 ns); DAC carry 0.98 LSB;
+model_agree_434 (the model's agreement at 434 MHz, design review R12)
+0.43 dB worst (ff_hot; 1 dB); model_agree_typ (the model fault's row, tt) 0.44 dB; startup_iq 0.44%; comparator decision 36.7 ns (150 ns); DAC carry 0.98 LSB;
 peak nfet_01v8 voltages at power-up and full drive 1.955 V worst (ff_hot,
 drain at power-up; 1.98 V); replica_ratio (signoff/pa_core.toml, replica
 against main, 20 samples at each corner) 3.17% worst (ss_cold, sample 14)
@@ -98,9 +100,11 @@ filter must take it); drain minimum at +10 dBm 1.47 V (ss_cold, 434 MHz);
 stage current at +10 dBm 21.8 mA (ss_hot, 434 MHz). The drawn core: 91.5 x
 80.4 um, DRC and LVS clean, source-drop ratio error 0.182%
 (docs/img/pa_core_layout.png, drawn from the GDS that `make layout` builds).
-The stage's Verilog-A model (model/pa_stage.va) is fitted at tt only so far,
-by a scratch run outside the sign-off: docs/design-notes.md, "The stage's
-model: first cut".
+The model bench fits the stage's Verilog-A model (model/pa_stage.va) at
+each corner on the extracted core alone and places it behind the transistor
+driver and the network (benches/model.py; docs/design-notes.md, "The
+model's bench"). The model fault (pa_bias's vcas decoupling written with
+mult=6 for m=6) takes the agreement at tt to 1.41 dB and is caught.
 
 ## Using it: power-up and recalibration
 
