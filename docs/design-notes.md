@@ -659,6 +659,11 @@ generators), each with its cause and fix.
     19 us became 8, 17, 17, 13.5 us); the same settle_us to 4 digits at tt
     and ff_hot.
 
+- Result: the clean-clone run of fcd3557, with the model bench added (about
+  8 CPU-minutes a corner), took 28.8 min here (spec 1400 s, faults 228 s);
+  the same benches without the model bench's cost (fcd3557's parent, whose
+  model bench failed at once) summed 10,943 s of run folders against 16,800.
+
 ### The model fault's run would have doubled the model bench
 - Seen (read in the sign-off tool's fault check, not run): a [[fault]] with
   fails = "spec:ROW" re-runs ROW at every corner ROW has, with
