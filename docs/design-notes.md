@@ -661,8 +661,9 @@ generators), each with its cause and fix.
 
 - Result: the clean-clone run of fcd3557, with the model bench added (about
   8 CPU-minutes a corner), took 28.8 min here (spec 1400 s, faults 228 s);
-  the same benches without the model bench's cost (fcd3557's parent, whose
-  model bench failed at once) summed 10,943 s of run folders against 16,800.
+  the run of 0182688 before it (its model bench failed at once: the
+  nodesets' include not found) summed 10,943 s of run folders without the
+  model bench, against 16,800 s before the cuts.
 
 ### The model fault's run would have doubled the model bench
 - Seen (read in the sign-off tool's fault check, not run): a [[fault]] with
