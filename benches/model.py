@@ -420,13 +420,7 @@ def main(argv):
     except (m.MeasureError, OSError, subprocess.TimeoutExpired) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"model.py: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.print_figures(figures, "model.py")
 
 
 if __name__ == "__main__":

@@ -139,9 +139,7 @@ def main(argv):
     except (m.MeasureError, OSError, subprocess.TimeoutExpired, RuntimeError) as error:
         print(f"powerup.py {argv[1]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.print_figures(figures, f"powerup.py {argv[1]}")
 
 
 if __name__ == "__main__":

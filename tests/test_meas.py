@@ -688,3 +688,22 @@ class PowerUpRuns(unittest.TestCase):
                      ".param MC_MM_SWITCH=yes\n"):
             with self.assertRaises(m.MeasureError):
                 powerup.mismatch_sample(self.header(text))
+
+
+class PrintFigures(unittest.TestCase):
+    """post.print_figures, which every bench script ends with."""
+
+    def test_prints_all_or_none(self):
+        import contextlib
+        import io
+        out, err = io.StringIO(), io.StringIO()
+        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+            self.assertEqual(post.print_figures({"a_db": 1.5, "b_pct": 2.0}, "t"), 0)
+        self.assertEqual(out.getvalue(), "a_db = 1.5\nb_pct = 2\n")
+        # a non-finite figure after a good one: nothing that looks like a figure
+        for bad in ({"a_db": 1.5, "b_pct": float("nan")}, {"b_pct": float("inf"), "a_db": 1.5}):
+            out, err = io.StringIO(), io.StringIO()
+            with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+                self.assertEqual(post.print_figures(bad, "t"), 1)
+            self.assertNotIn(" = ", out.getvalue())
+            self.assertIn("b_pct is not finite", err.getvalue())

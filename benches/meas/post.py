@@ -410,10 +410,18 @@ def main(argv):
     except m.MeasureError as error:
         print(f"post.py {argv[1]}: cannot measure: {error}", file=sys.stderr)
         return 1
+    return print_figures(figures, f"post.py {argv[1]}")
+
+
+def print_figures(figures, who):
+    """Prints 'name = value' for every figure and returns 0; if any is not
+    finite, prints none of them, names it on standard error and returns 1.
+    The benches' scripts (post.py, powerup.py, model.py) end with it."""
     for name, value in figures.items():
         if not math.isfinite(value):
-            print(f"post.py {argv[1]}: {name} is not finite", file=sys.stderr)
+            print(f"{who}: {name} is not finite", file=sys.stderr)
             return 1
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 
