@@ -5,6 +5,7 @@
 #   make system     the main job: the whole amplifier at typical (system bench)
 #   make flow       the logic through the stock OpenROAD flow (mk/flow.mk)
 #   make sweeps     the transistors' compression sweeps at tt (mk/datasheet.mk)
+#   make model-sweeps  P1dB against frequency from the model at every corner
 #   make signoff    the sign-off, every configuration in signoff/
 SHELL := /bin/bash
 .DEFAULT_GOAL := all
@@ -28,11 +29,12 @@ spice/pa_lcl.spice: solver/lcl.tcl solver/pa_lcl.cfg
 
 # What the project uses, installed where it is missing, as root and with any
 # HOME (even an empty one): Debian's make, tcl and tcllib (the solver and its
-# tcltest suite) and patch (the planted faults), and numpy for the measurement
-# code. `make setup` checks every time; test and system run it once, through
-# its stamp. ngspice, Icarus, signoff, Magic and Netgen come with this kind of
+# tcltest suite) and patch (the planted faults), numpy for the measurement
+# code and matplotlib for the datasheet's plots (docs/plots.py). `make setup`
+# checks every time; test and system run it once, through its stamp. ngspice, Icarus, signoff, Magic and Netgen come with this kind of
 # machine, from no registry: .ci/run checks that they are there.
 DEBIAN_PACKAGES := make tcl tcllib patch
+PYTHON_PACKAGES := numpy matplotlib
 SETUP_STAMP := build/setup.stamp
 
 setup:
@@ -45,12 +47,13 @@ setup:
 	    export DEBIAN_FRONTEND=noninteractive; \
 	    apt-get update -qq && apt-get install -y -qq $$missing >/dev/null || exit 1; \
 	fi; \
-	if ! python3 -c 'import numpy' 2>/dev/null; then \
-	    echo "setup: installing numpy"; \
+	for module in $(PYTHON_PACKAGES); do \
+	    python3 -c "import $$module" 2>/dev/null && continue; \
+	    echo "setup: installing $$module"; \
 	    pip="python3 -m pip install -q --no-cache-dir --disable-pip-version-check --root-user-action=ignore"; \
-	    $$pip numpy || $$pip --break-system-packages numpy || exit 1; \
-	    python3 -c 'import numpy' || exit 1; \
-	fi
+	    $$pip $$module || $$pip --break-system-packages $$module || exit 1; \
+	    python3 -c "import $$module" || exit 1; \
+	done
 	@mkdir -p $(dir $(SETUP_STAMP)) && touch $(SETUP_STAMP)
 
 $(SETUP_STAMP):

@@ -125,6 +125,8 @@ foreach vs 3.0 3.6
   let n = 0
   dc temp -40 85 25
   let iq = -i(vsddpa)*1e3
+  * the curve, for the datasheet's plot (docs/plots.py): temperature (C), Iq (mA)
+  wrdata drift_{$vs}.dat iq
   let n = length(iq)
   let hi = vecmax(iq)
   let lo = vecmin(iq)

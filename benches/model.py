@@ -46,6 +46,13 @@ osdi). Steps, each in its own folder of $SIGNOFF_DIR:
          ac gain (P1DB_STEPS), then two records 0.25 dB either side of the
          drive where the sweep's gain falls 1 dB under the ac gain.
 
+MODEL_P1DB_MHZ, where it is set (`make model-sweeps`, mk/datasheet.mk), gives
+the P1dB frequencies in place of P1DB_FREQS: whole MHz, comma-separated,
+inside 430-440 and 860-930 MHz, both bands (modelmeas.p1db_bands; anything
+else fails the run). The figures p1db_low_dbm and p1db_high_dbm are then the
+least over those frequencies. Every run writes model_p1db.dat in its folder:
+P1dB and the small-signal gain at each frequency.
+
 The records that a figure is read from are judged by the RF benches'
 settling estimate (post.estimate: three windows of whole periods, a record
 more than 0.02 dB from settled is refused). Prints, besides diagnostics:
@@ -306,13 +313,14 @@ def chain_deck(title, card, op, control):
     return deck(title, [f'.include "{card}"', text_of("model_chain.inc")], {"idrv": f"{op['idrv_a']:.6g}"}, control)
 
 
-def chain_runs(folder, op, card):
-    """The model chain: ac gains, +10 dBm pairs at 868 and 434 MHz, P1dB sweeps."""
+def chain_runs(folder, op, card, bands):
+    """The model chain: ac gains, +10 dBm pairs at 868 and 434 MHz, P1dB sweeps
+    at the frequencies of bands ({"low": (Hz, ...), "high": (Hz, ...)})."""
     place = os.path.join(folder, "chain")
     simulate(place, "model_ac", chain_deck("model bench: model chain, ac", card, op,
                                            ["op", "ac lin 501 430e6 930e6", "wrdata model_ac.dat v(rfout)"]))
     table = record(place, "model_ac.dat")
-    freqs = list(F_AGREE) + [f for band in P1DB_FREQS.values() for f in band]
+    freqs = list(F_AGREE) + [f for band in bands.values() for f in band]
     gss = {f: mm.small_signal_gain_db(table, f) for f in freqs}
 
     def label(freq):
@@ -328,12 +336,12 @@ def chain_runs(folder, op, card):
 
     first = [(f"model_{label(f)}_1", f, 10.0 - gss[f]) for f in F_AGREE]
     sweep = [(f"model_p1db_{label(f)}_{k:+d}".replace("+", "p").replace("-", "m"), f, 10.0 - gss[f] + k)
-             for band in P1DB_FREQS.values() for f in band for k in P1DB_STEPS]
+             for band in bands.values() for f in band for k in P1DB_STEPS]
     got = run("model_sweep", first + sweep)
     second = [(f"model_{label(f)}_2", f, drive + mm.next_drive_db(got[tag]["pout_dbm"]))
               for tag, f, drive in first]
     refine = []
-    for band in P1DB_FREQS.values():
+    for band in bands.values():
         for f in band:
             points = [got[tag] for tag, freq, _ in sweep if freq == f]
             drive, _ = mm.crossing_drive(points, gss[f])
@@ -343,13 +351,24 @@ def chain_runs(folder, op, card):
     pairs = {f: sorted([got[f"model_{label(f)}_1"], got[f"model_{label(f)}_2"]], key=lambda p: p["avail_dbm"])
              for f in F_AGREE}
     sweeps = {f: [got[tag] for tag, freq, _ in sweep + refine if freq == f]
-              for band in P1DB_FREQS.values() for f in band}
+              for band in bands.values() for f in band}
     return gss, pairs, sweeps
 
 
 # ---------------------------------------------------------------- the bench
 
-def measure(folder):
+def write_p1db(folder, curve):
+    """model_p1db.dat in the run's folder: the model chain's P1dB and
+    small-signal gain at each frequency of the sweep (for the datasheet's plot
+    and the longer sweeps' table, docs/model_sweeps.py)."""
+    with open(os.path.join(folder, "model_p1db.dat"), "w") as stream:
+        stream.write("# model bench: the model chain's output power at 1 dB compression and its small-signal gain\n")
+        stream.write(mm.P1DB_HEADER + "\n")
+        for freq, p1db, gss in sorted(curve):
+            stream.write(f"{freq / 1e6:.0f} {p1db:.4f} {gss:.4f}\n")
+
+
+def measure(folder, bands):
     op = bias_run(folder)
     results, errors = {}, []
 
@@ -361,7 +380,7 @@ def measure(folder):
 
     def model_side():
         par, card = core_run(folder, op)
-        return par, chain_runs(folder, op, card)
+        return par, chain_runs(folder, op, card, bands)
 
     # the longest line of runs first (the slots are taken in the order asked for):
     # 434 MHz's two transistor records, then 868 MHz's, then the core, fit and model chain
@@ -388,13 +407,16 @@ def measure(folder):
         figures[f"gss_tx{label}_db"] = op["gss"][f]
         figures[f"gss_model{label}_db"] = gss_model[f]
         figures["agree_db" if f == 868e6 else f"agree_{label}_db"] = mm.agreement_db(gain_model, gain_tx)
-    for band, freqs in P1DB_FREQS.items():
+    curve = []
+    for band, freqs in bands.items():
         values = {}
         for f in freqs:
             values[f], around = mm.p1db(sweeps[f], gss_model[f])
             judged += around
             figures[f"p1db_{f / 1e6:.0f}_dbm"] = values[f]
+            curve.append((f, values[f], gss_model[f]))
         figures[f"p1db_{band}_dbm"], _ = mm.least(values)
+    write_p1db(folder, curve)
     pae, pin, stage, rails = mm.model_pae_pct(model_pairs[868e6], tx[868e6])
     figures.update({"pae_typ_pct": pae, "pae_pin_mw": pin, "pae_stage_mw": stage, "pae_rails_mw": rails})
     figures["settle_db"] = post.settled(judged)
@@ -416,7 +438,8 @@ def main(argv):
             print(f"model.py: {key} is not set: run this through the sign-off tool", file=sys.stderr)
             return 2
     try:
-        figures = measure(os.environ["SIGNOFF_DIR"])
+        bands = mm.p1db_bands(os.environ["MODEL_P1DB_MHZ"]) if "MODEL_P1DB_MHZ" in os.environ else P1DB_FREQS
+        figures = measure(os.environ["SIGNOFF_DIR"], bands)
     except (m.MeasureError, OSError, subprocess.TimeoutExpired) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1

@@ -1,15 +1,23 @@
-# mk/datasheet.mk: the transistors' compression sweeps, for the datasheet.
+# mk/datasheet.mk: the longer sweeps, for the datasheet.
 # Not part of CI: `make signoff` and .ci/run do not run them.
 # Included by the top Makefile; paths are from the project root.
-#   make sweeps      the sweep bench at tt (benches/sweep.sp, one frequency a
-#                    run, two runs at a time; about an hour here), then
-#                    docs/sweeps.md from its records (docs/sweeps.py)
+#   make sweeps        the sweep bench at tt (benches/sweep.sp, one frequency a
+#                      run, two runs at a time; about an hour here), then
+#                      docs/sweeps.md from its records (docs/sweeps.py)
+#   make model-sweeps  the model bench at every corner with P1dB at every MHz
+#                      of 430-440 and every 5 MHz of 860-930 (MODEL_P1DB_MHZ,
+#                      benches/model.py), then docs/model-sweeps.md from its
+#                      records (docs/model_sweeps.py)
 
 SWEEP_DIR   ?= build/sweeps
 # the high band first: its runs take the most records, so two at a time finish together
 SWEEP_MHZ   ?= 930,895,868,860,440,434,430
 SWEEP_JOBS  ?= 2
-.PHONY: sweeps sweeps-md
+MODEL_SWEEP_DIR  ?= build/model-sweeps
+MODEL_SWEEP_MHZ  ?= $(shell seq -s, 430 1 440),$(shell seq -s, 860 5 930)
+# the model bench runs two ngspice processes at a time: two corners at once fill four cores
+MODEL_SWEEP_JOBS ?= 2
+.PHONY: sweeps sweeps-md model-sweeps model-sweeps-md
 
 # signoff sim empties its --out folder first; the table is written only from
 # a sim that exited 0 (every run of every frequency done). The commit that
@@ -23,3 +31,14 @@ sweeps: all
 # The table again from the records already in $(SWEEP_DIR).
 sweeps-md:
 	python3 docs/sweeps.py $(SWEEP_DIR) docs/sweeps.md
+
+# Each corner's run folder keeps model_p1db.dat; the table is written only
+# from a sim that exited 0.
+model-sweeps: all
+	mkdir -p $(dir $(MODEL_SWEEP_DIR)) && git describe --always --dirty --abbrev=12 > $(MODEL_SWEEP_DIR).commit
+	MODEL_P1DB_MHZ=$(MODEL_SWEEP_MHZ) $(SIGNOFF) sim -j $(MODEL_SWEEP_JOBS) signoff/pa.toml model \
+	    --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out $(MODEL_SWEEP_DIR)
+	$(MAKE) --no-print-directory model-sweeps-md
+
+model-sweeps-md:
+	python3 docs/model_sweeps.py $(MODEL_SWEEP_DIR) docs/model-sweeps.md

@@ -119,6 +119,23 @@ class Least(unittest.TestCase):
             mm.least({430e6: float("nan")})
 
 
+class P1dbBands(unittest.TestCase):
+    def test_known_list_split_and_sorted(self):
+        bands = mm.p1db_bands("930,435,860, 430,895,440")
+        self.assertEqual(bands, {"low": (430e6, 435e6, 440e6), "high": (860e6, 895e6, 930e6)})
+
+    def test_band_edges_kept(self):
+        # 440 MHz is the low band's top, 860 MHz the high band's foot: neither moves band
+        bands = mm.p1db_bands("440,860")
+        self.assertEqual(bands, {"low": (440e6,), "high": (860e6,)})
+
+    def test_garbled_missing_or_outside_fails(self):
+        for text in ("", "430,,930", "430.5,930", "430,9e2", "430,MHz", "429,930", "430,931",
+                     "430,650", "430,440", "860,930", "430,430,930"):
+            with self.assertRaises(m.MeasureError, msg=text):
+                mm.p1db_bands(text)
+
+
 class GainAtPower(unittest.TestCase):
     def test_known_gain_between_two_records(self):
         # gain 12 dB at 9.5 dBm out, 11.8 dB at 10.5 dBm out: 11.9 dB at 10 dBm
@@ -268,6 +285,44 @@ class Records(unittest.TestCase):
         with self.assertRaises(m.MeasureError):
             mm.chain_point(m.read_table(os.path.join(CASES, "short.dat")), 868e6,
                            {"stage": [("vsddpa", "vddpa")]}, "short")
+
+
+
+class P1dbRecord(unittest.TestCase):
+    """model_p1db.dat: what model.py writes is what read_p1db gives back."""
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="modelp1db")
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def write(self, text):
+        path = os.path.join(self.folder, "model_p1db.dat")
+        with open(path, "w") as stream:
+            stream.write(text)
+        return path
+
+    def test_known_rows_in_rising_frequency(self):
+        path = self.write("# model bench\n" + mm.P1DB_HEADER + "\n895 17.53 13.10\n430 16.20 14.40\n")
+        self.assertEqual(mm.read_p1db(path), [(430.0, 16.2, 14.4), (895.0, 17.53, 13.1)])
+
+    def test_the_bench_writes_what_is_read(self):
+        sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+        import model  # noqa: E402
+        model.write_p1db(self.folder, [(930e6, 17.61234, 12.9), (430e6, 16.2, 14.45678)])
+        self.assertEqual(mm.read_p1db(os.path.join(self.folder, "model_p1db.dat")),
+                         [(430.0, 16.2, 14.4568), (930.0, 17.6123, 12.9)])
+
+    def test_missing_garbled_or_empty_fails(self):
+        cases = ["", mm.P1DB_HEADER + "\n", "freq_mhz gss_db p1db_dbm\n430 14.4 16.2\n",
+                 mm.P1DB_HEADER + "\n430 16.2\n", mm.P1DB_HEADER + "\n430 16.2 x\n",
+                 mm.P1DB_HEADER + "\n430 nan 14.4\n", mm.P1DB_HEADER + "\n430 16.2 14.4\n430 16.1 14.4\n"]
+        for text in cases:
+            with self.assertRaises(m.MeasureError, msg=text):
+                mm.read_p1db(self.write(text))
+        with self.assertRaises(m.MeasureError):
+            mm.read_p1db(os.path.join(self.folder, "absent.dat"))
 
 
 if __name__ == "__main__":

@@ -12,6 +12,7 @@ RF bench of the project is.
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -105,6 +106,30 @@ def p1db(points, small_gain_db, drop_db=P1DB_DROP_DB):
     return drive + small_gain_db - drop_db, ordered[k:k + 2]
 
 
+def p1db_bands(text, split_hz=650e6):
+    """The P1dB frequencies of a longer sweep, from a comma-separated list of
+    whole MHz ("430,435,440,860,895,930"): {"low": (Hz, ...), "high": (Hz, ...)},
+    each band in rising order, the low band under split_hz. Both bands must be
+    there, inside 430-440 and 860-930 MHz (the model chain's ac grid is 1 MHz
+    over 430-930 MHz); anything else fails."""
+    bands = {"low": [], "high": []}
+    for item in text.split(","):
+        item = item.strip()
+        if not re.fullmatch(r"\d+", item):
+            raise m.MeasureError(f"P1dB frequencies: {item!r} is not a whole number of MHz")
+        freq = int(item) * 1e6
+        if not (430e6 <= freq <= 440e6 or 860e6 <= freq <= 930e6):
+            raise m.MeasureError(f"P1dB frequencies: {item} MHz is outside 430-440 and 860-930 MHz")
+        band = bands["low" if freq < split_hz else "high"]
+        if freq in band:
+            raise m.MeasureError(f"P1dB frequencies: {item} MHz is given twice")
+        band.append(freq)
+    for name, freqs in bands.items():
+        if not freqs:
+            raise m.MeasureError(f"P1dB frequencies: none in the {name} band")
+    return {name: tuple(sorted(freqs)) for name, freqs in bands.items()}
+
+
 def least(values):
     """The least of {key: value} and its key: the worst P1dB over frequencies."""
     if not values:
@@ -186,3 +211,36 @@ def chain_point(table, freq, supplies, name="record"):
         if column in table:
             point["drain_min"] = float(np.min(np.real(table[column])[t >= stop - span]))
     return point
+
+
+P1DB_HEADER = "freq_mhz p1db_dbm gss_db"
+
+
+def read_p1db(path):
+    """model_p1db.dat, as the model bench writes it: [(MHz, P1dB dBm, small-signal
+    gain dB)] in rising frequency. A missing file, a missing or other header, a
+    line that is not three finite numbers, a frequency given twice or no line
+    at all fails."""
+    try:
+        with open(path) as stream:
+            lines = [line.strip() for line in stream if line.strip() and not line.lstrip().startswith("#")]
+    except OSError as error:
+        raise m.MeasureError(f"{path}: {error.strerror}") from None
+    if not lines or lines[0].split() != P1DB_HEADER.split():
+        raise m.MeasureError(f"{path}: no header '{P1DB_HEADER}'")
+    rows = []
+    for line in lines[1:]:
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            values = []
+        if len(values) != 3 or not all(math.isfinite(v) for v in values):
+            raise m.MeasureError(f"{path}: line '{line}' is not three numbers")
+        rows.append(tuple(values))
+    if not rows:
+        raise m.MeasureError(f"{path}: no frequency")
+    freqs = [row[0] for row in rows]
+    if len(set(freqs)) != len(freqs):
+        raise m.MeasureError(f"{path}: a frequency is given twice")
+    return sorted(rows)
