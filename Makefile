@@ -6,6 +6,7 @@
 #   make flow       the logic through the stock OpenROAD flow (mk/flow.mk)
 #   make sweeps     the transistors' compression sweeps at tt (mk/datasheet.mk)
 #   make model-sweeps  P1dB against frequency from the model at every corner
+#   make datasheet  docs/datasheet.md and its curves, from a sign-off run and the sweeps
 #   make signoff    the sign-off, every configuration in signoff/
 SHELL := /bin/bash
 .DEFAULT_GOAL := all

@@ -17,10 +17,10 @@ osdi). Steps, each in its own folder of $SIGNOFF_DIR:
          the transistor chain driven at 868 and 434 MHz, at the code that
          the bias run's search found, released (no second search): two records of
          TX_STOP at 10 ps steps (20 ps moved the compress bench's figures by
-         0.1 dB), the first at the drive that gives +10 dBm at the ac gain,
-         the second placed from what the first gave (modelmeas.next_drive_db)
-         so that the two bracket +10 dBm; the gain there is interpolated
-         between them. Length TX_STOP: at tt, 434 MHz, +10 dBm, the output
+         0.1 dB), run side by side at TX_OFFSETS_DB about the drive that
+         gives +10 dBm at the ac gain, so that the two bracket +10 dBm (a
+         third, placed from the nearer, where they do not); the gain there is
+         interpolated between the two around it. Length TX_STOP: at tt, 434 MHz, +10 dBm, the output
          power rises 0.005 dB over the first 170 ns and falls back with a
          time constant of about 70 ns (the bias recovering, design notes);
          read at 250 ns its steps were just over the estimate's floor and not
@@ -68,9 +68,12 @@ more than 0.02 dB from settled is refused). Prints, besides diagnostics:
 Exits non-zero, printing no figure, on a failed simulation, a missing or
 garbled record, an unsettled record, or a sweep that does not reach its point.
 
-At most two ngspice runs at once (SLOTS): the two transistor frequencies and
-the core, fit and model chain run side by side, which halves the bench's time
-on two cores; its ngspice runs are single-threaded ([spice] init).
+At most five ngspice runs at once (SLOTS): the four transistor records and the
+core run side by side, then the model chain's runs; its ngspice runs are
+single-threaded ([spice] init). Alone on the machine (a fault's run at tt) the
+bench takes about the time of one transistor record and the core, fit and
+model chain after it; in a whole sign-off run its processes share the cores
+with the other benches, and the CPU time is the same.
 """
 
 import math
@@ -89,7 +92,7 @@ import modelmeas as mm  # noqa: E402
 import post  # noqa: E402
 import rfmeas as m  # noqa: E402
 
-SLOTS = threading.Semaphore(2)
+SLOTS = threading.Semaphore(5)
 TIMEOUT = 1800                       # s, one ngspice run
 
 F_AGREE = (868e6, 434e6)
@@ -101,6 +104,13 @@ P1DB_FREQS = {"low": (430e6, 435e6, 440e6), "high": (860e6, 895e6, 930e6)}
 P1DB_STEPS = (-4, 0, 3, 5, 7, 9, 11, 14)
 REFINE_DB = 0.25                     # the two records either side of the crossing
 
+# The transistor records' drives, dB about the one giving +10 dBm at the ac
+# gain: the gain at +10 dBm lies within 0.4 dB of the ac gain at every corner
+# (compress bench: 0.03-0.38 dB, expansion at 434 MHz; tt: 12.07 dB at
+# 11.45 dBm out against 11.62 dB ac), so the two bracket +10 dBm without
+# waiting for each other; with the model fault (1 dB less gain at 868 MHz)
+# the higher one still lies near +10 dBm, and a third is placed where needed.
+TX_OFFSETS_DB = (-0.8, 0.8)
 TX_STOP = {868e6: 250e-9, 434e6: 300e-9}    # transistor records: length at each frequency,
 TX_KEEP = 75e-9                               # and the end that is written
 MODEL_STOP, MODEL_KEEP = 300e-9, 75e-9
@@ -248,12 +258,42 @@ def tx_run(folder, freq, tag, avail, trim):
 
 
 def tx_pair(folder, freq, op):
-    """Two records of the transistor chain placed about +10 dBm."""
-    first_drive = 10.0 - op["gss"][freq]
+    """Records of the transistor chain about +10 dBm: two at once, TX_OFFSETS_DB
+    about the drive that gives +10 dBm at the ac gain, and a third placed from
+    the nearer of them (modelmeas.next_drive_db) only where the two do not
+    bracket +10 dBm. In drive order."""
+    base = 10.0 - op["gss"][freq]
     label = f"{freq / 1e6:.0f}"
-    first = tx_run(folder, freq, f"model_tx_{label}_1", first_drive, op["trim"])
-    second = tx_run(folder, freq, f"model_tx_{label}_2", first_drive + mm.next_drive_db(first["pout_dbm"]), op["trim"])
-    return sorted([first, second], key=lambda p: p["avail_dbm"])
+    runs = {k + 1: (lambda k=k, offset=offset: tx_run(folder, freq, f"model_tx_{label}_{k + 1}", base + offset,
+                                                       op["trim"]))
+            for k, offset in enumerate(TX_OFFSETS_DB)}
+    points = sorted(parallel(runs).values(), key=lambda p: p["avail_dbm"])
+    if not points[0]["pout_dbm"] <= 10.0 <= points[-1]["pout_dbm"]:
+        near = min(points, key=lambda p: abs(p["pout_dbm"] - 10.0))
+        points.append(tx_run(folder, freq, f"model_tx_{label}_3", near["avail_dbm"] + mm.next_drive_db(near["pout_dbm"]),
+                             op["trim"]))
+    return sorted(points, key=lambda p: p["avail_dbm"])
+
+
+def parallel(works):
+    """Runs {name: callable} side by side (each ngspice run takes a slot);
+    {name: result}, or one MeasureError naming every failure."""
+    results, errors = {}, []
+
+    def task(name, work):
+        try:
+            results[name] = work()
+        except (m.MeasureError, OSError, subprocess.TimeoutExpired) as error:
+            errors.append(f"{name}: {error}")
+
+    threads = [threading.Thread(target=task, args=item) for item in works.items()]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if errors:
+        raise m.MeasureError("; ".join(errors))
+    return results
 
 
 # ---------------------------------------------------------------- core alone, fit
@@ -358,41 +398,32 @@ def chain_runs(folder, op, card, bands):
 # ---------------------------------------------------------------- the bench
 
 def write_p1db(folder, curve):
-    """model_p1db.dat in the run's folder: the model chain's P1dB and
-    small-signal gain at each frequency of the sweep (for the datasheet's plot
-    and the longer sweeps' table, docs/model_sweeps.py)."""
+    """model_p1db.dat in the run's folder: the model chain's P1dB, its
+    small-signal gain and whether the two records that P1dB is read between
+    passed the settling estimate (1) or not (0), at each frequency of the
+    sweep (for the datasheet's plot and the longer sweeps' table,
+    docs/model_sweeps.py). Written before the bench judges its records, so
+    that a refused record stands in it as such; the bench then fails."""
     with open(os.path.join(folder, "model_p1db.dat"), "w") as stream:
-        stream.write("# model bench: the model chain's output power at 1 dB compression and its small-signal gain\n")
+        stream.write("# model bench: the model chain's output power at 1 dB compression, its small-signal gain, "
+                     "and whether its records settled\n")
         stream.write(mm.P1DB_HEADER + "\n")
-        for freq, p1db, gss in sorted(curve):
-            stream.write(f"{freq / 1e6:.0f} {p1db:.4f} {gss:.4f}\n")
+        for freq, p1db, gss, settled in sorted(curve):
+            stream.write(f"{freq / 1e6:.0f} {p1db:.4f} {gss:.4f} {int(settled)}\n")
 
 
 def measure(folder, bands):
     op = bias_run(folder)
-    results, errors = {}, []
-
-    def task(name, work):
-        try:
-            results[name] = work()
-        except (m.MeasureError, OSError, subprocess.TimeoutExpired) as error:
-            errors.append(f"{name}: {error}")
 
     def model_side():
         par, card = core_run(folder, op)
         return par, chain_runs(folder, op, card, bands)
 
-    # the longest line of runs first (the slots are taken in the order asked for):
-    # 434 MHz's two transistor records, then 868 MHz's, then the core, fit and model chain
-    threads = [threading.Thread(target=task, args=(f"tx{f / 1e6:.0f}", lambda f=f: tx_pair(folder, f, op)))
-               for f in sorted(F_AGREE, key=lambda f: -TX_STOP[f])]
-    threads.append(threading.Thread(target=task, args=("model", model_side)))
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    if errors:
-        raise m.MeasureError("; ".join(errors))
+    # the transistor records first (the slots are taken in the order asked for),
+    # then the core, fit and model chain
+    works = {f"tx{f / 1e6:.0f}": (lambda f=f: tx_pair(folder, f, op)) for f in F_AGREE}
+    works["model"] = model_side
+    results = parallel(works)
     par, (gss_model, model_pairs, sweeps) = results["model"]
     tx = {f: results[f"tx{f / 1e6:.0f}"] for f in F_AGREE}
 
@@ -414,7 +445,7 @@ def measure(folder, bands):
             values[f], around = mm.p1db(sweeps[f], gss_model[f])
             judged += around
             figures[f"p1db_{f / 1e6:.0f}_dbm"] = values[f]
-            curve.append((f, values[f], gss_model[f]))
+            curve.append((f, values[f], gss_model[f], not any(p["unsettled"] for p in around)))
         figures[f"p1db_{band}_dbm"], _ = mm.least(values)
     write_p1db(folder, curve)
     pae, pin, stage, rails = mm.model_pae_pct(model_pairs[868e6], tx[868e6])

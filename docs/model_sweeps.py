@@ -5,13 +5,14 @@
 RUN is the folder that `make model-sweeps` gives signoff sim
 (build/model-sweeps): the model bench (benches/model.py) at every corner, with
 MODEL_P1DB_MHZ giving the frequencies. Each corner's folder,
-RUN/spec/model/<corner>/, holds model_p1db.dat (P1dB of the model chain and its
-small-signal gain at each frequency; benches/meas/modelmeas.read_p1db reads
-it). RUN.commit, written by `make model-sweeps` before the run, names the
+RUN/spec/model/<corner>/, holds model_p1db.dat (P1dB of the model chain, its
+small-signal gain and whether the records it is read between settled, at each
+frequency; benches/meas/modelmeas.read_p1db reads it). RUN.commit, written by `make model-sweeps` before the run, names the
 commit that ran. OUT defaults to docs/model-sweeps.md.
 
 The table is written in every case, failures stated in it: a corner without
-its record, or one that cannot be read. The script then exits 1 if there was
+its record, one that cannot be read, and a P1dB read between records that the
+settling estimate refused (printed with a mark and left out of the least). The script then exits 1 if there was
 any such failure, else 0; 2 on a usage error or a RUN that is not a folder.
 """
 
@@ -28,7 +29,7 @@ BANDS = (("433 MHz band", 430, 440), ("868 MHz band", 860, 930))
 
 
 def read_run(run, corners=CORNERS):
-    """({corner: [(MHz, P1dB, gain)]}, {corner: why it failed})."""
+    """({corner: [(MHz, P1dB, gain, settled)]}, {corner: why it failed})."""
     curves, failures = {}, {}
     for corner in corners:
         found = sorted(glob.glob(os.path.join(run, "spec", "model", corner, "model_p1db.dat")))
@@ -62,9 +63,10 @@ def document(run, curves, failures):
            "fitted on the extracted pa_core at the corner's calibrated bias, then the model chain "
            "(pa_driver and pa_lcl as transistors and network, the stage as the model) is swept in drive "
            "at each frequency. P1dB is the output power where the gain has fallen 1 dB under the chain's "
-           "small-signal gain (its AC analysis at the same frequency), read between two records 0.5 dB "
-           "of drive apart; every record judged by the RF benches' settling estimate. Output power in "
-           "dBm into 50 ohm.",
+           "small-signal gain (its AC analysis at the same frequency), read between the two records "
+           "around it (a sweep of eight drives, then two records 0.25 dB of drive either side of its "
+           "crossing); every record judged by the RF benches' settling estimate. Output power in dBm "
+           "into 50 ohm. The model chain's records are 300 ns long, at 20 ps steps (benches/model.py).",
            "",
            "## P1dB (dBm)",
            "",
@@ -73,15 +75,17 @@ def document(run, curves, failures):
     for f in freqs:
         cells = []
         for c in corners:
-            value = [row[1] for row in curves[c] if row[0] == f]
-            cells.append(f"{value[0]:.2f}" if value else "-")
+            row = [r for r in curves[c] if r[0] == f]
+            cells.append("-" if not row else f"{row[0][1]:.2f}" + ("" if row[0][3] else " (unsettled)"))
         out.append(f"| {f:.0f} | " + " | ".join(cells) + " |")
-    out += ["", "## Least P1dB in each band (dBm)", "",
+    out += ["", "(unsettled): a record that P1dB is read between was refused by the settling estimate; the "
+            "value is shown and left out of the least below.",
+            "", "## Least P1dB in each band (dBm), over the settled frequencies", "",
             "| Band | " + " | ".join(corners) + " |", "|---|" + "---:|" * len(corners)]
     for name, low, high in BANDS:
         cells = []
         for c in corners:
-            inside = [(row[1], row[0]) for row in curves[c] if low <= row[0] <= high]
+            inside = [(row[1], row[0]) for row in curves[c] if low <= row[0] <= high and row[3]]
             cells.append(f"{min(inside)[0]:.2f} at {min(inside)[1]:.0f}" if inside else "-")
         out.append(f"| {name} ({low}-{high} MHz) | " + " | ".join(cells) + " |")
     out += ["", "## Small-signal gain of the model chain (dB)", "",
@@ -93,8 +97,11 @@ def document(run, curves, failures):
             cells.append(f"{value[0]:.2f}" if value else "-")
         out.append(f"| {f:.0f} | " + " | ".join(cells) + " |")
     out += ["", "## Failures", ""]
-    out += [f"- {corner}: {why}" for corner, why in failures.items()] or ["None: every corner's record was read."]
-    return "\n".join(out) + "\n"
+    stated = [f"- {corner}: {why}" for corner, why in failures.items()]
+    stated += [f"- {c}, {row[0]:.0f} MHz: a record that P1dB is read between was refused by the settling estimate"
+               for c in corners for row in curves[c] if not row[3]]
+    out += stated or ["None: every corner's record was read, every P1dB from settled records."]
+    return "\n".join(out) + "\n", bool(stated)
 
 
 def main(argv):
@@ -107,12 +114,13 @@ def main(argv):
         print(f"model_sweeps.py: no run folder {run}", file=sys.stderr)
         return 2
     curves, failures = read_run(run)
+    text, failed = document(run, curves, failures)
     with open(target, "w") as stream:
-        stream.write(document(run, curves, failures))
-    print(f"model_sweeps.py: wrote {target}" + (" with failures stated" if failures else ""))
+        stream.write(text)
+    print(f"model_sweeps.py: wrote {target}" + (" with failures stated" if failed else ""))
     for corner, why in failures.items():
         print(f"{corner}: failed: {why}", file=sys.stderr)
-    return 1 if failures else 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -304,20 +304,23 @@ class P1dbRecord(unittest.TestCase):
         return path
 
     def test_known_rows_in_rising_frequency(self):
-        path = self.write("# model bench\n" + mm.P1DB_HEADER + "\n895 17.53 13.10\n430 16.20 14.40\n")
-        self.assertEqual(mm.read_p1db(path), [(430.0, 16.2, 14.4), (895.0, 17.53, 13.1)])
+        path = self.write("# model bench\n" + mm.P1DB_HEADER + "\n895 17.53 13.10 0\n430 16.20 14.40 1\n")
+        self.assertEqual(mm.read_p1db(path), [(430.0, 16.2, 14.4, True), (895.0, 17.53, 13.1, False)])
 
     def test_the_bench_writes_what_is_read(self):
         sys.path.insert(0, os.path.join(HERE, "..", "benches"))
         import model  # noqa: E402
-        model.write_p1db(self.folder, [(930e6, 17.61234, 12.9), (430e6, 16.2, 14.45678)])
+        model.write_p1db(self.folder, [(930e6, 17.61234, 12.9, True), (430e6, 16.2, 14.45678, False)])
         self.assertEqual(mm.read_p1db(os.path.join(self.folder, "model_p1db.dat")),
-                         [(430.0, 16.2, 14.4568), (930.0, 17.6123, 12.9)])
+                         [(430.0, 16.2, 14.4568, False), (930.0, 17.6123, 12.9, True)])
 
     def test_missing_garbled_or_empty_fails(self):
-        cases = ["", mm.P1DB_HEADER + "\n", "freq_mhz gss_db p1db_dbm\n430 14.4 16.2\n",
-                 mm.P1DB_HEADER + "\n430 16.2\n", mm.P1DB_HEADER + "\n430 16.2 x\n",
-                 mm.P1DB_HEADER + "\n430 nan 14.4\n", mm.P1DB_HEADER + "\n430 16.2 14.4\n430 16.1 14.4\n"]
+        cases = ["", mm.P1DB_HEADER + "\n", "freq_mhz gss_db p1db_dbm settled\n430 14.4 16.2 1\n",
+                 "freq_mhz p1db_dbm gss_db\n430 16.2 14.4\n",
+                 mm.P1DB_HEADER + "\n430 16.2 1\n", mm.P1DB_HEADER + "\n430 16.2 x 1\n",
+                 mm.P1DB_HEADER + "\n430 16.2 14.4\n", mm.P1DB_HEADER + "\n430 16.2 14.4 yes\n",
+                 mm.P1DB_HEADER + "\n430 16.2 14.4 2\n", mm.P1DB_HEADER + "\n430 16.2 14.4 1 0\n",
+                 mm.P1DB_HEADER + "\n430 nan 14.4 1\n", mm.P1DB_HEADER + "\n430 16.2 14.4 1\n430 16.1 14.4 1\n"]
         for text in cases:
             with self.assertRaises(m.MeasureError, msg=text):
                 mm.read_p1db(self.write(text))

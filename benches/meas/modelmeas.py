@@ -213,14 +213,15 @@ def chain_point(table, freq, supplies, name="record"):
     return point
 
 
-P1DB_HEADER = "freq_mhz p1db_dbm gss_db"
+P1DB_HEADER = "freq_mhz p1db_dbm gss_db settled"
 
 
 def read_p1db(path):
     """model_p1db.dat, as the model bench writes it: [(MHz, P1dB dBm, small-signal
-    gain dB)] in rising frequency. A missing file, a missing or other header, a
-    line that is not three finite numbers, a frequency given twice or no line
-    at all fails."""
+    gain dB, settled)] in rising frequency, settled True where both records
+    that P1dB is read between passed the settling estimate. A missing file, a
+    missing or other header, a line that is not three finite numbers and a
+    settled flag of 0 or 1, a frequency given twice or no line at all fails."""
     try:
         with open(path) as stream:
             lines = [line.strip() for line in stream if line.strip() and not line.lstrip().startswith("#")]
@@ -232,12 +233,13 @@ def read_p1db(path):
     for line in lines[1:]:
         fields = line.split()
         try:
-            values = [float(field) for field in fields]
+            values = [float(field) for field in fields[:3]]
         except ValueError:
             values = []
-        if len(values) != 3 or not all(math.isfinite(v) for v in values):
-            raise m.MeasureError(f"{path}: line '{line}' is not three numbers")
-        rows.append(tuple(values))
+        if (len(fields) != 4 or len(values) != 3 or not all(math.isfinite(v) for v in values)
+                or fields[3] not in ("0", "1")):
+            raise m.MeasureError(f"{path}: line '{line}' is not three numbers and a flag 0 or 1")
+        rows.append((*values, fields[3] == "1"))
     if not rows:
         raise m.MeasureError(f"{path}: no frequency")
     freqs = [row[0] for row in rows]

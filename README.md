@@ -125,10 +125,11 @@ Tools this project needs: ngspice 45, Icarus Verilog, Magic (with the SKY130
 kit under $PDK_ROOT) and Netgen, KLayout (the drawn core's DRC; its Python
 module for the layout picture), OpenVAF (the stage's Verilog-A model), Yosys
 and OpenROAD with the stock OpenROAD flow in $FLOW_HOME (the logic's flow),
-tclsh with tcllib, GNU make, Python 3 with NumPy, and the machine's sign-off
-command `signoff`. `make setup` installs the Debian packages (tcl,
-tcllib, patch) and NumPy where they are missing; `make test` and `make system`
-run it first. `signoff` is the project's sign-off: only its last line SIGNOFF
+tclsh with tcllib, GNU make, Python 3 with NumPy and Matplotlib (the
+datasheet's curves), and the machine's sign-off command `signoff`. `make
+setup` installs the Debian packages (tcl, tcllib, patch), NumPy and
+Matplotlib where they are missing; `make test` and `make system` run it
+first. `signoff` is the project's sign-off: only its last line SIGNOFF
 PASS means signed off (SIGNOFF OPEN: everything that failed is on
 signoff/pending).
 
@@ -147,8 +148,16 @@ signoff/pending).
   chain: `signoff sim signoff/pa.toml model --corner tt` (benches/model.py;
   the fit alone: `python3 model/fit.py RUNFOLDER` on its core records).
 - The transistors' compression sweeps at tt, 430-930 MHz (not part of CI,
-  about an hour): `make sweeps` (records in build/sweeps; docs/sweeps.py
-  writes the table, docs/sweeps.md).
+  about an hour on two cores): `make sweeps` (records in build/sweeps;
+  docs/sweeps.py writes the table, docs/sweeps.md).
+- P1dB against frequency from the model at every corner, every MHz of
+  430-440 MHz and every 5 MHz of 860-930 MHz (not part of CI, about 25
+  minutes on four cores): `make model-sweeps` (records in
+  build/model-sweeps; docs/model_sweeps.py writes the table,
+  docs/model-sweeps.md).
+- The datasheet, docs/datasheet.md, and its curves: `make datasheet
+  SIGNOFF_RUN=<build/signoff/pa of a sign-off run>` after the two sweeps
+  (docs/datasheet.py, from the template docs/datasheet.in.md).
 - The drawn core alone: `make layout` (build/layout/pa_core.gds; the script
   prints the core's size, the source-path resistances and the ratio error);
   `make layout-png` redraws docs/img/pa_core_layout.png from it.
