@@ -1,0 +1,133 @@
+"""Tests of the datasheet's reading of the runs (docs/datasheet.py): the
+statistics of the mismatch samples on values with a known answer, the worst of
+a row in both orders and both directions, and missing or garbled inputs,
+which must fail."""
+
+import os
+import shutil
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "docs"))
+import datasheet as ds  # noqa: E402
+
+
+class Statistics(unittest.TestCase):
+    def test_known_values(self):
+        # mean 1, sample sigma 2 (deviations -2, 0, 2 over n - 1 = 2 gives sqrt(8 / 2))
+        n, mean, sigma, bound, worst = ds.statistics([-1.0, 1.0, 3.0])
+        self.assertEqual(n, 3)
+        self.assertAlmostEqual(mean, 1.0)
+        self.assertAlmostEqual(sigma, 2.0)
+        self.assertAlmostEqual(bound, 7.0)
+        self.assertAlmostEqual(worst, 3.0)
+
+    def test_negative_mean_counts_by_its_size(self):
+        n, mean, sigma, bound, worst = ds.statistics([-3.0, -1.0, 1.0])
+        self.assertAlmostEqual(mean, -1.0)
+        self.assertAlmostEqual(bound, 7.0)
+        self.assertAlmostEqual(worst, 3.0)
+
+    def test_scaled_values_scale_the_spread(self):
+        # twice the values: twice the sigma (a factor of 2 in the spread is caught)
+        _, _, sigma1, _, _ = ds.statistics([0.5, 1.0, 2.5])
+        _, _, sigma2, _, _ = ds.statistics([1.0, 2.0, 5.0])
+        self.assertAlmostEqual(sigma2, 2 * sigma1)
+
+    def test_too_few_or_not_finite_fails(self):
+        for values in ([], [1.0], [1.0, float("nan")], [1.0, float("inf")]):
+            with self.assertRaises(ds.DatasheetError, msg=str(values)):
+                ds.statistics(values)
+
+
+class Worst(unittest.TestCase):
+    def test_both_directions_both_orders(self):
+        self.assertEqual(ds.worst([3.0, 1.0, 2.0], {"max": 5}), 3.0)
+        self.assertEqual(ds.worst([2.0, 1.0, 3.0], {"max": 5}), 3.0)
+        self.assertEqual(ds.worst([3.0, 1.0, 2.0], {"min": 0}), 1.0)
+        self.assertEqual(ds.worst([1.0, 3.0, 2.0], {"min": 0}), 1.0)
+        self.assertEqual(ds.worst([-49.3, -59.3], {"max": -30}), -49.3)
+        self.assertEqual(ds.worst([-59.3, -49.3], {"max": -30}), -49.3)
+
+    def test_reported_row_gives_its_greatest(self):
+        self.assertEqual(ds.worst([1.98, 16.1, 5.0], {}), 16.1)
+
+    def test_nothing_fails(self):
+        with self.assertRaises(ds.DatasheetError):
+            ds.worst([], {"max": 1})
+
+
+class Values(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="datasheet")
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def write(self, text):
+        path = os.path.join(self.folder, "values.csv")
+        with open(path, "w") as stream:
+            stream.write(text)
+        return path
+
+    def test_corners_samples_and_at(self):
+        path = self.write("row,where,value,unit,netlist\n"
+                          "pae,ff_hot,10.75,%,schematic\n"
+                          "iq_cal_mismatch,ss_cold sample 14,2.84,%,schematic\n"
+                          "comp_decision,ff_cold vcore=1.98,36.7,ns,schematic\n")
+        self.assertEqual(ds.read_values(path), [
+            ("pae", "ff_hot", None, None, 10.75, "%"),
+            ("iq_cal_mismatch", "ss_cold", 14, None, 2.84, "%"),
+            ("comp_decision", "ff_cold", None, "vcore=1.98", 36.7, "ns")])
+
+    def test_missing_garbled_or_empty_fails(self):
+        cases = ["", "row,where,value,unit\n", "name,corner,figure\npae,tt,10\n",
+                 "row,where,value,unit\npae,tt,ten,%\n", "row,where,value,unit\npae,,10,%\n",
+                 "row,where,value,unit\npae,tt sample x,10,%\n", "row,where,value,unit\npae,tt at once,10,%\n"]
+        for text in cases:
+            with self.assertRaises(ds.DatasheetError, msg=text):
+                ds.read_values(self.write(text))
+        with self.assertRaises(ds.DatasheetError):
+            ds.read_values(os.path.join(self.folder, "absent.csv"))
+
+
+class Printed(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="datasheet")
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def test_post_log_first_and_last_value(self):
+        with open(os.path.join(self.folder, "run.log"), "w") as stream:
+            stream.write("h2_434_dbc = -1.0\n")
+        with open(os.path.join(self.folder, "post.log"), "w") as stream:
+            stream.write("h2_434_dbc = -10.35\nnoise line\nh2_434_dbc = -9.7\n")
+        self.assertEqual(ds.figure(self.folder, "h2_434_dbc"), -9.7)
+
+    def test_missing_log_or_figure_fails(self):
+        with self.assertRaises(ds.DatasheetError):
+            ds.figure(self.folder, "iq_ma")
+        with open(os.path.join(self.folder, "command.log"), "w") as stream:
+            stream.write("code = 25\niq_ma = nan\n")
+        with self.assertRaises(ds.DatasheetError):
+            ds.figure(self.folder, "iq_ma")
+        with self.assertRaises(ds.DatasheetError):
+            ds.figure(self.folder, "iq_precal_ma")
+
+
+class Rows(unittest.TestCase):
+    def test_every_locked_row_is_read_with_its_limit(self):
+        rows = ds.rows_of_config()
+        self.assertEqual(rows["pae"]["min"], 10)
+        self.assertEqual(rows["pae"]["bench"], "pae")
+        self.assertEqual(rows["s11"]["max"], -10)
+        self.assertTrue(rows["pae_stretch"]["stretch"])
+        self.assertNotIn("min", rows["iq_precal"])
+        self.assertNotIn("max", rows["iq_precal"])
+
+
+if __name__ == "__main__":
+    unittest.main()

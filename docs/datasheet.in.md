@@ -1,0 +1,100 @@
+# cielo-span: datasheet
+
+cielo-span is a transmit power amplifier IP for a sub-GHz wireless
+microcontroller on SKY130. It delivers +10 dBm into 50 ohm across the 433 MHz
+(430-440 MHz) and 868/915 MHz (860-930 MHz) ISM bands from one output, with no
+band switch. A dual-band LCL network gives the stage its load-line resistance
+at 434 and 895 MHz at once. The class AB stage's quiescent current is
+calibrated at power-up by a 6-bit successive approximation against an
+off-chip 20 uA reference.
+
+Every figure below names the run that made it and says where it comes from:
+**extracted** (pa_core drawn and extracted, capacitance only, the rest of the
+amplifier as schematic transistors), **schematic** (transistors, no layout),
+**model** (the stage's Verilog-A model, fitted at each corner on the extracted
+core, behind the transistor driver and the network), or **RTL**. The runs:
+
+{{runs}}
+
+## Pins
+
+| Pin | Direction | Domain | Level | Function |
+|---|---|---|---|---|
+| rfin | in | RF | 50 ohm, AC coupled inside; the drive for +10 dBm out at each corner is in Results by corner | RF input: shunt 50 ohm match, then the class-AB source-follower driver |
+| rfout | out | RF | 50 ohm; DC at ground through the network's shunt coil L_M | RF output, both bands |
+| vdd | supply | - | 3.0-3.6 V | driver, bias, OTA, trim DAC, comparator |
+| vddpa | supply | - | 3.0-3.6 V, tied to vdd on the board | the stage's drain, through the network's L_B |
+| vcore | supply | - | 1.62-1.98 V | calibration logic and the 1.8 V halves of the DAC's shifters and the comparator |
+| gnd | ground | - | 0 V | common ground |
+| iref | in (current) | vdd | 20 uA flowing into the pin from a source tied to vdd | calibration reference (off-chip, its accuracy sets Iq's) |
+| clk | in | vcore | 4 MHz, vcore levels | calibration clock (one decision a period, 250 ns) |
+| rst_n | in | vcore | active low, asynchronous assert, released on clk | reset: code 23 (k = 1), stage held |
+| cal_en | in | vcore | level | high: calibrate after bias_ok; a rising edge after done recalibrates |
+| tm_precal | in | vcore | level, low in use | test mode: releases the stage at the reset code without calibrating |
+| done | out | vcore | vcore levels | calibration finished, stage released |
+| sat | out | vcore | vcore levels | the final code is 0 or 63: the trim ran out of range |
+| code[5:0] | out | vcore | vcore levels | the trim code held (observable) |
+
+## Operating conditions
+
+| Quantity | Range | Signed off at |
+|---|---|---|
+| vdd, vddpa | 3.0-3.6 V | 3.3 V (tt), 3.0 V (ss corners), 3.6 V (ff corners) |
+| vcore | 1.62-1.98 V | 1.8 V; the comparator and the DAC's shifters at 1.62 and 1.98 V |
+| Temperature | -40 to 85 C | 27 C (tt), -40 and 85 C (ss, ff) |
+| Process | SKY130 tt, ss, ff | five corners: tt, ss_cold, ss_hot, ff_cold, ff_hot |
+| Load | 50 ohm | no other load has been run (below, Limitations) |
+| Frequency | 430-440 MHz, 860-930 MHz | 434, 868, 895 MHz for the locked rows; the model over both bands |
+| Clock | 4 MHz | - |
+
+The devices' peak voltages stay under the kit's 1.98 V for nfet_01v8 at
+power-up and at full drive at 868 MHz, +10 dBm (own rows, every corner).
+
+## Power-up and recalibration
+
+1. vdd, vddpa and vcore rise in any order; rst_n is released once vcore is
+   up. The stage is held (main gate clamped to gnd, rel low) from the start.
+2. The bias reference starts and raises bias_ok (vdd domain, synchronised in
+   the logic).
+3. With cal_en high, the logic waits 8 clocks (2 us) for the bias to settle,
+   then decides the 6-bit trim code MSB first, one bit a clock (1.5 us), and
+   releases the stage one clock later (rel and done high): 15 clocks, 3.75 us
+   from bias_ok.
+4. The code is then held. Iq moves with temperature and supply only by the
+   untrimmed reference's drift (below).
+5. Recalibration: a rising edge on cal_en after done. rel and done drop, the
+   stage is held, the search runs again without the 8-clock wait unless
+   bias_ok fell since the last calibration: 10 clocks, about 2.5 us.
+
+{{startup}}
+
+## Results by corner
+
+{{results}}
+
+## Quiescent current: statistics of the mismatch samples
+
+{{iq_statistics}}
+
+## Curves
+
+{{figures}}
+
+## Limitations for the system
+
+{{harmonic}}
+
+- PAE at typical is about 12% (model chain, +10 dBm, 868 MHz), short of the
+  specification's 20% stretch goal; the design review's estimate (drain
+  efficiency about 18% at typical) puts 20% out of reach of this topology.
+- Only a 50 ohm load has been simulated: ruggedness into an antenna's VSWR is
+  not characterised yet.
+- No RF drive has been simulated while the stage is held (at power-up, or
+  during a recalibration while transmitting): the driver still drives the
+  clamped gate. Until that is rated, keep the input quiet while done is low.
+- Supplies have been ramped in 1-10 us (vdd) and 0.5-10 us (vcore), either
+  rail up to 5 us late; slower soft-start ramps (100 us and more) have not
+  been simulated, so recalibrate (a rising cal_en) once the supply is in
+  range.
+- The coils of the network are lumped models (Q 8 and 10) outside the drawn
+  core; only pa_core is drawn and extracted.
