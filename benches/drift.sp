@@ -4,8 +4,8 @@
 * The trim code is searched on the circuit's own comparator at the corner's
 * temperature and supply (the SAR of the logic, bit by bit in DC, as in the
 * compress bench), the stage is released, and the code is held while the
-* temperature sweeps -40..85 C at each end of the supply (3.0 and 3.6 V, both
-* vdd and vddpa). DC only: no RF drive, input and output on 50 ohm.
+* temperature steps over -40..85 C at each end of the supply (3.0 and 3.6 V,
+* both vdd and vddpa). DC only: no RF drive, input and output on 50 ohm.
 * Iq is the current drawn from vddpa (the main stage alone).
 * Figures:
 *   trim           the code found (0..63; 0 or 63 means the search ran out of range)
@@ -16,7 +16,7 @@
 * operating point of the search that failed or whose comparator output is not
 * clearly high or low (a metastable solution), a released operating point that
 * failed or lacks the stage's current (under half or over twice 12 mA), and a
-* temperature sweep that failed or stopped short of 85 C.
+* temperature point that made no operating point.
 * No meas is used: the figures come from whole vectors (vecmax, vecmin).
 * Every result is copied into the const plot, which outlives the analyses'
 * plots; each copy is preset to an impossible value, so an analysis that made
@@ -38,7 +38,7 @@ foreach bit 5 4 3 2 1 0
   op
   let frac = v(cmp)/v(vcore)
   * the nodesets (benches/nodeset.inc) from this operating point
-  foreach n drain g ibdrv ibota itrim iunit rep_d vcas vg vref
+  foreach n drain g ibcmp ibdrv ibota itrim iunit rep_d vcas vg vref
     let ns = v(xtop.$n)
     alterparam ns_$n = $&ns
   end
@@ -49,6 +49,10 @@ foreach bit 5 4 3 2 1 0
   foreach n d2 o1 o2 oz pbn sl tail vcl vkn vlim
     let ns = v(xtop.xota.$n)
     alterparam ns_o_$n = $&ns
+  end
+  foreach n o1 o2 o3 so sr
+    let ns = v(xtop.xcmp.$n)
+    alterparam ns_c_$n = $&ns
   end
   set p = $curplot
   setplot const
@@ -88,64 +92,77 @@ if iq_cal_ma > 24
   let fail = 1
 end
 * ---- code held: temperature sweeps at 3.0 and 3.6 V, 25 C steps (6 points) ----
-* Each point of a temperature sweep is an operating point from scratch
-* (ngspice does not continue from the last point, even 0.2 C away): without
-* guesses Newton fails and gmin stepping takes about 1.9 s a point. Before
-* each sweep an operating point at its supply sets the nodesets (guesses,
-* benches/nodeset.inc): most points then converge directly in about 0.08 s;
-* those far from the corner's temperature may still fall back (at 85 C
-* corners, up to half of them). Iq is unchanged (iq_drift_pct the same to 5
-* digits at the five corners, with and without the guesses).
-* Iq over temperature is a bow whose extremes lie at the ends or, where the
-* tilt is small, at its vertex: with a bow of 0.7% over the range, a vertex
-* 12.5 C from the nearest point reads at most 0.03% low, against the 0.2%
-* margin of the tightest row. At tt, on the same netlist: iq_drift_pct
-* 1.4281% with 5 C, 12.5 C and 25 C steps; iq_span_pct 0.904%, 0.902% and
-* 0.891%.
+* Each point is a one-point `dc temp` (an operating point at that device
+* temperature; `option temp` in a control section moves no device), which
+* starts from the nodesets of the point before it (benches/nodeset.inc); the
+* first point of each supply from an operating point at the corner's
+* temperature and that supply. (A `dc temp` sweep starts every point from
+* scratch, where Newton fails and gmin stepping takes about 1.9 s a point:
+* ff_hot 13 fallbacks in a run, 4 this way; docs/design-notes.md.) Iq over temperature is a bow whose extremes
+* lie at the ends or, where the tilt is small, at its vertex: with a bow of
+* 0.7% over the range, a vertex 12.5 C from the nearest point reads at most
+* 0.03% low, against the 0.2% margin of the tightest row. At tt, on the same
+* netlist: iq_drift_pct 1.4281% with 5 C, 12.5 C and 25 C steps; iq_span_pct
+* 0.904%, 0.902% and 0.891%.
+* Each curve is written for the datasheet's plot (docs/datasheet.py):
+* drift_3.0.dat and drift_3.6.dat, temperature (C) and Iq (mA).
 let iqmax = iq_cal_ma
 let iqmin = iq_cal_ma
+let tdeg = vector(6)*25 - 40
+setscale tdeg
 foreach vs 3.0 3.6
+  let k = 0
+  let iqt = vector(6)*0 - 1
   alterparam vdd = $vs
   reset
   op
-  * the nodesets (benches/nodeset.inc) from this operating point
-  foreach n drain g ibdrv ibota itrim iunit rep_d vcas vg vref
-    let ns = v(xtop.$n)
-    alterparam ns_$n = $&ns
+  foreach tc -40 -15 10 35 60 85
+    * the nodesets (benches/nodeset.inc) from the last operating point
+    foreach n drain g ibcmp ibdrv ibota itrim iunit rep_d vcas vg vref
+      let ns = v(xtop.$n)
+      alterparam ns_$n = $&ns
+    end
+    foreach n c1 d1 dq f1 gb holdh iux lb n1 n1s nv nvb nvd okh okl pb pcas pcasc ra rax rb rbx relh rr sc1 sd sf1 st sv1 tq vca vcl vdiv vf vgn vgp vx y
+      let ns = v(xtop.xbias.$n)
+      alterparam ns_b_$n = $&ns
+    end
+    foreach n d2 o1 o2 oz pbn sl tail vcl vkn vlim
+      let ns = v(xtop.xota.$n)
+      alterparam ns_o_$n = $&ns
+    end
+    foreach n o1 o2 o3 so sr
+      let ns = v(xtop.xcmp.$n)
+      alterparam ns_c_$n = $&ns
+    end
+    reset
+    set before = $curplot
+    dc temp $tc $tc 1
+    set p = $curplot
+    * a point that made no plot leaves the preset -1 in iqt
+    strcmp same $p $before
+    if $same ne 0
+      let iq = -i(vsddpa)*1e3
+      setplot const
+      let iqt[k] = {$p}.iq
+      setplot $p
+    end
+    setplot const
+    let k = k + 1
+    setplot $p
   end
-  foreach n c1 d1 dq f1 gb holdh iux lb n1 n1s nv nvb nvd okh okl pb pcas pcasc ra rax rb rbx relh rr sc1 sd sf1 st sv1 tq vca vcl vdiv vf vgn vgp vx y
-    let ns = v(xtop.xbias.$n)
-    alterparam ns_b_$n = $&ns
-  end
-  foreach n d2 o1 o2 oz pbn sl tail vcl vkn vlim
-    let ns = v(xtop.xota.$n)
-    alterparam ns_o_$n = $&ns
-  end
-  reset
-  let n = 0
-  dc temp -40 85 25
-  let iq = -i(vsddpa)*1e3
-  * the curve, for the datasheet's plot (docs/plots.py): temperature (C), Iq (mA)
-  wrdata drift_{$vs}.dat iq
-  let n = length(iq)
-  let hi = vecmax(iq)
-  let lo = vecmin(iq)
-  set p = $curplot
   setplot const
-  let n = {$p}.n
-  let hi = {$p}.hi
-  let lo = {$p}.lo
-  if n < 6
-    echo "Error: drift: temperature sweep at $vs V stopped short"
+  if vecmin(iqt) < 0
+    echo "Error: drift: a temperature point at $vs V made no operating point"
     let fail = 1
   else
-    if hi > iqmax
-      let iqmax = hi
+    if vecmax(iqt) > iqmax
+      let iqmax = vecmax(iqt)
     end
-    if lo < iqmin
-      let iqmin = lo
+    if vecmin(iqt) < iqmin
+      let iqmin = vecmin(iqt)
     end
   end
+  wrdata drift_{$vs}.dat iqt
 end
 if fail > 0
   echo "Error: drift: run void, no figure"

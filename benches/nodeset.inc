@@ -1,7 +1,6 @@
 * Starting guesses (nodesets) for the operating point of the amplifier in the
-* bench fixture (benches/fixture.inc): every net of pa_bias and pa_ota and the
-* nets between the blocks; the comparator's are left free (its decision is
-* the trim search's).
+* bench fixture (benches/fixture.inc): every net of pa_bias, pa_ota and
+* pa_comp and the nets between the blocks.
 * Why: from scratch, Newton's method does not converge on this circuit and
 * ngspice falls back to gmin stepping (dynamic gmin stepping folds near
 * gmin = 1.4e-8 S, then true gmin stepping converges): about 1.6 s an
@@ -38,6 +37,8 @@
 .nodeset v(xtop.vg)={ns_vg}
 .param ns_vref=2.10
 .nodeset v(xtop.vref)={ns_vref}
+.param ns_ibcmp=1.52
+.nodeset v(xtop.ibcmp)={ns_ibcmp}
 * pa_bias
 .param ns_b_c1=2.51
 .nodeset v(xtop.xbias.c1)={ns_b_c1}
@@ -136,3 +137,20 @@
 .nodeset v(xtop.xota.vkn)={ns_o_vkn}
 .param ns_o_vlim=1.08
 .nodeset v(xtop.xota.vlim)={ns_o_vlim}
+* pa_comp. Its nets were left free at first, so as not to steer the trim
+* search's decision; free, they made most of the search's operating points
+* fall back to gmin stepping (ff_hot: 4 of 6). The decision is the
+* comparator's DC solution, which a guess does not choose: the drift bench
+* found the same codes as with the nets free at every corner and in its 60
+* mismatch samples (docs/design-notes.md, "The CI machine's 30 minutes,
+* again").
+.param ns_c_o1=2.48
+.nodeset v(xtop.xcmp.o1)={ns_c_o1}
+.param ns_c_o2=0.00
+.nodeset v(xtop.xcmp.o2)={ns_c_o2}
+.param ns_c_o3=1.80
+.nodeset v(xtop.xcmp.o3)={ns_c_o3}
+.param ns_c_so=0.20
+.nodeset v(xtop.xcmp.so)={ns_c_so}
+.param ns_c_sr=0.20
+.nodeset v(xtop.xcmp.sr)={ns_c_sr}

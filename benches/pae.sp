@@ -18,7 +18,7 @@ foreach bit 5 4 3 2 1 0
   alterparam c{$bit} = 1
   reset
   op
-  foreach n drain g ibdrv ibota itrim iunit rep_d vcas vg vref
+  foreach n drain g ibcmp ibdrv ibota itrim iunit rep_d vcas vg vref
     let ns = v(xtop.$n)
     alterparam ns_$n = $&ns
   end
@@ -29,6 +29,10 @@ foreach bit 5 4 3 2 1 0
   foreach n d2 o1 o2 oz pbn sl tail vcl vkn vlim
     let ns = v(xtop.xota.$n)
     alterparam ns_o_$n = $&ns
+  end
+  foreach n o1 o2 o3 so sr
+    let ns = v(xtop.xcmp.$n)
+    alterparam ns_c_$n = $&ns
   end
   if v(cmp) > 0.5*v(vcore)
     alterparam c{$bit} = 0

@@ -266,6 +266,26 @@ def drive_table(run):
     return "\n".join(lines)
 
 
+def p1db_check(sweeps, sweeps_name, model_sweeps, model_name, freqs=(430, 434, 440, 860, 895, 930)):
+    """The transistors' P1dB (sweep bench, tt) against the model's (model
+    bench, tt) at the frequencies both ran."""
+    results, failures = sm.read_run(sweeps, freqs)
+    if failures:
+        raise DatasheetError(f"{sweeps}: " + "; ".join(f"{k} MHz: {v}" for k, v in failures.items()))
+    model = {row[0]: row for row in mm.read_p1db(os.path.join(model_sweeps, "spec", "model", "tt", "model_p1db.dat"))}
+    lines = [f"At tt, the transistors' P1dB ({sweeps_name}, extracted core) against the model's ({model_name}):", "",
+             "| Frequency (MHz) | Transistors (dBm) | Model (dBm) | Model - transistors (dB) |",
+             "|---:|---:|---:|---:|"]
+    for r in results:
+        if r["p1db"] is None:
+            raise DatasheetError(f"{sweeps}: no transistor P1dB at {r['mhz']} MHz ({r['p1db_note']})")
+        row = model.get(float(r["mhz"]))
+        if row is None or not row[3]:
+            raise DatasheetError(f"{model_sweeps}: no settled model P1dB at {r['mhz']} MHz, tt")
+        lines.append(f"| {r['mhz']} | {r['p1db']:.2f} | {row[1]:.2f} | {row[1] - r['p1db']:+.2f} |")
+    return "\n".join(lines)
+
+
 def startup_lines(run):
     settle = {c: figure(os.path.join(run, "spec", "startup", c), "settle_us") for c in CORNERS}
     corner = max(settle, key=settle.get)
@@ -420,9 +440,9 @@ def plot_iq_temp(run, run_name, img):
         for supply, dash in (("3.0", "-"), ("3.6", ":")):
             table = m.read_table(os.path.join(run, "spec", "drift", corner, f"drift_{supply}.dat"))
             names = list(table)
-            if len(names) < 2 or "iq" not in names:
-                raise DatasheetError(f"{run}: drift_{supply}.dat of {corner} lacks its temperature or iq")
-            ax.plot(np.real(table[names[0]]), np.real(table["iq"]), STYLE[corner][0] + dash,
+            if names != ["tdeg", "iqt"]:
+                raise DatasheetError(f"{run}: drift_{supply}.dat of {corner} is not temperature (tdeg) and Iq (iqt)")
+            ax.plot(np.real(table["tdeg"]), np.real(table["iqt"]), STYLE[corner][0] + dash,
                     label=f"{corner}, {supply} V")
     ax.axhspan(IQ_TARGET_MA * 0.95, IQ_TARGET_MA * 1.05, color="g", alpha=0.12)
     ax.set(xlabel="temperature (C)", ylabel="stage quiescent current (mA)")
@@ -487,6 +507,7 @@ def main(argv):
                               "The rows hold each draw to 5%; 'abs(mean) + 3 sigma' is the estimate for the "
                               "population, from the 20 draws of one seed at each corner.\n\n" + iq_statistics(run)),
             "startup": startup_lines(run),
+            "p1db_check": p1db_check(sweeps, sweeps_name, model_sweeps, model_name),
             "harmonic": harmonic_lines(run),
         }
         os.makedirs(img, exist_ok=True)

@@ -47,15 +47,18 @@ core, behind the transistor driver and the network), or **RTL**. The runs:
 | Frequency | 430-440 MHz, 860-930 MHz | 434, 868, 895 MHz for the locked rows; the model over both bands |
 | Clock | 4 MHz | - |
 
-The devices' peak voltages stay under the kit's 1.98 V for nfet_01v8 at
-power-up and at full drive at 868 MHz, +10 dBm (own rows, every corner).
+The nfet_01v8 devices' peak gate and drain voltages stay under the kit's
+1.98 V during every benched power-up and at the system bench's drive (868 MHz,
++2 dBm available), at every corner (own rows, Results by corner); they are read
+on one unit of the nominal netlist, not yet on every unit or in every mode
+(Limitations).
 
 ## Power-up and recalibration
 
 1. vdd, vddpa and vcore rise in any order; rst_n is released once vcore is
    up. The stage is held (main gate clamped to gnd, rel low) from the start.
-2. The bias reference starts and raises bias_ok (vdd domain, synchronised in
-   the logic).
+2. The bias reference starts and raises bias_ok once it is up and vdd is
+   above about 2.6 V (vdd domain, synchronised in the logic).
 3. With cal_en high, the logic waits 8 clocks (2 us) for the bias to settle,
    then decides the 6-bit trim code MSB first, one bit a clock (1.5 us), and
    releases the stage one clock later (rel and done high): 15 clocks, 3.75 us
@@ -80,6 +83,8 @@ power-up and at full drive at 868 MHz, +10 dBm (own rows, every corner).
 
 {{figures}}
 
+{{p1db_check}}
+
 ## Limitations for the system
 
 {{harmonic}}
@@ -96,5 +101,10 @@ power-up and at full drive at 868 MHz, +10 dBm (own rows, every corner).
   rail up to 5 us late; slower soft-start ramps (100 us and more) have not
   been simulated, so recalibrate (a rising cal_en) once the supply is in
   range.
+- The nfet_01v8 peak voltages are read on one unit of the nominal netlist,
+  at power-up and at one drive at 868 MHz; every unit, the mismatch samples,
+  434 MHz and the P1dB drive are not yet read (at ff_hot the drain peak at
+  power-up is within 30 mV of 1.98 V: Results by corner).
 - The coils of the network are lumped models (Q 8 and 10) outside the drawn
-  core; only pa_core is drawn and extracted.
+  core; only pa_core is drawn and extracted, capacitance only: the vcas and
+  gate wiring's resistance is not in the simulations.

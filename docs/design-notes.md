@@ -676,6 +676,48 @@ generators), each with its cause and fix.
   holds the figure at every corner. The catch at tt: 0.435 dB clean, 1.414 dB
   with the fault (the model bench's design notes below).
 
+### The CI machine's 30 minutes, again
+- Seen: the clean-clone run of 2637622 (the same benches as fcd3557) took
+  32.8 min here (spec 1636 s, faults 240 s, 225.7 CPU-minutes), where
+  fcd3557 had taken 28.8; the CI machine took 30.2 min on it. Summed run
+  folders (full load): compress 2747 s, model 2302 s of wall time on two
+  processes, drift 1644, cal 1481, system 1446, pae 1349, imd3 1079,
+  startup 528; the rest under 200 s. The spec check runs eight at a time
+  and is bound by CPU time; the faults' check is the model bench alone at
+  tt (236 s: the two transistor records of each frequency one after the
+  other, in two slots with the core and the model chain) beside two short
+  faults.
+- Tried, no help:
+  - the KLU solver (`.options klu`) on the pae deck alone: 186 s against
+    181 s;
+  - drift's temperature points one at a time (a one-point `dc temp`
+    each), each from the nodesets of the point before: 37.2 s against
+    37.8 s at ff_hot, the same figures.
+- Cause, drift: most of its gmin stepping was in the trim search's
+  operating points (ff_hot: 4 of 6 fell back), and there the comparator's
+  nets, left free so as not to steer the decision, were what Newton could
+  not find. Guesses for the DAC's up-shifters from the code being tried did
+  not help (13 fallbacks at ff_hot, as before).
+- Fix:
+  - nodesets for the comparator's nets (benches/nodeset.inc), set from
+    the operating point before like the others: the search's operating
+    points converge directly after the first. The decision is the
+    comparator's DC solution, which a guess does not choose: the drift
+    bench's 65 runs (five corners, 60 mismatch samples) found the same
+    codes as in the clean-clone run of 2637622, their iq_drift_pct within
+    0.0013 points.
+  - with those, drift's temperature points one at a time from the point
+    before: ff_hot 4 fallbacks against 13; 18.3 s against 31.6 s for the
+    same deck run side by side; iq_drift_pct the same to 4 digits and
+    iq_span_pct within 0.001 points (the tolerance of a converged point).
+  - the model bench runs the two transistor records of each frequency side
+    by side, at -0.8 and +0.8 dB about the drive that gives +10 dBm at the
+    ac gain (they bracket +10 dBm at every corner; a third, placed from the
+    nearer, only where they do not), with up to five ngspice runs at once.
+    The same CPU time; alone (the fault's run at tt) the bench takes about
+    one transistor record and the core, fit and model chain after it.
+    agree_db 0.4333 against 0.4354 dB at tt (the pair read between moved).
+
 ## The logic through the flow
 
 rtl/pa_cal.sv through the stock OpenROAD flow on sky130hd (`make flow`:
@@ -999,6 +1041,21 @@ scratch run (P1dB 16.19 and 17.5 dBm, agreement 0.43 and 0.28 dB).
   chain's stays at 12.38 and 12.32 dB: agree_db 0.435 to 1.414 dB
   (model_agree fails), agree_434_db 0.321 to 1.100 dB. Listed as a fault in
   signoff/pa.toml.
+
+### The longer model sweep: two refused records at ss_cold
+- Seen (`make model-sweeps` of 7516d4f: 26 frequencies at each corner):
+  at ss_cold the records either side of P1dB at 880 and 890 MHz were
+  refused by the settling estimate (steps of -0.0007 then -0.0009 dB
+  between the three windows, growing: a drift, not a decaying tail), so the
+  bench failed at that corner; the other 24 frequencies there and every
+  frequency at the other four corners settled, and the sign-off's own
+  frequencies (860, 895, 930 MHz) settled at every corner. The two
+  values (16.93 dBm) lie on the curve of their neighbours.
+- Not traced: near P1dB the model chain's gate and drain DC recover with
+  about 70 ns at ss_cold (above); a longer record was not run.
+- Kept: model_p1db.dat says which P1dB stood on refused records
+  (written before the bench judges them), docs/model-sweeps.md marks them
+  and leaves them out of each band's least, and `make model-sweeps` fails.
 
 ### Open
 - The model chain's gain at +10 dBm is above the transistor chain's by

@@ -1,9 +1,10 @@
 # Review table
 
 Each finding of the design review of the plan (R1-R15), of the second review
-(S1-S3), of the review of the first landing (V1-V4) and of the review of the
-plan for the drawn core, the model and the flow (W1-W5), with the fix in the design and the test or run that covers it, or
-plainly what does not cover it yet. "Row" names a row of signoff/pa.toml,
+(S1-S3), of the review of the first landing (V1-V4), of the review of the
+plan for the drawn core, the model and the flow (W1-W5) and of the review of
+the drawn core, the model and the flow (X1-X8), with the fix in the design
+and the test or run that covers it, or plainly what does not cover it yet. "Row" names a row of signoff/pa.toml,
 signoff/pa_core.toml or the locked limits; "bench" a deck or command in benches/.
 
 ## Design review of the plan
@@ -24,7 +25,7 @@ signoff/pa_core.toml or the locked limits; "bench" a deck or command in benches/
 | R12 | Model without a drain-voltage limit | pa_stage carries a drain fold fitted on the extracted core's output characteristics, and a DC-current fit | model bench at every corner: rows p1db_433band, p1db_868band, model_agree, and model_agree_434 (own row, 434 MHz) | the fold's knee is rounder than the cascode's (design notes) |
 | R13 | R_L window partly infeasible | R_L = 40 ohm; solver refuses R_L >= Za and C_d > C_T, warns above 0.8 C_T | tests/solver.test | |
 | R14 | Pre-calibration Iq reads zero | test-mode input tm_precal releases the stage at the reset code (cal_en low keeps the stage held, S2) | cal bench, second run; row iq_precal (printed) | |
-| R15 | 2nd harmonic of 434 MHz lands in the 868 MHz band | reported, not a limit | compress prints h2_434_dbc | datasheet line waits for the datasheet |
+| R15 | 2nd harmonic of 434 MHz lands in the 868 MHz band | reported, not a limit | compress prints h2_434_dbc at every corner; the datasheet (docs/datasheet.md, "Limitations for the system") states it at every corner from the sign-off run | |
 
 ## Second review (cases found by reading the plan)
 
@@ -41,9 +42,25 @@ signoff/pa_core.toml or the locked limits; "bench" a deck or command in benches/
 | V1 | RF figures read before the bias settled under drive | gate feed Rb 1.34 kohm, Rf 0.53 kohm, Cf 7.3 pF; the OTA's output follower at 320 uA; vcas from a PMOS follower at 9 I_0; the replica loop at 2.5-7.6 MHz (Cc 7.6 pF) (pa_bias, pa_ota; docs/design-notes.md, "RF figures read while the bias still moved under drive" and "A slow tail under drive: the replica loop and vcas") | rfmeas.settle_db and settled_figure (tests in tests/test_meas.py): every record that compress, pae, imd3 and system read a figure from is estimated from three windows and refused (the bench fails) when more than 0.02 dB from settled; settle_db printed at every corner | the intermodulation products of imd3 are not checked for settling: at -47 to -58 dBc they lie near ngspice's relative tolerance, and their window-to-window scatter (0.1-5 dB) is numerical; the two tones that set the drive are checked |
 | V2 | Iq not held after calibration over temperature and supply | reference device above its zero-TC point (pa_bias), cascoded copies; recalibration on a rising cal_en stated in the README | own rows iq_drift (every corner) and iq_drift_mismatch (20 samples at tt, ss_cold, ff_hot), benches/drift.sp | the 1.2% drift aim of the Budgets is met at tt only (1.6-1.7% elsewhere, docs/design-notes.md); the row's 5% holds |
 | V3 | PAE margin too thin for the drawn core | class-AB complementary follower driver (pa_driver) | row pae at every corner, extracted core | |
-| V4 | 2nd harmonic at rfout while sending at 434 MHz | none within one network (R15) | compress prints h2_434_dbc at every corner | the datasheet line waits for the datasheet |
+| V4 | 2nd harmonic at rfout while sending at 434 MHz | none within one network (R15) | compress prints h2_434_dbc at every corner; the datasheet states it at every corner as a limitation for the system | |
 | W1 | A two-window settle test passes an unsettled record | three windows with an exponential-tail estimate; under the floor of rfmeas.settle_floor (7.5-7.7e-4 dB for 23 ns windows, 1.7-1.8e-3 dB for 50-53 ns) a tail of 0.55 us or faster has at most 0.018 dB to come; the bias settles under drive within 0.002 dB of its value 270 ns after a tone starts (records of 2-3 us, tt, ss and ff) | tests/test_meas.py: a 0.1 dB tail of 0.55 us refused (either sign) by settle_db and by the compress, pae, imd3 and system measurements (which then print no figure), a steady tone passes, known remaining distances returned | |
 | W2 | Drift adds to calibration and mismatch error | as V2; the drift bench runs on the mismatch samples; the calibrated Iq centred on 12 mA (replica feed at 99 units against the search's one-sided quantization) | row iq_drift_mismatch | |
 | W3 | Capacitance-only extraction hides the source drop between replica and main | identical half-slice units, replica in the two centre columns of both rows, its sources on their own met4 strap to the ground point; layout/pa_core.tcl prints each source path's resistance (the met5 sheet and the strap solved in two dimensions) and the ratio error (0.182% at 12 mA) and fails above 0.5% | signoff/pa_core.toml: DRC, LVS, the layout fault (one slice's cascode gates off vcas, caught by LVS), row replica_ratio (extracted, 20 samples at each corner) | |
 | W4 | A model fault in the drawn core or in shared blocks is never caught | the model is fitted on pa_core alone (extracted) with bench-fed bias: the gate at 12 mA, the cascode at the chain's vcas from an ideal source | the model fault in signoff/pa.toml: pa_bias's vcas decoupling written with mult=6 for m=6 (1.8 pF for 10.9 pF), caught by the model bench's agreement at tt (1.41 dB against 0.44 dB without it), through the own row model_agree_typ (model_agree's figure and limit at tt; a fault run re-simulates every corner of its row) | the fault is run at tt only |
 | W5 | PAE levers that reopen R13 and R6 | R_L kept at 40 ohm (C_d extracted 0.684 pF = 0.51 C_T), replica first kept at 100 um and 1 mA, then doubled to 200 um and 2 mA for R6 (about 0.45 points of PAE); the margin comes from the driver | row pae at every corner, extracted core | |
+
+## Review of the drawn core, the model and the flow (X1-X8)
+
+None of these is built yet; each is on signoff/pending (keys review-X1 to
+review-X8) until it is.
+
+| # | Finding | Fix in the design | Covered by | Not covered yet |
+|---|---|---|---|---|
+| X1 | A slow supply ramp calibrates below the supply range | none yet | - | startup has no 100 us or 1 ms ramp; the datasheet asks for a recalibration once the supply is in range |
+| X2 | The Iq rows are the worst of 20 draws; their spread is not shown | - | the datasheet's generator states mean, sigma and abs(mean) + 3 sigma of the calibrated Iq and of the drift bench's figure at each sampled corner, from the sign-off run's samples | iq_drift_mismatch has no samples at ff_cold; the Budgets' Iq error is not re-cut from the measured sigmas |
+| X3 | RF present while the stage is held | none yet | - | no bench drives RF while rel is low; the datasheet says to keep the input quiet while done is low |
+| X4 | The thin-oxide margin at power-up rests on one unit | none yet | rows nfet01_*_powerup read s1 and rs of the nominal netlist | every unit, mismatch samples, full drive at 434 MHz and at P1dB |
+| X5 | Extraction hides the vcas and gate wiring | none yet | - | no wiring resistance printed or simulated |
+| X6 | The comparator path's timing is assumed | none yet | row comp_decision (the comparator alone) | no run from a code edge to a settled cmp; no half-rate calibration |
+| X7 | No bench loads the output with anything but 50 ohm | none yet | - | no load-mismatch bench; the datasheet states it |
+| X8 | The drawing script also carries a source-drop solver | none yet | - | layout/pa_core.tcl still holds the solver |
