@@ -45,18 +45,19 @@ stage has the same bias at every corner.
 
 ## Results
 
-Figures below are from `bash .ci/run` on a clean clone of commit fcd3557,
-2026-12-22 (`signoff run signoff/pa.toml` and `signoff/pa_core.toml`, tables in
+Figures below are from `bash .ci/run` on a clean clone of commit 60bc532,
+2026-12-23 (`signoff run signoff/pa.toml` and `signoff/pa_core.toml`, tables in
 build/signoff/pa/spec/table.md and build/signoff/pa_core/spec/table.md), with
 pa_core drawn and extracted (capacitance only) in every bench, the rest of the
 amplifier as schematic transistors; worst over the five locked corners (tt; ss
 at 3.0 V, -40 and 85 C; ff at 3.6 V, -40 and 85 C), and over 20 mismatch
-samples at tt, ss_cold and ff_hot where a row has samples. The run took 28.8
-minutes on this machine's 8 cores (a run of the model bench at tt, two
-processes, beside its first 7 minutes). The amplifier's sign-off ends SIGNOFF
+samples at tt, ss_cold and ff_hot where a row has samples. The run took 25.2
+minutes on this machine's 8 cores, nothing else running (spec check 1314 s,
+faults 117 s). The amplifier's sign-off ends SIGNOFF
 PASS: every row met at every corner (the stretch row pae_stretch printed and
 missed), its three planted faults caught; the drawn core's ends SIGNOFF PASS.
-Left on signoff/pending: the datasheet. Every RF figure is read from records
+Left on signoff/pending: the third design review's findings X1-X8, not built
+yet (docs/review.md). Every RF figure is read from records
 that the three-window
 settling estimate passed (a record more than 0.02 dB from settled fails its
 bench): the largest estimated distance was 0.0052 dB (compress, tt, 434 MHz).
@@ -81,14 +82,14 @@ bench): the largest estimated distance was 0.0052 dB (compress, tt, 434 MHz).
 | logic_bench, logic_reset: failed checks, unknowns after reset | 0, 0 | 0, 0 | - | RTL |
 | flow_setup, flow_hold: worst slack, slow and fast corners, 5% derate | >= 0 ns | 4.38 ns, 0.10 ns | slow, fast | routed logic (stock OpenROAD flow, sky130hd) |
 | flow_drc: violations after detailed routing | 0 | 0 | - | routed logic |
-| model_agree: gain at +10 dBm, 868 MHz, model against transistors | <= 1 dB | 0.55 dB | ff_hot | model and extracted core |
+| model_agree: gain at +10 dBm, 868 MHz, model against transistors | <= 1 dB | 0.54 dB | ff_hot | model and extracted core |
 | pae_stretch: PAE at +10 dBm, 868 MHz (stretch, typical) | >= 20 % | 12.4 % (missed; a stretch row, out of reach by the design review's estimate) | tt | model |
 
 The project's own rows in the same run: iq_drift (Iq at the held code over
 -40..85 C at 3.0 and 3.6 V, calibrated at the corner) 2.06% worst (ff_cold),
 iq_drift_mismatch 4.66% worst (ff_hot, sample 14), both against 5%;
 model_agree_434 (the model's agreement at 434 MHz, design review R12)
-0.43 dB worst (ff_hot; 1 dB); model_agree_typ (the model fault's row, tt) 0.44 dB; startup_iq 0.44%; comparator decision 36.7 ns (150 ns); DAC carry 0.98 LSB;
+0.44 dB worst (ff_hot; 1 dB); model_agree_typ (the model fault's row, tt) 0.43 dB; startup_iq 0.44%; comparator decision 36.7 ns (150 ns); DAC carry 0.98 LSB;
 peak nfet_01v8 voltages at power-up and full drive 1.955 V worst (ff_hot,
 drain at power-up; 1.98 V); replica_ratio (signoff/pa_core.toml, replica
 against main, 20 samples at each corner) 3.17% worst (ss_cold, sample 14)
@@ -105,6 +106,19 @@ each corner on the extracted core alone and places it behind the transistor
 driver and the network (benches/model.py; docs/design-notes.md, "The
 model's bench"). The model fault (pa_bias's vcas decoupling written with
 mult=6 for m=6) takes the agreement at tt to 1.41 dB and is caught.
+
+The datasheet, docs/datasheet.md, gives every row at every corner from this
+run, the mean, sigma and mean + 3 sigma of the calibrated Iq over the
+mismatch samples, the limitations for the system, and the curves (each
+naming its run). The longer sweeps, not part of CI: the transistors at tt
+(`make sweeps` of 8cf0ad2, docs/sweeps.md) give P1dB 16.11-16.22 dBm over
+430-440 MHz and 17.48-17.55 dBm over 860-930 MHz, the model within 0.08 dB
+of them; the model at every corner and every MHz of 430-440 MHz and every
+5 MHz of 860-930 MHz (`make model-sweeps` of 7516d4f, docs/model-sweeps.md)
+gives a least P1dB of 14.82 dBm (ss_hot, 430 MHz) and 16.02 dBm (ss_hot,
+860 MHz); two of its points, at ss_cold (880 and 890 MHz), were read from
+records that the settling estimate refused, and that run is stated failed
+there.
 
 ## Using it: power-up and recalibration
 

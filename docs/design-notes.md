@@ -717,6 +717,11 @@ generators), each with its cause and fix.
     The same CPU time; alone (the fault's run at tt) the bench takes about
     one transistor record and the core, fit and model chain after it.
     agree_db 0.4333 against 0.4354 dB at tt (the pair read between moved).
+- Result: the clean-clone run of 60bc532 took 25.2 min here, nothing else
+  running (spec 1314 s, faults 117 s; 184.4 CPU-minutes against 225.7),
+  SIGNOFF PASS on both configurations with the same figures as before to
+  the third digit (model_agree 0.542 against 0.546 dB at ff_hot); the
+  model fault's run needed no third record (agree_db 1.410 dB at tt).
 
 ## The logic through the flow
 
