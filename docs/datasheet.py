@@ -266,17 +266,24 @@ def drive_table(run):
     return "\n".join(lines)
 
 
-def p1db_check(sweeps, sweeps_name, model_sweeps, model_name, freqs=(430, 434, 440, 860, 895, 930)):
-    """The transistors' P1dB (sweep bench, tt) against the model's (model
-    bench, tt) at the frequencies both ran."""
+def sweep_results(sweeps, freqs):
+    """{MHz: result} of the transistors' sweeps (sweepmeas.read_run); a
+    frequency that failed stops the datasheet."""
     results, failures = sm.read_run(sweeps, freqs)
     if failures:
         raise DatasheetError(f"{sweeps}: " + "; ".join(f"{k} MHz: {v}" for k, v in failures.items()))
+    return {r["mhz"]: r for r in results}
+
+
+def p1db_check(sweeps, sweeps_name, model_sweeps, model_name, freqs=(430, 434, 440, 860, 895, 930)):
+    """The transistors' P1dB (sweep bench, tt) against the model's (model
+    bench, tt) at the frequencies both ran."""
+    by = sweep_results(sweeps, freqs)
     model = {row[0]: row for row in mm.read_p1db(os.path.join(model_sweeps, "spec", "model", "tt", "model_p1db.dat"))}
     lines = [f"At tt, the transistors' P1dB ({sweeps_name}, extracted core) against the model's ({model_name}):", "",
              "| Frequency (MHz) | Transistors (dBm) | Model (dBm) | Model - transistors (dB) |",
              "|---:|---:|---:|---:|"]
-    for r in results:
+    for r in by.values():
         if r["p1db"] is None:
             raise DatasheetError(f"{sweeps}: no transistor P1dB at {r['mhz']} MHz ({r['p1db_note']})")
         row = model.get(float(r["mhz"]))
@@ -319,10 +326,7 @@ def _save(fig, img, name, caption):
 def plot_compression(sweeps, sweeps_name, img):
     """Pout and gain against drive at 434 and 895 MHz (transistors, extracted core, tt)."""
     plt, np = _pyplot()
-    results, failures = sm.read_run(sweeps, (434, 895))
-    if failures:
-        raise DatasheetError(f"{sweeps}: " + "; ".join(f"{k} MHz: {v}" for k, v in failures.items()))
-    by = {r["mhz"]: r for r in results}
+    by = sweep_results(sweeps, (434, 895))
     fig, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
     for mhz, colour in ((434, "b"), (895, "r")):
         pts = by[mhz]["points"]
@@ -343,10 +347,7 @@ def plot_compression(sweeps, sweeps_name, img):
 def plot_pae(sweeps, sweeps_name, img):
     """PAE against Pout at 868 MHz (transistors, extracted core, tt)."""
     plt, np = _pyplot()
-    results, failures = sm.read_run(sweeps, (868,))
-    if failures:
-        raise DatasheetError(f"{sweeps}: " + "; ".join(f"{k} MHz: {v}" for k, v in failures.items()))
-    pts = results[0]["points"]
+    pts = sweep_results(sweeps, (868,))[868]["points"]
     fig, ax = plt.subplots(figsize=(5, 3.2))
     ax.plot([p["pout_dbm"] for p in pts], [p["pae_pct"] for p in pts], "ko-", ms=3)
     ax.axvline(10, color="g", lw=0.8, ls=":")
