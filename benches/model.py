@@ -51,7 +51,8 @@ the P1dB frequencies in place of P1DB_FREQS: whole MHz, comma-separated,
 inside 430-440 and 860-930 MHz, both bands (modelmeas.p1db_bands; anything
 else fails the run). The figures p1db_low_dbm and p1db_high_dbm are then the
 least over those frequencies. Every run writes model_p1db.dat in its folder:
-P1dB and the small-signal gain at each frequency.
+P1dB, the small-signal gain and whether P1dB's records settled, at each
+frequency.
 
 The records that a figure is read from are judged by the RF benches'
 settling estimate (post.estimate: three windows of whole periods, a record
@@ -419,8 +420,8 @@ def measure(folder, bands):
         par, card = core_run(folder, op)
         return par, chain_runs(folder, op, card, bands)
 
-    # the transistor records first (the slots are taken in the order asked for),
-    # then the core, fit and model chain
+    # the two frequencies' transistor records and the core (then its fit and the
+    # model chain) side by side
     works = {f"tx{f / 1e6:.0f}": (lambda f=f: tx_pair(folder, f, op)) for f in F_AGREE}
     works["model"] = model_side
     results = parallel(works)

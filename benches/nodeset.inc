@@ -1,6 +1,7 @@
 * Starting guesses (nodesets) for the operating point of the amplifier in the
-* bench fixture (benches/fixture.inc): every net of pa_bias, pa_ota and
-* pa_comp and the nets between the blocks.
+* bench fixture (benches/fixture.inc): every net of pa_bias and pa_ota, the
+* comparator's inner nets and its input (ibcmp), and the nets between the
+* blocks.
 * Why: from scratch, Newton's method does not converge on this circuit and
 * ngspice falls back to gmin stepping (dynamic gmin stepping folds near
 * gmin = 1.4e-8 S, then true gmin stepping converges): about 1.6 s an
