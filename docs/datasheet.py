@@ -8,6 +8,8 @@ SIGNOFF_RUN  a folder of `signoff run signoff/pa.toml` (build/signoff/pa of a
              sample), the figures each run printed (post.log, command.log,
              run.log), and the records of sparam (sparam.dat) and drift
              (drift_3.0.dat, drift_3.6.dat); the commit that ran is the clone's.
+             The drawn core's run (signoff/pa_core.toml) beside it, pa_core,
+             gives the replica-to-main ratio's samples.
 SWEEPS       the transistors' sweeps (`make sweeps`, build/sweeps)
 MODEL_SWEEPS the model's P1dB sweeps (`make model-sweeps`, build/model-sweeps)
 DOCS         where datasheet.in.md is and datasheet.md and img/ go (docs/)
@@ -211,29 +213,38 @@ def results_table(values, rows):
     return "\n".join(lines)
 
 
-def iq_statistics(run):
-    """Markdown: the calibrated Iq's error and the drift bench's worst error over
-    temperature and supply, per corner over its mismatch samples."""
+def replica_error_pct(ratio):
+    """The calibrated Iq's error that a replica-to-main ratio gives, signed, in %:
+    benches/core_ratio.sp's ratio_err_pct before its absolute value (98 of the
+    100 feed units serve the replica's drain)."""
+    return (ratio * 0.98 - 1) * 100
+
+
+def iq_statistics(run, core_run):
+    """Markdown: per corner over its mismatch samples, the calibrated Iq's
+    signed error (cal), the drift bench's worst distance from 12 mA (drift),
+    and the error the replica-to-main ratio gives (core_ratio, pa_core's own
+    run core_run)."""
     lines = ["| Corner | Quantity | Samples | Mean (%) | Sigma (%) | abs(mean) + 3 sigma (%) | Worst of the draws (%) |",
              "|---|---|---:|---:|---:|---:|---:|"]
-    found = False
+    quantities = (
+        (run, "cal", "Iq after calibration, signed error", lambda f: 100 * (figure(f, "iq_ma") / IQ_TARGET_MA - 1)),
+        (run, "drift", "Iq at the held code, worst distance from 12 mA over -40..85 C and 3.0-3.6 V",
+         lambda f: figure(f, "iq_drift_pct")),
+        (core_run, "core_ratio", "replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone)",
+         lambda f: replica_error_pct(figure(f, "ratio"))))
+    found = set()
     for corner in CORNERS:
-        folders = sorted(glob.glob(os.path.join(run, "spec", "cal", f"{corner}_sample_*")))
-        if not folders:
-            continue
-        found = True
-        errors = [100 * (figure(f, "iq_ma") / IQ_TARGET_MA - 1) for f in folders]
-        n, mean, sigma, bound, worst_draw = statistics(errors)
-        lines.append(f"| {corner} | Iq after calibration, signed error | {n} | {mean:+.2f} | {sigma:.2f} | "
-                     f"{bound:.2f} | {worst_draw:.2f} |")
-        drift = sorted(glob.glob(os.path.join(run, "spec", "drift", f"{corner}_sample_*")))
-        if drift:
-            spread = [figure(f, "iq_drift_pct") for f in drift]
-            n, mean, sigma, bound, worst_draw = statistics(spread)
-            lines.append(f"| {corner} | Iq at the held code, worst distance from 12 mA over -40..85 C and "
-                         f"3.0-3.6 V | {n} | {mean:.2f} | {sigma:.2f} | {bound:.2f} | {worst_draw:.2f} |")
-    if not found:
-        raise DatasheetError(f"{run}: no mismatch sample of the cal bench")
+        for folder, bench, what, read in quantities:
+            samples = sorted(glob.glob(os.path.join(folder, "spec", bench, f"{corner}_sample_*")))
+            if not samples:
+                continue
+            found.add(bench)
+            n, mean, sigma, bound, worst_draw = statistics([read(f) for f in samples])
+            lines.append(f"| {corner} | {what} | {n} | {mean:+.2f} | {sigma:.2f} | {bound:.2f} | {worst_draw:.2f} |")
+    missing = [bench for _, bench, _, _ in quantities if bench not in found]
+    if missing:
+        raise DatasheetError(f"no mismatch sample of {', '.join(missing)} in {run} and {core_run}")
     return "\n".join(lines)
 
 
@@ -475,6 +486,8 @@ def main(argv):
         if not os.path.isdir(folder):
             print(f"datasheet.py: no folder {folder}", file=sys.stderr)
             return 1
+    # the drawn core's sign-off (signoff/pa_core.toml) leaves its folder beside the amplifier's
+    core_run = os.path.join(os.path.dirname(run), "pa_core")
     commit, date = run_identity(run)
     run_name = f"sign-off run of {commit}"
     sweeps_name = f"make sweeps of {commit_file(sweeps)}"
@@ -506,7 +519,9 @@ def main(argv):
                               "mismatch sample (cal bench), and the drift bench's worst distance from 12 mA over "
                               "temperature and supply in each sample (calibration, mismatch and drift together). "
                               "The rows hold each draw to 5%; 'abs(mean) + 3 sigma' is the estimate for the "
-                              "population, from the 20 draws of one seed at each corner.\n\n" + iq_statistics(run)),
+                              "population, from the 20 draws of one seed at each corner. The replica-to-main ratio "
+                              f"comes from the drawn core's own sign-off in the same run ({core_run}).\n\n"
+                              + iq_statistics(run, core_run)),
             "startup": startup_lines(run),
             "p1db_check": p1db_check(sweeps, sweeps_name, model_sweeps, model_name),
             "harmonic": harmonic_lines(run),

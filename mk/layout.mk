@@ -15,7 +15,7 @@ layout: $(LAYOUT_DIR)/pa_core.gds
 
 # The script prints the size, the source-path resistances, the ratio error
 # they give and Magic's DRC count; it exits non-zero on a Magic DRC error.
-$(LAYOUT_DIR)/pa_core.gds: layout/pa_core.tcl
+$(LAYOUT_DIR)/pa_core.gds: layout/pa_core.tcl layout/pa_core_checks.tcl layout/sheet_drop.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl

@@ -93,7 +93,10 @@ model_agree_434 (the model's agreement at 434 MHz, design review R12)
 peak nfet_01v8 voltages at power-up and full drive 1.955 V worst (ff_hot,
 drain at power-up; 1.98 V); replica_ratio (signoff/pa_core.toml, replica
 against main, 20 samples at each corner) 3.17% worst (ss_cold, sample 14)
-against 3.4%. Printed beside the rows (compress bench, extracted core):
+against 3.4%, the worst of 20 draws: over the samples its abs(mean) +
+3 sigma is 3.9% at ss_cold and ff_cold, over the replica's 3.4% share of the
+Budgets, while the calibrated Iq's is 3.3-4.1% against 5% (datasheet;
+docs/design-notes.md, "The Iq budget, re-cut from the measured spread"). Printed beside the rows (compress bench, extracted core):
 small-signal gain 10.7-13.9 dB at 434 MHz and 10.4-14.1 dB at 895 MHz over
 the corners; 2nd harmonic at rfout with a 434 MHz tone -9.7 dBc worst
 (ss_cold), which falls in the 868 MHz band (design review R15: the system's
@@ -149,8 +152,9 @@ signoff/pending).
 
 - Main job, the whole amplifier at typical (system bench):
   `make system`
-- Tests (the solver, the measurement code, the logic's bench and reset test, the
-  committed network against a fresh solve):
+- Tests (the solver, the drawn core's sheet solver, the measurement code and
+  the datasheet's reading, the logic's bench and reset test, the committed
+  network against a fresh solve):
   `make test`
 - Sign-off, every configuration in signoff/ (pa.toml, the whole amplifier;
   pa_core.toml, the drawn core): `make signoff`
@@ -191,7 +195,10 @@ signoff/pending).
   tests/test_model_fit.py); benches/model.py the bench that fits and places
   it (measurements in benches/meas/modelmeas.py, tests in
   tests/test_model_meas.py).
-- layout/: pa_core.tcl (the drawn core, Magic), plot_layout.py (its picture).
+- layout/: pa_core.tcl (the drawn core, Magic), pa_core_checks.tcl (its source
+  paths, ratio error and current densities, sourced after the drawing),
+  sheet_drop.tcl (the sheet solver those use, with its known-answer check;
+  tests in tests/sheet_drop.test), plot_layout.py (its picture).
 - signoff/: pa.toml (the amplifier's configuration), pa_core.toml (the drawn
   core: DRC, LVS, the replica ratio, the layout fault), pa.limits.toml (the
   locked limits, an exact copy), pending (every figure not met and part not built, with reasons).

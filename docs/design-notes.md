@@ -539,6 +539,42 @@ generators), each with its cause and fix.
   4.38% worst (ss, -40 C, sample 2); loop phase margin 72.5-88.6 deg over the
   five corners (schematic).
 
+### The Iq budget, re-cut from the measured spread (design review X2)
+- Seen: the rows hold each of 20 draws a corner (one seed), and the
+  replica_ratio row called its worst draw the replica's 3-sigma share. From
+  the per-sample figures of the clean-clone run of 60bc532 (docs/datasheet.py
+  reads them; the datasheet prints them), signed, in % of 12 mA:
+  - calibrated Iq (cal, extracted, tt / ss_cold / ff_hot): mean -0.14 /
+    -0.37 / +0.45, sigma 1.07 / 1.18 / 1.21, abs(mean) + 3 sigma 3.3 / 3.9 /
+    4.1, against the 5% of every draw;
+  - the replica-to-main ratio as the Iq error it gives (pa_core.toml,
+    extracted, tt / ss_cold / ss_hot / ff_cold / ff_hot): mean -0.53 / -0.77
+    / -0.82 / -0.23 / -0.13, sigma 0.90 / 1.05 / 0.86 / 1.22 / 0.83,
+    abs(mean) + 3 sigma 3.2 / 3.9 / 3.4 / 3.9 / 2.6: over the 3.4% that the
+    architecture's Budgets gave the replica at ss_cold and ff_cold, while
+    the worst draw (3.17%) is under it.
+- Re-cut (3 sigma, the architecture's Budgets against the measured):
+  - replica 3.4% budgeted; measured 3 x 1.22 = 3.7% (ff_cold) plus a mean
+    up to 0.8% (ss_hot);
+  - the rest together (DAC, comparator, I_b mirror, OTA), budgeted RSS
+    1.4% (0.8, 0.5, 1.0, 0.3): from the difference of the variances at the
+    cal bench's corners, 3 x sqrt(1.07^2 - 0.90^2) = 1.7% (tt),
+    3 x sqrt(1.18^2 - 1.05^2) = 1.6% (ss_cold), 3 x sqrt(1.21^2 - 0.83^2) =
+    2.6% (ff_hot);
+  - total: abs(mean) + 3 sigma 4.1% at worst (ff_hot), 0.9 points under 5%;
+    the replica carries most of the variance at tt and ss_cold (71% and 79%),
+    half of it at ff_hot (47%).
+- Limits of the estimate: the replica's draws (pa_core.toml) and the
+  calibrated Iq's (pa.toml) are different samples, so the split is an
+  estimate; 20 draws give a sigma to about +-16% (one sigma of the estimate).
+  The cal bench has no samples at ss_hot and ff_cold (the locked row's
+  corners), so the rest is not estimated there.
+- Changed: the rows' texts say what they hold (the worst of each corner's 20
+  draws). Not changed: the design and every limit. Not yet: iq_drift_mismatch
+  at ff_cold, the worst corner of iq_drift (20 drift runs more, about 40 s of
+  CI at full load, held back while CI stands at 25-29 minutes here against
+  its 30).
+
 ### The doubled feed slowed the comparator copy
 - Seen: tests/cases/bias/ib_step.cir with the 98-unit feed: the comparator
   copy took 440 ns to settle within 0.1 uA after a 25% step of I_b at tt

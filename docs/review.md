@@ -51,16 +51,16 @@ signoff/pa_core.toml or the locked limits; "bench" a deck or command in benches/
 
 ## Review of the drawn core, the model and the flow (X1-X8)
 
-None of these is built yet; each is on signoff/pending (keys review-X1 to
-review-X8) until it is.
+X8 is covered and X2 in part; the rest of X2 and the others are not built
+yet, and each is on signoff/pending (keys review-X1 to review-X7) until it is.
 
 | # | Finding | Fix in the design | Covered by | Not covered yet |
 |---|---|---|---|---|
 | X1 | A slow supply ramp calibrates below the supply range | none yet | - | startup has no 100 us or 1 ms ramp; the datasheet asks for a recalibration once the supply is in range |
-| X2 | The Iq rows are the worst of 20 draws; their spread is not shown | - | the datasheet's generator states mean, sigma and abs(mean) + 3 sigma of the calibrated Iq and of the drift bench's figure at each sampled corner, from the sign-off run's samples | iq_drift_mismatch has no samples at ff_cold; the Budgets' Iq error is not re-cut from the measured sigmas |
+| X2 | The Iq rows are the worst of 20 draws; their spread is not shown | - (the design and every limit unchanged) | the datasheet's generator (docs/datasheet.py) states mean, sigma and abs(mean) + 3 sigma of the calibrated Iq, of the drift bench's figure and of the replica-to-main ratio at each sampled corner, from the sign-off run's samples; the rows' texts say "the worst of each corner's 20 draws"; the Iq budget re-cut from the measured sigmas in docs/design-notes.md ("The Iq budget, re-cut from the measured spread") | iq_drift_mismatch has no samples at ff_cold (signoff/pending, review-X2); the replica's abs(mean) + 3 sigma (3.9% at ss_cold and ff_cold) is over the 3.4% the Budgets gave it, the total (4.1% at worst) under 5% |
 | X3 | RF present while the stage is held | none yet | - | no bench drives RF while rel is low; the datasheet says to keep the input quiet while done is low |
 | X4 | The thin-oxide margin at power-up rests on one unit | none yet | rows nfet01_*_powerup read s1 and rs of the nominal netlist | every unit, mismatch samples, full drive at 434 MHz and at P1dB |
 | X5 | Extraction hides the vcas and gate wiring | none yet | - | no wiring resistance printed or simulated |
 | X6 | The comparator path's timing is assumed | none yet | row comp_decision (the comparator alone) | no run from a code edge to a settled cmp; no half-rate calibration |
 | X7 | No bench loads the output with anything but 50 ohm | none yet | - | no load-mismatch bench; the datasheet states it |
-| X8 | The drawing script also carries a source-drop solver | none yet | - | layout/pa_core.tcl still holds the solver |
+| X8 | The drawing script also carries a source-drop solver | the solver and its known-answer check in layout/sheet_drop.tcl, the source paths and current densities in layout/pa_core_checks.tcl, sourced after the drawing; layout/pa_core.tcl is the drawing (the same GDS, compared with KLayout's LayoutDiff, and the same printed figures) | tests/sheet_drop.test (a strip of known drop along both axes, twice the resistance and twice the current, the sign); the check also runs in every `make layout` | |
