@@ -206,7 +206,7 @@ def results_table(values, rows):
             here = [v[4] for v in mine if v[1] == corner]
             cells.append(fmt(worst(here, spec)) if here else "-")
         about = re.sub(r"\s*\([^()]*\)\s*$", "", spec["about"])   # without its trailing (source; review)
-        label = f"{name}: {about}" + (" (worst of the mismatch samples)" if samples else "")
+        label = f"{name}: {about}" + (" (worst of the mismatch samples)" if samples and "worst of" not in about else "")
         label += " (stretch)" if spec["stretch"] and ("min" in spec or "max" in spec) else ""
         lines.append(f"| {label} | {limit_text(spec)} | {spec.get('unit', '')} | " + " | ".join(cells)
                      + f" | {SOURCE.get(spec['bench'], spec['bench'])} |")

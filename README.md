@@ -53,7 +53,10 @@ amplifier as schematic transistors; worst over the five locked corners (tt; ss
 at 3.0 V, -40 and 85 C; ff at 3.6 V, -40 and 85 C), and over 20 mismatch
 samples at tt, ss_cold and ff_hot where a row has samples. The run took 25.2
 minutes on this machine's 8 cores, nothing else running (spec check 1314 s,
-faults 117 s). The amplifier's sign-off ends SIGNOFF
+faults 117 s). This machine's speed moves from hour to hour: a run of 83c41c6
+(the same benches and figures; the datasheet's run) took 32.6 minutes when a
+reference deck (pae at tt, alone) took 248 s against 181 s an hour before the
+run of 60bc532. The amplifier's sign-off ends SIGNOFF
 PASS: every row met at every corner (the stretch row pae_stretch printed and
 missed), its three planted faults caught; the drawn core's ends SIGNOFF PASS.
 Left on signoff/pending: the third design review's findings X1-X8, not built

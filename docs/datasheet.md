@@ -16,7 +16,7 @@ amplifier as schematic transistors), **schematic** (transistors, no layout),
 **model** (the stage's Verilog-A model, fitted at each corner on the extracted
 core, behind the transistor driver and the network), or **RTL**. The runs:
 
-- **sign-off run of 60bc53297008**: `signoff run signoff/pa.toml` (as in `bash .ci/run`), commit 60bc53297008, last record 2026-12-23 02:20 UTC; five corners, 20 mismatch samples at tt, ss_cold and ff_hot where a row has samples. Results by corner, the quiescent current's statistics, the 2nd harmonic, S11 and K, Iq before and after calibration, Iq against temperature.
+- **sign-off run of 83c41c6ff21a**: `signoff run signoff/pa.toml` (as in `bash .ci/run`), commit 83c41c6ff21a, last record 2026-12-23 03:53 UTC; five corners, 20 mismatch samples at tt, ss_cold and ff_hot where a row has samples. Results by corner, the quiescent current's statistics, the 2nd harmonic, S11 and K, Iq before and after calibration, Iq against temperature.
 - **make sweeps of 8cf0ad2e1fa4**: the sweep bench at tt (benches/sweep.sp, records in build/sweeps; the table in the document 'compression sweeps of the transistors', docs/sweeps.md). Pout, gain and PAE against drive.
 - **make model-sweeps of 7516d4f7e0a2**: the model bench at the five corners with P1dB at every MHz of 430-440 MHz and every 5 MHz of 860-930 MHz (records in build/model-sweeps; the table in docs/model-sweeps.md). P1dB against frequency.
 
@@ -77,7 +77,7 @@ From both supplies at 90% to the stage current within 2% of its final value, thr
 
 ## Results by corner
 
-Every row of the sign-off at each corner, from the sign-off run of 60bc53297008: the worst over the corner's mismatch samples where the row has them (20 draws at tt, ss_cold and ff_hot), and over both ends of the core rail (1.62 and 1.98 V) for the comparator and DAC rows; '-' where a row is not run at that corner. Limits are the specification's and the project's own rows' (signoff/pa.toml).
+Every row of the sign-off at each corner, from the sign-off run of 83c41c6ff21a: the worst over the corner's mismatch samples where the row has them (20 draws at tt, ss_cold and ff_hot), and over both ends of the core rail (1.62 and 1.98 V) for the comparator and DAC rows; '-' where a row is not run at that corner. Limits are the specification's and the project's own rows' (signoff/pa.toml).
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---:|---:|---:|---:|---:|---|
@@ -105,7 +105,7 @@ Every row of the sign-off at each corner, from the sign-off run of 60bc53297008:
 | flow_hold: Worst hold slack of the routed logic at the slow and fast corners, 5% derate | >= 0 | ns | 0.100 | - | - | - | - | routed logic |
 | flow_drc: Violations left after detailed routing of the logic | <= 0 |  | 0 | - | - | - | - | routed logic |
 | iq_drift: Stage quiescent current at the held trim code, worst distance from 12 mA over -40..85 C at 3.0 and 3.6 V, calibrated at the corner | <= 5.00 | % | 0.470 | 1.13 | 1.50 | 2.06 | 1.06 | extracted |
-| iq_drift_mismatch: The same in every mismatch sample: calibration, mismatch and drift together (worst of the mismatch samples) | <= 5.00 | % | 3.31 | 3.60 | - | - | 4.66 | extracted |
+| iq_drift_mismatch: The same in every mismatch sample: calibration, mismatch and drift together, the worst of each corner's 20 draws | <= 5.00 | % | 3.31 | 3.60 | - | - | 4.66 | extracted |
 | comp_decision: Comparator: decides a half LSB (0.1 uA) of either sign within 150 ns of a full-scale step, at both ends of the core rail | <= 150.0 | ns | 32.87 | 36.63 | 31.46 | 36.71 | 27.62 | schematic |
 | dac_shift_high: DAC up-shifter: a high code bit reaches at least 90% of vdd, at both ends of the core rail | >= 0.900 |  | 1.00 | 1.00 | 1.000 | 1.00 | 1.000 | schematic |
 | dac_shift_low: DAC up-shifter: a low code bit stays under 10% of vdd, at both ends of the core rail | <= 0.100 |  | 2.5e-09 | 2.3e-09 | 3.3e-09 | 1.8e-09 | 2.7e-09 | schematic |
@@ -120,7 +120,7 @@ Every row of the sign-off at each corner, from the sign-off run of 60bc53297008:
 | model_agree_434: Model against transistors: gain at +10 dBm output at 434 MHz, absolute difference | <= 1.00 | dB | 0.321 | 0.392 | 0.379 | 0.309 | 0.437 | model |
 | model_agree_typ: Model against transistors: gain at +10 dBm output at 868 MHz, absolute difference, typical corner | <= 1.00 | dB | 0.433 | - | - | - | - | model |
 
-Drive and stage current at +10 dBm (compress bench, extracted core, sign-off run of 60bc53297008):
+Drive and stage current at +10 dBm (compress bench, extracted core, sign-off run of 83c41c6ff21a):
 
 | Corner | Small-signal gain, 434 MHz (dB) | Small-signal gain, 895 MHz (dB) | Drive for +10 dBm, 434 MHz (dBm available) | Drive for +10 dBm, 895 MHz (dBm available) | Stage current at +10 dBm, 434 / 895 MHz (mA) |
 |---|---:|---:|---:|---:|---:|
@@ -132,16 +132,21 @@ Drive and stage current at +10 dBm (compress bench, extracted core, sign-off run
 
 ## Quiescent current: statistics of the mismatch samples
 
-From the sign-off run of 60bc53297008: the signed error of the calibrated Iq against 12 mA in each mismatch sample (cal bench), and the drift bench's worst distance from 12 mA over temperature and supply in each sample (calibration, mismatch and drift together). The rows hold each draw to 5%; 'abs(mean) + 3 sigma' is the estimate for the population, from the 20 draws of one seed at each corner.
+From the sign-off run of 83c41c6ff21a: the signed error of the calibrated Iq against 12 mA in each mismatch sample (cal bench), and the drift bench's worst distance from 12 mA over temperature and supply in each sample (calibration, mismatch and drift together). The rows hold each draw to 5%; 'abs(mean) + 3 sigma' is the estimate for the population, from the 20 draws of one seed at each corner. The replica-to-main ratio comes from the drawn core's own sign-off in the same run (/tmp/ci4/x/build/signoff/pa_core).
 
 | Corner | Quantity | Samples | Mean (%) | Sigma (%) | abs(mean) + 3 sigma (%) | Worst of the draws (%) |
 |---|---|---:|---:|---:|---:|---:|
 | tt | Iq after calibration, signed error | 20 | -0.14 | 1.07 | 3.34 | 2.31 |
-| tt | Iq at the held code, worst distance from 12 mA over -40..85 C and 3.0-3.6 V | 20 | 1.53 | 0.75 | 3.77 | 3.31 |
+| tt | Iq at the held code, worst distance from 12 mA over -40..85 C and 3.0-3.6 V | 20 | +1.53 | 0.75 | 3.77 | 3.31 |
+| tt | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.53 | 0.90 | 3.23 | 2.58 |
 | ss_cold | Iq after calibration, signed error | 20 | -0.37 | 1.18 | 3.92 | 2.84 |
-| ss_cold | Iq at the held code, worst distance from 12 mA over -40..85 C and 3.0-3.6 V | 20 | 1.94 | 0.76 | 4.21 | 3.60 |
+| ss_cold | Iq at the held code, worst distance from 12 mA over -40..85 C and 3.0-3.6 V | 20 | +1.94 | 0.76 | 4.21 | 3.60 |
+| ss_cold | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.77 | 1.05 | 3.92 | 3.17 |
+| ss_hot | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.82 | 0.86 | 3.41 | 2.80 |
+| ff_cold | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.23 | 1.22 | 3.91 | 3.02 |
 | ff_hot | Iq after calibration, signed error | 20 | +0.45 | 1.21 | 4.08 | 2.55 |
-| ff_hot | Iq at the held code, worst distance from 12 mA over -40..85 C and 3.0-3.6 V | 20 | 1.94 | 0.89 | 4.62 | 4.66 |
+| ff_hot | Iq at the held code, worst distance from 12 mA over -40..85 C and 3.0-3.6 V | 20 | +1.94 | 0.89 | 4.62 | 4.66 |
+| ff_hot | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.13 | 0.83 | 2.61 | 2.01 |
 
 ## Curves
 
@@ -157,17 +162,17 @@ From the sign-off run of 60bc53297008: the signed error of the calibrated Iq aga
 
 *Output power at 1 dB compression against frequency at the five corners; a ring marks a point read between records that the settling estimate refused (model bench, the stage's model fitted on the extracted core; make model-sweeps of 7516d4f7e0a2).*
 
-![Input S11 (the bands shaded) and Rollet's K against frequency at the five corners (sparam bench, extracted core; sign-off run of 60bc53297008).](img/ds_sparam.png)
+![Input S11 (the bands shaded) and Rollet's K against frequency at the five corners (sparam bench, extracted core; sign-off run of 83c41c6ff21a).](img/ds_sparam.png)
 
-*Input S11 (the bands shaded) and Rollet's K against frequency at the five corners (sparam bench, extracted core; sign-off run of 60bc53297008).*
+*Input S11 (the bands shaded) and Rollet's K against frequency at the five corners (sparam bench, extracted core; sign-off run of 83c41c6ff21a).*
 
-![Stage quiescent current at the reset code (before calibration) and after calibration, at each corner and in each mismatch sample; the band is 12 mA +-5% (cal bench, extracted core; sign-off run of 60bc53297008).](img/ds_iq_cal.png)
+![Stage quiescent current at the reset code (before calibration) and after calibration, at each corner and in each mismatch sample; the band is 12 mA +-5% (cal bench, extracted core; sign-off run of 83c41c6ff21a).](img/ds_iq_cal.png)
 
-*Stage quiescent current at the reset code (before calibration) and after calibration, at each corner and in each mismatch sample; the band is 12 mA +-5% (cal bench, extracted core; sign-off run of 60bc53297008).*
+*Stage quiescent current at the reset code (before calibration) and after calibration, at each corner and in each mismatch sample; the band is 12 mA +-5% (cal bench, extracted core; sign-off run of 83c41c6ff21a).*
 
-![Stage quiescent current at the code calibrated at the corner's temperature and supply, over -40..85 C at 3.0 and 3.6 V; the band is 12 mA +-5% (drift bench, extracted core; sign-off run of 60bc53297008).](img/ds_iq_temp.png)
+![Stage quiescent current at the code calibrated at the corner's temperature and supply, over -40..85 C at 3.0 and 3.6 V; the band is 12 mA +-5% (drift bench, extracted core; sign-off run of 83c41c6ff21a).](img/ds_iq_temp.png)
 
-*Stage quiescent current at the code calibrated at the corner's temperature and supply, over -40..85 C at 3.0 and 3.6 V; the band is 12 mA +-5% (drift bench, extracted core; sign-off run of 60bc53297008).*
+*Stage quiescent current at the code calibrated at the corner's temperature and supply, over -40..85 C at 3.0 and 3.6 V; the band is 12 mA +-5% (drift bench, extracted core; sign-off run of 83c41c6ff21a).*
 
 ![The drawn core](img/pa_core_layout.png)
 

@@ -758,6 +758,11 @@ generators), each with its cause and fix.
   SIGNOFF PASS on both configurations with the same figures as before to
   the third digit (model_agree 0.542 against 0.546 dB at ff_hot); the
   model fault's run needed no third record (agree_db 1.410 dB at tt).
+- This machine's speed moved by a third within the session: the pae deck at
+  tt, alone, took 181 s at 00:59 and 248 s at 04:00. The same benches took
+  25.2 min (60bc532, 184.4 CPU-minutes), 29.3 min (ad74309, 214.3) and
+  32.6 min (83c41c6, 238.3) in clean-clone runs, nothing else running for
+  the last. Compare run times against such a reference, not across hours.
 
 ## The logic through the flow
 
