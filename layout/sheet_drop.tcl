@@ -1,7 +1,8 @@
 # sheet_drop.tcl: the drop across a resistive sheet, for the source paths of
 # the drawn core (layout/pa_core_checks.tcl), and its known-answer check.
-# Plain Tcl: layout/pa_core_checks.tcl sources it inside Magic, and
-# tests/run runs the check with tclsh (tclsh layout/sheet_drop.tcl).
+# Plain Tcl: layout/pa_core_checks.tcl sources it inside Magic;
+# tests/sheet_drop.test (run by tests/run) tests it; `tclsh
+# layout/sheet_drop.tcl` runs its check alone.
 #
 # A sheet's drop, from its equation: a rectangle Lx x Ly um of Rs ohm/sq
 # with insulating edges, each box {x0 y0 x1 y1 I} (um from the sheet's
