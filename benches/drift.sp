@@ -108,7 +108,8 @@ end
 * drift_3.0.dat and drift_3.6.dat, temperature (C) and Iq (mA).
 let iqmax = iq_cal_ma
 let iqmin = iq_cal_ma
-let tdeg = vector(6)*25 - 40
+* the temperatures, filled in by the loop below from its own list
+let tdeg = vector(6)*0
 setscale tdeg
 foreach vs 3.0 3.6
   let k = 0
@@ -147,6 +148,7 @@ foreach vs 3.0 3.6
       setplot $p
     end
     setplot const
+    let tdeg[k] = $tc
     let k = k + 1
     setplot $p
   end
