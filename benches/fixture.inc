@@ -26,6 +26,11 @@ ec3 code3_s 0 vcore 0 {c3}
 ec2 code2_s 0 vcore 0 {c2}
 ec1 code1_s 0 vcore 0 {c1}
 ec0 code0_s 0 vcore 0 {c0}
-erel rels 0 vcore 0 {relon}
+* the release: relon x vcore, less vcore from thold to trel (1 ns edges) when
+* hold = 1 (the hold bench: held with the tone on, released, held again from
+* thold2); with hold = 0, every other deck, the source is 0 V throughout
+.param hold=0 trel=1 thold2=2
+erel rels relm vcore 0 {relon}
+vrelm relm 0 pwl(0 {-vcore*hold} {trel} {-vcore*hold} {trel+1n} 0 {thold2} 0 {thold2+1n} {-vcore*hold})
 rrel rels rel 1k
 xtop rfin rfout vdd vddpa vcore 0 iref code5 code4 code3 code2 code1 code0 cmp rel bias_ok pa_top

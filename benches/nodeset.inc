@@ -32,7 +32,7 @@
 .nodeset v(xtop.iunit)={ns_iunit}
 .param ns_rep_d=2.10
 .nodeset v(xtop.rep_d)={ns_rep_d}
-.param ns_vcas=2.27
+.param ns_vcas=2.09
 .nodeset v(xtop.vcas)={ns_vcas}
 .param ns_vg=0.74
 .nodeset v(xtop.vg)={ns_vg}
@@ -61,7 +61,7 @@
 .nodeset v(xtop.xbias.n1)={ns_b_n1}
 .param ns_b_n1s=2.95
 .nodeset v(xtop.xbias.n1s)={ns_b_n1s}
-.param ns_b_nv=1.04
+.param ns_b_nv=0.86
 .nodeset v(xtop.xbias.nv)={ns_b_nv}
 .param ns_b_nvb=0.00
 .nodeset v(xtop.xbias.nvb)={ns_b_nvb}
@@ -101,9 +101,9 @@
 .nodeset v(xtop.xbias.sv1)={ns_b_sv1}
 .param ns_b_tq=0.27
 .nodeset v(xtop.xbias.tq)={ns_b_tq}
-.param ns_b_vca=2.27
+.param ns_b_vca=2.09
 .nodeset v(xtop.xbias.vca)={ns_b_vca}
-.param ns_b_vcl=0.81
+.param ns_b_vcl=0.63
 .nodeset v(xtop.xbias.vcl)={ns_b_vcl}
 .param ns_b_vdiv=1.45
 .nodeset v(xtop.xbias.vdiv)={ns_b_vdiv}

@@ -49,8 +49,10 @@ RUNS = {
     },
 }
 
+# the supplies, the stage current, the logic's outputs, and every nfet_01v8
+# unit's gate and drain (design review X4)
 SAVED = ["v(vdd)", "v(vcore)", "i(vsddpa)", "v(done)", "v(rel)", "v(code5)", "v(code4)", "v(code3)",
-         "v(code2)", "v(code1)", "v(code0)", "v(xtop.g)", "v(xtop.vg)", "v(xtop.xcore.s1)", "v(xtop.xcore.rs)"]
+         "v(code2)", "v(code1)", "v(code0)", "v(xtop.g)", "v(xtop.vg)"] + post.MAIN_DRAINS + post.REPLICA_DRAINS
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
                    r"can not be reused|Unable to open|no such vector", re.M)
@@ -88,10 +90,16 @@ def mismatch_sample(header):
 def runs(bench, sample):
     """The power-ups a bench runs: on a mismatch sample the cal bench runs only
     the calibrated one (the sample rows read iq_err_pct alone; iq_precal is a
-    corner row), about 40% of the time simulated (4.5 of 11.75 us)."""
+    corner row), about 40% of the time simulated (4.5 of 11.75 us), and the
+    startup bench only the slow ramp, where the nominal netlist's nfet_01v8
+    peaks are highest (its sample rows read those peaks): at ff, 85 C, over
+    every unit, fast 1.786, slow 1.859, late core 1.823, late vdd 1.784 V, each
+    at the release (design notes, "The held drains sat over 1.98 V")."""
     chosen = dict(RUNS[bench])
     if bench == "cal" and sample:
         del chosen["pre"]
+    if bench == "startup" and sample:
+        chosen = {"slow": chosen["slow"]}
     return chosen
 
 

@@ -313,6 +313,24 @@ def startup_lines(run):
             f"the corners, the longest at {corner} (startup bench, extracted core; 10 us allowed).")
 
 
+def hold_lines(run):
+    """RF at the input while the stage is held (hold bench), at every corner:
+    the nfet_01v8 peaks over every unit, the output held and released."""
+    lines = ["| Corner | Drain-source peak (V) | Drain-gate peak (V) | Drain-gate peak, transmitting (V) | "
+             "Output while held (dBm) | Output 200 ns after the release (dBm) |",
+             "|---|---:|---:|---:|---:|---:|"]
+    drives = set()
+    for corner in CORNERS:
+        folder = os.path.join(run, "spec", "hold", corner)
+        drives.add(figure(folder, "drive_dbm"))
+        lines.append(f"| {corner} | {figure(folder, 'ds01_peak_v'):.3f} | {figure(folder, 'dg01_peak_v'):.3f} | "
+                     f"{figure(folder, 'sent_dg01_peak_v'):.3f} | {figure(folder, 'pout_held_dbm'):.1f} | "
+                     f"{figure(folder, 'pout_sent_dbm'):.1f} |")
+    if len(drives) != 1:
+        raise DatasheetError(f"the hold bench ran different top drives at different corners: {sorted(drives)}")
+    return "\n".join(lines)
+
+
 # ---------------------------------------------------------------- curves
 
 STYLE = {"tt": "k-", "ss_cold": "b-", "ss_hot": "b--", "ff_cold": "r-", "ff_hot": "r--"}
@@ -499,8 +517,9 @@ def main(argv):
         fills = {
             "runs": "\n".join([
                 f"- **{run_name}**: `signoff run signoff/pa.toml` (as in `bash .ci/run`), commit {commit}, "
-                f"last record {date}; five corners, 20 mismatch samples at tt, ss_cold and ff_hot where a "
-                "row has samples. Results by corner, the quiescent current's statistics, the 2nd harmonic, "
+                f"last record {date}; five corners; mismatch samples where a row has them (20 at tt, ss_cold "
+                "and ff_hot for the calibrated Iq, and at ff_cold too for its drift; 10 at ff_hot for the "
+                "power-up peaks). Results by corner, RF while held, the quiescent current's statistics, the 2nd harmonic, "
                 "S11 and K, Iq before and after calibration, Iq against temperature.",
                 f"- **{sweeps_name}**: the sweep bench at tt (benches/sweep.sp, records in {sweeps}; the "
                 "table in the document 'compression sweeps of the transistors', docs/sweeps.md). Pout, gain "
@@ -509,7 +528,7 @@ def main(argv):
                 f"430-440 MHz and every 5 MHz of 860-930 MHz (records in {model_sweeps}; the table in "
                 "docs/model-sweeps.md). P1dB against frequency."]),
             "results": (f"Every row of the sign-off at each corner, from the {run_name}: the worst over the "
-                        "corner's mismatch samples where the row has them (20 draws at tt, ss_cold and ff_hot), and "
+                        "corner's mismatch samples where the row has them, and "
                         "over both ends of the core rail (1.62 and 1.98 V) for the comparator and DAC rows; '-' where "
                         "a row is not run at that corner. Limits are the specification's and the project's own rows' "
                         "(signoff/pa.toml).\n\n" + results_table(values, rows)
@@ -523,6 +542,10 @@ def main(argv):
                               f"comes from the drawn core's own sign-off in the same run ({core_run}).\n\n"
                               + iq_statistics(run, core_run)),
             "startup": startup_lines(run),
+            "hold": (f"From the {run_name} (hold bench, extracted core): a tone of +2 and +6 dBm available at "
+                     "868 and 434 MHz at the input from the held state, released, then held again as a "
+                     "recalibration does; peaks over every nfet_01v8 unit of the core against the kit's 1.98 V, "
+                     "and the output at +6 dBm.\n\n" + hold_lines(run)),
             "p1db_check": p1db_check(sweeps, sweeps_name, model_sweeps, model_name),
             "harmonic": harmonic_lines(run),
         }

@@ -105,10 +105,14 @@
 *
 * Loop poles are listed in pa_ota (with the devices of both blocks that set them).
 *
-* vcas (design review R5, R8): xnc (W 2 L 0.5) carries I_0, 10 uA/um like the
-* stage's cascode, on top of Rv = 50 kohm: vca = Vgs + I_0 Rv = 2.07-2.34 V;
-* the nfet_01v8 drains then sit near 1.1 V and reach at most 1.83 V when the
-* stage is off (ff, 85 C). vcas is vca through a PMOS follower (design review
+* vcas (design review R5, R8, X3, X4): xnc (W 2 L 0.5) carries I_0, 10 uA/um
+* like the stage's cascode, on top of Rv = 41.4 kohm: vca = Vgs + I_0 Rv =
+* 2.07-2.14 V at the five corners (hold bench). The nfet_01v8 drains sit near
+* 0.9 V at 12 mA; with the stage held (off) they rise to vcas less the
+* cascode's threshold at its leakage, 1.49-1.80 V (s1; up to 1.83 V over every
+* unit, ff, 85 C). With Rv 50 kohm (vcas 0.19 V higher) they sat at 2.01 V
+* held at ff, 85 C, over the 1.98 V rating with no tone at all, and a tone
+* while held took drain-gate to 2.28 V (design notes). vcas is vca through a PMOS follower (design review
 * V1, W1): the stage's cascode, swung by the drain, pumps charge into vcas
 * under drive, and fed from 50 kohm it moved for 0.55 us (6 mV at ff, 85 C,
 * 868 MHz). xpvd (W 4 L 1, I_0) shifts vca down by a Vsg to vcl; xpvf (W 36
@@ -121,11 +125,12 @@
 * settled 270 ns after the tone started (design notes); at 9 I_0 vcas settles
 * within 60 ns and the tail is 0.001-0.002 dB. Headroom: xpvs keeps 0.66 V at
 * vcas 2.34 V, vdd 3.0 V. Cost: 200 uA (xpvs 9 I_0, the level shift I_0).
-* vca's 7.3 pF (xcva, 0.37 us with Rv): at power-up the reference's start-up
+* vca's 7.3 pF (xcva, 0.31 us with Rv): at power-up the reference's start-up
 * drives every pb copy hard, vca overshot to 3.1 V at the end of a 1 us
 * ramp, and the faster follower carried it to vcas: the nfet_01v8 drain
 * reached 2.29 V (ff, 85 C; 1.98 V allowed). With the capacitor: 1.955 V
-* (with the follower at 3 I_0 and no capacitor it was 1.957 V).
+* (with the follower at 3 I_0 and no capacitor it was 1.957 V); with Rv
+* 41.4 kohm, 1.859 V over every unit (the slow ramp; startup bench).
 *
 * Gate feed and hold (design review R9): vg -> Rf 0.53 kohm -> vf (Cf 7.3 pF)
 * -> xs1 (series switch, gate relh) -> Rb 1.34 kohm -> g. Under drive the
@@ -220,8 +225,9 @@ xpo ibias_ota pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=1.45 as=4
 xpv vca pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=40.58
 xpv2 vca pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=40.58
 xnc vca vca nv gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.29 as=0.87 pd=2.29 ps=6.29
-* Rv 50 kohm
-xrv nv gnd gnd sky130_fd_pr__res_high_po w=1 l=152
+* Rv 41.4 kohm (325 ohm/sq, 126 squares and the heads): vcas 0.19 V under
+* its first 50 kohm, for the held drains (above)
+xrv nv gnd gnd sky130_fd_pr__res_high_po w=1 l=126
 * 10.9 pF decoupling
 * vcl = vca - Vsg(xpvd at I_0, 5 uA/um), own n-well; I_0 drawn by xnvd (ra)
 xpvd vcl vcl vca vca sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=0.58 as=1.74 pd=4.29 ps=12.29
@@ -281,6 +287,14 @@ xmf2 rep_d pcas f1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1584 l=1 nf=198 ad=229.68 
 * ---- driver bias: 5 units ----
 xmv1 ibias_drv lb sv1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=240 l=3 nf=30 ad=34.8 as=37.12 pd=248.7 ps=264.7
 xrv1 vdd sv1 gnd sky130_fd_pr__res_high_po w=2 l=61 mult=5 m=5
+* mute while held (design review X3): holdh pulls the driver's bias chain to
+* gnd, so the NMOS follower is off; the PMOS follower, its gate at gnd, only
+* follows the tone's troughs. With a tone at the input while held, g then
+* swings +-0.15-0.19 V (+6 dBm available) against +-0.43 V unmuted.
+* W 4 L 0.5 holds ibias_drv under 0.1 V against xmv1's 5 I_b. Cost: after
+* the release the chain recharges (100 uA into about 11 pF) and the output
+* comes back to its full level in 150-250 ns (hold bench).
+xmute ibias_drv holdh gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=0.58 as=1.74 pd=4.29 ps=12.29
 
 * ======== R1: replica drain to vref, 0.585 kohm ========
 xr1 rep_d vref gnd sky130_fd_pr__res_high_po w=4 l=5

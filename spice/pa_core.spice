@@ -9,8 +9,9 @@
 *   1.2 mm: Iq 12 mA with gm 170 mS, enough for 23 mA of fundamental drain
 *   current (11 mW into R_L = 40 ohm) from about 0.2 V of gate swing.
 * - g5v0d10v5 cascode W = 1.2 mm L = 0.5 um: 12 mA at Vgs 1.0 V, 54 mA peak
-*   at about 1.35 V; with vcas about 2.2 V the nfet_01v8 drain sits near
-*   1.2 V at rest and stays under 1.98 V when the stage cuts off (R8).
+*   at about 1.35 V; with vcas 2.07-2.14 V (pa_bias) the nfet_01v8 drain
+*   sits near 1.0 V at rest and at most 1.83 V when the stage is held
+*   (R8, X4; hold bench, every unit, ff, 85 C).
 * - Drawn in identical units (design review W3): a unit is a half-slice,
 *   nfet_01v8 50/0.15 under its own g5v0d10v5 50/0.5 cascode, each device
 *   4 fingers of 12.5 um. Main = 24 units (1.2 mm), replica = 4 units

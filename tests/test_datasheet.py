@@ -129,5 +129,40 @@ class Rows(unittest.TestCase):
         self.assertNotIn("max", rows["iq_precal"])
 
 
+class HoldLines(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="datasheet")
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def write(self, corner, text):
+        place = os.path.join(self.folder, "spec", "hold", corner)
+        os.makedirs(place, exist_ok=True)
+        with open(os.path.join(place, "post.log"), "w") as stream:
+            stream.write(text)
+
+    def test_every_corner_in_its_row(self):
+        for k, corner in enumerate(ds.CORNERS):
+            self.write(corner, f"ds01_peak_v = {1.5 + k / 100}\ndg01_peak_v = {1.6 + k / 100}\n"
+                               f"sent_dg01_peak_v = 0.9\npout_held_dbm = -47.25\npout_sent_dbm = 15.0\n"
+                               "drive_dbm = 6\n")
+        text = ds.hold_lines(self.folder)
+        for k, corner in enumerate(ds.CORNERS):
+            self.assertIn(f"| {corner} | {1.5 + k / 100:.3f} | {1.6 + k / 100:.3f} | 0.900 | -47.2 | 15.0 |", text)
+
+    def test_missing_figure_or_unequal_drives_fail(self):
+        for corner in ds.CORNERS:
+            self.write(corner, "ds01_peak_v = 1.5\ndg01_peak_v = 1.6\nsent_dg01_peak_v = 0.9\n"
+                               "pout_held_dbm = -47\npout_sent_dbm = 15\ndrive_dbm = 6\n")
+        self.write(ds.CORNERS[-1], "ds01_peak_v = 1.5\ndg01_peak_v = 1.6\nsent_dg01_peak_v = 0.9\n"
+                                   "pout_held_dbm = -47\npout_sent_dbm = 15\ndrive_dbm = 2\n")
+        with self.assertRaises(ds.DatasheetError):
+            ds.hold_lines(self.folder)
+        self.write(ds.CORNERS[-1], "ds01_peak_v = 1.5\ndrive_dbm = 6\n")
+        with self.assertRaises(ds.DatasheetError):
+            ds.hold_lines(self.folder)
+
+
 if __name__ == "__main__":
     unittest.main()

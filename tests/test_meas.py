@@ -629,12 +629,28 @@ class PowerUp(unittest.TestCase):
             post.startup_figures([])
 
     @staticmethod
-    def nodes(table, gate, drain, repgate, repdrain):
+    def nodes(table, gate, drain, repgate, repdrain, main_unit=1, replica_unit="rs"):
+        """Gates and drains peaking at 6 us: every main unit's drain at half of
+        drain but main_unit's, every replica unit's at half of repdrain but
+        replica_unit's."""
         t = table["time"]
         bump = np.exp(-((t - 6e-6) / 0.2e-6) ** 2)      # a peak at 6 us
-        table |= {"v(xtop.g)": gate * bump, "v(xtop.vg)": repgate * bump,
-                  "v(xtop.xcore.s1)": drain * bump, "v(xtop.xcore.rs)": repdrain * bump}
+        table |= {"v(xtop.g)": gate * bump, "v(xtop.vg)": repgate * bump}
+        for k in range(1, 25):
+            table[f"v(xtop.xcore.s{k})"] = (drain if k == main_unit else 0.5 * drain) * bump
+        for name in ("rs", "rs2", "rs3", "rs4"):
+            table[f"v(xtop.xcore.{name})"] = (repdrain if name == replica_unit else 0.5 * repdrain) * bump
         return table
+
+    def test_peaks_on_any_unit(self):
+        table = self.nodes(self.record(12e-3, release=5e-6), 0.7, 1.9, 0.3, 1.5, main_unit=17, replica_unit="rs4")
+        found = post.powerup_peaks([table])
+        self.assertAlmostEqual(found["drain01_peak_v"], 1.9, delta=0.005)
+        self.assertAlmostEqual(found["repdrain01_peak_v"], 1.5, delta=0.005)
+        self.assertAlmostEqual(found["gd01_peak_v"], 1.5 - 0.3, delta=0.005)     # rs4 against vg
+        del table["v(xtop.xcore.s24)"]
+        with self.assertRaises(m.MeasureError):
+            post.powerup_peaks([table])
 
     def test_peaks_take_the_highest_over_runs(self):
         low = self.nodes(self.record(12e-3, release=5e-6), 0.7, 1.2, 0.8, 1.0)
@@ -660,6 +676,110 @@ class PowerUp(unittest.TestCase):
             post.powerup_peaks([table])
 
 
+class Hold(unittest.TestCase):
+    """RF while held (post.unit_peaks, post.hold): records with a known peak on
+    one unit, held, released at 70 ns and held again at 190 ns."""
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, self.folder)
+
+    @staticmethod
+    def table(freq=868e6, held_out=1e-3, sent_out=1.0, unit=7, drain=1.8, replica=1.5, gate=-0.15,
+              vg=0.65, when=30e-9):
+        """Every drain at 1.2 V but unit (s<unit>) at drain and rs3 at replica at
+        time when; g swinging +-|gate| at freq (its trough at -|gate|) and vg
+        steady; rfout held_out (peak, V) while held and sent_out while released."""
+        t = bench_time(250e-9)
+        w = 2 * math.pi * freq
+        rel = 1.8 * ((t > 70e-9) & (t < 190e-9))
+        amp = np.where(rel > 0.9, sent_out, held_out)
+        bump = np.exp(-((t - when) / 2e-9) ** 2)
+        table = {"time": t, "v(rel)": rel, "v(rfout)": amp * np.sin(w * t),
+                 "v(xtop.g)": abs(gate) * np.sin(w * t), "v(xtop.vg)": vg + 0 * t}
+        for name in post.MAIN_DRAINS + post.REPLICA_DRAINS:
+            table[name] = 1.2 + 0 * t
+        table[f"v(xtop.xcore.s{unit})"] = 1.2 + (drain - 1.2) * bump
+        table["v(xtop.xcore.rs3)"] = 1.2 + (replica - 1.2) * bump
+        return table
+
+    def write(self, name, table):
+        names = list(table)
+        np.savetxt(os.path.join(self.folder, name), np.column_stack([table[n] for n in names]),
+                   fmt="%.10e", header=" ".join(names), comments=" ")
+
+    def test_unit_peaks_known(self):
+        # s7 at 1.8 V when g is near its trough: drain-gate up to 1.8 + |g|
+        # at the bump (g = 0.15 sin, the bump 2 ns wide spans its trough)
+        found = post.unit_peaks(self.table(drain=1.8, gate=0.15))
+        self.assertAlmostEqual(found["ds"], 1.8, delta=0.002)
+        self.assertGreater(found["dg"], 1.8 + 0.1)
+        self.assertLess(found["dg"], 1.8 + 0.15 + 0.002)
+        self.assertAlmostEqual(found["gs"], 0.65, delta=0.002)          # vg above |g|
+        found = post.unit_peaks(self.table(drain=1.0, replica=1.95, vg=0.3))
+        self.assertAlmostEqual(found["ds"], 1.95, delta=0.002)         # the replica's rs3
+        self.assertAlmostEqual(found["dg"], 1.95 - 0.3, delta=0.002)
+        found = post.unit_peaks(self.table(gate=0.9, vg=0.3))
+        self.assertAlmostEqual(found["gs"], 0.9, delta=0.005)          # either sign of g
+
+    def test_unit_peaks_every_unit(self):
+        for unit in (1, 24):
+            self.assertAlmostEqual(post.unit_peaks(self.table(unit=unit, drain=1.9))["ds"], 1.9, delta=0.002)
+
+    def test_unit_peaks_mask_and_missing(self):
+        table = self.table(drain=1.9, when=30e-9)
+        t = table["time"]
+        self.assertAlmostEqual(post.unit_peaks(table, t > 100e-9)["ds"], 1.2, delta=0.002)
+        with self.assertRaises(m.MeasureError):
+            post.unit_peaks(table, t < 0)
+        del table["v(xtop.xcore.s13)"]
+        with self.assertRaises(m.MeasureError):
+            post.unit_peaks(table)
+
+    def test_hold_worst_over_records_and_powers(self):
+        # 868 MHz +6 dBm: 10 mV held (-30 dBm), 0.7 V released (+6.9 dBm); the
+        # +2 dBm record is louder held but is not the top drive
+        low = self.table(freq=434e6, drain=1.7, held_out=0.05, sent_out=0.5)
+        high = self.table(freq=868e6, drain=1.9, held_out=0.01, sent_out=0.7)
+        for names in (("hold_434_2.dat", "hold_868_6.dat"), ("hold_868_2.dat", "hold_434_6.dat")):
+            for name in os.listdir(self.folder):
+                os.remove(os.path.join(self.folder, name))
+            self.write(names[0], low if names[0].startswith("hold_434") else high)
+            self.write(names[1], high if names[1].startswith("hold_868") else low)
+            found = post.hold(self.folder)
+            self.assertAlmostEqual(found["ds01_peak_v"], 1.9, delta=0.002)
+            self.assertEqual(found["drive_dbm"], 6.0)
+            top = high if names[1].startswith("hold_868") else low
+            held = 0.01 if top is high else 0.05
+            sent = 0.7 if top is high else 0.5
+            self.assertAlmostEqual(found["pout_held_dbm"], m.dbm(held), delta=0.05)
+            self.assertAlmostEqual(found["pout_sent_dbm"], m.dbm(sent), delta=0.05)
+            self.assertAlmostEqual(found["sent_ds01_peak_v"], 1.2, delta=0.002)   # both peaks at 30 ns, held
+
+    def test_hold_peaks_while_transmitting(self):
+        self.write("hold_868_2.dat", self.table(drain=1.9, when=30e-9, gate=0.05))   # held
+        # released: main drains at 1.2 V under g = 0.05 sin (1.25 V over it), the
+        # replica's rs3 at 1.6 V over vg 0.3 V
+        self.write("hold_868_6.dat", self.table(drain=1.2, replica=1.6, when=160e-9, gate=0.05, vg=0.3))
+        found = post.hold(self.folder)
+        self.assertAlmostEqual(found["ds01_peak_v"], 1.9, delta=0.002)
+        self.assertAlmostEqual(found["sent_ds01_peak_v"], 1.6, delta=0.002)
+        self.assertAlmostEqual(found["sent_dg01_peak_v"], 1.6 - 0.3, delta=0.002)
+
+    def test_hold_fails_on_missing_or_garbled(self):
+        with self.assertRaises(m.MeasureError):
+            post.hold(self.folder)                                      # no record
+        table = self.table()
+        table["v(rel)"] = 0 * table["time"]                             # never released
+        self.write("hold_868_2.dat", table)
+        with self.assertRaises(m.MeasureError):
+            post.hold(self.folder)
+        os.remove(os.path.join(self.folder, "hold_868_2.dat"))
+        self.write("hold_868.dat", self.table())                        # no drive in the name
+        with self.assertRaises(m.MeasureError):
+            post.hold(self.folder)
+
+
 if __name__ == "__main__":
     unittest.main()
 
@@ -681,7 +801,8 @@ class PowerUpRuns(unittest.TestCase):
         self.assertTrue(powerup.mismatch_sample(sample))
         self.assertEqual(sorted(powerup.runs("cal", False)), ["pre", "run"])
         self.assertEqual(sorted(powerup.runs("cal", True)), ["run"])
-        self.assertEqual(len(powerup.runs("startup", True)), 4)     # startup rows have no samples; nothing dropped
+        self.assertEqual(len(powerup.runs("startup", False)), len(powerup.RUNS["startup"]))
+        self.assertEqual(sorted(powerup.runs("startup", True)), ["slow"])   # the highest peaks alone
 
     def test_header_without_a_single_switch_fails(self):
         for text in ("* run at tt\n.option seed=1\n", ".param MC_MM_SWITCH=1\n.param MC_MM_SWITCH=0\n",

@@ -24,6 +24,7 @@ distance of the records checked.
 import glob
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -367,22 +368,95 @@ def startup_figures(tables):
     return {"settle_us": max(settle), "iq_final_err_pct": max(error)}
 
 
+# The core's nfet_01v8 units as drawn (pa_core): each unit's drain is its own
+# node, the gates are g (main) and vg (replica), every source is on gnd.
+MAIN_DRAINS = [f"v(xtop.xcore.s{k})" for k in range(1, 25)]
+REPLICA_DRAINS = ["v(xtop.xcore.rs)", "v(xtop.xcore.rs2)", "v(xtop.xcore.rs3)", "v(xtop.xcore.rs4)"]
+
+
+def unit_peaks(table, mask=None):
+    """The highest terminal voltages of the core's nfet_01v8 units in one record
+    (over the points where mask is true, or all of it): drain-source, drain
+    above gate, and gate-source of either sign (every source is on gnd), each
+    the worst over the 24 main units and the 4 replica units."""
+    column = m.column
+    keep = slice(None) if mask is None else np.asarray(mask, bool)
+    g, vg = column(table, "v(xtop.g)")[keep], column(table, "v(xtop.vg)")[keep]
+    if len(g) == 0:
+        raise m.MeasureError("unit_peaks: no point to read")
+    ds = dg = -math.inf
+    for gate, drains in ((g, MAIN_DRAINS), (vg, REPLICA_DRAINS)):
+        for name in drains:
+            drain = column(table, name)[keep]
+            ds = max(ds, float(np.max(drain)))
+            dg = max(dg, float(np.max(drain - gate)))
+    gs = max(float(np.max(np.abs(g))), float(np.max(np.abs(vg))))
+    return {"ds": ds, "dg": dg, "gs": gs}
+
+
+HOLD_RECORD = re.compile(r"^hold_(\d+)_(\d+)\.dat$")
+
+
+def hold(folder):
+    """RF while the stage is held (design review X3). Each record hold_F_P.dat
+    (F the tone in MHz, P the available drive in dBm) starts held with the tone
+    on, is released, then held again (a recalibration while transmitting).
+    Figures: the highest nfet_01v8 drain-source, drain-gate and gate-source
+    voltages over every unit and the whole of every record; the highest
+    drain-source and drain-gate while transmitting (the second half of the
+    stretch from the release to the second hold, past the release's
+    transient: the full-drive peaks); at the highest drive, the highest output power
+    while held (the last whole periods before the release) and while
+    transmitting (the last whole periods before the second hold)."""
+    found = named_records(folder, "hold_*.dat")
+    peaks = {"ds": -math.inf, "dg": -math.inf, "gs": -math.inf}
+    sent_peaks = {"ds": -math.inf, "dg": -math.inf}
+    held, sent, drives = [], [], set()
+    for name, table in found:
+        match = HOLD_RECORD.match(name)
+        if not match:
+            raise m.MeasureError(f"hold: record {name} is not named hold_MHZ_DBM.dat")
+        freq, drive = float(match.group(1)) * 1e6, int(match.group(2))
+        drives.add(drive)
+        t, rel, out = table["time"], m.column(table, "v(rel)"), m.column(table, "v(rfout)")
+        level = 0.5 * float(np.max(rel))
+        if level <= 0:
+            raise m.MeasureError(f"hold: {name}: rel never rises")
+        release = m.crossing(t, rel, level, rising=True)
+        rehold = m.crossing(t, rel, level, rising=False, after=release)
+        span = PERIODS.get(freq, 20) / freq
+        if rehold - span - 1e-9 < release:
+            raise m.MeasureError(f"hold: {name}: the transmitting stretch is shorter than a window")
+        held.append((drive, m.dbm(abs(m.phasor(t, out, freq, stop=release - 1e-9, span=span)))))
+        sent.append((drive, m.dbm(abs(m.phasor(t, out, freq, stop=rehold - 1e-9, span=span)))))
+        for key, value in unit_peaks(table).items():
+            peaks[key] = max(peaks[key], value)
+        during = unit_peaks(table, (t >= 0.5 * (release + rehold)) & (t <= rehold))
+        for key in sent_peaks:
+            sent_peaks[key] = max(sent_peaks[key], during[key])
+    top = max(drives)
+    return {"ds01_peak_v": peaks["ds"], "dg01_peak_v": peaks["dg"], "gs01_peak_v": peaks["gs"],
+            "sent_ds01_peak_v": sent_peaks["ds"], "sent_dg01_peak_v": sent_peaks["dg"],
+            "pout_held_dbm": max(p for d, p in held if d == top),
+            "pout_sent_dbm": max(p for d, p in sent if d == top), "drive_dbm": float(top)}
+
+
 def powerup_peaks(tables):
     """Over every power-up record: the highest voltage on the nfet_01v8 devices
-    (design review R8) -- main and replica gate, main and replica drain (their
-    sources are on gnd), drain above gate -- and the stage current while held,
-    with the supplies up and rel still low (R9), in uA, where a record has such
-    a stretch."""
+    (design review R8, X4) -- main and replica gate, main and replica drain over
+    every unit (their sources are on gnd), drain above gate over every unit --
+    and the stage current while held, with the supplies up and rel still low
+    (R9), in uA, where a record has such a stretch."""
     tables = list(tables)
     if not tables:
         raise m.MeasureError("powerup: no power-up record")
     column = m.column
     found = {name: max(float(np.max(column(table, node))) for table in tables) for name, node in (
-        ("gate_peak_v", "v(xtop.g)"), ("repgate_peak_v", "v(xtop.vg)"),
-        ("drain01_peak_v", "v(xtop.xcore.s1)"), ("repdrain01_peak_v", "v(xtop.xcore.rs)"))}
-    found["gd01_peak_v"] = max(max(float(np.max(column(table, "v(xtop.xcore.s1)") - column(table, "v(xtop.g)"))),
-                                   float(np.max(column(table, "v(xtop.xcore.rs)") - column(table, "v(xtop.vg)"))))
-                               for table in tables)
+        ("gate_peak_v", "v(xtop.g)"), ("repgate_peak_v", "v(xtop.vg)"))}
+    found["drain01_peak_v"] = max(float(np.max(column(table, node))) for table in tables for node in MAIN_DRAINS)
+    found["repdrain01_peak_v"] = max(float(np.max(column(table, node)))
+                                     for table in tables for node in REPLICA_DRAINS)
+    found["gd01_peak_v"] = max(unit_peaks(table)["dg"] for table in tables)
     held = []
     for table in tables:
         vdd, vcore, rel = column(table, "v(vdd)"), column(table, "v(vcore)"), column(table, "v(rel)")
@@ -394,7 +468,7 @@ def powerup_peaks(tables):
     return found
 
 
-BENCHES = {"compress": compress, "pae": pae, "imd3": imd3, "sparam": sparam, "loop": loop, "system": system}
+BENCHES = {"compress": compress, "pae": pae, "imd3": imd3, "sparam": sparam, "loop": loop, "system": system, "hold": hold}
 
 
 def main(argv):

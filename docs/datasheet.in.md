@@ -48,10 +48,11 @@ core, behind the transistor driver and the network), or **RTL**. The runs:
 | Clock | 4 MHz | - |
 
 The nfet_01v8 devices' peak gate and drain voltages stay under the kit's
-1.98 V during every benched power-up and at the system bench's drive (868 MHz,
-+2 dBm available), at every corner (own rows, Results by corner); they are read
-on one unit of the nominal netlist, not yet on every unit or in every mode
-(Limitations).
+1.98 V at every corner during every benched power-up (over every unit; at
+ff_hot also in 10 mismatch samples of the slow ramp), at the system bench's
+drive (868 MHz, +2 dBm available), and with +2 and +6 dBm available at 868
+and 434 MHz while held, released and held again (own rows, Results by
+corner).
 
 ## Power-up and recalibration
 
@@ -70,6 +71,17 @@ on one unit of the nominal netlist, not yet on every unit or in every mode
    bias_ok fell since the last calibration: 10 clocks, about 2.5 us.
 
 {{startup}}
+
+### RF at the input while held
+
+The input may carry a tone while the stage is held (at power-up, and during a
+recalibration while transmitting): while rel is low the main gate is clamped
+to gnd and the driver is muted. Rated: up to +6 dBm available at the input,
+held or transmitting (about the P1dB drive at tt). After the release the
+output comes back to its full level within 150-250 ns, as the driver's bias
+recovers.
+
+{{hold}}
 
 ## Results by corner
 
@@ -94,17 +106,10 @@ on one unit of the nominal netlist, not yet on every unit or in every mode
   efficiency about 18% at typical) puts 20% out of reach of this topology.
 - Only a 50 ohm load has been simulated: ruggedness into an antenna's VSWR is
   not characterised yet.
-- No RF drive has been simulated while the stage is held (at power-up, or
-  during a recalibration while transmitting): the driver still drives the
-  clamped gate. Until that is rated, keep the input quiet while done is low.
 - Supplies have been ramped in 1-10 us (vdd) and 0.5-10 us (vcore), either
   rail up to 5 us late; slower soft-start ramps (100 us and more) have not
   been simulated, so recalibrate (a rising cal_en) once the supply is in
   range.
-- The nfet_01v8 peak voltages are read on one unit of the nominal netlist,
-  at power-up and at one drive at 868 MHz; every unit, the mismatch samples,
-  434 MHz and the P1dB drive are not yet read (at ff_hot the drain peak at
-  power-up is within 30 mV of 1.98 V: Results by corner).
 - The coils of the network are lumped models (Q 8 and 10) outside the drawn
   core; only pa_core is drawn and extracted, capacitance only: the vcas and
   gate wiring's resistance is not in the simulations.

@@ -359,6 +359,44 @@ scratch decks at the five corners (tt; ss -40/85 C at 3.0 V; ff -40/85 C at
   14.6 pF gave 1.951 V). vca is static in operation, so the capacitor costs
   only area.
 
+### The held drains sat over 1.98 V (RF while held, thin-oxide margins)
+- Seen: the hold bench's first cut (benches/hold.sp: a tone at the input
+  while rel is low, released, held again), ff, 85 C, schematic blocks around
+  the extracted core: held with no tone, every nfet_01v8 drain sat at
+  2.01-2.03 V, over the kit's 1.98 V at DC; with +2 and +6 dBm available at
+  868 and 434 MHz the stage gate swung down to -0.27 to -0.46 V against its
+  clamp and drain-gate reached 2.18-2.28 V. The output while held was -39 to
+  -48 dBm. The startup bench's peaks (CI run of 252a8b6, s1 only) sat at the
+  release and grew with the hold: fast 1.905, slow 1.938, late core 1.955,
+  late vdd 1.897 V.
+- Cause: (1) held, the cascode carries only leakage and its source (the
+  nfet_01v8 drain) rises to within a threshold of vcas, 2.26 V with Rv 50
+  kohm; pa_bias's header gave 1.83 V, a figure read before a held drain had
+  finished rising. A long hold (a slow supply ramp, a recalibration) reaches
+  the DC level; the power-up runs released before it. (2) While held the
+  driver kept driving the gate through Cc2, and xs2 (W 1) is a weak clamp.
+- Fix: (1) Rv 41.4 kohm: vcas 0.19 V lower, 2.07-2.14 V at the five corners;
+  held drains 1.49-1.80 V (s1). compress at ss -40 C and ss 85 C afterwards:
+  gain flatness 0.34 and 0.21 dB at 434 MHz (0.38 dB at ss_cold in the last
+  CI run), small-signal gain 12.98 and 11.30 dB at 434 MHz. (2) xmute pulls
+  the driver's bias chain to gnd while held: the NMOS follower is off, the
+  PMOS follower (its gate at gnd) only follows the tone's troughs; the gate
+  swings +-0.15-0.19 V at +6 dBm. With both, the hold bench over every unit
+  (+2 and +6 dBm, 868 and 434 MHz): drain-gate 1.92 V at ff, 85 C (2.08 V
+  with the mute alone, Rv 50 kohm), 1.81-1.82 V at tt and ss, 85 C,
+  1.63-1.67 V at -40 C; output while held about -47 dBm at every corner.
+  startup at ff, 85 C over every unit: 1.786 (fast), 1.859 (slow), 1.823
+  (late core), 1.784 V (late vdd); unit s6 sits 26-61 mV over s1.
+- Cost: released, the driver's bias chain recharges (100 uA into about
+  11 pF, 2 V) and the output comes back to its full level in 150-250 ns (at
+  ss, -40 C still rising 190 ns after the release). The stage's own bias
+  settles in 120-180 ns after a release, so a recalibration while
+  transmitting costs about 0.1 us more.
+- Rated: +6 dBm available (about the P1dB drive at tt, +5.5 to +6.8 dBm,
+  compression sweeps of the transistors) at the input while held, at every
+  corner (own rows nfet01_*_hold). On the mismatch samples: the startup
+  bench's slow ramp at ff, 85 C, 10 draws (own rows nfet01_*_powerup_mismatch).
+
 ### The system bench's steps scatter over the settling floor
 - Seen: the same CI run: the system bench at ff, -40 C refused on steps of
   -0.00065 then +0.00084 dB between 23 ns windows (alternating: numerical, not
