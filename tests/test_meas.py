@@ -690,6 +690,188 @@ class PowerUpRuns(unittest.TestCase):
                 powerup.mismatch_sample(self.header(text))
 
 
+
+class LoadMismatch(unittest.TestCase):
+    """The vswr bench's measurement: rfmeas's load-mismatch functions and post.vswr."""
+
+    W = 2 * math.pi * 868e6
+
+    def test_spans_high(self):
+        t = np.linspace(0, 1e-6, 10001)
+        control = ((t >= 0.2e-6) & (t <= 0.4e-6)) | (t >= 0.7e-6)
+        spans = m.spans_high(t, control.astype(float))
+        self.assertEqual(len(spans), 2)
+        self.assertAlmostEqual(spans[0][0], 0.2e-6, delta=1e-10)
+        self.assertAlmostEqual(spans[0][1], 0.4e-6, delta=1e-10)
+        self.assertAlmostEqual(spans[1][1], 1e-6, delta=1e-15)
+        with self.assertRaises(m.MeasureError):
+            m.spans_high(t, 0.99 * control)            # never fully on
+        with self.assertRaises(m.MeasureError):
+            m.spans_high(t, control[:-1].astype(float))
+
+    def test_peak_of_either_sign(self):
+        t = uneven_time(40e-9, 10e-12)
+        v = 0.4 + 1.3 * np.sin(self.W * t)
+        self.assertAlmostEqual(m.peak_abs(t, v, 10e-9, 30e-9), 1.7, delta=2e-3)
+        self.assertAlmostEqual(m.peak_abs(t, -2 * v, 10e-9, 30e-9), 3.4, delta=4e-3)
+        with self.assertRaises(m.MeasureError):
+            m.peak_abs(t, v, 30e-9, 50e-9)
+
+    def test_worst_pair_in_both_orders(self):
+        t = uneven_time(40e-9, 10e-12)
+        a = 1.2 * np.sin(self.W * t)
+        b = 1.5 * np.sin(self.W * t + 1.0)
+        zero = 0 * t
+        for pairs in ([("a", a, zero), ("b", b, zero)], [("b", b, zero), ("a", a, zero)]):
+            volts, name = m.worst_pair(t, pairs, 5e-9, 35e-9)
+            self.assertEqual(name, "b")
+            self.assertAlmostEqual(volts, 1.5, delta=3e-3)
+        # a difference, not a sum: |a - b| of two in-phase swings
+        volts, _ = m.worst_pair(t, [("d", 1.5 * np.sin(self.W * t), 1.2 * np.sin(self.W * t))], 5e-9, 35e-9)
+        self.assertAlmostEqual(volts, 0.3, delta=1e-3)
+        with self.assertRaises(m.MeasureError):
+            m.worst_pair(t, [], 5e-9, 35e-9)
+
+    def test_delivered_power_and_reflection(self):
+        t = uneven_time(60e-9, 10e-12)
+        v = np.cos(self.W * t)
+        # 1 V peak and 20 mA in phase: 10 mW, 50 ohm, no reflection
+        self.assertAlmostEqual(m.delivered_mw(t, v, 0.02 * v, 868e6, t[-1], 23.04e-9), 10.0, delta=0.02)
+        self.assertAlmostEqual(abs(m.reflection(t, v, 0.02 * v, 868e6, t[-1], 23.04e-9)), 0.0, delta=1e-3)
+        # 150 ohm: Gamma +0.5; 16.7 ohm: -0.5; 50 (1 + 0.5j) / (1 - 0.5j): 0.5 at +90 degrees
+        for z, want in ((150.0, 0.5), (50.0 / 3, -0.5), (50 * (1 + 0.5j) / (1 - 0.5j), 0.5j)):
+            current = np.real(np.exp(1j * self.W * t) / z)
+            gamma = m.reflection(t, v, current, 868e6, t[-1], 23.04e-9)
+            self.assertAlmostEqual(gamma.real, want.real if isinstance(want, complex) else want, delta=2e-3)
+            self.assertAlmostEqual(gamma.imag, want.imag if isinstance(want, complex) else 0.0, delta=2e-3)
+        # a port that gives power back, or takes only reactive current, fails
+        with self.assertRaises(m.MeasureError):
+            m.delivered_mw(t, v, -0.02 * v, 868e6, t[-1], 23.04e-9)
+        with self.assertRaises(m.MeasureError):
+            m.delivered_mw(t, v, 0.02 * np.sin(self.W * t), 868e6, t[-1], 23.04e-9)
+
+    def test_spur_beside_the_harmonics(self):
+        t = uneven_time(60e-9, 8e-12)
+        f = 868e6
+        tone = np.cos(self.W * t) + 0.3 * np.cos(2 * self.W * t) + 0.1 * np.cos(3 * self.W * t) + 0.5
+        dbc, where = m.spur_dbc(t, tone, f, t[-1], 40)
+        self.assertLess(dbc, -60)                       # harmonics and DC are not spurs
+        spur = tone + 0.01 * np.cos(1.5 * self.W * t)   # -40 dBc at 1302 MHz, on a bin
+        dbc, where = m.spur_dbc(t, spur, f, t[-1], 40)
+        self.assertAlmostEqual(dbc, -40.0, delta=0.3)
+        self.assertAlmostEqual(where, 1.5 * f, delta=1e3)
+        low = tone + 0.05 * np.cos(0.25 * self.W * t)   # a subharmonic: -26 dBc at 217 MHz
+        self.assertAlmostEqual(m.spur_dbc(t, low, f, t[-1], 40)[0], -26.02, delta=0.3)
+        with self.assertRaises(m.MeasureError):
+            m.spur_dbc(t, tone, f, t[-1], 1)
+        with self.assertRaises(m.MeasureError):
+            m.spur_dbc(t, tone, f, t[-1], 100)             # longer than the record
+
+    # ---- post.vswr on synthetic records ----
+    T50, TPH = 80e-9, 60e-9
+
+    def vswr_record(self, folder, label, freq, hot=None, drive_db=0.0, gamma=0.5, skip=()):
+        """A record as benches/vswr.sp writes it: 50 ohm until T50, then each
+        phase for TPH; rfout 1 V peak (10 dBm into 50 ohm, moved by drive_db)
+        and the current of the load; every unit's drain at 1.2 + 0.5 sin,
+        gates at 0.6 - 0.2 sin, the cascode drains at 3.3 - 1.5 sin, vcas at
+        2.2; hot = (phase index, unit, amplitude) raises one unit's swing."""
+        t = np.arange(0, self.T50 + 8 * self.TPH, 20e-12)
+        w = 2 * math.pi * freq
+        cols = {"time": t}
+        volt = 10 ** (drive_db / 20)
+        v = volt * np.cos(w * t)
+        current = volt * np.cos(w * t) / 50
+        stretch = np.minimum(np.floor(np.maximum(t - self.T50, -1) / self.TPH), 7)   # -1 at 50 ohm
+        for k in range(8):
+            on = stretch == k
+            g = gamma * np.exp(1j * math.radians(45 * k))
+            current[on] = np.real(volt * (1 - g) / (1 + g) / 50 * np.exp(1j * w * t[on]))
+            cols[f"v(k{k})"] = on.astype(float)
+        cols["v(k50)"] = (stretch < 0).astype(float)
+        cols["v(rfout)"], cols["i(vline)"] = v, current
+        sine = np.sin(w * t)
+        for name in post.VSWR_MAIN + post.VSWR_REPLICA:
+            swing = 0.5 + 0 * t
+            if hot and name == hot[1]:
+                swing[stretch == hot[0]] = hot[2]
+            cols[f"v(xtop.xcore.{name})"] = 1.2 + swing * sine
+        for node, value in (("g", 0.6 - 0.2 * sine), ("vg", 0.6 - 0.2 * sine), ("drain", 3.3 - 1.5 * sine),
+                            ("rep_d", 3.3 - 1.5 * sine), ("vcas", 2.2 + 0 * t)):
+            cols[f"v(xtop.{node})"] = value
+        cols["i(vsddpa)"] = -(0.02 + 0.001 * np.maximum(stretch, 0))      # 20 mA, then 20..27 mA
+        cols["i(vsdd)"] = -0.005 + 0 * t
+        for name in skip:
+            del cols[name]
+        names = list(cols)
+        np.savetxt(os.path.join(folder, f"vswr_{label}.dat"), np.column_stack([cols[n] for n in names]),
+                   fmt="%.10e", header=" ".join(names), comments=" ")
+
+    def vswr_folder(self, **kw434):
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        self.vswr_record(folder, "868", 868e6)
+        self.vswr_record(folder, "434", 434e6, **kw434)
+        return folder
+
+    def test_vswr_end_to_end(self):
+        for hot, where in (((3, "s17", 0.7), (135, 17)), ((6, "rs3", 0.65), (270, 27))):
+            figures = post.vswr(self.vswr_folder(hot=hot))
+            self.assertAlmostEqual(figures["nfet01_ds_v"], 1.2 + hot[2], delta=3e-3)
+            self.assertEqual(figures["nfet01_ds_phase_deg"], where[0])
+            self.assertEqual(figures["nfet01_ds_mhz"], 434)
+            self.assertEqual(figures["nfet01_ds_unit"], where[1])
+            # drain-gate: 0.6 + (swing + 0.2) sin; gate-source 0.8; cascode drain-source
+            # 2.1 - (1.5 + swing) sin, drain-gate 1.1 - 1.5 sin, gate-source 1.0 - swing sin
+            self.assertAlmostEqual(figures["nfet01_dg_v"], 0.8 + hot[2], delta=3e-3)
+            self.assertAlmostEqual(figures["nfet01_gs_v"], 0.8, delta=3e-3)
+            self.assertAlmostEqual(figures["hv_ds_v"], 3.6 + hot[2], delta=5e-3)
+            self.assertAlmostEqual(figures["hv_dg_v"], 2.6, delta=3e-3)
+            self.assertAlmostEqual(figures["hv_gs_v"], 1.0 + hot[2], delta=3e-3)
+        self.assertAlmostEqual(figures["pout50_868_dbm"], 10.0, delta=0.01)
+        # into 3:1 at 0 degrees (150 ohm, 1 V): 3.33 mW; at 180 degrees (16.7 ohm): 30 mW
+        self.assertAlmostEqual(figures["pout_434_min_dbm"], 10 * math.log10(1e3 / 300), delta=0.02)
+        self.assertAlmostEqual(figures["pout_434_max_dbm"], 10 * math.log10(30.0), delta=0.02)
+        self.assertAlmostEqual(figures["istage_868_min_ma"], 20.0, delta=0.01)
+        self.assertAlmostEqual(figures["istage_868_max_ma"], 27.0, delta=0.01)
+        self.assertAlmostEqual(figures["idd_868_max_ma"], 32.0, delta=0.01)
+        self.assertLess(figures["spur_868_dbc"], -60)
+        self.assertLess(figures["gamma_err"], 2e-3)
+        self.assertLess(figures["peak_step_pct"], 0.05)
+
+    def test_vswr_refuses_what_it_cannot_stand_on(self):
+        for bad in ({"drive_db": 0.3},                       # the 50 ohm stretch misses +10 dBm
+                    {"gamma": 0.45},                         # not a 3:1 load
+                    {"skip": ("v(xtop.xcore.s9)",)},         # a unit missing
+                    {"skip": ("v(k5)",)}):                   # a phase missing
+            with self.assertRaises(m.MeasureError, msg=str(bad)):
+                post.vswr(self.vswr_folder(**bad))
+        folder = self.vswr_folder()
+        os.remove(os.path.join(folder, "vswr_434.dat"))
+        done = subprocess.run([sys.executable, os.path.join(MEAS, "post.py"), "vswr", folder],
+                              capture_output=True, text=True)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn(" = ", done.stdout)
+
+    def test_vswr_refuses_an_unsettled_peak(self):
+        # one unit's swing still growing over the last stretch at 434 MHz: 10 mV a
+        # window, 0.5% of the nfet_01v8's 1.98 V (0.25% allowed)
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        self.vswr_record(folder, "868", 868e6)
+        self.vswr_record(folder, "434", 434e6)
+        path = os.path.join(folder, "vswr_434.dat")
+        table = m.read_table(path)
+        t = table["time"]
+        ramp = np.clip((t - (self.T50 + 7 * self.TPH)) / 23.04e-9, 0, None) * 0.01
+        table["v(xtop.xcore.s4)"] = 1.2 + (0.5 + ramp) * np.sin(2 * math.pi * 434e6 * t)
+        names = list(table)
+        np.savetxt(path, np.column_stack([table[n] for n in names]), fmt="%.10e", header=" ".join(names), comments=" ")
+        with self.assertRaises(m.MeasureError) as caught:
+            post.vswr(folder)
+        self.assertIn("not settled", str(caught.exception))
+
+
 class PrintFigures(unittest.TestCase):
     """post.print_figures, which every bench script ends with."""
 

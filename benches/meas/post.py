@@ -394,7 +394,160 @@ def powerup_peaks(tables):
     return found
 
 
-BENCHES = {"compress": compress, "pae": pae, "imd3": imd3, "sparam": sparam, "loop": loop, "system": system}
+
+# ---------------------------------------------------------------- load mismatch
+
+# The vswr bench (benches/vswr.sp): one record a frequency, the load switched
+# along it: 50 ohm (k50), then 3:1 at the phases of VSWR_PHASES (branches k0..k7).
+VSWR_FREQS = {"868": 868e6, "434": 434e6}
+VSWR_PHASES = tuple(45 * k for k in range(8))
+VSWR_GAMMA = 0.5
+VSWR_WINDOW = 23.04e-9         # 20 periods at 868 MHz, 10 at 434 MHz
+# The ratings the own rows judge the peaks against (signoff/pa.toml, vswr_*;
+# the deck's header gives their source), in volts.
+VSWR_RATINGS = {"nfet01_ds": 1.98, "nfet01_dg": 1.98, "nfet01_gs": 1.98,
+                "hv_ds": 11.0, "hv_dg": 5.5, "hv_gs": 5.5}
+# A peak read over a stretch's last window may differ from the window before
+# by at most this share of its rating (5 mV for the nfet_01v8, 27.5 mV for
+# the cascode's drain-source), or the record is refused as unsettled.
+VSWR_PEAK_STEP = 0.0025
+# The load must be what the bench says: |Gamma| within 0.01 and its angle
+# within 1.5 degrees of the branch's (the line's reflection at the tone,
+# read from the port's own voltage and current).
+VSWR_GAMMA_TOL = 0.01
+VSWR_ANGLE_TOL_DEG = 1.5
+# The 50 ohm stretch must deliver +10 dBm within this much (the drive's aim).
+VSWR_DRIVE_TOL_DB = 0.15
+VSWR_MAIN = tuple(f"s{k}" for k in range(1, 25))
+VSWR_REPLICA = ("rs", "rs2", "rs3", "rs4")
+
+
+def vswr_pairs(table):
+    """Every terminal pair of the core's devices, by device type:
+    {'nfet01_ds': [(unit, v_a, v_b)], ...}. nfet_01v8: each unit's drain
+    (s1..s24 main, rs..rs4 replica; sources and bodies on gnd) against gnd and
+    against its gate (g main, vg replica), the gate against gnd. g5v0d10v5
+    cascode: its drain (drain main, rep_d replica) against its source (the
+    nfet_01v8's drain below it) and its gate (vcas), the gate against the
+    source."""
+    col = lambda node: m.column(table, f"v(xtop.{node})")
+    zero = np.zeros(len(table["time"]))
+    units = [(s, col(f"xcore.{s}"), col("g"), col("drain")) for s in VSWR_MAIN]
+    units += [(s, col(f"xcore.{s}"), col("vg"), col("rep_d")) for s in VSWR_REPLICA]
+    vcas = col("vcas")
+    pairs = {"nfet01_ds": [], "nfet01_dg": [], "nfet01_gs": [], "hv_ds": [], "hv_dg": [], "hv_gs": []}
+    for name, s, gate, drain in units:
+        pairs["nfet01_ds"].append((name, s, zero))
+        pairs["nfet01_dg"].append((name, s, gate))
+        pairs["nfet01_gs"].append((name, gate, zero))
+        pairs["hv_ds"].append((name, drain, s))
+        pairs["hv_dg"].append((name, drain, vcas))
+        pairs["hv_gs"].append((name, vcas, s))
+    return pairs
+
+
+def vswr_stretch(table, freq, start, stop, pairs):
+    """The figures of one load over the last window of its stretch of the
+    record: peak of each pair type (volts, unit) and its step from the window
+    before, power into the load (mW), reflection at rfout, stage and total
+    supply current (mA), the largest non-harmonic line at rfout (dBc) over
+    the last two windows."""
+    t = table["time"]
+    span = VSWR_WINDOW
+    if stop - start < 2 * span:
+        raise m.MeasureError(f"a load's stretch of {stop - start:.4g} s is shorter than two windows of {span:.4g} s")
+    last, before = (stop - span, stop), (stop - 2 * span, stop - span)
+    peaks, step = {}, 0.0
+    for kind, group in pairs.items():
+        peaks[kind] = m.worst_pair(t, group, *last)
+        step = max(step, abs(peaks[kind][0] - m.worst_pair(t, group, *before)[0]) / VSWR_RATINGS[kind])
+    v, i = m.column(table, "v(rfout)"), m.column(table, "i(vline)")
+    stage = -m.column(table, "i(vsddpa)")
+    total = stage - m.column(table, "i(vsdd)")
+    periods = int(round(span * freq))
+    return {
+        "peaks": peaks, "peak_step": step,
+        "pout_mw": m.delivered_mw(t, v, i, freq, stop, span),
+        "pout_before_mw": m.delivered_mw(t, v, i, freq, stop - span, span),
+        "gamma": m.reflection(t, v, i, freq, stop, span),
+        "istage_ma": 1e3 * m.average(t, stage, *last),
+        "idd_ma": 1e3 * m.average(t, total, *last),
+        "spur": m.spur_dbc(t, v, freq, stop, 2 * periods),
+    }
+
+
+def vswr(folder):
+    """The vswr bench's figures (design review X7): over both frequencies and
+    the eight phases, the peak of each terminal pair of each device type, with
+    the phase (degrees) and frequency (MHz) where it stands; per frequency the
+    spread of output power (into the load) and of stage (vddpa) and total
+    (vdd + vddpa) current over the phases, the 50 ohm stretch's output power,
+    and the largest non-harmonic line at rfout; per frequency and phase the
+    output power, stage current and worst nfet_01v8 peak. Fails when a
+    stretch is missing, its load is not 3:1 at its phase, a peak has not
+    settled, or the 50 ohm stretch misses +10 dBm."""
+    figures, worst, steps, gamma_err = {}, {}, [], []
+    for label, freq in VSWR_FREQS.items():
+        table = records(folder, f"vswr_{label}.dat")[0]
+        t = table["time"]
+        pairs = vswr_pairs(table)
+        stretch50 = m.spans_high(t, m.column(table, "v(k50)"))[0]
+        p50 = vswr_stretch(table, freq, *stretch50, pairs)
+        pout50 = 10 * math.log10(p50["pout_mw"])
+        if abs(pout50 - 10.0) > VSWR_DRIVE_TOL_DB:
+            raise m.MeasureError(f"vswr_{label}.dat: {pout50:.3f} dBm into 50 ohm, not +10 dBm "
+                                 f"within {VSWR_DRIVE_TOL_DB} dB: the drive is wrong")
+        figures[f"pout50_{label}_dbm"] = pout50
+        rows = []
+        for k, phase in enumerate(VSWR_PHASES):
+            spans = m.spans_high(t, m.column(table, f"v(k{k})"))
+            if len(spans) != 1:
+                raise m.MeasureError(f"vswr_{label}.dat: branch k{k} is on {len(spans)} times, not once")
+            row = vswr_stretch(table, freq, *spans[0], pairs)
+            want = VSWR_GAMMA * np.exp(1j * math.radians(phase))
+            miss = abs(row["gamma"]) - VSWR_GAMMA
+            turn = math.degrees(np.angle(row["gamma"] / want))
+            if abs(miss) > VSWR_GAMMA_TOL or abs(turn) > VSWR_ANGLE_TOL_DEG:
+                raise m.MeasureError(f"vswr_{label}.dat, phase {phase}: the load reflects {abs(row['gamma']):.3f} "
+                                     f"at {math.degrees(np.angle(row['gamma'])):.1f} deg, not {VSWR_GAMMA} at {phase}")
+            gamma_err.append(abs(row["gamma"] - want))
+            if row["peak_step"] > VSWR_PEAK_STEP:
+                raise m.MeasureError(f"vswr_{label}.dat, phase {phase}: a peak moved {row['peak_step'] * 100:.2f}% "
+                                     f"of its rating between the last two windows: not settled")
+            steps.append(row["peak_step"])
+            for kind, (volts, unit) in row["peaks"].items():
+                if kind not in worst or volts > worst[kind][0]:
+                    worst[kind] = (volts, phase, freq, unit)
+            rows.append(row)
+            figures[f"pout_{label}_p{phase}_dbm"] = 10 * math.log10(row["pout_mw"])
+            figures[f"istage_{label}_p{phase}_ma"] = row["istage_ma"]
+            figures[f"nfet01_{label}_p{phase}_v"] = max(row["peaks"][k][0] for k in ("nfet01_ds", "nfet01_dg", "nfet01_gs"))
+        pout = [10 * math.log10(r["pout_mw"]) for r in rows]
+        figures[f"pout_{label}_min_dbm"], figures[f"pout_{label}_max_dbm"] = min(pout), max(pout)
+        for key in ("istage", "idd"):
+            values = [r[f"{key}_ma"] for r in rows]
+            figures[f"{key}_{label}_min_ma"], figures[f"{key}_{label}_max_ma"] = min(values), max(values)
+        figures[f"pout_step_{label}_db"] = max(abs(10 * math.log10(r["pout_mw"] / r["pout_before_mw"])) for r in rows)
+        figures[f"spur_{label}_dbc"] = max(r["spur"][0] for r in rows + [p50])
+    for kind, (volts, phase, freq, unit) in worst.items():
+        figures[f"{kind}_v"] = volts
+        figures[f"{kind}_phase_deg"] = phase
+        figures[f"{kind}_mhz"] = freq / 1e6
+        figures[f"{kind}_unit"] = unit_number(unit)
+    figures["peak_step_pct"] = 100 * max(steps)
+    figures["gamma_err"] = max(gamma_err)
+    return figures
+
+
+def unit_number(name):
+    """A core unit by number: s1..s24 are 1..24, the replica's rs, rs2, rs3, rs4 25..28."""
+    if name in VSWR_MAIN:
+        return VSWR_MAIN.index(name) + 1
+    if name in VSWR_REPLICA:
+        return 25 + VSWR_REPLICA.index(name)
+    raise m.MeasureError(f"no core unit {name}")
+
+BENCHES = {"compress": compress, "pae": pae, "imd3": imd3, "sparam": sparam, "loop": loop, "system": system, "vswr": vswr}
 
 
 def main(argv):

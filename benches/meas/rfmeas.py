@@ -327,3 +327,100 @@ def crossing(t, y, level, rising=True, after=None):
         if (a < 0 <= b) if rising else (a > 0 >= b):
             return float(t[k] + (t[k + 1] - t[k]) * (-a) / (b - a))
     raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g}")
+
+
+# ---------------------------------------------------------------- load mismatch
+
+def spans_high(t, control, level=0.999):
+    """The stretches [(start, stop)] where a control waveform stands at or above
+    level (a fraction of 1): where the vswr deck's branch switch is fully on.
+    Raises MeasureError when there is none."""
+    t, control = np.asarray(t, float), np.asarray(control, float)
+    if len(t) != len(control) or len(t) < 2:
+        raise MeasureError("a control record needs two points or more, one value a time")
+    high = control >= level
+    if not np.any(high):
+        raise MeasureError(f"the control never reaches {level:g}")
+    edges = np.flatnonzero(np.diff(high.astype(int)))
+    starts = [0] if high[0] else []
+    stops = []
+    for k in edges:
+        (starts if high[k + 1] else stops).append(k + 1 if high[k + 1] else k)
+    if high[-1]:
+        stops.append(len(t) - 1)
+    return [(float(t[a]), float(t[b])) for a, b in zip(starts, stops)]
+
+
+def peak_abs(t, v, start, stop):
+    """The largest |v| over [start, stop], on the record's own points and the
+    window's interpolated ends."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if len(t) != len(v):
+        raise MeasureError("a waveform needs one value for each time")
+    if not t[0] - 1e-15 <= start < stop <= t[-1] + 1e-15:
+        raise MeasureError(f"window {start:.4g}..{stop:.4g} s is outside the record {t[0]:.4g}..{t[-1]:.4g} s")
+    inside = v[(t > start) & (t < stop)]
+    ends = np.interp([start, stop], t, v)
+    return float(np.max(np.abs(np.concatenate([inside, ends]))))
+
+
+def worst_pair(t, pairs, start, stop):
+    """The largest |v_a - v_b| over a window, among pairs [(name, v_a, v_b)] of
+    waveforms (v_b may be 0 for a node against gnd). Returns (volts, name)."""
+    if not pairs:
+        raise MeasureError("no terminal pair to read")
+    best = None
+    for name, a, b in pairs:
+        value = peak_abs(t, np.asarray(a, float) - np.asarray(b, float), start, stop)
+        if best is None or value > best[0]:
+            best = (value, name)
+    return best
+
+
+def delivered_mw(t, v, i, freq, stop, span):
+    """Power at freq into a port, in mW: Re(V I*) / 2 from the fundamental phasors
+    of its voltage and of its current (flowing into the port) over a window of
+    span seconds ending at stop. A port that gives power back fails."""
+    volts = phasor(t, v, freq, stop, span=span)
+    amps = phasor(t, i, freq, stop, span=span)
+    power = 1e3 * float((volts * np.conj(amps)).real) / 2
+    if not power > 0:
+        raise MeasureError(f"the port takes {power:.4g} mW at {freq:.4g} Hz: it gives power back")
+    return power
+
+
+def reflection(t, v, i, freq, stop, span, z0=50.0):
+    """The reflection coefficient at freq of a port against z0, from the
+    fundamental phasors of its voltage and current (into the port)."""
+    volts = phasor(t, v, freq, stop, span=span)
+    amps = phasor(t, i, freq, stop, span=span)
+    if abs(volts + z0 * amps) == 0:
+        raise MeasureError("the port has neither voltage nor current at the tone")
+    return complex((volts - z0 * amps) / (volts + z0 * amps))
+
+
+def spur_dbc(t, v, freq, stop, periods, points_per_period=64):
+    """The largest spectral line of v outside the tone and its harmonics, in dB
+    against the tone: v over a window of a whole number of the tone's periods
+    ending at stop, resampled uniformly, rectangular window; the harmonics
+    (and DC) fall on every periods-th bin, every other bin is a spur. A
+    component between bins leaks into its neighbours and reads up to 3.9 dB
+    low. Returns (dBc, the spur's frequency in Hz)."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    periods = int(periods)
+    if periods < 2:
+        raise MeasureError("a spectrum needs two periods or more to tell a spur from the tone")
+    span = periods / freq
+    start = stop - span
+    if len(t) < 4 or start < t[0] - 1e-15 or stop > t[-1] + 1e-15:
+        raise MeasureError(f"window {start:.4g}..{stop:.4g} s is outside the record")
+    points = periods * points_per_period
+    grid = start + np.arange(points) * span / points
+    lines = np.abs(np.fft.rfft(np.interp(grid, t, v)))
+    carrier = lines[periods]
+    if not carrier > 0:
+        raise MeasureError("no tone at the carrier's bin")
+    others = np.array([k for k in range(1, len(lines)) if k % periods])
+    k = int(others[np.argmax(lines[others])])
+    level = lines[k]
+    return (20 * math.log10(level / carrier) if level > 0 else -300.0), k * freq / periods

@@ -1113,3 +1113,43 @@ scratch run (P1dB 16.19 and 17.5 dBm, agreement 0.43 and 0.28 dB).
   not traced.
 - Not run: mismatch samples (no model row asks for them); the model fault at
   corners other than tt.
+
+## The load-mismatch bench (design review X7)
+
+benches/vswr.sp drives the amplifier at the drive that gives +10 dBm into
+50 ohm, then switches its load along one record through eight 50 ohm lines,
+each ending in 150 ohm: 3:1 VSWR at eight phases, mismatched at the
+harmonics too. Extracted core, the rest schematic; run
+`signoff sim signoff/pa.toml vswr` at ff_cold and ss_hot (the run of this
+note's commit, /tmp/vswr/r2_*).
+
+### Result: no rating crossed
+- Worst peaks over both frequencies and eight phases (ff_cold / ss_hot):
+  nfet_01v8 drain-source 1.345 / 1.400 V, drain-gate 0.747 / 0.845 V, both
+  at 434 MHz, 180 degrees; gate-source 0.848 / 0.940 V (434 MHz,
+  0 degrees), against 1.98 V. g5v0d10v5 drain-source 4.21 / 3.59 V and
+  drain-gate 3.16 / 2.54 V (868 MHz, 315 degrees), gate-source 1.45 /
+  1.72 V (434 MHz), against 11.0 and 5.5 V. Under full drive the cascode
+  holds the thin-oxide drains 0.6 V under their rating at every phase; the
+  tightest thin-oxide margin stays the held stage at power-up (X3, X4).
+- Output power into the load over the phases: 6.19-12.14 / 6.05-12.21 dBm
+  at 868 MHz, 6.91-10.99 / 6.55-11.55 dBm at 434 MHz (+10 dBm into 50 ohm).
+  Stage current 18.2-19.8 / 18.4-19.7 mA at 868 MHz and 19.4-20.7 /
+  20.9-21.9 mA at 434 MHz; vdd + vddpa 22.5-25.9 mA over both. No line
+  outside the tone and its harmonics above -64 dBc at rfout (the largest
+  non-harmonic bin over 40 periods at 868 MHz, 20 at 434 MHz): no
+  oscillation at any phase.
+
+### The lossless lines' breakpoints cost three quarters of the run
+- Seen: a first cut (100 ns a phase after 200 ns of 50 ohm, steps of at
+  most 25 ps) took 944 s at ff_cold, 534 s of it in the 868 MHz record; its
+  steps had a median of 2.8 ps and a tenth of them under 0.33 ps.
+- Cause: ngspice's lossless line (T) sets a breakpoint, one delay later,
+  wherever a port's slope changes sign (rel = 1); every sine peak on each
+  of the nine lines, with the small steps that follow each breakpoint.
+- Fix: rel=3 on the lines (no slope change reaches it: no breakpoints); the
+  steps then stand at their limit, and the records at 10 ps (868 MHz) and
+  20 ps (434 MHz). The peaks agree with the first cut's within 1-4 mV
+  and the output power within 0.05 dB (ss_hot, 868 MHz; part of it the
+  first cut's longer stretches), and each phase's reflection at rfout reads
+  0.5 at its angle within 3e-4.

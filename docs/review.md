@@ -62,5 +62,5 @@ yet, and each is on signoff/pending (keys review-X1 to review-X7) until it is.
 | X4 | The thin-oxide margin at power-up rests on one unit | none yet | rows nfet01_*_powerup read s1 and rs of the nominal netlist | every unit, mismatch samples, full drive at 434 MHz and at P1dB |
 | X5 | Extraction hides the vcas and gate wiring | none yet | - | no wiring resistance printed or simulated |
 | X6 | The comparator path's timing is assumed | none yet | row comp_decision (the comparator alone) | no run from a code edge to a settled cmp; no half-rate calibration |
-| X7 | No bench loads the output with anything but 50 ohm | none yet | - | no load-mismatch bench; the datasheet states it |
+| X7 | No bench loads the output with anything but 50 ohm | none needed: no rating crossed (docs/design-notes.md, "The load-mismatch bench") | the vswr bench (3:1 at eight phases, 868 and 434 MHz, +10 dBm drive) and its own rows vswr_nfet01_ds/dg/gs and vswr_hv_ds/gs/dg at ff_cold and ss_hot | the other corners and mismatch samples; a 2:1 or worse than 3:1 load; the overdriven stage |
 | X8 | The drawing script also carries a source-drop solver | the solver and its known-answer check in layout/sheet_drop.tcl, the source paths and current densities in layout/pa_core_checks.tcl, sourced after the drawing; layout/pa_core.tcl is the drawing (the same GDS, compared with KLayout's LayoutDiff, and the same printed figures) | tests/sheet_drop.test (a strip of known drop along both axes, twice the resistance and twice the current, the sign); the check also runs in every `make layout` | |
