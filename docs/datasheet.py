@@ -331,6 +331,37 @@ def hold_lines(run):
     return "\n".join(lines)
 
 
+VSWR_CORNERS = ("ff_cold", "ss_hot")
+
+
+def vswr_lines(run):
+    """Into a 3:1 VSWR at eight phases (vswr bench) at the corners it runs: the
+    spread of output power and stage current at each frequency, the highest
+    device voltages against their ratings, and the largest line at rfout
+    outside the fundamental and its harmonics."""
+    lines = ["| Corner | Frequency (MHz) | Output into 50 ohm (dBm) | Output over the phases (dBm) | "
+             "Stage current over the phases (mA) | Largest non-harmonic line (dBc) |",
+             "|---|---:|---:|---:|---:|---:|"]
+    peaks = ["| Corner | nfet_01v8 drain-source (V) | nfet_01v8 drain-gate (V) | nfet_01v8 gate-source (V) | "
+             "Cascode drain-source (V) | Cascode drain-gate (V) | Cascode gate-source (V) |",
+             "|---|---:|---:|---:|---:|---:|---:|"]
+    for corner in VSWR_CORNERS:
+        folder = os.path.join(run, "spec", "vswr", corner)
+        for mhz in ("868", "434"):
+            lines.append(f"| {corner} | {mhz} | {figure(folder, f'pout50_{mhz}_dbm'):.2f} | "
+                         f"{figure(folder, f'pout_{mhz}_min_dbm'):.2f} to {figure(folder, f'pout_{mhz}_max_dbm'):.2f} | "
+                         f"{figure(folder, f'istage_{mhz}_min_ma'):.1f} to {figure(folder, f'istage_{mhz}_max_ma'):.1f} | "
+                         f"{figure(folder, f'spur_{mhz}_dbc'):.1f} |")
+        cells = []
+        for name in ("nfet01_ds", "nfet01_dg", "nfet01_gs", "hv_ds", "hv_dg", "hv_gs"):
+            cells.append(f"{figure(folder, name + '_v'):.2f} ({figure(folder, name + '_mhz'):.0f} MHz, "
+                         f"{figure(folder, name + '_phase_deg'):.0f} deg)")
+        peaks.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n\nPeak voltages over every unit of the core and every phase (ratings: nfet_01v8 " \
+        "1.98 V on every pair; the g5v0d10v5 cascode 11.0 V drain-source and 5.5 V gate-source, and 5.5 V " \
+        "drain-gate by the bench's reading of the kit's documentation, benches/vswr.sp):\n\n" + "\n".join(peaks)
+
+
 # ---------------------------------------------------------------- curves
 
 STYLE = {"tt": "k-", "ss_cold": "b-", "ss_hot": "b--", "ff_cold": "r-", "ff_hot": "r--"}
@@ -519,7 +550,7 @@ def main(argv):
                 f"- **{run_name}**: `signoff run signoff/pa.toml` (as in `bash .ci/run`), commit {commit}, "
                 f"last record {date}; five corners; mismatch samples where a row has them (20 at tt, ss_cold "
                 "and ff_hot for the calibrated Iq, and at ff_cold too for its drift; 10 at ff_hot for the "
-                "power-up peaks). Results by corner, RF while held, the quiescent current's statistics, the 2nd harmonic, "
+                "power-up peaks). Results by corner, RF while held, the load mismatch, the quiescent current's statistics, the 2nd harmonic, "
                 "S11 and K, Iq before and after calibration, Iq against temperature.",
                 f"- **{sweeps_name}**: the sweep bench at tt (benches/sweep.sp, records in {sweeps}; the "
                 "table in the document 'compression sweeps of the transistors', docs/sweeps.md). Pout, gain "
@@ -542,6 +573,10 @@ def main(argv):
                               f"comes from the drawn core's own sign-off in the same run ({core_run}).\n\n"
                               + iq_statistics(run, core_run)),
             "startup": startup_lines(run),
+            "vswr": (f"From the {run_name} (vswr bench, extracted core): the drive set for +10 dBm into 50 ohm, "
+                     "then the load turned to a 3:1 VSWR (|Gamma| 0.5, a 50 ohm line ending in 150 ohm, so the "
+                     "harmonics also see a mismatch) at eight phases of Gamma, 0 to 315 degrees, at the corners "
+                     "that bound it (ff_cold for voltage, ss_hot for headroom).\n\n" + vswr_lines(run)),
             "hold": (f"From the {run_name} (hold bench, extracted core): a tone of +2 and +6 dBm available at "
                      "868 and 434 MHz at the input from the held state, released, then held again as a "
                      "recalibration does; peaks over every nfet_01v8 unit of the core against the kit's 1.98 V, "

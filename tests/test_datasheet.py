@@ -164,5 +164,43 @@ class HoldLines(unittest.TestCase):
             ds.hold_lines(self.folder)
 
 
+class VswrLines(unittest.TestCase):
+    NAMES = ("nfet01_ds", "nfet01_dg", "nfet01_gs", "hv_ds", "hv_dg", "hv_gs")
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="datasheet")
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def write(self, corner, skip=None):
+        place = os.path.join(self.folder, "spec", "vswr", corner)
+        os.makedirs(place, exist_ok=True)
+        text = []
+        for mhz, base in (("868", 6.0), ("434", 7.0)):
+            text += [f"pout50_{mhz}_dbm = 10.0", f"pout_{mhz}_min_dbm = {base}", f"pout_{mhz}_max_dbm = {base + 5}",
+                     f"istage_{mhz}_min_ma = 18.5", f"istage_{mhz}_max_ma = 21.25", f"spur_{mhz}_dbc = -64.2"]
+        for k, name in enumerate(self.NAMES):
+            text += [f"{name}_v = {1 + k / 10}", f"{name}_mhz = 434", f"{name}_phase_deg = {45 * k}"]
+        with open(os.path.join(place, "post.log"), "w") as stream:
+            stream.write("\n".join(line for line in text if not (skip and line.startswith(skip))) + "\n")
+
+    def test_both_corners_both_frequencies(self):
+        for corner in ds.VSWR_CORNERS:
+            self.write(corner)
+        text = ds.vswr_lines(self.folder)
+        for corner in ds.VSWR_CORNERS:
+            self.assertIn(f"| {corner} | 868 | 10.00 | 6.00 to 11.00 | 18.5 to 21.2 | -64.2 |", text)
+            self.assertIn(f"| {corner} | 434 | 10.00 | 7.00 to 12.00 | 18.5 to 21.2 | -64.2 |", text)
+            self.assertIn(f"| {corner} | 1.00 (434 MHz, 0 deg) | 1.10 (434 MHz, 45 deg) |", text)
+            self.assertIn("1.50 (434 MHz, 225 deg) |", text)
+
+    def test_missing_figure_fails(self):
+        self.write(ds.VSWR_CORNERS[0])
+        self.write(ds.VSWR_CORNERS[1], skip="hv_dg_v")
+        with self.assertRaises(ds.DatasheetError):
+            ds.vswr_lines(self.folder)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -43,7 +43,7 @@ core, behind the transistor driver and the network), or **RTL**. The runs:
 | vcore | 1.62-1.98 V | 1.8 V; the comparator and the DAC's shifters at 1.62 and 1.98 V |
 | Temperature | -40 to 85 C | 27 C (tt), -40 and 85 C (ss, ff) |
 | Process | SKY130 tt, ss, ff | five corners: tt, ss_cold, ss_hot, ff_cold, ff_hot |
-| Load | 50 ohm | no other load has been run (below, Limitations) |
+| Load | 50 ohm | 50 ohm; into a 3:1 VSWR at eight phases at ff_cold and ss_hot (below, Load mismatch) |
 | Frequency | 430-440 MHz, 860-930 MHz | 434, 868, 895 MHz for the locked rows; the model over both bands |
 | Clock | 4 MHz | - |
 
@@ -87,6 +87,15 @@ recovers.
 
 {{results}}
 
+## Load mismatch
+
+An antenna is not 50 ohm. With the drive that gives +10 dBm into 50 ohm held,
+the output stage was run into a 3:1 VSWR at eight phases at both bands' centres:
+no device crosses its rating, and no line outside the fundamental and its
+harmonics appears at the output (no oscillation).
+
+{{vswr}}
+
 ## Quiescent current: statistics of the mismatch samples
 
 {{iq_statistics}}
@@ -104,8 +113,9 @@ recovers.
 - PAE at typical is about 12% (model chain, +10 dBm, 868 MHz), short of the
   specification's 20% stretch goal; the design review's estimate (drain
   efficiency about 18% at typical) puts 20% out of reach of this topology.
-- Only a 50 ohm load has been simulated: ruggedness into an antenna's VSWR is
-  not characterised yet.
+- Load mismatch is characterised at 3:1 VSWR, at the +10 dBm drive and at
+  ff_cold and ss_hot (above); worse mismatch, the overdriven stage into a
+  mismatch, and the other corners have not been run.
 - Supplies have been ramped in 1-10 us (vdd) and 0.5-10 us (vcore), either
   rail up to 5 us late; slower soft-start ramps (100 us and more) have not
   been simulated, so recalibrate (a rising cal_en) once the supply is in
