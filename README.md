@@ -139,6 +139,13 @@ recalibrated by a rising edge on cal_en: about 2.5 us (10 clocks: the 8-clock
 wait is skipped unless bias_ok fell since the last calibration; rtl/pa_cal.sv
 and its logic bench), during which the stage is held.
 
+While the stage is held its gate is clamped to gnd and the driver is muted,
+so the input may carry a tone: up to +6 dBm available is rated, at power-up
+and during a recalibration (hold bench, own rows nfet01_*_hold). After the
+release the output is back at its full level in 150-250 ns. Into a 3:1 VSWR
+at any phase, at the +10 dBm drive, no device crosses its rating (vswr
+bench at ff_cold and ss_hot; datasheet, "Load mismatch").
+
 ## How to run
 
 Tools this project needs: ngspice 45, Icarus Verilog, Magic (with the SKY130

@@ -387,7 +387,12 @@ scratch decks at the five corners (tt; ss -40/85 C at 3.0 V; ff -40/85 C at
   1.63-1.67 V at -40 C; output while held about -47 dBm at every corner.
   startup at ff, 85 C over every unit: 1.786 (fast), 1.859 (slow), 1.823
   (late core), 1.784 V (late vdd); unit s6 sits 26-61 mV over s1.
-- Cost: released, the driver's bias chain recharges (100 uA into about
+- Cost of the lower vcas: the nfet_01v8 has 0.19 V less drain-source under
+  drive. At the system bench's +2 dBm available (the stage well into
+  compression there) the output at ff, 85 C fell from 12.27 to 12.00 dBm
+  (Rv 50 against 41.4 kohm, the same design otherwise; row function, at
+  least 10 dBm); PAE at +10 dBm, ff, 85 C, 10.70% against 10.75%.
+- Cost of the mute: released, the driver's bias chain recharges (100 uA into about
   11 pF, 2 V) and the output comes back to its full level in 150-250 ns (at
   ss, -40 C still rising 190 ns after the release). The stage's own bias
   settles in 120-180 ns after a release, so a recalibration while
@@ -608,10 +613,9 @@ generators), each with its cause and fix.
   The cal bench has no samples at ss_hot and ff_cold (the locked row's
   corners), so the rest is not estimated there.
 - Changed: the rows' texts say what they hold (the worst of each corner's 20
-  draws). Not changed: the design and every limit. Not yet: iq_drift_mismatch
-  at ff_cold, the worst corner of iq_drift (20 drift runs more, about 40 s of
-  CI at full load, held back while CI stands at 25-29 minutes here against
-  its 30).
+  draws); iq_drift_mismatch runs at ff_cold too, the worst corner of
+  iq_drift (20 drift runs more; its statistics are in the datasheet). Not
+  changed: the design and every limit.
 
 ### The doubled feed slowed the comparator copy
 - Seen: tests/cases/bias/ib_step.cir with the 98-unit feed: the comparator
@@ -1157,9 +1161,10 @@ scratch run (P1dB 16.19 and 17.5 dBm, agreement 0.43 and 0.28 dB).
 benches/vswr.sp drives the amplifier at the drive that gives +10 dBm into
 50 ohm, then switches its load along one record through eight 50 ohm lines,
 each ending in 150 ohm: 3:1 VSWR at eight phases, mismatched at the
-harmonics too. Extracted core, the rest schematic; run
-`signoff sim signoff/pa.toml vswr` at ff_cold and ss_hot (the run of this
-note's commit, /tmp/vswr/r2_*).
+harmonics too. Extracted core, the rest schematic; runs of
+`signoff sim signoff/pa.toml vswr` at ff_cold and ss_hot on the design of
+0f27462 (vcas 0.19 V higher than now, no mute: neither acts on a released
+stage's peaks but through vcas; the datasheet gives the sign-off run's).
 
 ### Result: no rating crossed
 - Worst peaks over both frequencies and eight phases (ff_cold / ss_hot):

@@ -58,7 +58,7 @@ yet, and each is on signoff/pending (keys review-X1 to review-X7) until it is.
 |---|---|---|---|---|
 | X1 | A slow supply ramp calibrates below the supply range | none yet | - | startup has no 100 us or 1 ms ramp; the datasheet asks for a recalibration once the supply is in range |
 | X2 | The Iq rows are the worst of 20 draws; their spread is not shown | - (the design and every limit unchanged) | the datasheet's generator (docs/datasheet.py) states mean, sigma and abs(mean) + 3 sigma of the calibrated Iq, of the drift bench's figure and of the replica-to-main ratio at each sampled corner, from the sign-off run's samples; the rows' texts say "the worst of each corner's 20 draws"; the Iq budget re-cut from the measured sigmas in docs/design-notes.md ("The Iq budget, re-cut from the measured spread"); iq_drift_mismatch has 20 samples at ff_cold too, the worst corner of iq_drift | the replica's abs(mean) + 3 sigma (3.9% at ss_cold and ff_cold) is over the 3.4% the Budgets gave it, the total (4.1% at worst) under 5% |
-| X3 | RF present while the stage is held | the driver muted while held (xmute in pa_bias pulls its bias chain to gnd); vcas 0.19 V lower (Rv 41.4 kohm), since the held drains sat over 1.98 V even with no tone (docs/design-notes.md, "The held drains sat over 1.98 V") | bench hold (benches/hold.sp, post.py hold, tests in tests/test_meas.py): +2 and +6 dBm available at 868 and 434 MHz from the held state, released, held again; own rows nfet01_ds_hold, nfet01_dg_hold, nfet01_gs_hold at every corner over every unit; the datasheet rates +6 dBm at the input while held and states the output while held | the output's return after a release (150-250 ns, the driver's bias) is read from the records, not a row |
+| X3 | RF present while the stage is held | the driver muted while held (xmute in pa_bias pulls its bias chain to gnd); vcas 0.19 V lower (Rv 41.4 kohm), since the held drains sat over 1.98 V even with no tone (docs/design-notes.md, "The held drains sat over 1.98 V") | bench hold (benches/hold.sp, post.py hold, tests in tests/test_meas.py): +2 and +6 dBm available at 868 and 434 MHz from the held state, released, held again (a recalibration as the stage sees it: rel low; the search's code steps move only the replica's loop while g is clamped); own rows nfet01_ds_hold, nfet01_dg_hold, nfet01_gs_hold at every corner over every unit; the datasheet rates +6 dBm at the input while held and states the output while held | the output's return after a release (150-250 ns, the driver's bias) is read from the records, not a row |
 | X4 | The thin-oxide margin at power-up rests on one unit | vcas 0.19 V lower (as X3) | powerup_peaks reads every unit (s1..s24, rs..rs4); own rows nfet01_drain_powerup_mismatch and nfet01_gd_powerup_mismatch: 10 mismatch samples at ff_hot of the slow ramp (the highest peaks of the nominal netlist); the full-drive peaks at 434 and 868 MHz and at +6 dBm (about the P1dB drive at tt) are the hold bench's transmitting figures (sent_ds01_peak_v, sent_dg01_peak_v), under its rows | the transmitting stretch is read 200 ns after the release, when the output is within about 0.5 dB of its settled level (still rising at ss_cold) |
 | X5 | Extraction hides the vcas and gate wiring | none yet | - | no wiring resistance printed or simulated |
 | X6 | The comparator path's timing is assumed | none yet | row comp_decision (the comparator alone) | no run from a code edge to a settled cmp; no half-rate calibration |
