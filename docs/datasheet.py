@@ -532,8 +532,9 @@ def main(argv):
         print(f"datasheet.py: {error}", file=sys.stderr)
         return 1
     figures = [f"![{caption}](img/{name})\n\n*{caption}*" for name, caption in made]
-    figures.append("![The drawn core](img/pa_core_layout.png)\n\n*The drawn pa_core, 91.5 x 80.4 um: 24 "
-                   "half-slices of the main stage and the replica's 4 in the two centre columns (layout/pa_core.tcl, "
+    figures.append("![The drawn core](img/pa_core_layout.png)\n\n*The drawn pa_core, 118.0 x 82.0 um: 24 "
+                   "half-slices of the main stage and the replica's 4 in the two centre columns, the vcas decoupling "
+                   "(two MIM) at the right (layout/pa_core.tcl, "
                    "drawn from the GDS that `make layout` builds, by `make layout-png`).*")
     fills["figures"] = "\n\n".join(figures)
     with open(os.path.join(docs, "datasheet.in.md")) as stream:

@@ -4,7 +4,8 @@
 # Run from the project root. Writes build/layout/pa_core.gds and the cells'
 # .mag files under build/layout/ (nothing here is committed). After the
 # drawing, layout/pa_core_checks.tcl prints the source paths, the ratio error
-# they give and the current densities (its sheet solver: layout/sheet_drop.tcl).
+# they give, the current densities and the vcas and g wiring resistance (its
+# solvers: layout/sheet_drop.tcl, layout/wire_tree.tcl).
 #
 # Floorplan (design review W3, the architecture's Budgets):
 #   one unit = a half-slice: nfet_01v8 50/0.15 (4 fingers of 12.5 um) under a
@@ -27,7 +28,8 @@
 #                     between them, is the common ground point (gnd label)
 #     row 0:          nfet_01v8 above, cascodes below (flipped)
 #     bottom channel: vcas (met2), drain (met3) of row 0
-#   Right side: drain strap (met3) and vcas strap (met2) join the two rows.
+#   Right side: drain strap (met3) and vcas strap (met2) join the two rows;
+#   right of them the vcas decoupling, two MIM capacitors (design review X5).
 #   Replica drain: met4 stubs over both rows' replica cascodes, joined by a
 #   met4 line that crosses the middle channel left of the replica strap.
 # Kelvin source: each column's source bar reaches the met4 level through its
@@ -49,9 +51,19 @@ set YL   7.245               ;# nfet_01v8 centre in the unit
 set YH   22.61               ;# cascode centre: 0.7 um from the thin tap to hvi
 set HU   30.2                ;# unit height
 set CHM  6.0                 ;# middle channel height (via stacks, g bus)
-set CHO  7.2                 ;# outer channels: vcas bus and drain bus
 set X0   3.5                 ;# left edge of column 0
 set WDR  5.0                 ;# drain bus and strap width (met3)
+# vcas and g wiring (design review X5; layout/pa_core_checks.tcl prints its
+# resistance): at 0.8 um buses, a 1.0 um strap and a one-cut g bridge the
+# cascode gates saw 5.1 ohm and the main gates 7.6 ohm (R_eff), and Rollet
+# K fell from 20 to 14 at tt (design notes)
+set WVB  1.6                 ;# vcas bus width (met2), each row: 6.4 ohm end to end
+set WVS  3.0                 ;# vcas strap width (met2), joins the rows and the decoupling
+set WGB  2.0                 ;# g bus width (met2), centred in the middle channel
+set WGV  1.4                 ;# via1 areas of the g bridge: 4 x 4 cuts each
+# the vcas decoupling's width: the widest that keeps the core within 120 um
+set WCD  22.0                ;# vcas decoupling: two MIM of WCD x 30 um beside the strap, 2.7 pF
+set CHO  [expr {1.4 + $WVB + $WDR}]   ;# outer channels: vcas bus and drain bus
 set MARG 0.6
 
 # ---- drawing helpers ----
@@ -205,13 +217,13 @@ lab gnd m5 [expr {$xg - $WG4 / 2.0}] [expr {$YM0 + 0.4}] [expr {$xg + $WG4 / 2.0
 # g bus (met2) through the middle channel; across the replica's two columns
 # it drops to a metal1 bridge under the replica's own gate lines (rep_g,
 # met2, joined between the two columns at the bus's height)
-set gy0 [expr {$YM0 + 2.6}]
-set gy1 [expr {$YM0 + 3.4}]
+set gy0 [expr {$YM0 + ($CHM - $WGB) / 2.0}]
+set gy1 [expr {$gy0 + $WGB}]
 rect m2 [expr {$X0 - 3.0}] $gy0 [expr {$xa - 1.0}] $gy1
 rect m2 [expr {$xb + 1.0}] $gy0 [expr {[xc [expr {$NCOL - 2}]] + 0.5}] $gy1
-via 1 [expr {$xa - 1.6}] [expr {$gy0 + 0.27}] [expr {$xa - 1.1}] [expr {$gy1 - 0.27}]
-via 1 [expr {$xb + 1.1}] [expr {$gy0 + 0.27}] [expr {$xb + 1.6}] [expr {$gy1 - 0.27}]
-rect m1 [expr {$xa - 1.65}] [expr {$gy0 + 0.2}] [expr {$xb + 1.65}] [expr {$gy1 - 0.2}]
+via 1 [expr {$xa - 1.1 - $WGV}] [expr {$gy0 + 0.27}] [expr {$xa - 1.1}] [expr {$gy1 - 0.27}]
+via 1 [expr {$xb + 1.1}] [expr {$gy0 + 0.27}] [expr {$xb + 1.1 + $WGV}] [expr {$gy1 - 0.27}]
+rect m1 [expr {$xa - 1.15 - $WGV}] [expr {$gy0 + 0.2}] [expr {$xb + 1.15 + $WGV}] [expr {$gy1 - 0.2}]
 rect m2 [expr {$xa - 0.2}] $gy0 [expr {$xb + 0.2}] $gy1     ;# rep_g: the two replica columns joined
 lab g m2 [expr {$X0 - 3.0}] $gy0 [expr {$X0 - 2.2}] $gy1
 for {set c 1} {$c < $NCOL - 1} {incr c} {
@@ -230,9 +242,9 @@ set XV [expr {$XS + $WDR + 0.6}]              ;# vcas strap, met2
 foreach r {0 1} {
     set e [uy $r $HU]                          ;# the row's outer edge
     set s [expr {$r == 0 ? -1 : 1}]
-    set v0 [expr {$e + $s * 0.6}];  set v1 [expr {$e + $s * 1.4}]
-    set d0 [expr {$e + $s * 2.0}];  set d1 [expr {$e + $s * (2.0 + $WDR)}]
-    rect m2 [expr {[xc 1] - 0.5}] [expr {min($v0,$v1)}] [expr {$XV + 1.0}] [expr {max($v0,$v1)}]
+    set v0 [expr {$e + $s * 0.6}];  set v1 [expr {$e + $s * (0.6 + $WVB)}]
+    set d0 [expr {$e + $s * (1.2 + $WVB)}];  set d1 [expr {$e + $s * (1.2 + $WVB + $WDR)}]
+    rect m2 [expr {[xc 1] - 0.5}] [expr {min($v0,$v1)}] [expr {$XV + $WVS}] [expr {max($v0,$v1)}]
     rect m3 [expr {[xc 1] - 2.0}] [expr {min($d0,$d1)}] [expr {$XS + $WDR}] [expr {max($d0,$d1)}]
     # cascode gates onto vcas: every active column, the replica's too
     for {set c 1} {$c < $NCOL - 1} {incr c} {
@@ -246,13 +258,39 @@ foreach r {0 1} {
         rect m3 [expr {$x - 2.0}] [expr {min($e,$d1)}] [expr {$x - 0.3}] [expr {max($e,$d1)}]
     }
 }
-set ytb [expr {[uy 0 $HU] - 2.0 - $WDR}]
-set ytt [expr {[uy 1 $HU] + 2.0 + $WDR}]
+set ytb [expr {[uy 0 $HU] - 1.2 - $WVB - $WDR}]
+set ytt [expr {[uy 1 $HU] + 1.2 + $WVB + $WDR}]
 rect m3 $XS $ytb [expr {$XS + $WDR}] $ytt
-rect m2 $XV [expr {[uy 0 $HU] - 1.4}] [expr {$XV + 1.0}] [expr {[uy 1 $HU] + 1.4}]
+rect m2 $XV [expr {[uy 0 $HU] - 0.6 - $WVB}] [expr {$XV + $WVS}] [expr {[uy 1 $HU] + 0.6 + $WVB}]
 set ymid [expr {($YM0 + $YM1) / 2.0}]
 lab drain m3 $XS [expr {$ymid - 1.0}] [expr {$XS + $WDR}] [expr {$ymid + 1.0}]
-lab vcas m2 $XV [expr {$ymid - 1.0}] [expr {$XV + 1.0}] [expr {$ymid + 1.0}]
+lab vcas m2 $XV [expr {$ymid - 1.0}] [expr {$XV + $WVS}] [expr {$ymid + 1.0}]
+
+# ---- vcas decoupling on the core (design review X5): two MIM capacitors
+# (the kit's generator, WCD x 30 um each) right of the vcas strap, one above
+# and one below the middle channel's height. Bottom plates (met3) on vcas,
+# joined to the strap by a met3 plate and a via2 area along it; top plates
+# (met4) on gnd, through a met4 line along the middle channel's height to
+# the right dummy column's met4 pad (gnd, on the met5 sheet through its
+# via4). The pin's route from pa_bias (not drawn) then no longer stands
+# between the cascode gates and their decoupling at RF. ----
+load pa_core_cmim -force
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+    [list w $WCD l 30.0 nx 1 ny 1]]
+save pa_core_cmim
+load pa_core
+# the generator's bottom plate (met3): x within WCD / 2 + 0.93 of the cell's
+# origin, y within 15.2; its capm sits 0.2 inside, 0.73 off centre to the left
+set HCM [expr {30.0 / 2.0 + 0.2}]              ;# half the bottom plate's height
+set XCM [expr {$XV + $WVS + 0.6 + $WCD / 2.0 + 0.93}]   ;# the capacitors' centre
+set YCM [list [expr {$ymid - 0.7 - $HCM}] [expr {$ymid + 0.7 + $HCM}]]   ;# capm.11: 1.34 um from the other plate
+foreach y $YCM {
+    getcell pa_core_cmim child 0 0 parent [um $XCM] [um $y]
+}
+set ycm0 [expr {[lindex $YCM 0] - $HCM}]; set ycm1 [expr {[lindex $YCM 1] + $HCM}]
+rect m3 $XV $ycm0 [expr {$XCM - $WCD / 2.0 - 0.43}] $ycm1
+via 2 [expr {$XV + 0.3}] [expr {$ycm0 + 0.3}] [expr {$XV + $WVS - 0.3}] [expr {$ycm1 - 0.3}]
+rect m4 [expr {[xc [expr {$NCOL - 1}]] - 1.95}] [expr {$YM0 + 0.25}] $XCM [expr {$YM1 - 0.25}]
 
 # ---- replica drain: in each row a met4 stub with via3 on both replica
 # drain stripes; a met4 line joins the stubs, crossing the middle channel

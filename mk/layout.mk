@@ -14,8 +14,11 @@ LAYOUT_DIR ?= build/layout
 layout: $(LAYOUT_DIR)/pa_core.gds
 
 # The script prints the size, the source-path resistances, the ratio error
-# they give and Magic's DRC count; it exits non-zero on a Magic DRC error.
-$(LAYOUT_DIR)/pa_core.gds: layout/pa_core.tcl layout/pa_core_checks.tcl layout/sheet_drop.tcl
+# they give, the vcas and gate wiring resistances and Magic's DRC count; it
+# exits non-zero on a Magic DRC error, or where spice/pa_top.spice's wiring
+# estimates are not the drawing's.
+$(LAYOUT_DIR)/pa_core.gds: layout/pa_core.tcl layout/pa_core_checks.tcl layout/sheet_drop.tcl layout/wire_tree.tcl \
+                           spice/pa_top.spice
 	@mkdir -p $(@D)
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl

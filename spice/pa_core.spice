@@ -28,6 +28,13 @@
 *   units (N = 6), for 1 mA more from vdd, gave a ratio sigma of 0.84-1.25%
 *   (pa_core.toml's replica_ratio row, extracted, 20 samples a corner).
 * - The dummies at the row ends (all terminals at gnd) are not listed.
+* - vcas decoupling on the core (design review X5): two MIM of 22 x 30 um,
+*   2.7 pF, beside the vcas strap, so that the route from pa_bias's 10.9 pF
+*   (about 25 ohm, not drawn) does not stand between the cascode gates and
+*   their decoupling at RF; it leaves the cascode gates about 2.3 ohm of
+*   their own wiring (the layout script's "vcas wiring"). Without it Rollet
+*   K fell from 20 to 14 at tt and the gain at 868 MHz rose 0.15 dB on the
+*   cascode gate's feedback (design notes).
 * Junction areas, from the drawing (fingers of 12.5 um, shared diffusions;
 * perimeters exclude the gate edges):
 *   nfet_01v8: source (gnd) two end strips of 0.31 um and one of 0.33 um:
@@ -88,6 +95,10 @@ xm23 s23  g    gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.87
 xc23 drain vcas s23  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
 xm24 s24  g    gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
 xc24 drain vcas s24  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+
+* ---- vcas decoupling: bottom plates (met3) on vcas, top plates on gnd ----
+xcd1 gnd vcas sky130_fd_pr__cap_mim_m3_1 w=22 l=30
+xcd2 gnd vcas sky130_fd_pr__cap_mim_m3_1 w=22 l=30
 
 * ---- replica: 4 units (200 um, 1/6 of the main), 2 mA (R6: W >= 100 um) ----
 xr1  rs   rep_g gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9

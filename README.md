@@ -32,7 +32,7 @@ stage has the same bias at every corner.
 | Block | File | What it is |
 |---|---|---|
 | pa_driver | spice/pa_driver.spice | 50 ohm shunt input match (kit poly), AC-coupled complementary (class-AB) g5v0d10v5 source follower at 0.9-1.1 mA, coupling MIM and gate stopper Rg |
-| pa_core | spice/pa_core.spice, layout/pa_core.tcl | class AB stage: 24 half-slices (nfet_01v8 50/0.15 under a g5v0d10v5 50/0.5 cascode), replica of 4 half-slices (1/6, 2 mA) in the array's two centre columns; drawn in Magic from the kit's device generators (91.5 x 80.4 um), extracted in every bench |
+| pa_core | spice/pa_core.spice, layout/pa_core.tcl | class AB stage: 24 half-slices (nfet_01v8 50/0.15 under a g5v0d10v5 50/0.5 cascode), replica of 4 half-slices (1/6, 2 mA) in the array's two centre columns; drawn in Magic from the kit's device generators (118.0 x 82.0 um, with 2.7 pF of vcas decoupling on the core), extracted in every bench |
 | pa_lcl | spice/pa_lcl.spice | the dual-band LCL network, written by solver/lcl.tcl from solver/pa_lcl.cfg |
 | pa_ota | spice/pa_ota.spice | two-stage Miller OTA of the replica bias loop, output limited to 1.4 V |
 | pa_bias | spice/pa_bias.spice | untrimmed reference (Vgs/R above the device's zero-TC point) with start-up, I_b mirrors, replica feed, vcas follower, gate feed and hold switch, bias_ok |
@@ -199,9 +199,12 @@ signoff/pending).
   it (measurements in benches/meas/modelmeas.py, tests in
   tests/test_model_meas.py).
 - layout/: pa_core.tcl (the drawn core, Magic), pa_core_checks.tcl (its source
-  paths, ratio error and current densities, sourced after the drawing),
-  sheet_drop.tcl (the sheet solver those use, with its known-answer check;
-  tests in tests/sheet_drop.test), plot_layout.py (its picture).
+  paths, ratio error, current densities and vcas and gate wiring resistance,
+  sourced after the drawing), sheet_drop.tcl (the sheet solver those use,
+  with its known-answer check; tests in tests/sheet_drop.test),
+  wire_tree.tcl (the wiring-tree solver and the kit's sheet and cut
+  resistances, with its known-answer check; tests in tests/wire_tree.test),
+  plot_layout.py (its picture).
 - signoff/: pa.toml (the amplifier's configuration), pa_core.toml (the drawn
   core: DRC, LVS, the replica ratio, the layout fault), pa.limits.toml (the
   locked limits, an exact copy), pending (every figure not met and part not built, with reasons).

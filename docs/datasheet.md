@@ -176,7 +176,7 @@ From the sign-off run of 83c41c6ff21a: the signed error of the calibrated Iq aga
 
 ![The drawn core](img/pa_core_layout.png)
 
-*The drawn pa_core, 91.5 x 80.4 um: 24 half-slices of the main stage and the replica's 4 in the two centre columns (layout/pa_core.tcl, drawn from the GDS that `make layout` builds, by `make layout-png`).*
+*The drawn pa_core, 118.0 x 82.0 um: 24 half-slices of the main stage and the replica's 4 in the two centre columns, the vcas decoupling (two MIM) at the right (layout/pa_core.tcl, drawn from the GDS that `make layout` builds, by `make layout-png`).*
 
 At tt, the transistors' P1dB (make sweeps of 8cf0ad2e1fa4, extracted core) against the model's (make model-sweeps of 7516d4f7e0a2):
 

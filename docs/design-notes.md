@@ -599,6 +599,91 @@ generators), each with its cause and fix.
   y (within 1%, or the script exits 1): 141 uV, ratio error 0.182% against
   the 0.5% limit.
 
+### The vcas and gate wiring that the extraction leaves out (design review X5)
+- Seen: the extraction keeps capacitance only, so no bench saw the metal
+  between the core's pins and its units. The layout script now solves that
+  wiring as a tree of segments from the drawn widths and lengths and the
+  kit's sheet and cut resistances (its technology LEF, nominal; Magic's
+  extraction rules give the same values), and prints R_far (pin to the
+  farthest unit) and R_eff (the series resistance that the units, in
+  parallel, see: R/3 for an even bus fed at one end). On the drawing of
+  0f27462: vcas R_far 22.0 ohm, R_eff 5.09 ohm (1.0 um strap 4.3 ohm, 0.8 um
+  row buses 12.6 ohm end to end); g R_far 27.9 ohm, R_eff 7.59 ohm, 11.4 ohm
+  of it in the met1 bridge across the replica's columns (one via1 cut at each
+  end). spice/pa_top.spice carries R_eff and the routes between the blocks
+  (not drawn; assumed: 25 ohm of met2 from pa_bias's 10.9 pF to the vcas
+  strap, 1.6 ohm from the driver's Rg to g). `signoff sim` runs, extracted
+  core, all five corners for sparam ("base" = 0f27462, "wired" = the same
+  drawing with the resistors): least K fell from 15.8 (ff_cold) to 11.7
+  (ss_cold), 20.0 to 14.4 at tt, and the least moved from 2.4-3.8 GHz to
+  1.9-2.0 GHz; S21 at 868 MHz fell 0.13-0.23 dB (tt 11.76 to 11.58 dB,
+  ff_hot 10.44 to 10.21 dB). At tt, each net alone: the g wiring lowered S21
+  by 0.33 dB and raised K (to 25.9); the vcas wiring lowered K to 11.0 and
+  raised S21 by 0.15 dB, the cascode gate's own feedback through its
+  resistance.
+- Cause: the vcas decoupling sat in pa_bias, 30 ohm of wire from the cascode
+  gates, and the g bus reached half its units through a one-cut bridge.
+- Fix: 2.7 pF of vcas decoupling on the core (two MIM of 22 x 30 um beside
+  the strap, top plates on gnd through the right dummy column's met4 pad),
+  the vcas strap 3.0 um and the row buses 1.6 um (the outer channels 0.8 um
+  taller), the g bus 2.0 um with 4 x 4 via1 cuts at each end of its bridge:
+  vcas R_far 13.1, R_eff 2.33 ohm; g R_far 11.2, R_eff 2.33 ohm; the core
+  118.0 x 82.0 um (was 91.5 x 80.4). Magic's extraction puts the new
+  capacitors on the lumped vcas node, behind the 2.3 ohm of R_eff in pa_top,
+  where in the drawing they sit at the strap: the simulation spares the
+  units that much resistance to their decoupling. Runs "redrawn" (this
+  drawing, extracted, with its estimates in pa_top), least K 17.1 (ff_cold),
+  19.3 at tt; S21 at 868 MHz 0.06-0.10 dB under base (tt 11.68 dB, ff_hot
+  10.34 dB).
+- compress, extracted core (small-signal gain and its fall at +10 dBm, at
+  434 / 895 MHz; base, wired, redrawn): tt 11.62 / 0.37, 11.74 / 0.17 dB;
+  11.58 / 0.35, 11.55 / 0.07 dB; 11.63 / 0.37, 11.65 / 0.12 dB. ff_cold
+  13.90 / 0.18, 14.05 / 0.09 dB; 13.87 / 0.14, 13.86 / 0.06 dB; 13.93 /
+  0.18, 13.98 / 0.01 dB. ss_cold 13.01 / 0.38, 13.61 / 0.18 dB; 12.98 /
+  0.36, 13.47 / 0.06 dB; 13.02 / 0.38, 13.53 / 0.13 dB. Supply power at
+  +10 dBm moved under 0.2 mW. (ss_cold is the corner of least K with the
+  wiring alone, ff_cold before and after the redraw.)
+  The gain at +10 dBm moved less than the small-signal gain (tt, 895 MHz:
+  11.57, 11.48, 11.53 dB), so the compression at +10 dBm did not grow. The
+  P1dB rows are the model's, fitted on the core alone with ideal gate and
+  cascode biases: the wiring in pa_top does not reach them.
+- Model bench at tt (`signoff sim ... model`, run "redrawn"): P1dB 16.19 dBm
+  (430 MHz) and 17.51 dBm (860 MHz), as before (17.53 dBm at 895 MHz);
+  agreement at 868 MHz 0.55 dB (0.43 dB in the CI run of 60bc532): the
+  transistor chain's gain at +10 dBm is 11.82 dB against the model chain's
+  12.37 dB.
+
+### The model fault went unseen once the core had its own decoupling
+- Seen: with the redrawn core the planted model fault (pa_bias's vcas
+  decoupling written with mult=6 for m=6: 1.8 pF of 10.9 pF) moved the
+  agreement at 868 MHz, tt, from 0.55 to 0.93 dB (run "fault, mult"), under
+  the row's 1 dB: not caught.
+- Cause: the core's 2.7 pF now decouples the cascode gates, and pa_bias's
+  capacitor sits 25 ohm away behind the route; losing most of it changes
+  what vcas sees at 868 MHz from about 23 to 42 ohm, where it was 18 to
+  100 ohm.
+- Fix: the planted slip is now pa_bias's vcas decoupling written onto vca
+  (the node of the line below it): agreement 1.25 dB at tt (run "fault,
+  vca"; its records settled within 0.007 dB), caught by model_agree_typ.
+
+### The replica ratio's draws fell on other devices
+- Seen: `signoff run signoff/pa_core.toml` on the redrawn core: DRC, LVS,
+  extraction and the layout fault pass; replica_ratio fails, 3.99% at
+  ss_cold sample 11 against 3.4% (3 of 100 draws over), where the drawing of
+  0f27462 gives 3.17% with the same seed (rerun here). The nominal ratio is
+  the same to the last digit at every corner (core_ratio without samples,
+  both drawings: 0.376% at tt, 0.591% at ss_cold).
+- Cause: Magic lists the extracted devices in another order once the
+  drawing changes, so each corner's 20 draws fall on other devices; the core
+  runs its DC bench with the cascode gates on an ideal source, where neither
+  the capacitance nor the wiring enters. With the new draws the mean of
+  |error| is 0.9-1.3% against 0.7-1.0%; the replica's abs(mean) + 3 sigma of
+  3.9% at ss_cold and ff_cold was already over its 3.4% share (design review
+  X2; "The Iq budget, re-cut from the measured spread").
+- Not fixed: the row's limit sits inside the ratio's spread, so any redraw
+  of the core can pass or fail it by the draw. On signoff/pending
+  (pa_core:spec:replica_ratio) until the replica or the budget changes.
+
 ## Sign-off run time
 
 ### The compress bench ran past its 30 minutes
