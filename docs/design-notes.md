@@ -640,9 +640,11 @@ generators), each with its cause and fix.
   11.58 / 0.35, 11.55 / 0.07 dB; 11.63 / 0.37, 11.65 / 0.12 dB. ff_cold
   13.90 / 0.18, 14.05 / 0.09 dB; 13.87 / 0.14, 13.86 / 0.06 dB; 13.93 /
   0.18, 13.98 / 0.01 dB. ss_cold 13.01 / 0.38, 13.61 / 0.18 dB; 12.98 /
-  0.36, 13.47 / 0.06 dB; 13.02 / 0.38, 13.53 / 0.13 dB. Supply power at
-  +10 dBm moved under 0.2 mW. (ss_cold is the corner of least K with the
-  wiring alone, ff_cold before and after the redraw.)
+  0.36, 13.47 / 0.06 dB; 13.02 / 0.38, 13.53 / 0.13 dB. ss_hot (base,
+  redrawn) 11.34 / 0.28, 11.35 / 0.13 dB; 11.34 / 0.28, 11.24 / 0.08 dB.
+  ff_hot 10.71 / 0.09, 10.41 / 0.03 dB; 10.73 / 0.08, 10.30 / 0.10 dB.
+  Supply power at +10 dBm moved under 0.2 mW. (ss_cold is the corner of
+  least K with the wiring alone, ff_cold before and after the redraw.)
   The gain at +10 dBm moved less than the small-signal gain (tt, 895 MHz:
   11.57, 11.48, 11.53 dB), so the compression at +10 dBm did not grow. The
   P1dB rows are the model's, fitted on the core alone with ideal gate and

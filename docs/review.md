@@ -60,7 +60,7 @@ yet, and each is on signoff/pending (keys review-X1 to review-X7) until it is.
 | X2 | The Iq rows are the worst of 20 draws; their spread is not shown | - (the design and every limit unchanged) | the datasheet's generator (docs/datasheet.py) states mean, sigma and abs(mean) + 3 sigma of the calibrated Iq, of the drift bench's figure and of the replica-to-main ratio at each sampled corner, from the sign-off run's samples; the rows' texts say "the worst of each corner's 20 draws"; the Iq budget re-cut from the measured sigmas in docs/design-notes.md ("The Iq budget, re-cut from the measured spread") | iq_drift_mismatch has no samples at ff_cold (signoff/pending, review-X2); the replica's abs(mean) + 3 sigma (3.9% at ss_cold and ff_cold) is over the 3.4% the Budgets gave it, the total (4.1% at worst) under 5% |
 | X3 | RF present while the stage is held | none yet | - | no bench drives RF while rel is low; the datasheet says to keep the input quiet while done is low |
 | X4 | The thin-oxide margin at power-up rests on one unit | none yet | rows nfet01_*_powerup read s1 and rs of the nominal netlist | every unit, mismatch samples, full drive at 434 MHz and at P1dB |
-| X5 | Extraction hides the vcas and gate wiring | 2.7 pF of vcas decoupling on the core (two MIM beside the strap), the vcas strap 3.0 um and row buses 1.6 um, the g bus 2.0 um with 16 via1 cuts at each end of its bridge: R_eff 2.33 ohm on each net (was 5.09 on vcas, 7.59 on g); spice/pa_top.spice carries the core's R_eff and the assumed routes between the blocks (25 ohm on vcas from pa_bias, 1.6 ohm on g from the driver) as marked estimates | `make layout` prints R_far and R_eff of both nets (layout/wire_tree.tcl, from the kit's technology LEF) and stops where pa_top's estimates are not the drawing's; tests/wire_tree.test (an even bus fed at one end R/3, one far unit R, a hand-solved tree in both orders, garbled trees and LEFs fail); sparam at every corner and compress at tt, ss_cold and ff_cold before and after (design notes, "The vcas and gate wiring that the extraction leaves out") | compress not rerun at ss_hot and ff_hot; the routes between the blocks are assumed, not drawn; the extraction lumps the new decoupling with the units |
+| X5 | Extraction hides the vcas and gate wiring | 2.7 pF of vcas decoupling on the core (two MIM beside the strap), the vcas strap 3.0 um and row buses 1.6 um, the g bus 2.0 um with 16 via1 cuts at each end of its bridge: R_eff 2.33 ohm on each net (was 5.09 on vcas, 7.59 on g); spice/pa_top.spice carries the core's R_eff and the assumed routes between the blocks (25 ohm on vcas from pa_bias, 1.6 ohm on g from the driver) as marked estimates | `make layout` prints R_far and R_eff of both nets (layout/wire_tree.tcl, from the kit's technology LEF) and stops where pa_top's estimates are not the drawing's; tests/wire_tree.test (an even bus fed at one end R/3, one far unit R, a hand-solved tree in both orders, garbled trees and LEFs fail); sparam and compress at every corner before and after (design notes, "The vcas and gate wiring that the extraction leaves out") | the routes between the blocks are assumed, not drawn; the extraction lumps the new decoupling with the units; replica_ratio's draws moved with the redraw (signoff/pending) |
 | X6 | The comparator path's timing is assumed | none yet | row comp_decision (the comparator alone) | no run from a code edge to a settled cmp; no half-rate calibration |
 | X7 | No bench loads the output with anything but 50 ohm | none yet | - | no load-mismatch bench; the datasheet states it |
 | X8 | The drawing script also carries a source-drop solver | the solver and its known-answer check in layout/sheet_drop.tcl, the source paths and current densities in layout/pa_core_checks.tcl, sourced after the drawing; layout/pa_core.tcl is the drawing (the same GDS, compared with KLayout's LayoutDiff, and the same printed figures) | tests/sheet_drop.test (a strip of known drop along both axes, twice the resistance and twice the current, the sign); the check also runs in every `make layout` | |
