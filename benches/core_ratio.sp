@@ -1,6 +1,6 @@
 * core_ratio: replica-to-main current ratio of pa_core at the quiescent point.
 * Main and replica gates share one bias, swept; the cascode gates sit at
-* 2.2 V (pa_bias's vcas, 2.07-2.34 V over the corners); the main drain at
+* 2.1 V (pa_bias's vcas, 2.07-2.14 V over the corners); the main drain at
 * vdd - 0.25 V (the supply less the coil's DC drop), the replica drain at
 * vdd - 1.2 V (vref). The quiescent point is where the main carries 12 mA.
 * Figures: ratio = I_main / (6 I_rep) (main 24 units, replica 4: N = 6),
@@ -11,7 +11,7 @@
 * I_main x 98 / (6 x 100 x I_rep) against 1; printed as |that - 1| x 100.
 .include ../spice/pa_core.spice
 vgg gg 0 0.75
-vcs vcas 0 2.2
+vcs vcas 0 2.1
 vdm dm 0 {vdd-0.25}
 vdr dr 0 {vdd-1.2}
 xc  gg dm vcas gg dr 0 pa_core
