@@ -706,9 +706,11 @@ generators), each with its cause and fix.
   capacitor sits 25 ohm away behind the route; losing most of it changes
   what vcas sees at 868 MHz from about 23 to 42 ohm, where it was 18 to
   100 ohm.
-- Fix: the planted slip is now pa_bias's vcas decoupling written onto vca
-  (the node of the line below it): agreement 1.25 dB at tt (run "fault,
-  vca"; its records settled within 0.007 dB), caught by model_agree_typ.
+- Kept: the slip stays planted and is listed on signoff/pending as a miss
+  (pa:faults:pa_bias_vcas_decap_mult). Added: a second slip in the same
+  part, pa_bias's vcas decoupling written onto vca (the node of the line
+  below it): agreement 1.25 dB at tt (run "fault, vca"; its records settled
+  within 0.007 dB), caught by model_agree_typ.
 
 ### The replica ratio's draws fell on other devices
 - Seen: `signoff run signoff/pa_core.toml` on the redrawn core: DRC, LVS,
