@@ -105,7 +105,7 @@
 .nodeset v(xtop.xbias.vca)={ns_b_vca}
 .param ns_b_vcl=0.81
 .nodeset v(xtop.xbias.vcl)={ns_b_vcl}
-.param ns_b_vdiv=1.45
+.param ns_b_vdiv=2.8
 .nodeset v(xtop.xbias.vdiv)={ns_b_vdiv}
 .param ns_b_vf=0.74
 .nodeset v(xtop.xbias.vf)={ns_b_vf}

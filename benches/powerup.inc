@@ -12,15 +12,56 @@
 * vdd (and vddpa) start at tvdd and rise in rvdd; vcore starts at tcore and
 * rises in rcore; reset is released trst after vcore reaches 90%.
 .param tvdd=0 rvdd=1u tcore=0.2u rcore=0.5u trst=0.3u tmode=0 calen=1
-vsdd   vdd   0 pwl(0 0 {tvdd+1p} 0 {tvdd+rvdd} {vdd})
-vsddpa vddpa 0 pwl(0 0 {tvdd+1p} 0 {tvdd+rvdd} {vdd})
+* vtop: the level vdd (and vddpa) ramps to, the corner's supply unless a run
+* sets another (the steady 3.0 V power-up of the startup bench)
+.param vtop={vdd}
+vsdd   vdd   0 pwl(0 0 {tvdd+1p} 0 {tvdd+rvdd} {vtop})
+vsddpa vddpa 0 pwl(0 0 {tvdd+1p} 0 {tvdd+rvdd} {vtop})
 vscore vcore 0 pwl(0 0 {tcore+1p} 0 {tcore+rcore} {vcore})
 * reference: off-chip 20 uA, 100 Mohm and 2 pF
 iiref  vdd iref dc 20u
 riref  vdd iref 100meg
 ciref  iref 0 2p
-* the microcontroller: 4 MHz clock with 1 ns edges, reset, cal_en and the
-* test mode, each following vcore (its rail) through 1 kohm
+* the microcontroller: clock, reset, cal_en and the test mode, each
+* following vcore (its rail) through 1 kohm.
+* The clock feeds nothing but the logic's input bridge (pa_cal_cosim), which
+* reads it at vcore/2. Two forms of it:
+*   pulse   4 MHz, an analog pulse with 1 ns edges times vcore, through 1 kohm
+*           (vck, bclk, rclk): the form the deck places, and that of every run
+*           at a 5 ns maximum step. Its corners are breakpoints, after each of
+*           which the step restarts small. (Its times are written out: a pulse
+*           width of {tclk/2-1n} moved the steps of a run.)
+*   events  period tclk (250 ns unless a run sets another; the logic's 4 MHz),
+*           the same edges as digital events (pa_clock_events: d_osc at 1/tclk,
+*           gated by vcore above half its level, the bridge's threshold),
+*           straight into the logic (pa_cal_cosim_dclk); benches/powerup.py
+*           swaps the pulse's lines for it in the runs that name it. A digital
+*           event lets the analog step run on. The logic sees the same clock:
+*           its rising edges 1.5 ns after each period starts (the pulse's
+*           0.5 ns to mid-swing plus the bridge's 1 ns), the falling ones half
+*           a period later, none while vcore is under half its level. The
+*           analog side never read the clock, so it loses nothing. What
+*           differs: cmp is read by the bridge at analog time points only, so
+*           at a clock edge the logic holds cmp as of the last point before it,
+*           up to one maximum step earlier (with the pulse a point falls on
+*           every edge). A run with this clock and a maximum step T gives the
+*           analog path tclk - T or more; the runs that use it say why T is
+*           short enough.
+* (ngspice's .if cannot choose between them here: its condition has every
+* .param evaluated before the kit's are known.)
+.param tclk=250n
+.subckt pa_clock_events dclk vcore
+vosc oscc 0 0
+aosc oscc dosc pa_clock_osc
+acku [vcore] [dvcore] pa_clock_gate
+aand [dosc dvcore] dclk pa_clock_and
+.ends pa_clock_events
+* init_phase 180 puts a rising edge at 0 (d_osc's own delays do not move it);
+* 1.5 ns of phase less puts it where the pulse's reaches the logic
+.model pa_clock_osc d_osc(cntl_array=[0 1] freq_array=[{1/tclk} {1/tclk}] duty_cycle=0.5
++ init_phase={180-360*1.5n/tclk} rise_delay=1p fall_delay=1p)
+.model pa_clock_gate adc_bridge in_low={0.5*vcore} in_high={0.5*vcore} rise_delay=1p fall_delay=1p
+.model pa_clock_and d_and rise_delay=1p fall_delay=1p
 vck  ck1 0 pulse(0 1 0 1n 1n 124n 250n)
 vrs  rs1 0 pwl(0 0 {tcore+0.9*rcore+trst} 0 {tcore+0.9*rcore+trst+1n} 1)
 bclk clks 0 v = v(vcore)*v(ck1)

@@ -24,7 +24,9 @@ sys.path.insert(0, os.path.join(HERE, "meas"))
 import post  # noqa: E402
 import rfmeas as m  # noqa: E402
 
-# Each run: .param overrides of powerup.inc and the transient's stop time.
+# Each run: .param overrides of powerup.inc, the transient's stop time and,
+# where a run names them, its maximum step, the clock's form (powerup.inc) and
+# a PWL of vdd and vddpa in place of the fixture's ramp.
 RUNS = {
     "cal": {
         # calibrated: the logic decides the code and releases the stage at
@@ -34,6 +36,16 @@ RUNS = {
         # test mode tm_precal: released at the reset code, no calibration
         # (R14), at 2.0 us; read 2.0-2.5 us after (within 0.05%)
         "pre": ({"tmode": 1}, "4.5u"),
+        # the same power-up with the logic at half its clock rate (event clock,
+        # tclk 500 ns; design review X6): its code against the run's, and the
+        # comparator's settling after each trial edge (post.halfrate_figures).
+        # Done rises 10.5-11 us in; the code is final from then. Steps of at
+        # most 20 ns: cmp is read at most 20 ns before each edge, so the
+        # analog path gets 480 ns or more of the 500 ns period, the double of
+        # the 4 MHz period's 240 ns; a step of 10 ns had a step rejected
+        # across the first clock event (Icarus's "time reversal", which voids
+        # the run), 20 ns none at ff_hot and ss_hot.
+        "half": ({"tclk": "500n"}, "11.75u", "20n", "events"),
     },
     # each stops 2.25 us after the release (5.75, 14.75, 14.75 and 10.75-11.25 us
     # at the five corners), so that the final value, the mean of the last 5% of
@@ -46,20 +58,92 @@ RUNS = {
         "slow": ({"tvdd": 0, "rvdd": "10u", "tcore": "0.5u", "rcore": "10u"}, "17u"),
         "late_core": ({"tvdd": 0, "rvdd": "1u", "tcore": "5u", "rcore": "5u"}, "17u"),
         "late_vdd": ({"tvdd": "5u", "rvdd": "2u", "tcore": 0, "rcore": "0.5u"}, "13.5u"),
+        # design review X1: the code found on slow vdd ramps against the code
+        # at a steady 3.0 V (the fast ramp to 3.0 V); these three count in
+        # iq_final_err_pct, not in settle_us (whose row takes the four above).
+        "steady_3v0": ({"vtop": 3.0}, "8u"),
+        # vdd and vddpa from 0 to the corner's supply in 100 us, whole; the
+        # logic on the event clock (powerup.inc) with steps of at most 10 ns:
+        # cmp read at most 10 ns before an edge, so the analog path keeps
+        # 240 ns or more of the 250 ns period (the SDC gives it 200 ns). 50 ns
+        # steps were rejected across the clock's events during the search
+        # (Icarus's "time reversal", which voids the run); 10 ns had none.
+        # About 12,000 steps, 50 s a run. The final Iq is read 6-12 us after
+        # the ramp ends.
+        "ramp_100u": ({"rvdd": "100u"}, "112u", "10n", "events"),
+        # the slope of a 1 ms ramp (vtop per ms) from 2.6 to 3.0 V, where
+        # bias_ok rises (2.83-2.95 V) and the search runs (3.75 us, 14 mV at
+        # this slope); below 2.6 V bias_ok is low at every corner, so the logic
+        # idles, and every node of the bias follows the supply within a few
+        # microseconds: 1 us from 0 to 2.6 V stands for the first 0.72-0.87 ms
+        # (the logic sees the same inputs, the circuit the same state at 2.6 V).
+        # Above 3.0 V the code is held: 1 us on to the corner's supply. 111-133
+        # us of slope, 10 ns steps as ramp_100u.
+        "ramp_1m": ({}, "143u", "10n", "events",
+                    "pwl(0 0 1u 2.6 {1u+0.4/vtop*1m} 3.0 {2u+0.4/vtop*1m} {vtop})"),
     },
 }
 
+# The maximum step of a run that names none: the power-ups at the clock's
+# pulse (pa_clock_pulse in powerup.inc).
+STEP = "5n"
+
+# The clock's two forms (powerup.inc): the deck's own lines place the pulse; a
+# run that names "events" has them swapped for the event clock.
+PULSE_LINES = ("vck ", "bclk ", "rclk ")
+PULSE_LOGIC = ("xlogic clk rst_n cal_en tm_precal bias_ok cmp code5 code4 code3 code2 code1 code0 rel done sat"
+               " pa_cal_cosim\n")
+EVENTS_LOGIC = ("xclock dclk vcore pa_clock_events\n"
+                "xlogic dclk rst_n cal_en tm_precal bias_ok cmp code5 code4 code3 code2 code1 code0 rel done sat"
+                " pa_cal_cosim_dclk\n")
+
+
+def clocked(fixture, clock):
+    """powerup.inc's text with the clock's form: "pulse" as it stands, or
+    "events" (the pulse's source, product and resistor dropped, the logic on
+    the event clock). Fails when the fixture does not place the pulse as
+    expected."""
+    lines = fixture.splitlines(keepends=True)
+    pulse = [line for line in lines if line.startswith(PULSE_LINES)]
+    if len(pulse) != len(PULSE_LINES) or fixture.count(PULSE_LOGIC) != 1 or clock not in ("pulse", "events"):
+        raise RuntimeError(f"benches/powerup.inc does not place the pulse clock as powerup.py expects (clock {clock!r})")
+    if clock == "pulse":
+        return fixture
+    return "".join(line for line in lines if line not in pulse).replace(PULSE_LOGIC, EVENTS_LOGIC)
+
+
 SAVED = ["v(vdd)", "v(vcore)", "i(vsddpa)", "v(done)", "v(rel)", "v(code5)", "v(code4)", "v(code3)",
-         "v(code2)", "v(code1)", "v(code0)", "v(xtop.g)", "v(xtop.vg)", "v(xtop.xcore.s1)", "v(xtop.xcore.rs)"]
+         "v(code2)", "v(code1)", "v(code0)", "v(xtop.g)", "v(xtop.vg)", "v(xtop.xcore.s1)", "v(xtop.xcore.rs)",
+         "v(cmp)", "v(bias_ok)"]
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
                    r"can not be reused|Unable to open|no such vector", re.M)
 
 
-def deck(params, stop):
+SUPPLIES = ("vsdd   vdd   0 pwl(0 0 {tvdd+1p} 0 {tvdd+rvdd} {vtop})\n",
+            "vsddpa vddpa 0 pwl(0 0 {tvdd+1p} 0 {tvdd+rvdd} {vtop})\n")
+
+
+def supplied(fixture, wave):
+    """powerup.inc's text with vdd and vddpa following wave (a PWL), or as it
+    stands when wave is None. Fails when the fixture's supply lines are not as
+    expected."""
+    if any(fixture.count(line) != 1 for line in SUPPLIES):
+        raise RuntimeError("benches/powerup.inc does not write its supplies as powerup.py expects")
+    if wave is None:
+        return fixture
+    for line in SUPPLIES:
+        fixture = fixture.replace(line, line[:line.index("pwl(")] + wave + "\n")
+    return fixture
+
+
+def deck(params, stop, step=STEP, clock="pulse", wave=None):
     """The run's deck: the tool's header and netlist, the fixture with absolute
-    paths and the logic image linked beside the deck, the overrides, the control."""
+    paths, the clock's form, the supplies' wave and the logic image linked
+    beside the deck, the overrides, the control (a transient to stop with steps
+    of at most step)."""
     fixture = open(os.path.join(HERE, "powerup.inc")).read()
+    fixture = supplied(clocked(fixture, clock), wave)
     fixture = fixture.replace(".include ../spice/pa_top.spice", f'.include "{ROOT}/spice/pa_top.spice"')
     cosim = open(os.path.join(HERE, "pa_cal_cosim.inc")).read()
     # ngspice lowers the case of sim_args: the image is linked beside the deck.
@@ -71,7 +155,7 @@ def deck(params, stop):
              f'.include "{os.environ["SIGNOFF_NETLIST"]}"', fixture]
     lines += [f".param {name}={value}" for name, value in params.items()]
     lines += [".control", "set wr_vecnames", "set wr_singlescale", "save " + " ".join(SAVED),
-              f"tran 1n {stop} 0 5n", "wrdata powerup.dat " + " ".join(SAVED), ".endc", ".end"]
+              f"tran 1n {stop} 0 {step}", "wrdata powerup.dat " + " ".join(SAVED), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -86,9 +170,9 @@ def mismatch_sample(header):
 
 
 def runs(bench, sample):
-    """The power-ups a bench runs: on a mismatch sample the cal bench runs only
-    the calibrated one (the sample rows read iq_err_pct alone; iq_precal is a
-    corner row), about 40% of the time simulated (4.5 of 11.75 us)."""
+    """The power-ups a bench runs: on a mismatch sample the cal bench runs the
+    calibrated one and its half-rate twin (the sample rows read iq_err_pct and
+    the half-rate code; iq_precal is a corner row)."""
     chosen = dict(RUNS[bench])
     if bench == "cal" and sample:
         del chosen["pre"]
@@ -104,7 +188,7 @@ def simulate(bench):
     if not os.path.isfile(image):
         raise m.MeasureError(f"no logic image {image}: run make first")
     tables = {}
-    for name, (params, stop) in runs(bench, mismatch_sample(os.environ["SIGNOFF_HEADER"])).items():
+    for name, (params, stop, *form) in runs(bench, mismatch_sample(os.environ["SIGNOFF_HEADER"])).items():
         place = os.path.join(folder, name)
         os.makedirs(place, exist_ok=True)
         link = os.path.join(place, "pa_cal.vvp")
@@ -112,7 +196,7 @@ def simulate(bench):
             os.remove(link)
         os.symlink(image, link)
         with open(os.path.join(place, "run.sp"), "w") as stream:
-            stream.write(deck(params, stop))
+            stream.write(deck(params, stop, *form))
         with open(os.path.join(place, "run.log"), "w") as log:
             done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT,
                                   stdin=subprocess.DEVNULL, timeout=1800)
@@ -133,9 +217,15 @@ def main(argv):
         tables = simulate(argv[1])
         if argv[1] == "cal":
             figures = post.cal_figures(tables["run"], tables.get("pre"))
+            figures |= post.halfrate_figures(tables["run"], tables["half"], 500e-9)
+            peaks = [tables[name] for name in tables if name != "half"]
         else:
-            figures = post.startup_figures(tables.values())
-        figures |= post.powerup_peaks(tables.values())
+            ramps = ("steady_3v0", "ramp_100u", "ramp_1m")
+            figures = post.startup_figures([tables[name] for name in tables if name not in ramps],
+                                           [tables[name] for name in ramps])
+            figures |= post.ramp_figures(tables["steady_3v0"], {name: tables[name] for name in ramps[1:]})
+            peaks = tables.values()
+        figures |= post.powerup_peaks(peaks)
     except (m.MeasureError, OSError, subprocess.TimeoutExpired, RuntimeError) as error:
         print(f"powerup.py {argv[1]}: {error}", file=sys.stderr)
         return 1

@@ -305,12 +305,20 @@ xi1p relh y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.29 as=0.87 
 xi2n holdh relh gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.145 as=0.435 pd=1.29 ps=3.29
 xi2p holdh relh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.29 as=0.87 pd=2.29 ps=6.29
 
-* ======== bias_ok ========
-* divider 340 / 267 kohm (vdiv = 0.44 vdd)
-xrda vdd vdiv gnd sky130_fd_pr__res_high_po w=0.5 l=521
-xrdb vdiv gnd gnd sky130_fd_pr__res_high_po w=0.5 l=409
+* ======== bias_ok: the reference's headroom, vdd - rb ========
+* nvd high when vdiv = vdd - Rh x I_s exceeds rb, i.e. when the headroom of
+* xp2 and its cascode, vdd - rb, exceeds Rh x I_s (see the header; vdiv keeps
+* the name of the divider it replaced, which the decks' nodesets use)
+* Rh 50 kohm (as Rv): 0.5 I_0 x Rh = 0.5 (Rh/R0) Vgs(xm1) = 0.48-0.52 V
+xrh vdd vdiv gnd sky130_fd_pr__res_high_po w=1 l=152
+* I_s: 0.4 I_0 always (W 4 L 2 on ra, the W 10 L 2 diode's 0.4) ...
+xqs1 vdiv ra gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=0.58 as=1.74 pd=4.29 ps=12.29
+* ... and 0.1 I_0 more while nvd is low (switch on nvb): the hysteresis,
+* 0.1 I_0 x Rh, about 0.1 V of vdd
+xqh vdiv nvb qh gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.145 as=0.435 pd=1.29 ps=3.29
+xqs2 qh ra gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.145 as=0.435 pd=1.29 ps=3.29
 xq1 dq vdiv tq gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=0.58 as=1.74 pd=4.29 ps=12.29
-xq2 nvd ra tq gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=0.58 as=1.74 pd=4.29 ps=12.29
+xq2 nvd rb tq gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=0.58 as=1.74 pd=4.29 ps=12.29
 xq3 dq dq vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=0.58 as=1.74 pd=4.29 ps=12.29
 xq4 nvd dq vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=0.58 as=1.74 pd=4.29 ps=12.29
 xqt tq ra gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 ad=0.725 as=2.175 pd=5.29 ps=15.29

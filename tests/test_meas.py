@@ -628,6 +628,76 @@ class PowerUp(unittest.TestCase):
         with self.assertRaises(m.MeasureError):
             post.startup_figures([])
 
+    def test_startup_iq_only_records_skip_the_settling(self):
+        fast = self.record(12e-3, settle_tau=0.2e-6, release=4e-6, stop=14e-6)
+        slow = self.record(12.6e-3, settle_tau=0.5e-6, release=6e-6, stop=14e-6)
+        figures = post.startup_figures([fast], [slow])
+        # settle_us from fast alone (4 - 0.9 + 0.2 ln 50, not slow's 6 - 0.9 + 0.5 ln 50); slow's Iq counts
+        self.assertAlmostEqual(figures["settle_us"], 4 - 0.9 + 0.2 * math.log(50), delta=0.03)
+        self.assertAlmostEqual(figures["iq_final_err_pct"], 5.0, delta=0.05)
+        with self.assertRaises(m.MeasureError):
+            post.startup_figures([], [slow])
+
+    def test_ramp_code_distance_both_signs(self):
+        steady = self.record(12e-3, code=25)
+        for codes, worst in (((27, 24), 2), ((24, 27), 2), ((22, 26), 3), ((25, 25), 0)):
+            ramps = {"ramp_100u": self.record(12e-3, code=codes[0]), "ramp_1m": self.record(12e-3, code=codes[1])}
+            figures = post.ramp_figures(steady, ramps)
+            self.assertEqual(figures["ramp_code_lsb"], worst)
+            self.assertEqual(figures["code_ramp_100u"], codes[0])
+            self.assertEqual(figures["code_3v0"], 25)
+        with self.assertRaises(m.MeasureError):       # a ramp whose search never ended
+            post.ramp_figures(steady, {"ramp_1m": self.record(12e-3, code=25, done=False)})
+        with self.assertRaises(m.MeasureError):
+            post.ramp_figures(steady, {})
+
+    @staticmethod
+    def search(tclk, delays, final=(0, 1, 0, 0, 1, 1), stop=None):
+        """A calibration record: done at 9 tclk, the six trial edges 7..2 periods
+        before it; after trial edge k cmp moves to final[k] delays[k] later
+        (a delay of None: cmp already there)."""
+        done_at = 9 * tclk + 1.5e-9
+        stop = stop or done_at + 2 * tclk
+        t = uneven_time(stop, 2e-9)
+        vcore = np.full_like(t, 1.8)
+        cmp = np.zeros_like(t)
+        level = 0
+        for k in range(6):
+            edge = done_at - (7 - k) * tclk
+            if delays[k] is not None:
+                cmp = np.where(t >= edge + delays[k], final[k], cmp)
+            level = final[k]
+        cmp = np.where(t >= done_at, level, cmp) * 1.8
+        table = {"time": t, "v(vcore)": vcore, "v(cmp)": cmp, "v(done)": 1.8 * (t >= done_at),
+                 "v(vdd)": 3.3 + 0 * t}
+        for k in range(6):
+            table[f"v(code{k})"] = vcore * ((25 >> k) & 1)
+        return table
+
+    def test_cmp_settle_known_delays(self):
+        tclk = 500e-9
+        table = self.search(tclk, [60e-9, 90e-9, None, 30e-9, 150e-9, None])
+        settle = post.cmp_settle(table, tclk)
+        for got, want in zip(settle, [0, 90, 0, 30, 150, 0]):      # cmp moves only where its level changes
+            self.assertAlmostEqual(got, want, delta=3)
+        # a late crossing near the end of the window is still inside it, an early one is first
+        table = self.search(tclk, [None, 450e-9, None, None, 20e-9, None])
+        self.assertAlmostEqual(max(post.cmp_settle(table, tclk)), 450, delta=3)
+        with self.assertRaises(m.MeasureError):        # done never rose
+            table["v(done)"] = 0 * table["v(done)"]
+            post.cmp_settle(table, tclk)
+
+    def test_halfrate_code_and_settle(self):
+        tclk = 500e-9
+        half = self.search(tclk, [None, 100e-9, None, None, 40e-9, None])
+        for run_code, lsb in ((25, 0), (27, 2), (23, 2)):
+            figures = post.halfrate_figures(self.record(12e-3, code=run_code, stop=12e-6), half, tclk)
+            self.assertEqual(figures["halfrate_code_lsb"], lsb)
+            self.assertAlmostEqual(figures["cmp_settle_ns"], 100, delta=3)
+            self.assertAlmostEqual(figures["half_period_ns"], 125, delta=1e-6)
+        with self.assertRaises(m.MeasureError):
+            post.halfrate_figures(self.record(12e-3, code=25, done=False), half, tclk)
+
     @staticmethod
     def nodes(table, gate, drain, repgate, repdrain):
         t = table["time"]
@@ -679,9 +749,29 @@ class PowerUpRuns(unittest.TestCase):
         sample = self.header("* run at tt\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.option seed=1\n")
         self.assertFalse(powerup.mismatch_sample(corner))
         self.assertTrue(powerup.mismatch_sample(sample))
-        self.assertEqual(sorted(powerup.runs("cal", False)), ["pre", "run"])
-        self.assertEqual(sorted(powerup.runs("cal", True)), ["run"])
-        self.assertEqual(len(powerup.runs("startup", True)), 4)     # startup rows have no samples; nothing dropped
+        self.assertEqual(sorted(powerup.runs("cal", False)), ["half", "pre", "run"])
+        self.assertEqual(sorted(powerup.runs("cal", True)), ["half", "run"])
+        self.assertEqual(len(powerup.runs("startup", True)), 7)     # startup rows have no samples; nothing dropped
+
+    def test_clock_and_supply_forms(self):
+        fixture = open(os.path.join(HERE, "..", "benches", "powerup.inc")).read()
+        self.assertEqual(powerup.clocked(fixture, "pulse"), fixture)
+        events = powerup.clocked(fixture, "events")
+        self.assertNotIn("\nvck ", events)
+        self.assertNotIn("\nbclk ", events)
+        self.assertIn("xclock dclk vcore pa_clock_events", events)
+        self.assertIn("pa_cal_cosim_dclk\n", events)
+        wave = "pwl(0 0 1u 2.6 10u 3.0)"
+        ramp = powerup.supplied(fixture, wave)
+        self.assertEqual(ramp.count(wave), 2)
+        self.assertEqual(powerup.supplied(fixture, None), fixture)
+        for broken in (fixture.replace("\nvck ", "\nvclock "), fixture.replace(" pa_cal_cosim\n", " other\n")):
+            with self.assertRaises(RuntimeError):
+                powerup.clocked(broken, "events")
+        with self.assertRaises(RuntimeError):
+            powerup.clocked(fixture, "sine")
+        with self.assertRaises(RuntimeError):
+            powerup.supplied(fixture.replace("{vtop})\nvsddpa", "{vdd})\nvsddpa"), wave)
 
     def test_header_without_a_single_switch_fails(self):
         for text in ("* run at tt\n.option seed=1\n", ".param MC_MM_SWITCH=1\n.param MC_MM_SWITCH=0\n",

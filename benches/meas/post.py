@@ -349,22 +349,99 @@ def cal_figures(calibrated, precal=None):
     return figures
 
 
-def startup_figures(tables):
+def startup_figures(tables, iq_only=()):
     """Each power-up: time from both supplies at 90% to the stage current within 2%
-    of its final value, and the final current against its 12 mA target."""
+    of its final value, and the final current against its 12 mA target. The
+    records of iq_only (the slow ramps and the steady 3.0 V power-up) give
+    their final current alone."""
     settle, error = [], []
-    for table in tables:
+    for table, timed in [(table, True) for table in tables] + [(table, False) for table in iq_only]:
         t = table["time"]
         vdd, vcore = m.column(table, "v(vdd)"), m.column(table, "v(vcore)")
         # 90% of each supply's own final level.
         up = max(m.crossing(t, vdd, 0.9 * vdd[-1]), m.crossing(t, vcore, 0.9 * vcore[-1]))
         stage = -m.column(table, "i(vsddpa)")
         seconds, final = m.settle_time(t, stage, up, 0.02)
-        settle.append(seconds * 1e6)
+        if timed:
+            settle.append(seconds * 1e6)
         error.append(abs(final / IQ_TARGET - 1) * 100)
     if not settle:
         raise m.MeasureError("startup: no power-up record")
     return {"settle_us": max(settle), "iq_final_err_pct": max(error)}
+
+
+def final_code(table, who):
+    """The code a power-up record holds at its end; fails unless done is high there."""
+    t = table["time"]
+    if np.interp(t[-1], t, m.column(table, "v(done)")) < 0.5 * np.interp(t[-1], t, m.column(table, "v(vcore)")):
+        raise m.MeasureError(f"{who}: done is not high at the end of the record: no code was found")
+    return int(code_of(table, t[-1]))
+
+
+def ramp_figures(steady, ramps):
+    """Design review X1: the code found on each slow ramp (ramps: name ->
+    record) against the code of the steady 3.0 V power-up; ramp_code_lsb is
+    the largest distance, in LSB."""
+    if not ramps:
+        raise m.MeasureError("startup: no slow-ramp record")
+    base = final_code(steady, "startup steady_3v0")
+    figures = {"code_3v0": base}
+    for name, table in ramps.items():
+        figures[f"code_{name}"] = final_code(table, f"startup {name}")
+    figures["ramp_code_lsb"] = max(abs(figures[f"code_{name}"] - base) for name in ramps)
+    return figures
+
+
+def rise_time(table, node, who):
+    """First time node rises through half of vcore (its final level)."""
+    t = table["time"]
+    x = m.column(table, node) - 0.5 * m.column(table, "v(vcore)")[-1]
+    up = np.nonzero((x[:-1] < 0) & (x[1:] >= 0))[0]
+    if len(up) == 0:
+        raise m.MeasureError(f"{who}: {node} never rises")
+    k = up[0]
+    return t[k] + (t[k + 1] - t[k]) * (-x[k]) / (x[k + 1] - x[k])
+
+
+def cmp_settle(table, tclk):
+    """Design review X6: in a calibration record with clock period tclk, the
+    time from each of the six trial edges (the code set with a bit on trial) to
+    the last crossing of cmp through vcore/2 before the edge that samples it,
+    in ns; 0 where cmp did not move. The logic's outputs all change at the
+    same delay after a clock edge, and done rises seven periods after the
+    first trial edge (the MSB's), so the trial edges are done's rise less 7..2
+    periods."""
+    t = table["time"]
+    done = rise_time(table, "v(done)", "cmp_settle")
+    cmp = m.column(table, "v(cmp)") - 0.5 * m.column(table, "v(vcore)")[-1]
+    settle = []
+    for k in range(6):
+        edge = done - (7 - k) * tclk
+        if edge < t[0]:
+            raise m.MeasureError("cmp_settle: the record does not hold the search")
+        inside = np.nonzero((t >= edge) & (t < edge + tclk))[0]
+        if len(inside) < 2:
+            raise m.MeasureError("cmp_settle: no points between the edges")
+        a, b = inside[0], inside[-1]
+        flips = np.nonzero(np.sign(cmp[a:b]) != np.sign(cmp[a + 1:b + 1]))[0]
+        if len(flips) == 0:
+            settle.append(0.0)
+            continue
+        j = a + flips[-1]
+        cross = t[j] + (t[j + 1] - t[j]) * (-cmp[j]) / (cmp[j + 1] - cmp[j])
+        settle.append((cross - edge) * 1e9)
+    return settle
+
+
+def halfrate_figures(calibrated, half, tclk_half):
+    """Design review X6: the code of the calibration at half the clock rate
+    (record half, period tclk_half) against the 4 MHz one (calibrated), in
+    LSB, and the comparator's settling in the half-rate record (cmp_settle),
+    the slowest of the six decisions, against the 4 MHz clock's half period."""
+    lsb = abs(final_code(half, "cal half") - final_code(calibrated, "cal run"))
+    settle = cmp_settle(half, tclk_half)
+    return {"halfrate_code_lsb": lsb, "code_half": final_code(half, "cal half"),
+            "cmp_settle_ns": max(settle), "half_period_ns": tclk_half / 4 * 1e9}
 
 
 def powerup_peaks(tables):

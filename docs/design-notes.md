@@ -438,6 +438,47 @@ scratch decks at the five corners (tt; ss -40/85 C at 3.0 V; ff -40/85 C at
 - Comparator copy settling (up to 250 ns for a 25% step at ss, 85 C) is at the
   edge of a 250 ns bit; the calibration bench decides.
 
+### A slow supply ramp calibrated below the supply range (design review X1)
+- Seen: on a 100 us vdd ramp at ff_hot the search ran at vdd 2.51-2.67 V and
+  found code 16 against 12 at a steady 3.0 V; held, Iq settled at 12.735 mA,
+  6.1% over target (the powerup deck of the startup bench, event clock, 10 ns
+  steps, extracted core). The trim search in DC (the drift bench's search, run
+  at fixed vdd, extracted core) gives, at ff_hot, codes 20/17/15/13/13/12 at
+  2.5/2.6/2.7/2.8/2.9/3.0 V, and at ss_cold 44/40/38/36/36/36.
+- Cause: below about 2.85 V the reference loses its headroom: xp2 and its
+  cascode have vdd - rb = 0.39-0.46 V at 2.7-2.8 V, and I_0 (Vgs(xm1)/R0) sags
+  1.5% at 2.8 V, 3.3% at 2.7 V (ff_hot; I_0 within 0.1% at 2.95 V). The
+  comparator's reference is off-chip and does not sag, so the code goes up. The
+  old bias_ok (0.44 vdd against ra) tripped at a fixed fraction of vdd, 2.51 V at
+  ff_hot, and a divider cannot move its trip near 3.0 V: ra spreads 1.036-1.115 V
+  over the corners, so a trip of 2.85 V at ff_hot is 3.07 V at ss_cold.
+- Fix (pa_bias, the bias_ok part only): bias_ok now measures the reference's
+  own headroom. The comparator xq1/xq2 reads vdiv = vdd - 50 kohm x 0.5 I_0
+  (0.48-0.52 V below vdd, a resistor ratio times Vgs(xm1)) against rb, so nvd
+  rises once vdd - rb exceeds 0.48-0.52 V; while nvd is low 0.1 I_0 more flows in
+  the 50 kohm (xqh, xqs2), so bias_ok drops only about 0.1 V lower (hysteresis).
+  The 340/267 kohm divider is gone. bias_ok rises at 2.83 V into a 1 us ramp
+  (ss_cold) and at 2.947 V (ff_hot) and 2.943 V (ss_cold) on the 100 us ramp; there
+  the search finds 12 (ff_hot) and 36 (ss_cold), the steady 3.0 V codes, and Iq
+  settles at 12.052 and 11.989 mA (the startup bench's powerup deck, extracted
+  core). Margin at ss_cold, the highest trip: about 60 mV under 3.0 V.
+- The startup bench now runs a steady 3.0 V power-up and two slow ramps
+  (row startup_ramp_code, at most 1 LSB): 100 us whole, and the slope of a 1 ms
+  ramp from 2.6 to 3.0 V (below 2.6 V bias_ok is low at every corner and the
+  bias follows the supply quasi-statically). Both run the logic on an event
+  clock (benches/powerup.inc) with 10 ns steps; at 50 ns ngspice rejected steps
+  across the clock's events, which Icarus cannot take back ("time reversal").
+
+### The comparator path's timing (design review X6)
+- The cal bench repeats each calibration with the logic at 2 MHz (tclk 500 ns,
+  event clock, 20 ns steps: the analog path gets 480 ns or more) and compares
+  the code (rows cal_halfrate_code, cal_halfrate_code_mismatch). From the same
+  record it reads, for each of the six trial edges, the time to cmp's last
+  crossing before the edge that samples it (row cmp_settle, against the 4 MHz
+  half period, 125 ns). At ff_hot (extracted core, before the bias_ok change):
+  code 12 at 2 MHz as at 4 MHz; cmp crossed 58 and 70 ns after the two trial
+  edges that moved it.
+
 ### The mismatch draw moved with a new capacitor; Iq centred on its target
 - Seen: `bash .ci/run` on a clean clone of 5f31a36 (the loop and vcas changes
   above): iq_drift_mismatch 5.63% at ff, 85 C, sample 14 (limit 5%; 4.78% in
