@@ -16,7 +16,7 @@
 *           tone starts)
 *   vg -> RC (0.53 kohm, 7.3 pF) -> hold switch -> Rb (1.34 kohm) -> g; g clamped
 *           to gnd while rel is low
-*   bias_ok vcore-level flag: reference up and vdd above 2.5-2.7 V
+*   bias_ok vcore-level flag: the reference up with its headroom (vdd 2.83-2.95 V)
 *
 * pa_top wires pa_ota inp = rep_d, inn = vref, out = vg, ibias = ibias_ota, and
 * the replica's gate rep_g to vg directly (the RC is outside the loop).
@@ -147,14 +147,19 @@
 * After rel rises, the stage current is within 2% of its final value in
 * 120-180 ns (five corners, 1 us and 20 us supply ramps).
 *
-* bias_ok: a comparator (xq1..xq4, tail from the reference) sets nvd high when
-* vdd x 0.44 (divider 340/267 kohm) exceeds ra; with the reference off, the
-* tail is off and xrqd holds nvd low. Two vdd inverters make okh; the
-* thick-oxide xo3n on vcore pulls okl (held up to vcore by 400 kohm) down, and
-* a 1.8 V inverter on vcore drives bias_ok. bias_ok is low without vdd, and
-* rises at vdd = 2.51-2.67 V (200 us ramp, five corners), 0.76-0.96 us into a
-* 1 us ramp. The divider was 0.43 vdd; with the reference of design review V2
-* that tripped at 2.58-2.74 V, so it is now 0.44 vdd.
+* bias_ok (design review X1): a comparator (xq1..xq4, tail from the
+* reference) sets nvd high when vdiv = vdd - Rh x I_s exceeds rb, i.e. when the
+* headroom of xp2 and its cascode, vdd - rb, exceeds Rh x I_s (Rh 50 kohm, I_s
+* 0.5 I_0: 0.48-0.52 V, a resistor ratio times Vgs(xm1)); below that I_0 sags
+* (1.5% at 2.8 V, ff_hot) and a search on a slow ramp found codes up to 4 LSB
+* high. While nvd is low 0.1 I_0 more flows in Rh (xqh, xqs2): about 0.1 V of
+* hysteresis. With the reference off, the tail is off and xrqd holds nvd low.
+* Two vdd inverters make okh; the thick-oxide xo3n on vcore pulls okl (held up
+* to vcore by 400 kohm) down, and a 1.8 V inverter on vcore drives bias_ok.
+* bias_ok is low without vdd, and rises at vdd = 2.94-2.95 V on a 100 us ramp
+* (ss_cold, ff_hot), 2.83 V into a 1 us ramp (ss_cold). It was a divider,
+* 0.44 vdd against ra, tripping at 2.51-2.67 V (200 us ramp): a fixed fraction
+* of vdd cannot trip near 3.0 V at every corner (ra spreads 7.6%).
 * Below vcore = 0.8 V the last inverter is not defined.
 *
 * Supply current from vdd at tt (besides the 2 mA feed and the driver's 100 uA),
