@@ -112,9 +112,11 @@ def clocked(fixture, clock):
     return "".join(line for line in lines if line not in pulse).replace(PULSE_LOGIC, EVENTS_LOGIC)
 
 
+# the supplies, the stage current, the logic's outputs, the comparator and
+# bias_ok, and every nfet_01v8 unit's gate and drain (design review X4)
 SAVED = ["v(vdd)", "v(vcore)", "i(vsddpa)", "v(done)", "v(rel)", "v(code5)", "v(code4)", "v(code3)",
-         "v(code2)", "v(code1)", "v(code0)", "v(xtop.g)", "v(xtop.vg)", "v(xtop.xcore.s1)", "v(xtop.xcore.rs)",
-         "v(cmp)", "v(bias_ok)"]
+         "v(code2)", "v(code1)", "v(code0)", "v(xtop.g)", "v(xtop.vg)", "v(cmp)", "v(bias_ok)"] \
+    + post.MAIN_DRAINS + post.REPLICA_DRAINS
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
                    r"can not be reused|Unable to open|no such vector", re.M)
@@ -172,10 +174,16 @@ def mismatch_sample(header):
 def runs(bench, sample):
     """The power-ups a bench runs: on a mismatch sample the cal bench runs the
     calibrated one and its half-rate twin (the sample rows read iq_err_pct and
-    the half-rate code; iq_precal is a corner row)."""
+    the half-rate code; iq_precal is a corner row), and the startup bench only
+    the slow ramp, where the nominal netlist's nfet_01v8 peaks are highest (its
+    sample rows read those peaks): at ff, 85 C, over every unit, fast 1.786,
+    slow 1.859, late core 1.823, late vdd 1.784 V, each at the release (design
+    notes, "The held drains sat over 1.98 V")."""
     chosen = dict(RUNS[bench])
     if bench == "cal" and sample:
         del chosen["pre"]
+    if bench == "startup" and sample:
+        chosen = {"slow": chosen["slow"]}
     return chosen
 
 
