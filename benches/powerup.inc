@@ -42,11 +42,16 @@ ciref  iref 0 2p
 *           a period later, none while vcore is under half its level. The
 *           analog side never read the clock, so it loses nothing. What
 *           differs: cmp is read by the bridge at analog time points only, so
-*           at a clock edge the logic holds cmp as of the last point before it,
-*           up to one maximum step earlier (with the pulse a point falls on
-*           every edge). A run with this clock and a maximum step T gives the
-*           analog path tclk - T or more; the runs that use it say why T is
-*           short enough.
+*           at a clock edge the logic holds cmp as of the last point before it
+*           (with the pulse a point falls on every edge). vbrk puts an analog
+*           breakpoint 2 ns before each edge, rising and falling: cmp is read
+*           there or later, so the analog path gets tclk - 2 ns or more
+*           whatever the maximum step, and the step onto each edge is 2 ns or
+*           shorter. The latter keeps the logic's time from running ahead:
+*           Icarus cannot go back, and a step onto an edge that ngspice
+*           rejected after the logic had taken the edge voided the run (d_cosim
+*           "time reversal"; design notes, "Time reversal at the event
+*           clock's edges").
 * (ngspice's .if cannot choose between them here: its condition has every
 * .param evaluated before the kit's are known.)
 .param tclk=250n
@@ -55,6 +60,10 @@ vosc oscc 0 0
 aosc oscc dosc pa_clock_osc
 acku [vcore] [dvcore] pa_clock_gate
 aand [dosc dvcore] dclk pa_clock_and
+* breakpoints 2 ns before each edge (edges at 1.5 ns and tclk/2 + 1.5 ns of
+* each period): the corners of a triangle repeated from tclk - 0.5 ns
+vbrk brk 0 pwl(0 0 {tclk/2} 1 {tclk} 0) td={tclk-0.5n} r=0
+rbrk brk 0 1meg
 .ends pa_clock_events
 * init_phase 180 puts a rising edge at 0 (d_osc's own delays do not move it);
 * 1.5 ns of phase less puts it where the pulse's reaches the logic

@@ -15,6 +15,7 @@ Exits non-zero, printing no figure, when a run fails or a record is missing.
 
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -25,27 +26,37 @@ import post  # noqa: E402
 import rfmeas as m  # noqa: E402
 
 # Each run: .param overrides of powerup.inc, the transient's stop time and,
-# where a run names them, its maximum step, the clock's form (powerup.inc) and
-# a PWL of vdd and vddpa in place of the fixture's ramp.
+# where a run names them (deck's keywords), its maximum step, the clock's form
+# (powerup.inc), a PWL of vdd and vddpa in place of the fixture's ramp, a
+# condition that ends it early and its integration method.
 RUNS = {
     "cal": {
         # calibrated: the logic decides the code and releases the stage at
         # 5.75 us; Iq is read over the last 0.5 us, 1.0-1.5 us after release
         # (within 0.004% of its value at 7.5-8 us, five corners and sample 14)
-        "run": ({}, "7.25u"),
+        "run": ({}, "7.25u", {}),
         # test mode tm_precal: released at the reset code, no calibration
         # (R14), at 2.0 us; read 2.0-2.5 us after (within 0.05%)
-        "pre": ({"tmode": 1}, "4.5u"),
+        "pre": ({"tmode": 1}, "4.5u", {}),
         # the same power-up with the logic at half its clock rate (event clock,
         # tclk 500 ns; design review X6): its code against the run's, and the
         # comparator's settling after each trial edge (post.halfrate_figures).
-        # Done rises 10.5-11 us in; the code is final from then. Steps of at
-        # most 20 ns: cmp is read at most 20 ns before each edge, so the
-        # analog path gets 480 ns or more of the 500 ns period, the double of
-        # the 4 MHz period's 240 ns; a step of 10 ns had a step rejected
-        # across the first clock event (Icarus's "time reversal", which voids
-        # the run), 20 ns none at ff_hot and ss_hot.
-        "half": ({"tclk": "500n"}, "11.75u", "20n", "events"),
+        # It reads the code and cmp alone, so it ends where done rises
+        # (10.5-11 us; the code is final one period before, and done's 1.2 V
+        # lies over half of any vcore, 0.81-0.99 V, and under its lowest
+        # level, 1.62 V). cmp is read 2 ns or less before each edge (the event
+        # clock's breakpoints), so the analog path gets 498 ns of the 500 ns
+        # period whatever the step, the double of the 4 MHz clock's 250 ns;
+        # steps of up to 100 ns, where the analog does not ask for shorter
+        # ones, cross only the wait (at 50 ns: the same code and cmp crossings
+        # within 0.4 ns, ff_hot). Trapezoidal integration: the fixture's gear
+        # keeps the supply currents clean, which this run does not read; the
+        # tolerances are the same (against gear at tt and ff_hot: the same
+        # code, cmp crossings within 0.7 ns), at 75-85% of gear's
+        # iterations. About 1,200-1,300 points, a third of them in the first
+        # 1.5 us (the supplies' 1 us ramp).
+        "half": ({"tclk": "500n"}, "11.75u",
+                 {"step": "100n", "clock": "events", "until": "v(done) > 1.2", "method": "trap"}),
     },
     # each stops 2.25 us after the release (5.75, 14.75, 14.75 and 10.75-11.25 us
     # at the five corners), so that the final value, the mean of the last 5% of
@@ -54,23 +65,22 @@ RUNS = {
     # later); against stops at 14, 23, 22 and 19 us: settle_us the same to 4
     # digits, iq_final_err_pct within 0.0005 points (tt and ff_hot)
     "startup": {
-        "fast": ({"tvdd": 0, "rvdd": "1u", "tcore": "0.2u", "rcore": "0.5u"}, "8u"),
-        "slow": ({"tvdd": 0, "rvdd": "10u", "tcore": "0.5u", "rcore": "10u"}, "17u"),
-        "late_core": ({"tvdd": 0, "rvdd": "1u", "tcore": "5u", "rcore": "5u"}, "17u"),
-        "late_vdd": ({"tvdd": "5u", "rvdd": "2u", "tcore": 0, "rcore": "0.5u"}, "13.5u"),
+        "fast": ({"tvdd": 0, "rvdd": "1u", "tcore": "0.2u", "rcore": "0.5u"}, "8u", {}),
+        "slow": ({"tvdd": 0, "rvdd": "10u", "tcore": "0.5u", "rcore": "10u"}, "17u", {}),
+        "late_core": ({"tvdd": 0, "rvdd": "1u", "tcore": "5u", "rcore": "5u"}, "17u", {}),
+        "late_vdd": ({"tvdd": "5u", "rvdd": "2u", "tcore": 0, "rcore": "0.5u"}, "13.5u", {}),
         # design review X1: the code found on slow vdd ramps against the code
         # at a steady 3.0 V (the fast ramp to 3.0 V); these three count in
         # iq_final_err_pct, not in settle_us (whose row takes the four above).
-        "steady_3v0": ({"vtop": 3.0}, "8u"),
+        "steady_3v0": ({"vtop": 3.0}, "8u", {}),
         # vdd and vddpa from 0 to the corner's supply in 100 us, whole; the
-        # logic on the event clock (powerup.inc) with steps of at most 10 ns:
-        # cmp read at most 10 ns before an edge, so the analog path keeps
-        # 240 ns or more of the 250 ns period (the SDC gives it 200 ns). 50 ns
-        # steps were rejected across the clock's events during the search
-        # (Icarus's "time reversal", which voids the run); 10 ns had none.
-        # About 12,000 steps, 50 s a run. The final Iq is read 6-12 us after
-        # the ramp ends.
-        "ramp_100u": ({"rvdd": "100u"}, "112u", "10n", "events"),
+        # logic on the event clock (powerup.inc), which reads cmp 2 ns or less
+        # before each edge, so the analog path keeps 248 ns of the 250 ns
+        # period (the SDC gives it 200 ns) whatever the step. Steps of at most
+        # 50 ns (ramp_1m at ff_hot against 10 ns: the same code, cmp crossings
+        # within 1.2 ns, 36 s CPU against 95 s); 24-37 s CPU a run. The final
+        # Iq is read 6-12 us after the ramp ends.
+        "ramp_100u": ({"rvdd": "100u"}, "112u", {"step": "50n", "clock": "events"}),
         # the slope of a 1 ms ramp (vtop per ms) from 2.6 to 3.0 V, where
         # bias_ok rises (2.83-2.95 V) and the search runs (3.75 us, 14 mV at
         # this slope); below 2.6 V bias_ok is low at every corner, so the logic
@@ -78,9 +88,9 @@ RUNS = {
         # microseconds: 1 us from 0 to 2.6 V stands for the first 0.72-0.87 ms
         # (the logic sees the same inputs, the circuit the same state at 2.6 V).
         # Above 3.0 V the code is held: 1 us on to the corner's supply. 111-133
-        # us of slope, 10 ns steps as ramp_100u.
-        "ramp_1m": ({}, "143u", "10n", "events",
-                    "pwl(0 0 1u 2.6 {1u+0.4/vtop*1m} 3.0 {2u+0.4/vtop*1m} {vtop})"),
+        # us of slope, steps as ramp_100u.
+        "ramp_1m": ({}, "143u", {"step": "50n", "clock": "events",
+                                 "wave": "pwl(0 0 1u 2.6 {1u+0.4/vtop*1m} 3.0 {2u+0.4/vtop*1m} {vtop})"}),
     },
 }
 
@@ -139,11 +149,13 @@ def supplied(fixture, wave):
     return fixture
 
 
-def deck(params, stop, step=STEP, clock="pulse", wave=None):
+def deck(params, stop, step=STEP, clock="pulse", wave=None, until=None, method=None):
     """The run's deck: the tool's header and netlist, the fixture with absolute
     paths, the clock's form, the supplies' wave and the logic image linked
-    beside the deck, the overrides, the control (a transient to stop with steps
-    of at most step)."""
+    beside the deck, the overrides, the integration method (the fixture's gear
+    unless named), the control (a transient to stop with steps of at most step,
+    or earlier at the first point where the condition until, ngspice's "stop
+    when" form, holds)."""
     fixture = open(os.path.join(HERE, "powerup.inc")).read()
     fixture = supplied(clocked(fixture, clock), wave)
     fixture = fixture.replace(".include ../spice/pa_top.spice", f'.include "{ROOT}/spice/pa_top.spice"')
@@ -156,8 +168,12 @@ def deck(params, stop, step=STEP, clock="pulse", wave=None):
     lines = ["* power-up run of cielo-span", f'.include "{os.environ["SIGNOFF_HEADER"]}"',
              f'.include "{os.environ["SIGNOFF_NETLIST"]}"', fixture]
     lines += [f".param {name}={value}" for name, value in params.items()]
+    if method is not None:
+        if method not in ("gear", "trap"):
+            raise RuntimeError(f"integration method {method!r}: gear or trap")
+        lines.append(f".options method={method}")
     lines += [".control", "set wr_vecnames", "set wr_singlescale", "save " + " ".join(SAVED),
-              f"tran 1n {stop} 0 {step}", "wrdata powerup.dat " + " ".join(SAVED), ".endc", ".end"]
+              *([f"stop when {until}"] if until else []), f"tran 1n {stop} 0 {step}", "wrdata powerup.dat " + " ".join(SAVED), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -196,7 +212,7 @@ def simulate(bench):
     if not os.path.isfile(image):
         raise m.MeasureError(f"no logic image {image}: run make first")
     tables = {}
-    for name, (params, stop, *form) in runs(bench, mismatch_sample(os.environ["SIGNOFF_HEADER"])).items():
+    for name, (params, stop, form) in runs(bench, mismatch_sample(os.environ["SIGNOFF_HEADER"])).items():
         place = os.path.join(folder, name)
         os.makedirs(place, exist_ok=True)
         link = os.path.join(place, "pa_cal.vvp")
@@ -204,10 +220,15 @@ def simulate(bench):
             os.remove(link)
         os.symlink(image, link)
         with open(os.path.join(place, "run.sp"), "w") as stream:
-            stream.write(deck(params, stop, *form))
+            stream.write(deck(params, stop, **form))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(os.path.join(place, "run.log"), "w") as log:
             done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT,
                                   stdin=subprocess.DEVNULL, timeout=1800)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        # each run's CPU time, for the benches' budgets (the deck's comments)
+        print(f"powerup.py {bench}: run {name}: {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}"
+              " s CPU", file=sys.stderr)
         text = open(os.path.join(place, "run.log"), errors="replace").read()
         found = ERROR.search(text)
         if done.returncode != 0 or found:

@@ -4,6 +4,7 @@ both orders; missing and garbled records, which must fail."""
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -697,6 +698,14 @@ class PowerUp(unittest.TestCase):
             self.assertAlmostEqual(figures["half_period_ns"], 125, delta=1e-6)
         with self.assertRaises(m.MeasureError):
             post.halfrate_figures(self.record(12e-3, code=25, done=False), half, tclk)
+        # a half-rate record that ends where done rises (the bench's run) reads the same
+        ended = self.search(tclk, [None, 100e-9, None, None, 40e-9, None], stop=9 * tclk + 6e-9)
+        figures = post.halfrate_figures(self.record(12e-3, code=25, stop=12e-6), ended, tclk)
+        self.assertEqual(figures["halfrate_code_lsb"], 0)
+        self.assertAlmostEqual(figures["cmp_settle_ns"], 100, delta=3)
+        with self.assertRaises(m.MeasureError):        # cmp never moved: nothing measured
+            still = self.search(tclk, [None] * 6)
+            post.halfrate_figures(self.record(12e-3, code=25, stop=12e-6), still, tclk)
 
     @staticmethod
     def nodes(table, gate, drain, repgate, repdrain, main_unit=1, replica_unit="rs"):
@@ -893,6 +902,53 @@ class PowerUpRuns(unittest.TestCase):
             powerup.clocked(fixture, "sine")
         with self.assertRaises(RuntimeError):
             powerup.supplied(fixture.replace("{vtop})\nvsddpa", "{vdd})\nvsddpa"), wave)
+
+    def test_deck_forms(self):
+        """Every run's form makes a deck; "until" puts ngspice's stop before the
+        transient, "method" an .options line after the fixture's gear; a
+        method other than gear or trap fails."""
+        header = self.header(".param MC_MM_SWITCH=0\n")
+        saved = {key: os.environ.get(key) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
+        os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"] = header, header
+        for key, value in saved.items():
+            self.addCleanup(lambda key=key, value=value: os.environ.pop(key) if value is None
+                            else os.environ.__setitem__(key, value))
+        for bench in powerup.RUNS:
+            for params, stop, form in powerup.RUNS[bench].values():
+                self.assertIn(f"tran 1n {stop} 0 {form.get('step', powerup.STEP)}\n", powerup.deck(params, stop, **form))
+        lines = powerup.deck({}, "2u", "50n", "events", None, "v(done) > 1.2", "trap").splitlines()
+        self.assertLess(lines.index("stop when v(done) > 1.2"), lines.index("tran 1n 2u 0 50n"))
+        self.assertLess(lines.index(".options method=gear"), lines.index(".options method=trap"))
+        self.assertIn("xclock dclk vcore pa_clock_events", lines)
+        plain = powerup.deck({}, "2u").splitlines()
+        self.assertFalse([line for line in plain if line.startswith(("stop", ".options method=trap"))])
+        with self.assertRaises(RuntimeError):
+            powerup.deck({}, "2u", method="euler")
+        # the half-rate run: the event clock, ended where done rises
+        half = powerup.RUNS["cal"]["half"][2]
+        self.assertEqual((half["clock"], half["until"]), ("events", "v(done) > 1.2"))
+
+    def test_event_clock_breakpoints(self):
+        """The event clock's breakpoints (vbrk's corners, read from the
+        fixture) fall 2 ns before each rising and falling edge (the phase of
+        pa_clock_osc, read from the fixture), at both clock rates."""
+        fixture = open(os.path.join(HERE, "..", "benches", "powerup.inc")).read()
+        wave = re.search(r"^vbrk brk 0 pwl\(0 0 \{(.+?)\} 1 \{(.+?)\} 0\) td=\{(.+?)\} r=0$", fixture, re.M)
+        phase = re.search(r"init_phase=\{(.+?)\}", fixture)
+        self.assertIsNotNone(wave)
+        self.assertIsNotNone(phase)
+
+        def value(text, tclk):
+            return eval(re.sub(r"(\d)n\b", r"\1e-9", text), {"tclk": tclk})
+
+        for tclk in (250e-9, 500e-9):
+            half, period, delay = (value(wave.group(k), tclk) for k in (1, 2, 3))
+            self.assertAlmostEqual(period, tclk)
+            first = (180 - value(phase.group(1), tclk)) / 360 * tclk    # the first rising edge
+            edges = [first + k * tclk / 2 for k in range(2, 8)]         # rising and falling
+            corners = [delay + k * half for k in range(6)]
+            for corner, edge in zip(corners, edges):
+                self.assertAlmostEqual((edge - corner) * 1e9, 2.0, places=6)
 
     def test_header_without_a_single_switch_fails(self):
         for text in ("* run at tt\n.option seed=1\n", ".param MC_MM_SWITCH=1\n.param MC_MM_SWITCH=0\n",

@@ -436,11 +436,15 @@ def cmp_settle(table, tclk):
 
 def halfrate_figures(calibrated, half, tclk_half):
     """Design review X6: the code of the calibration at half the clock rate
-    (record half, period tclk_half) against the 4 MHz one (calibrated), in
-    LSB, and the comparator's settling in the half-rate record (cmp_settle),
-    the slowest of the six decisions, against the 4 MHz clock's half period."""
+    (record half, period tclk_half; it may end where done rises) against the
+    4 MHz one (calibrated), in LSB, and the comparator path's settling in the
+    half-rate record (cmp_settle: from a code edge to a settled cmp), the
+    slowest of the decisions that moved cmp, against the 4 MHz clock's half
+    period. Fails when cmp moved after none of them."""
     lsb = abs(final_code(half, "cal half") - final_code(calibrated, "cal run"))
     settle = cmp_settle(half, tclk_half)
+    if max(settle) <= 0:
+        raise m.MeasureError("cal half: cmp moved after none of the six trial edges: no settling to read")
     return {"halfrate_code_lsb": lsb, "code_half": final_code(half, "cal half"),
             "cmp_settle_ns": max(settle), "half_period_ns": tclk_half / 4 * 1e9}
 
