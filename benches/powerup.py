@@ -49,12 +49,12 @@ RUNS = {
         # period whatever the step, the double of the 4 MHz clock's 250 ns;
         # steps of up to 100 ns, where the analog does not ask for shorter
         # ones, cross only the wait (at 50 ns: the same code and cmp crossings
-        # within 0.4 ns, ff_hot). Trapezoidal integration: the fixture's gear
+        # within 0.1 ns, ff_hot). Trapezoidal integration: the fixture's gear
         # keeps the supply currents clean, which this run does not read; the
         # tolerances are the same (against gear at tt and ff_hot: the same
-        # code, cmp crossings within 0.7 ns), at 75-85% of gear's
-        # iterations. About 1,200-1,300 points, a third of them in the first
-        # 1.5 us (the supplies' 1 us ramp).
+        # code, cmp crossings within 0.7 ns), at 85% of gear's
+        # iterations (ff_hot). 1,065-1,313 points at the five corners, half of
+        # them in the first 1.5 us (the supplies' 1 us ramp); 8-16 s CPU.
         "half": ({"tclk": "500n"}, "11.75u",
                  {"step": "100n", "clock": "events", "until": "v(done) > 1.2", "method": "trap"}),
     },

@@ -161,16 +161,19 @@
 * hysteresis. With the reference off, the tail is off and xrqd holds nvd low.
 * Two vdd inverters make okh; the thick-oxide xo3n on vcore pulls okl (held up
 * to vcore by 400 kohm) down, and a 1.8 V inverter on vcore drives bias_ok.
-* bias_ok is low without vdd, and rises at vdd = 2.94-2.95 V on a 100 us ramp
-* (ss_cold, ff_hot), 2.83 V into a 1 us ramp (ss_cold). It was a divider,
+* bias_ok is low without vdd, and rises at vdd = 2.92-2.95 V on a 100 us ramp
+* (five corners), 2.83 V into a 1 us ramp (ss_cold). It was a divider,
 * 0.44 vdd against ra, tripping at 2.51-2.67 V (200 us ramp): a fixed fraction
 * of vdd cannot trip near 3.0 V at every corner (ra spreads 7.6%).
 * Below vcore = 0.8 V the last inverter is not defined.
 *
 * Supply current from vdd at tt (besides the 2 mA feed and the driver's 100 uA),
-* by branch: about 496 uA: 266 uA as first built (of which I_0 into pa_dac and
+* by branch: about 499 uA: 266 uA as first built (of which I_0 into pa_dac and
 * the comparator copy are 40 uA), the reference's third I_0 and its follower
-* (about 30 uA), the vcas follower and its level shift (200 uA). With pa_ota
+* (about 30 uA), the vcas follower and its level shift (200 uA). Of the first
+* 266 uA, bias_ok's headroom sense now takes 8.0 uA in Rh (0.4 I_0; 10 uA
+* while bias_ok is low; tt, 3.3 V), 2.6 uA more than the 340/267 kohm divider
+* it replaced (5.4 uA at 3.3 V), hence 499 uA, not 496. With pa_ota
 * (386 uA, its output follower 320 uA) the bias takes about 0.88 mA, over the
 * 0.5 mA that the architecture's Budgets share among the OTA, bias, DAC and
 * comparator: the price of settling under drive (design review V1, W1), paid

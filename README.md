@@ -60,7 +60,8 @@ run of 60bc532. The amplifier's sign-off ends SIGNOFF
 PASS: every row met at every corner (the stretch row pae_stretch printed and
 missed), its three planted faults caught; the drawn core's ends SIGNOFF PASS.
 Left on signoff/pending: the third design review's findings X1 and X3-X7,
-not built yet, and the rest of X2 (docs/review.md). Every RF figure is read from records
+not built yet, and the rest of X2 (docs/review.md); X1 and X6 are built
+since, held there until a full CI run has passed them. Every RF figure is read from records
 that the three-window
 settling estimate passed (a record more than 0.02 dB from settled fails its
 bench): the largest estimated distance was 0.0052 dB (compress, tt, 434 MHz).

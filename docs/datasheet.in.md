@@ -107,9 +107,11 @@ recovers.
 - Only a 50 ohm load has been simulated: ruggedness into an antenna's VSWR is
   not characterised yet.
 - Supplies have been ramped in 1-10 us (vdd) and 0.5-10 us (vcore), either
-  rail up to 5 us late; slower soft-start ramps (100 us and more) have not
-  been simulated, so recalibrate (a rising cal_en) once the supply is in
-  range.
+  rail up to 5 us late, and vdd in 100 us and along the slope of a 1 ms ramp
+  (2.6 to 3.0 V): the calibration waits for bias_ok, which rises once the
+  reference has its headroom (vdd 2.92-2.95 V on the 100 us ramp), and finds
+  the code of a steady 3.0 V at every corner. Ramps slower than 1 ms have not
+  been simulated.
 - The coils of the network are lumped models (Q 8 and 10) outside the drawn
   core; only pa_core is drawn and extracted, capacitance only: the vcas and
   gate wiring's resistance is not in the simulations.

@@ -474,7 +474,12 @@ scratch decks at the five corners (tt; ss -40/85 C at 3.0 V; ff -40/85 C at
   against the budget's 0.1% (0.3% at 3 sigma); the calibrated Iq spread of the
   same samples is 1.38% sigma, set by the replica itself (1.33%).
 - Comparator copy settling (up to 250 ns for a 25% step at ss, 85 C) is at the
-  edge of a 250 ns bit; the calibration bench decides.
+  edge of a 250 ns bit; the calibration bench decides. It did, in the
+  calibration itself (cal bench, half-rate run; "The comparator path's timing"
+  below): cmp settles 121.5 ns after a trial edge at ss_hot at most, and the
+  code at 4 MHz equals the code at 2 MHz at the five corners. Open: the row
+  cmp_settle (125 ns, half the bit) keeps only 3.5 ns at ss_hot, and a tt
+  mismatch sample settled in 124.9 ns.
 
 ### A slow supply ramp calibrated below the supply range (design review X1)
 - Seen: on a 100 us vdd ramp at ff_hot the search ran at vdd 2.51-2.67 V and
@@ -504,18 +509,104 @@ scratch decks at the five corners (tt; ss -40/85 C at 3.0 V; ff -40/85 C at
   (row startup_ramp_code, at most 1 LSB): 100 us whole, and the slope of a 1 ms
   ramp from 2.6 to 3.0 V (below 2.6 V bias_ok is low at every corner and the
   bias follows the supply quasi-statically). Both run the logic on an event
-  clock (benches/powerup.inc) with 10 ns steps; at 50 ns ngspice rejected steps
-  across the clock's events, which Icarus cannot take back ("time reversal").
+  clock (the power-up fixture's "events" form), now with 50 ns steps and a
+  breakpoint 2 ns before each clock edge (next note).
+- The startup bench at the five corners (schematic blocks, extracted core;
+  event clock with breakpoints, 50 ns steps): codes at a steady 3.0 V / on the
+  100 us ramp / on the 1 ms slope 25/25/25 (tt), 36/36/36 (ss_cold), 37/37/37
+  (ss_hot), 13/13/13 (ff_cold), 12/12/12 (ff_hot): ramp_code_lsb 0 at
+  every corner. bias_ok rose on the 100 us ramp at 2.926 V (tt), 2.942 V
+  (ss_cold), 2.916 V (ss_hot), 2.926 V (ff_cold), 2.946 V (ff_hot), and on
+  the 1 ms slope within 1 mV of those; the stage current settled at
+  11.984-12.062 mA on every ramp (startup_iq 0.13-0.51%). At ff_hot bias_ok
+  was high for 39 ns at 1.014 us on the 1 ms slope, where the bench's 2.6 V/us
+  stand-in for the first 0.8 ms ends: the logic's input flops were still in
+  reset (rst_n released at 0.95 us, two clocks to pass), so it saw nothing; a
+  real 1 ms ramp has no such edge.
+- The rest did not move with bias_ok: the cal bench's calibrated run with the
+  old divider put back (the rest as built) against the headroom sense gave the
+  same code and Iq to five digits, 25 and 12.052 mA at tt, 12 and 12.061 mA at
+  ff_hot. The cal bench at the five corners: codes 25/36/37/13/12 as before,
+  iq_err_pct 0.430/0.133/0.134/0.514/0.504% against the datasheet's
+  0.427/0.093/0.075/0.407/0.437% (its run predates the held-RF changes, vcas
+  0.19 V lower and the driver muted), iq_precal_err_pct 1.98/13.90/14.76/
+  14.67/16.17%. Drift bench at tt: trim 25, iq_drift_pct 0.491% (0.470),
+  iq_span_pct 0.951%. System bench at tt: 13.791 dBm with either bias_ok
+  (the datasheet's 13.92 dBm predates the held-RF changes).
+
+### Time reversal at the event clock's edges
+- Seen: the startup bench's ramp_1m logged 1-3 d_cosim "time reversal" errors
+  (5.015e-7 -> 4.959e-7 s at ff_hot) at the first clock edge, 0.5015 us, while
+  reset was held, and the bench voided the run (ss_cold, ff_hot; 10 ns steps).
+  The cal bench's half-rate run did the same at tt (three errors at 0.5015 us,
+  20 ns steps), and, ended at done with 20 or 40 ns steps, at ff_hot on a
+  search edge (7.0015 -> 6.984 us).
+- Cause: a clock edge of the event clock is a digital event: ngspice puts an
+  analog point on it and Icarus takes the edge there. When ngspice then
+  rejected that point (truncation error: the step onto the edge was 2-20 ns)
+  it stepped back, and Icarus, which cannot go back, was ahead. The first edge
+  fell in the 2.6 V/us part of the supply ramp; at a search edge the step had
+  grown to 15-20 ns.
+- Tried first: holding the event clock off until reset is released. Not
+  equivalent: d_cosim's rst_n input starts low and never falls, so no flop saw
+  a reset (they take it on a falling rst_n or on a clock edge while it is
+  low); the code outputs read 0, not the reset code 23, until the search's
+  first trial (half-rate run, ff_hot). The search still found 12 (it sets
+  its state on entry), but that power-up is not the pulse clock's.
+- Fix: the event clock places an analog breakpoint 2 ns before each rising
+  and falling edge (vbrk, the power-up fixture): the step onto an edge is
+  2 ns or shorter. No time reversal since, in any run below (startup bench at
+  the five corners, cal bench at the five corners and on samples). It also
+  reads cmp 2 ns or less before each edge whatever the maximum step, so the
+  steps were lengthened: ramp_1m at ff_hot, 50 ns against 10 ns: 7442 points
+  against 19156, 36 s CPU against 95 s, the same code 12 and cmp crossings
+  within 1.2 ns. The slow ramps now take 56-69 s CPU a corner (the two; the
+  steady 3.0 V power-up 22-28 s more).
 
 ### The comparator path's timing (design review X6)
 - The cal bench repeats each calibration with the logic at 2 MHz (tclk 500 ns,
-  event clock, 20 ns steps: the analog path gets 480 ns or more) and compares
-  the code (rows cal_halfrate_code, cal_halfrate_code_mismatch). From the same
-  record it reads, for each of the six trial edges, the time to cmp's last
-  crossing before the edge that samples it (row cmp_settle, against the 4 MHz
-  half period, 125 ns). At ff_hot (extracted core, before the bias_ok change):
-  code 12 at 2 MHz as at 4 MHz; cmp crossed 58 and 70 ns after the two trial
-  edges that moved it.
+  event clock) and compares the code (rows cal_halfrate_code at the five
+  corners, cal_halfrate_code_mismatch on the 20 samples at tt, ss_cold,
+  ff_hot). From the same record it reads the comparator path's settling, from
+  a code edge to a settled cmp: for each of the six trial edges, the time to
+  cmp's last crossing of vcore/2 before the edge that samples it, the code's
+  way through the up-shifters, pa_dac, pa_bias's mirror and pa_comp (row
+  cmp_settle, the slowest decision that moved cmp, at every corner, against
+  the 4 MHz half period, 125 ns). With 500 ns a decision no crossing is cut
+  off by its sampling edge, as it could be at 4 MHz.
+- cal bench, five corners (schematic blocks, extracted core): the same code
+  at 2 MHz as at 4 MHz, 25/36/37/13/12 at tt/ss_cold/ss_hot/ff_cold/ff_hot.
+  cmp crossed (ns after each trial edge that moved it): tt 46.5, 47.0, 58.5,
+  89.7; ss_cold 45.7, 97.9, 69.4; ss_hot 63.9, 88.1, 121.5, 96.9; ff_cold
+  34.0, 84.2, 53.1; ff_hot 57.9, 70.4. cmp_settle is 121.5 ns at ss_hot,
+  3.5 ns under the half period: the 4 MHz clock leaves it 128 ns more, but the
+  row's margin is thin there (open item above). Two tt samples (the sample
+  path, `--samples 2`): codes 26 and 25 at both rates; cmp settled in 124.9
+  and 103.6 ns: a mismatch draw can take the path over 125 ns, which no row
+  reads on the samples (cmp_settle is a corner row).
+
+### The half-rate run cost 16 s
+- Seen: the half-rate run took about 16 s CPU (9448 Newton iterations, 2268
+  points, at ff_hot: run to 11.75 us at 20 ns steps), 18 CPU minutes over the
+  65 runs of a full sign-off (five corners, 20 samples at three).
+- Cause: past the code it simulated the release of the stage (about 500
+  points at 10.5-11 us), and its 20 ns steps bounded how stale cmp could be at
+  an edge. Over half of what is left is the power-up, the supplies' 1 us ramp
+  and the ringing after it (4389 of 7383 iterations in the first 1.5 us, gear,
+  ff_hot), the same as the 4 MHz run's.
+- Fix: the run ends where done rises (ngspice's "stop when"; the code is
+  final one period before); the event clock's breakpoints bound the staleness
+  at 2 ns, so the steps may be 100 ns; trapezoidal integration with the same
+  tolerances (the fixture's gear keeps the supply current clean of ringing, and
+  this run reads none): 5532 iterations at tt, 6307 at ff_hot, the same codes
+  and cmp crossings within 0.7 ns of gear's: 0.59-0.67 of the old run's
+  iterations, about 10 s where it took 16, 11 CPU minutes over the 65 runs.
+  Measured in the cal bench, two runs at a time beside other sessions' work:
+  8.2-15.9 s CPU at the five corners, 10.9 and 21.2 s on two tt samples of
+  1224 and 1214 points (the machine's load: the same samples' 4 MHz runs
+  took 20.0 and 40.0 s); the old run's deck, rerun in the same hour, 13.9
+  and 19.2 s. The budget, 12 CPU minutes, holds on the iterations; on this
+  machine's CPU seconds it is not certain.
 
 ### The mismatch draw moved with a new capacitor; Iq centred on its target
 - Seen: `bash .ci/run` on a clean clone of 5f31a36 (the loop and vcas changes
