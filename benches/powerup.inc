@@ -61,7 +61,9 @@ aosc oscc dosc pa_clock_osc
 acku [vcore] [dvcore] pa_clock_gate
 aand [dosc dvcore] dclk pa_clock_and
 * breakpoints 2 ns before each edge (edges at 1.5 ns and tclk/2 + 1.5 ns of
-* each period): the corners of a triangle repeated from tclk - 0.5 ns
+* each period): the corners of a triangle repeated from tclk - 0.5 ns (the
+* first period's two edges have none: vcore holds them off in every run that
+* uses this clock, reaching half its level at 0.45 us)
 vbrk brk 0 pwl(0 0 {tclk/2} 1 {tclk} 0) td={tclk-0.5n} r=0
 rbrk brk 0 1meg
 .ends pa_clock_events
