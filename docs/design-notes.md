@@ -580,9 +580,10 @@ scratch decks at the five corners (tt; ss -40/85 C at 3.0 V; ff -40/85 C at
   89.7; ss_cold 45.7, 97.9, 69.4; ss_hot 63.9, 88.1, 121.5, 96.9; ff_cold
   34.0, 84.2, 53.1; ff_hot 57.9, 70.4. cmp_settle is 121.5 ns at ss_hot,
   3.5 ns under the half period: the 4 MHz clock leaves it 128 ns more, but the
-  row's margin is thin there (open item above). Two tt samples (the sample
-  path, `--samples 2`): codes 26 and 25 at both rates; cmp settled in 124.9
-  and 103.6 ns: a mismatch draw can take the path over 125 ns, which no row
+  row's margin is thin there (open item above). Two samples each at tt,
+  ss_cold and ff_hot (the sample path, `--samples 2`): the same code at both
+  rates (26, 25; 37, 36; 13, 12); cmp settled in 124.9, 103.6; 108.7, 117.2;
+  114.1, 63.8 ns: a mismatch draw can take the path over 125 ns, which no row
   reads on the samples (cmp_settle is a corner row).
 
 ### The half-rate run cost 16 s
@@ -602,11 +603,12 @@ scratch decks at the five corners (tt; ss -40/85 C at 3.0 V; ff -40/85 C at
   and cmp crossings within 0.7 ns of gear's: 0.59-0.67 of the old run's
   iterations, about 10 s where it took 16, 11 CPU minutes over the 65 runs.
   Measured in the cal bench, two runs at a time beside other sessions' work:
-  8.2-15.9 s CPU at the five corners, 10.9 and 21.2 s on two tt samples of
-  1224 and 1214 points (the machine's load: the same samples' 4 MHz runs
-  took 20.0 and 40.0 s); the old run's deck, rerun in the same hour, 13.9
-  and 19.2 s. The budget, 12 CPU minutes, holds on the iterations; on this
-  machine's CPU seconds it is not certain.
+  8.2-15.9 s CPU at the five corners, 9.1-12.0 s on five samples (two each at
+  tt, ss_cold, ff_hot) and 21.2 s on the sixth, a tt sample of 1214 points
+  against 1224 for the 10.9 s one (the machine's load: the same samples' 4
+  MHz runs took 40.0 and 20.0 s). Old and new decks side by side: 16.2 and
+  11.7 s at ff_hot, 21.2 and 12.6 s at tt (0.72, 0.59). At 0.65 of 18 CPU
+  minutes, about 11.7: under the budget of 12, with little to spare.
 
 ### The mismatch draw moved with a new capacitor; Iq centred on its target
 - Seen: `bash .ci/run` on a clean clone of 5f31a36 (the loop and vcas changes
