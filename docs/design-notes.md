@@ -603,7 +603,7 @@ scratch decks at the five corners (tt; ss -40/85 C at 3.0 V; ff -40/85 C at
   and cmp crossings within 0.7 ns of gear's: 0.59-0.67 of the old run's
   iterations, about 10 s where it took 16, 11 CPU minutes over the 65 runs.
   Measured in the cal bench, two runs at a time beside other sessions' work:
-  8.2-15.9 s CPU at the five corners, 9.1-12.0 s on five samples (two each at
+  8.2-15.9 s CPU at the five corners, 9.1-11.9 s on five samples (two each at
   tt, ss_cold, ff_hot) and 21.2 s on the sixth, a tt sample of 1214 points
   against 1224 for the 10.9 s one (the machine's load: the same samples' 4
   MHz runs took 40.0 and 20.0 s). Old and new decks side by side: 16.2 and
