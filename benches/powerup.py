@@ -15,6 +15,7 @@ Exits non-zero, printing no figure, when a run fails or a record is missing.
 
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -24,16 +25,38 @@ sys.path.insert(0, os.path.join(HERE, "meas"))
 import post  # noqa: E402
 import rfmeas as m  # noqa: E402
 
-# Each run: .param overrides of powerup.inc and the transient's stop time.
+# Each run: .param overrides of powerup.inc, the transient's stop time and,
+# where a run names them (deck's keywords), its maximum step, the clock's form
+# (powerup.inc), a PWL of vdd and vddpa in place of the fixture's ramp, a
+# condition that ends it early and its integration method.
 RUNS = {
     "cal": {
         # calibrated: the logic decides the code and releases the stage at
         # 5.75 us; Iq is read over the last 0.5 us, 1.0-1.5 us after release
         # (within 0.004% of its value at 7.5-8 us, five corners and sample 14)
-        "run": ({}, "7.25u"),
+        "run": ({}, "7.25u", {}),
         # test mode tm_precal: released at the reset code, no calibration
         # (R14), at 2.0 us; read 2.0-2.5 us after (within 0.05%)
-        "pre": ({"tmode": 1}, "4.5u"),
+        "pre": ({"tmode": 1}, "4.5u", {}),
+        # the same power-up with the logic at half its clock rate (event clock,
+        # tclk 500 ns; design review X6): its code against the run's, and the
+        # comparator's settling after each trial edge (post.halfrate_figures).
+        # It reads the code and cmp alone, so it ends where done rises
+        # (10.5-11 us; the code is final one period before, and done's 1.2 V
+        # lies over half of any vcore, 0.81-0.99 V, and under its lowest
+        # level, 1.62 V). cmp is read 2 ns or less before each edge (the event
+        # clock's breakpoints), so the analog path gets 498 ns of the 500 ns
+        # period whatever the step, the double of the 4 MHz clock's 250 ns;
+        # steps of up to 100 ns, where the analog does not ask for shorter
+        # ones, cross only the wait (at 50 ns: the same code and cmp crossings
+        # within 0.1 ns, ff_hot). Trapezoidal integration: the fixture's gear
+        # keeps the supply currents clean, which this run does not read; the
+        # tolerances are the same (against gear at tt and ff_hot: the same
+        # code, cmp crossings within 0.7 ns), at 85% of gear's
+        # iterations (ff_hot). 1,065-1,313 points at the five corners, half of
+        # them in the first 1.5 us (the supplies' 1 us ramp); 8-16 s CPU.
+        "half": ({"tclk": "500n"}, "11.75u",
+                 {"step": "100n", "clock": "events", "until": "v(done) > 1.2", "method": "trap"}),
     },
     # each stops 2.25 us after the release (5.75, 14.75, 14.75 and 10.75-11.25 us
     # at the five corners), so that the final value, the mean of the last 5% of
@@ -42,26 +65,99 @@ RUNS = {
     # later); against stops at 14, 23, 22 and 19 us: settle_us the same to 4
     # digits, iq_final_err_pct within 0.0005 points (tt and ff_hot)
     "startup": {
-        "fast": ({"tvdd": 0, "rvdd": "1u", "tcore": "0.2u", "rcore": "0.5u"}, "8u"),
-        "slow": ({"tvdd": 0, "rvdd": "10u", "tcore": "0.5u", "rcore": "10u"}, "17u"),
-        "late_core": ({"tvdd": 0, "rvdd": "1u", "tcore": "5u", "rcore": "5u"}, "17u"),
-        "late_vdd": ({"tvdd": "5u", "rvdd": "2u", "tcore": 0, "rcore": "0.5u"}, "13.5u"),
+        "fast": ({"tvdd": 0, "rvdd": "1u", "tcore": "0.2u", "rcore": "0.5u"}, "8u", {}),
+        "slow": ({"tvdd": 0, "rvdd": "10u", "tcore": "0.5u", "rcore": "10u"}, "17u", {}),
+        "late_core": ({"tvdd": 0, "rvdd": "1u", "tcore": "5u", "rcore": "5u"}, "17u", {}),
+        "late_vdd": ({"tvdd": "5u", "rvdd": "2u", "tcore": 0, "rcore": "0.5u"}, "13.5u", {}),
+        # design review X1: the code found on slow vdd ramps against the code
+        # at a steady 3.0 V (the fast ramp to 3.0 V); these three count in
+        # iq_final_err_pct, not in settle_us (whose row takes the four above).
+        "steady_3v0": ({"vtop": 3.0}, "8u", {}),
+        # vdd and vddpa from 0 to the corner's supply in 100 us, whole; the
+        # logic on the event clock (powerup.inc), which reads cmp 2 ns or less
+        # before each edge, so the analog path keeps 248 ns of the 250 ns
+        # period (the SDC gives it 200 ns) whatever the step. Steps of at most
+        # 50 ns (ramp_1m at ff_hot against 10 ns: the same code, cmp crossings
+        # within 1.2 ns, 36 s CPU against 95 s); 24-37 s CPU a run. The final
+        # Iq is read 6-12 us after the ramp ends.
+        "ramp_100u": ({"rvdd": "100u"}, "112u", {"step": "50n", "clock": "events"}),
+        # the slope of a 1 ms ramp (vtop per ms) from 2.6 to 3.0 V, where
+        # bias_ok rises (2.83-2.95 V) and the search runs (3.75 us, 14 mV at
+        # this slope); below 2.6 V bias_ok is low at every corner, so the logic
+        # idles, and every node of the bias follows the supply within a few
+        # microseconds: 1 us from 0 to 2.6 V stands for the first 0.72-0.87 ms
+        # (the logic sees the same inputs, the circuit the same state at 2.6 V).
+        # Above 3.0 V the code is held: 1 us on to the corner's supply. 111-133
+        # us of slope, steps as ramp_100u.
+        "ramp_1m": ({}, "143u", {"step": "50n", "clock": "events",
+                                 "wave": "pwl(0 0 1u 2.6 {1u+0.4/vtop*1m} 3.0 {2u+0.4/vtop*1m} {vtop})"}),
     },
 }
 
-# the supplies, the stage current, the logic's outputs, and every nfet_01v8
-# unit's gate and drain (design review X4)
+# The maximum step of a run that names none: the power-ups at the clock's
+# pulse (pa_clock_pulse in powerup.inc).
+STEP = "5n"
+
+# The clock's two forms (powerup.inc): the deck's own lines place the pulse; a
+# run that names "events" has them swapped for the event clock.
+PULSE_LINES = ("vck ", "bclk ", "rclk ")
+PULSE_LOGIC = ("xlogic clk rst_n cal_en tm_precal bias_ok cmp code5 code4 code3 code2 code1 code0 rel done sat"
+               " pa_cal_cosim\n")
+EVENTS_LOGIC = ("xclock dclk vcore pa_clock_events\n"
+                "xlogic dclk rst_n cal_en tm_precal bias_ok cmp code5 code4 code3 code2 code1 code0 rel done sat"
+                " pa_cal_cosim_dclk\n")
+
+
+def clocked(fixture, clock):
+    """powerup.inc's text with the clock's form: "pulse" as it stands, or
+    "events" (the pulse's source, product and resistor dropped, the logic on
+    the event clock). Fails when the fixture does not place the pulse as
+    expected."""
+    lines = fixture.splitlines(keepends=True)
+    pulse = [line for line in lines if line.startswith(PULSE_LINES)]
+    if len(pulse) != len(PULSE_LINES) or fixture.count(PULSE_LOGIC) != 1 or clock not in ("pulse", "events"):
+        raise RuntimeError(f"benches/powerup.inc does not place the pulse clock as powerup.py expects (clock {clock!r})")
+    if clock == "pulse":
+        return fixture
+    return "".join(line for line in lines if line not in pulse).replace(PULSE_LOGIC, EVENTS_LOGIC)
+
+
+# the supplies, the stage current, the logic's outputs, the comparator and
+# bias_ok, and every nfet_01v8 unit's gate and drain (design review X4)
 SAVED = ["v(vdd)", "v(vcore)", "i(vsddpa)", "v(done)", "v(rel)", "v(code5)", "v(code4)", "v(code3)",
-         "v(code2)", "v(code1)", "v(code0)", "v(xtop.g)", "v(xtop.vg)"] + post.MAIN_DRAINS + post.REPLICA_DRAINS
+         "v(code2)", "v(code1)", "v(code0)", "v(xtop.g)", "v(xtop.vg)", "v(cmp)", "v(bias_ok)"] \
+    + post.MAIN_DRAINS + post.REPLICA_DRAINS
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
                    r"can not be reused|Unable to open|no such vector", re.M)
 
 
-def deck(params, stop):
+SUPPLIES = ("vsdd   vdd   0 pwl(0 0 {tvdd+1p} 0 {tvdd+rvdd} {vtop})\n",
+            "vsddpa vddpa 0 pwl(0 0 {tvdd+1p} 0 {tvdd+rvdd} {vtop})\n")
+
+
+def supplied(fixture, wave):
+    """powerup.inc's text with vdd and vddpa following wave (a PWL), or as it
+    stands when wave is None. Fails when the fixture's supply lines are not as
+    expected."""
+    if any(fixture.count(line) != 1 for line in SUPPLIES):
+        raise RuntimeError("benches/powerup.inc does not write its supplies as powerup.py expects")
+    if wave is None:
+        return fixture
+    for line in SUPPLIES:
+        fixture = fixture.replace(line, line[:line.index("pwl(")] + wave + "\n")
+    return fixture
+
+
+def deck(params, stop, step=STEP, clock="pulse", wave=None, until=None, method=None):
     """The run's deck: the tool's header and netlist, the fixture with absolute
-    paths and the logic image linked beside the deck, the overrides, the control."""
+    paths, the clock's form, the supplies' wave and the logic image linked
+    beside the deck, the overrides, the integration method (the fixture's gear
+    unless named), the control (a transient to stop with steps of at most step,
+    or earlier at the first point where the condition until, ngspice's "stop
+    when" form, holds)."""
     fixture = open(os.path.join(HERE, "powerup.inc")).read()
+    fixture = supplied(clocked(fixture, clock), wave)
     fixture = fixture.replace(".include ../spice/pa_top.spice", f'.include "{ROOT}/spice/pa_top.spice"')
     cosim = open(os.path.join(HERE, "pa_cal_cosim.inc")).read()
     # ngspice lowers the case of sim_args: the image is linked beside the deck.
@@ -72,8 +168,12 @@ def deck(params, stop):
     lines = ["* power-up run of cielo-span", f'.include "{os.environ["SIGNOFF_HEADER"]}"',
              f'.include "{os.environ["SIGNOFF_NETLIST"]}"', fixture]
     lines += [f".param {name}={value}" for name, value in params.items()]
+    if method is not None:
+        if method not in ("gear", "trap"):
+            raise RuntimeError(f"integration method {method!r}: gear or trap")
+        lines.append(f".options method={method}")
     lines += [".control", "set wr_vecnames", "set wr_singlescale", "save " + " ".join(SAVED),
-              f"tran 1n {stop} 0 5n", "wrdata powerup.dat " + " ".join(SAVED), ".endc", ".end"]
+              *([f"stop when {until}"] if until else []), f"tran 1n {stop} 0 {step}", "wrdata powerup.dat " + " ".join(SAVED), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -88,13 +188,13 @@ def mismatch_sample(header):
 
 
 def runs(bench, sample):
-    """The power-ups a bench runs: on a mismatch sample the cal bench runs only
-    the calibrated one (the sample rows read iq_err_pct alone; iq_precal is a
-    corner row), about 40% of the time simulated (4.5 of 11.75 us), and the
-    startup bench only the slow ramp, where the nominal netlist's nfet_01v8
-    peaks are highest (its sample rows read those peaks): at ff, 85 C, over
-    every unit, fast 1.786, slow 1.859, late core 1.823, late vdd 1.784 V, each
-    at the release (design notes, "The held drains sat over 1.98 V")."""
+    """The power-ups a bench runs: on a mismatch sample the cal bench runs the
+    calibrated one and its half-rate twin (the sample rows read iq_err_pct and
+    the half-rate code; iq_precal is a corner row), and the startup bench only
+    the slow ramp, where the nominal netlist's nfet_01v8 peaks are highest (its
+    sample rows read those peaks): at ff, 85 C, over every unit, fast 1.786,
+    slow 1.859, late core 1.823, late vdd 1.784 V, each at the release (design
+    notes, "The held drains sat over 1.98 V")."""
     chosen = dict(RUNS[bench])
     if bench == "cal" and sample:
         del chosen["pre"]
@@ -112,7 +212,7 @@ def simulate(bench):
     if not os.path.isfile(image):
         raise m.MeasureError(f"no logic image {image}: run make first")
     tables = {}
-    for name, (params, stop) in runs(bench, mismatch_sample(os.environ["SIGNOFF_HEADER"])).items():
+    for name, (params, stop, form) in runs(bench, mismatch_sample(os.environ["SIGNOFF_HEADER"])).items():
         place = os.path.join(folder, name)
         os.makedirs(place, exist_ok=True)
         link = os.path.join(place, "pa_cal.vvp")
@@ -120,10 +220,15 @@ def simulate(bench):
             os.remove(link)
         os.symlink(image, link)
         with open(os.path.join(place, "run.sp"), "w") as stream:
-            stream.write(deck(params, stop))
+            stream.write(deck(params, stop, **form))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(os.path.join(place, "run.log"), "w") as log:
             done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT,
                                   stdin=subprocess.DEVNULL, timeout=1800)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        # each run's CPU time, for the benches' budgets (the deck's comments)
+        print(f"powerup.py {bench}: run {name}: {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}"
+              " s CPU", file=sys.stderr)
         text = open(os.path.join(place, "run.log"), errors="replace").read()
         found = ERROR.search(text)
         if done.returncode != 0 or found:
@@ -141,9 +246,15 @@ def main(argv):
         tables = simulate(argv[1])
         if argv[1] == "cal":
             figures = post.cal_figures(tables["run"], tables.get("pre"))
+            figures |= post.halfrate_figures(tables["run"], tables["half"], 500e-9)
+            peaks = [tables[name] for name in tables if name != "half"]
         else:
-            figures = post.startup_figures(tables.values())
-        figures |= post.powerup_peaks(tables.values())
+            ramps = ("steady_3v0", "ramp_100u", "ramp_1m")
+            figures = post.startup_figures([tables[name] for name in tables if name not in ramps],
+                                           [tables[name] for name in ramps])
+            figures |= post.ramp_figures(tables["steady_3v0"], {name: tables[name] for name in ramps[1:]})
+            peaks = tables.values()
+        figures |= post.powerup_peaks(peaks)
     except (m.MeasureError, OSError, subprocess.TimeoutExpired, RuntimeError) as error:
         print(f"powerup.py {argv[1]}: {error}", file=sys.stderr)
         return 1

@@ -16,7 +16,7 @@
 *           tone starts)
 *   vg -> RC (0.53 kohm, 7.3 pF) -> hold switch -> Rb (1.34 kohm) -> g; g clamped
 *           to gnd while rel is low
-*   bias_ok vcore-level flag: reference up and vdd above 2.5-2.7 V
+*   bias_ok vcore-level flag: the reference up with its headroom (vdd 2.83-2.95 V)
 *
 * pa_top wires pa_ota inp = rep_d, inn = vref, out = vg, ibias = ibias_ota, and
 * the replica's gate rep_g to vg directly (the RC is outside the loop).
@@ -152,20 +152,28 @@
 * After rel rises, the stage current is within 2% of its final value in
 * 120-180 ns (five corners, 1 us and 20 us supply ramps).
 *
-* bias_ok: a comparator (xq1..xq4, tail from the reference) sets nvd high when
-* vdd x 0.44 (divider 340/267 kohm) exceeds ra; with the reference off, the
-* tail is off and xrqd holds nvd low. Two vdd inverters make okh; the
-* thick-oxide xo3n on vcore pulls okl (held up to vcore by 400 kohm) down, and
-* a 1.8 V inverter on vcore drives bias_ok. bias_ok is low without vdd, and
-* rises at vdd = 2.51-2.67 V (200 us ramp, five corners), 0.76-0.96 us into a
-* 1 us ramp. The divider was 0.43 vdd; with the reference of design review V2
-* that tripped at 2.58-2.74 V, so it is now 0.44 vdd.
+* bias_ok (design review X1): a comparator (xq1..xq4, tail from the
+* reference) sets nvd high when vdiv = vdd - Rh x I_s exceeds rb, i.e. when the
+* headroom of xp2 and its cascode, vdd - rb, exceeds Rh x I_s (Rh 50 kohm, I_s
+* 0.5 I_0: 0.48-0.52 V, a resistor ratio times Vgs(xm1)); below that I_0 sags
+* (1.5% at 2.8 V, ff_hot) and a search on a slow ramp found codes up to 4 LSB
+* high. While nvd is low 0.1 I_0 more flows in Rh (xqh, xqs2): about 0.1 V of
+* hysteresis. With the reference off, the tail is off and xrqd holds nvd low.
+* Two vdd inverters make okh; the thick-oxide xo3n on vcore pulls okl (held up
+* to vcore by 400 kohm) down, and a 1.8 V inverter on vcore drives bias_ok.
+* bias_ok is low without vdd, and rises at vdd = 2.92-2.95 V on a 100 us ramp
+* (five corners), 2.83 V into a 1 us ramp (ss_cold). It was a divider,
+* 0.44 vdd against ra, tripping at 2.51-2.67 V (200 us ramp): a fixed fraction
+* of vdd cannot trip near 3.0 V at every corner (ra spreads 7.6%).
 * Below vcore = 0.8 V the last inverter is not defined.
 *
 * Supply current from vdd at tt (besides the 2 mA feed and the driver's 100 uA),
-* by branch: about 496 uA: 266 uA as first built (of which I_0 into pa_dac and
+* by branch: about 499 uA: 266 uA as first built (of which I_0 into pa_dac and
 * the comparator copy are 40 uA), the reference's third I_0 and its follower
-* (about 30 uA), the vcas follower and its level shift (200 uA). With pa_ota
+* (about 30 uA), the vcas follower and its level shift (200 uA). Of the first
+* 266 uA, bias_ok's headroom sense now takes 8.0 uA in Rh (0.4 I_0; 10 uA
+* while bias_ok is low; tt, 3.3 V), 2.6 uA more than the 340/267 kohm divider
+* it replaced (5.4 uA at 3.3 V), hence 499 uA, not 496. With pa_ota
 * (386 uA, its output follower 320 uA) the bias takes about 0.88 mA, over the
 * 0.5 mA that the architecture's Budgets share among the OTA, bias, DAC and
 * comparator: the price of settling under drive (design review V1, W1), paid
@@ -319,12 +327,20 @@ xi1p relh y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.29 as=0.87 
 xi2n holdh relh gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.145 as=0.435 pd=1.29 ps=3.29
 xi2p holdh relh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.29 as=0.87 pd=2.29 ps=6.29
 
-* ======== bias_ok ========
-* divider 340 / 267 kohm (vdiv = 0.44 vdd)
-xrda vdd vdiv gnd sky130_fd_pr__res_high_po w=0.5 l=521
-xrdb vdiv gnd gnd sky130_fd_pr__res_high_po w=0.5 l=409
+* ======== bias_ok: the reference's headroom, vdd - rb ========
+* nvd high when vdiv = vdd - Rh x I_s exceeds rb, i.e. when the headroom of
+* xp2 and its cascode, vdd - rb, exceeds Rh x I_s (see the header; vdiv keeps
+* the name of the divider it replaced, which the decks' nodesets use)
+* Rh 50 kohm (as Rv): 0.5 I_0 x Rh = 0.5 (Rh/R0) Vgs(xm1) = 0.48-0.52 V
+xrh vdd vdiv gnd sky130_fd_pr__res_high_po w=1 l=152
+* I_s: 0.4 I_0 always (W 4 L 2 on ra, the W 10 L 2 diode's 0.4) ...
+xqs1 vdiv ra gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=0.58 as=1.74 pd=4.29 ps=12.29
+* ... and 0.1 I_0 more while nvd is low (switch on nvb): the hysteresis,
+* 0.1 I_0 x Rh, about 0.1 V of vdd
+xqh vdiv nvb qh gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.145 as=0.435 pd=1.29 ps=3.29
+xqs2 qh ra gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.145 as=0.435 pd=1.29 ps=3.29
 xq1 dq vdiv tq gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=0.58 as=1.74 pd=4.29 ps=12.29
-xq2 nvd ra tq gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=0.58 as=1.74 pd=4.29 ps=12.29
+xq2 nvd rb tq gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=0.58 as=1.74 pd=4.29 ps=12.29
 xq3 dq dq vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=0.58 as=1.74 pd=4.29 ps=12.29
 xq4 nvd dq vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=0.58 as=1.74 pd=4.29 ps=12.29
 xqt tq ra gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 ad=0.725 as=2.175 pd=5.29 ps=15.29
