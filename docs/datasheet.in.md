@@ -45,7 +45,7 @@ core, behind the transistor driver and the network), or **RTL**. The runs:
 | Process | SKY130 tt, ss, ff | five corners: tt, ss_cold, ss_hot, ff_cold, ff_hot |
 | Load | 50 ohm | 50 ohm; into a 3:1 VSWR at eight phases at ff_cold and ss_hot (below, Load mismatch) |
 | Frequency | 430-440 MHz, 860-930 MHz | 434, 868, 895 MHz for the locked rows; the model over both bands |
-| Clock | 4 MHz | - |
+| Clock | 4 MHz | 4 MHz; at 2 MHz the calibration finds the same code (cal bench, every corner and sample) |
 
 The nfet_01v8 devices' peak gate and drain voltages stay under the kit's
 1.98 V at every corner during every benched power-up (over every unit; at
@@ -123,5 +123,7 @@ harmonics appears at the output (no oscillation).
   the code of a steady 3.0 V at every corner. Ramps slower than 1 ms have not
   been simulated.
 - The coils of the network are lumped models (Q 8 and 10) outside the drawn
-  core; only pa_core is drawn and extracted, capacitance only: the vcas and
-  gate wiring's resistance is not in the simulations.
+  core; only pa_core is drawn and extracted, capacitance only. The drawn
+  core's vcas and gate wiring resistance is simulated as estimates from the
+  drawing (2.33 ohm each), and the routes between the blocks, not drawn, as
+  assumed wires (25 ohm on vcas, 1.6 ohm on the gate).

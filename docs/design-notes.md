@@ -401,6 +401,11 @@ scratch decks at the five corners (tt; ss -40/85 C at 3.0 V; ff -40/85 C at
   compression sweeps of the transistors) at the input while held, at every
   corner (own rows nfet01_*_hold). On the mismatch samples: the startup
   bench's slow ramp at ff, 85 C, 10 draws (own rows nfet01_*_powerup_mismatch).
+- The rows hold 1.98 V, the figure of design review R8. The kit's
+  documentation (SkyWater SKY130 PDK, "Device Details", section "1.8V NMOS
+  FET", as read for the vswr bench) gives 0 to 1.95 V as the range where the
+  nfet_01v8 models are valid; the highest peaks above (1.92 V held, 1.86 V at
+  power-up) lie under that too, the samples' in the datasheet.
 
 ### The system bench's steps scatter over the settling floor
 - Seen: the same CI run: the system bench at ff, -40 C refused on steps of
