@@ -38,25 +38,25 @@ RUNS = {
         # test mode tm_precal: released at the reset code, no calibration
         # (R14), at 2.0 us; read 2.0-2.5 us after (within 0.05%)
         "pre": ({"tmode": 1}, "4.5u", {}),
-        # the same power-up with the logic at half its clock rate (event clock,
-        # tclk 500 ns; design review X6): its code against the run's, and the
+        # the same power-up with the logic at half its clock rate (the pulse at
+        # 2 MHz; design review X6): its code against the run's, and the
         # comparator's settling after each trial edge (post.halfrate_figures).
         # It reads the code and cmp alone, so it ends where done rises
         # (10.5-11 us; the code is final one period before, and done's 1.2 V
         # lies over half of any vcore, 0.81-0.99 V, and under its lowest
-        # level, 1.62 V). cmp is read 2 ns or less before each edge (the event
-        # clock's breakpoints), so the analog path gets 498 ns of the 500 ns
-        # period whatever the step, the double of the 4 MHz clock's 250 ns;
-        # steps of up to 100 ns, where the analog does not ask for shorter
-        # ones, cross only the wait (at 50 ns: the same code and cmp crossings
-        # within 0.1 ns, ff_hot). Trapezoidal integration: the fixture's gear
+        # level, 1.62 V). The pulse's corners are breakpoints, so a point
+        # falls on every edge and cmp is read there whatever the step; steps
+        # of up to 100 ns, where the analog does not ask for shorter ones,
+        # cross only the wait. Trapezoidal integration: the fixture's gear
         # keeps the supply currents clean, which this run does not read; the
         # tolerances are the same (against gear at tt and ff_hot: the same
-        # code, cmp crossings within 0.7 ns), at 85% of gear's
-        # iterations (ff_hot). 1,065-1,313 points at the five corners, half of
-        # them in the first 1.5 us (the supplies' 1 us ramp); 8-16 s CPU.
+        # code, cmp crossings within 0.7 ns). The event clock (powerup.inc)
+        # first ran here: on 3 of the 20 samples at ss_cold a step onto its
+        # second rising edge was rejected after the logic had taken the edge
+        # (d_cosim "time reversal", sign-off run of bb20889); with the pulse,
+        # sample 13 of those gives the run's code (37), 14 s CPU against 9 s.
         "half": ({"tclk": "500n"}, "11.75u",
-                 {"step": "100n", "clock": "events", "until": "v(done) > 1.2", "method": "trap"}),
+                 {"step": "100n", "clock": "pulse_2mhz", "until": "v(done) > 1.2", "method": "trap"}),
     },
     # each stops 2.25 us after the release (5.75, 14.75, 14.75 and 10.75-11.25 us
     # at the five corners), so that the final value, the mean of the last 5% of
@@ -108,17 +108,26 @@ EVENTS_LOGIC = ("xclock dclk vcore pa_clock_events\n"
                 " pa_cal_cosim_dclk\n")
 
 
+# The 4 MHz pulse as powerup.inc writes it, and the same at 2 MHz (half the
+# rate, the same 1 ns edges, its times written out as the fixture's are).
+PULSE_4MHZ = "vck  ck1 0 pulse(0 1 0 1n 1n 124n 250n)\n"
+PULSE_2MHZ = "vck  ck1 0 pulse(0 1 0 1n 1n 249n 500n)\n"
+
+
 def clocked(fixture, clock):
-    """powerup.inc's text with the clock's form: "pulse" as it stands, or
-    "events" (the pulse's source, product and resistor dropped, the logic on
-    the event clock). Fails when the fixture does not place the pulse as
-    expected."""
+    """powerup.inc's text with the clock's form: "pulse" as it stands,
+    "pulse_2mhz" (the pulse at half the rate), or "events" (the pulse's
+    source, product and resistor dropped, the logic on the event clock).
+    Fails when the fixture does not place the pulse as expected."""
     lines = fixture.splitlines(keepends=True)
     pulse = [line for line in lines if line.startswith(PULSE_LINES)]
-    if len(pulse) != len(PULSE_LINES) or fixture.count(PULSE_LOGIC) != 1 or clock not in ("pulse", "events"):
+    if (len(pulse) != len(PULSE_LINES) or fixture.count(PULSE_LOGIC) != 1 or fixture.count(PULSE_4MHZ) != 1
+            or clock not in ("pulse", "pulse_2mhz", "events")):
         raise RuntimeError(f"benches/powerup.inc does not place the pulse clock as powerup.py expects (clock {clock!r})")
     if clock == "pulse":
         return fixture
+    if clock == "pulse_2mhz":
+        return fixture.replace(PULSE_4MHZ, PULSE_2MHZ)
     return "".join(line for line in lines if line not in pulse).replace(PULSE_LOGIC, EVENTS_LOGIC)
 
 
@@ -238,24 +247,37 @@ def simulate(bench):
     return tables
 
 
+RAMPS = ("steady_3v0", "ramp_100u", "ramp_1m")
+
+
+def figures_of(bench, tables):
+    """The bench's figures from its records (name -> table), the runs that
+    runs() chose: on a startup sample the slow ramp alone, whose peaks the
+    sample rows read; the slow-ramp codes (design review X1) where the corner
+    ran them, all three or none."""
+    if bench == "cal":
+        figures = post.cal_figures(tables["run"], tables.get("pre"))
+        figures |= post.halfrate_figures(tables["run"], tables["half"], 500e-9)
+        peaks = [tables[name] for name in tables if name != "half"]
+    else:
+        ramps = [name for name in RAMPS if name in tables]
+        if ramps and len(ramps) != len(RAMPS):
+            raise m.MeasureError(f"startup: slow-ramp records {', '.join(ramps)} without the rest of {', '.join(RAMPS)}")
+        figures = post.startup_figures([tables[name] for name in tables if name not in RAMPS],
+                                       [tables[name] for name in ramps])
+        if ramps:
+            figures |= post.ramp_figures(tables["steady_3v0"], {name: tables[name] for name in RAMPS[1:]})
+        peaks = tables.values()
+    return figures | post.powerup_peaks(peaks)
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in RUNS:
         print("usage: powerup.py cal|startup", file=sys.stderr)
         return 2
     try:
-        tables = simulate(argv[1])
-        if argv[1] == "cal":
-            figures = post.cal_figures(tables["run"], tables.get("pre"))
-            figures |= post.halfrate_figures(tables["run"], tables["half"], 500e-9)
-            peaks = [tables[name] for name in tables if name != "half"]
-        else:
-            ramps = ("steady_3v0", "ramp_100u", "ramp_1m")
-            figures = post.startup_figures([tables[name] for name in tables if name not in ramps],
-                                           [tables[name] for name in ramps])
-            figures |= post.ramp_figures(tables["steady_3v0"], {name: tables[name] for name in ramps[1:]})
-            peaks = tables.values()
-        figures |= post.powerup_peaks(peaks)
-    except (m.MeasureError, OSError, subprocess.TimeoutExpired, RuntimeError) as error:
+        figures = figures_of(argv[1], simulate(argv[1]))
+    except (m.MeasureError, OSError, subprocess.TimeoutExpired, RuntimeError, KeyError) as error:
         print(f"powerup.py {argv[1]}: {error}", file=sys.stderr)
         return 1
     return post.print_figures(figures, f"powerup.py {argv[1]}")

@@ -721,6 +721,22 @@ class PowerUp(unittest.TestCase):
             table[f"v(xtop.xcore.{name})"] = (repdrain if name == replica_unit else 0.5 * repdrain) * bump
         return table
 
+    def test_startup_sample_and_corner_forms(self):
+        """powerup.figures_of: a sample's slow ramp alone gives the peaks and
+        no ramp code; a corner's three slow-ramp records give the codes; one
+        of the three missing fails."""
+        def run(iq=12e-3, code=23):
+            return self.nodes(self.record(iq, code=code, release=5e-6), 0.7, 1.8, 0.6, 1.2)
+        alone = powerup.figures_of("startup", {"slow": run()})
+        self.assertAlmostEqual(alone["drain01_peak_v"], 1.8, delta=0.005)
+        self.assertNotIn("ramp_code_lsb", alone)
+        corner = {name: run() for name in ("fast", "slow", "late_core", "late_vdd")}
+        corner |= {"steady_3v0": run(code=23), "ramp_100u": run(code=24), "ramp_1m": run(code=21)}
+        self.assertEqual(powerup.figures_of("startup", corner)["ramp_code_lsb"], 2)
+        del corner["ramp_1m"]
+        with self.assertRaises(m.MeasureError):
+            powerup.figures_of("startup", corner)
+
     def test_peaks_on_any_unit(self):
         table = self.nodes(self.record(12e-3, release=5e-6), 0.7, 1.9, 0.3, 1.5, main_unit=17, replica_unit="rs4")
         found = post.powerup_peaks([table])
@@ -900,6 +916,11 @@ class PowerUpRuns(unittest.TestCase):
                 powerup.clocked(broken, "events")
         with self.assertRaises(RuntimeError):
             powerup.clocked(fixture, "sine")
+        half = powerup.clocked(fixture, "pulse_2mhz")
+        self.assertEqual(half.count("pulse(0 1 0 1n 1n 249n 500n)"), 1)
+        self.assertEqual(half.replace("249n 500n", "124n 250n"), fixture)
+        with self.assertRaises(RuntimeError):
+            powerup.clocked(fixture.replace("124n 250n", "124n 251n"), "pulse_2mhz")
         with self.assertRaises(RuntimeError):
             powerup.supplied(fixture.replace("{vtop})\nvsddpa", "{vdd})\nvsddpa"), wave)
 
@@ -924,9 +945,13 @@ class PowerUpRuns(unittest.TestCase):
         self.assertFalse([line for line in plain if line.startswith(("stop", ".options method=trap"))])
         with self.assertRaises(RuntimeError):
             powerup.deck({}, "2u", method="euler")
-        # the half-rate run: the event clock, ended where done rises
+        # the half-rate run: the pulse at 2 MHz, ended where done rises
         half = powerup.RUNS["cal"]["half"][2]
-        self.assertEqual((half["clock"], half["until"]), ("events", "v(done) > 1.2"))
+        self.assertEqual((half["clock"], half["until"]), ("pulse_2mhz", "v(done) > 1.2"))
+        lines = powerup.deck(*powerup.RUNS["cal"]["half"][:2], **half).splitlines()
+        self.assertIn("vck  ck1 0 pulse(0 1 0 1n 1n 249n 500n)", lines)
+        self.assertNotIn("vck  ck1 0 pulse(0 1 0 1n 1n 124n 250n)", lines)
+        self.assertNotIn("xclock dclk vcore pa_clock_events", lines)
 
     def test_event_clock_breakpoints(self):
         """The event clock's breakpoints (vbrk's corners, read from the

@@ -574,8 +574,8 @@ scratch decks at the five corners (tt; ss -40/85 C at 3.0 V; ff -40/85 C at
   steady 3.0 V power-up 22-28 s more).
 
 ### The comparator path's timing (design review X6)
-- The cal bench repeats each calibration with the logic at 2 MHz (tclk 500 ns,
-  event clock) and compares the code (rows cal_halfrate_code at the five
+- The cal bench repeats each calibration with the logic at 2 MHz (tclk 500 ns;
+  first on the event clock, now on the pulse, below) and compares the code (rows cal_halfrate_code at the five
   corners, cal_halfrate_code_mismatch on the 20 samples at tt, ss_cold,
   ff_hot). From the same record it reads the comparator path's settling, from
   a code edge to a settled cmp: for each of the six trial edges, the time to
@@ -620,6 +620,22 @@ scratch decks at the five corners (tt; ss -40/85 C at 3.0 V; ff -40/85 C at
   11.7 s at ff_hot, 21.2 and 12.6 s at tt (0.72, 0.59). At 0.65 of 18 CPU
   minutes, about 11.7: under the budget of 12, with little to spare.
 
+### The half-rate run reversed time on three samples
+- Seen: the sign-off run of bb20889: the cal bench's half-rate run failed on
+  3 of the 20 samples at ss_cold (2, 13, 20) with a d_cosim "time reversal"
+  at the second rising edge of the 2 MHz event clock (5.015e-7 ->
+  5.011e-7 s), so those samples printed no figure at all (iq_cal_mismatch,
+  a locked row, among them). The other 62 runs gave the 4 MHz code.
+- Cause: the breakpoint 2 ns before each edge bounds the step onto an edge,
+  but ngspice can still reject that step, inside the supplies' 1 us ramp,
+  after the logic has taken the edge.
+- Fix: the half-rate run takes the pulse clock at 2 MHz (the fixture's pulse
+  with its times doubled), the form of every 4 MHz run, which never reversed
+  time: the logic's clock comes through the bridge from an analog node at an
+  accepted point. Sample 13 at ss_cold: code 37 as at 4 MHz, no error, 13.8 s
+  CPU against the event clock's 9.1 s (about 15 CPU minutes over the 65 runs,
+  where the event clock gave about 11). The slow ramps keep the event clock:
+  they run at the five corners only, where none reversed.
 ### The mismatch draw moved with a new capacitor; Iq centred on its target
 - Seen: `bash .ci/run` on a clean clone of 5f31a36 (the loop and vcas changes
   above): iq_drift_mismatch 5.63% at ff, 85 C, sample 14 (limit 5%; 4.78% in
