@@ -235,6 +235,7 @@ def small_signal(records):
 
 def levenberg(residual, x0, steps=200, what="fit"):
     """Least squares by Levenberg-Marquardt with a forward-difference Jacobian.
+    A trial step whose residual overflows is refused as one whose cost grew.
     Returns the parameters; raises MeasureError when it does not converge."""
     x = np.asarray(x0, float)
     r = residual(x)
@@ -251,8 +252,11 @@ def levenberg(residual, x0, steps=200, what="fit"):
         while lam < 1e12:
             step = np.linalg.solve(a + lam * np.diag(np.diag(a) + 1e-12), -g)
             trial = x + step
-            rt = residual(trial)
-            ct = float(rt @ rt)
+            try:
+                rt = residual(trial)
+                ct = float(rt @ rt)
+            except OverflowError:        # a step too long for the model's exponentials:
+                ct = math.inf            # a failed trial, as a non-finite cost is
             if np.isfinite(ct) and ct < cost:
                 improved = True
                 small = cost - ct < 1e-12 * max(cost, 1e-30) or np.max(np.abs(step)) < 1e-9

@@ -215,5 +215,19 @@ class Refusals(unittest.TestCase):
             shutil.rmtree(empty)
 
 
+class Levenberg(unittest.TestCase):
+    def test_overflowing_trial_is_refused(self):
+        """A residual whose exponential overflows beyond x = 709 (math.exp): the
+        first full steps reach for x = 1000 and overflow; they must be refused
+        as failed trials, and the fit end at the true minimum, where
+        (e^x 1e-300)^2 = 1000 - x: x = 693.6."""
+        def residual(x):
+            return np.array([x[0] - 1000.0, math.exp(x[0]) * 1e-300])
+        x = fit.levenberg(residual, [0.0], what="overflow")
+        self.assertAlmostEqual(float(x[0]), 693.6, delta=0.3)
+        with self.assertRaises(OverflowError):
+            residual([1000.0])                              # the test's premise
+
+
 if __name__ == "__main__":
     unittest.main()
