@@ -391,14 +391,18 @@ scratch decks at the five corners (tt; ss -40/85 C at 3.0 V; ff -40/85 C at
   drive. At the system bench's +2 dBm available (the stage well into
   compression there) the output at ff, 85 C fell from 12.27 to 12.00 dBm
   (Rv 50 against 41.4 kohm, the same design otherwise; row function, at
-  least 10 dBm); PAE at +10 dBm, ff, 85 C, 10.70% against 10.75%.
+  least 10 dBm); PAE at +10 dBm, ff, 85 C, 10.70% against 10.75%. The
+  transistors' P1dB at tt (compression sweeps): 15.70-15.79 dBm over
+  430-440 MHz and 16.76-16.79 dBm over 860-930 MHz (`make sweeps` of
+  4084665, with the redrawn core's wiring too), against 16.11-16.22 and
+  17.48-17.55 dBm before (of 8cf0ad2); the rows ask for 8 dBm.
 - Cost of the mute: released, the driver's bias chain recharges (100 uA into about
   11 pF, 2 V) and the output comes back to its full level in 150-250 ns (at
   ss, -40 C still rising 190 ns after the release). The stage's own bias
   settles in 120-180 ns after a release, so a recalibration while
   transmitting costs about 0.1 us more.
-- Rated: +6 dBm available (about the P1dB drive at tt, +5.5 to +6.8 dBm,
-  compression sweeps of the transistors) at the input while held, at every
+- Rated: +6 dBm available (about the P1dB drive at tt, +5.2 to +6.3 dBm,
+  compression sweeps of the transistors of 4084665) at the input while held, at every
   corner (own rows nfet01_*_hold). On the mismatch samples: the startup
   bench's slow ramp at ff, 85 C, 10 draws (own rows nfet01_*_powerup_mismatch).
 - The rows hold 1.98 V, the figure of design review R8. The kit's
