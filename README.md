@@ -45,87 +45,109 @@ stage has the same bias at every corner.
 
 ## Results
 
-Figures below are from `bash .ci/run` on a clean clone of commit 60bc532,
+Figures below are from `bash .ci/run` on a clean clone of commit @COMMIT@,
 2026-12-23 (`signoff run signoff/pa.toml` and `signoff/pa_core.toml`, tables in
 build/signoff/pa/spec/table.md and build/signoff/pa_core/spec/table.md), with
 pa_core drawn and extracted (capacitance only) in every bench, the rest of the
 amplifier as schematic transistors; worst over the five locked corners (tt; ss
-at 3.0 V, -40 and 85 C; ff at 3.6 V, -40 and 85 C), and over 20 mismatch
-samples at tt, ss_cold and ff_hot where a row has samples. The run took 25.2
-minutes on this machine's 8 cores, nothing else running (spec check 1314 s,
-faults 117 s). This machine's speed moves from hour to hour: a run of 83c41c6
-(the same benches and figures; the datasheet's run) took 32.6 minutes when a
-reference deck (pae at tt, alone) took 248 s against 181 s an hour before the
-run of 60bc532. The amplifier's sign-off ends SIGNOFF
-PASS: every row met at every corner (the stretch row pae_stretch printed and
-missed), its three planted faults caught; the drawn core's ends SIGNOFF PASS.
-Left on signoff/pending: the third design review's findings X1 and X3-X7,
-not built yet, and the rest of X2 (docs/review.md); X1 and X6 are built
-since, held there until a full CI run has passed them. Every RF figure is read from records
-that the three-window
-settling estimate passed (a record more than 0.02 dB from settled fails its
-bench): the largest estimated distance was 0.0052 dB (compress, tt, 434 MHz).
+at 3.0 V, -40 and 85 C; ff at 3.6 V, -40 and 85 C), and over the mismatch
+samples where a row has them (20 at tt, ss_cold and ff_hot; the drift also at
+ff_cold; 10 at ff_hot for the power-up peaks). @TIMING@
+
+The amplifier's sign-off ends SIGNOFF OPEN: every locked row met at every
+corner (the stretch row pae_stretch printed and missed), every own row met,
+and three of its four planted faults caught; the fourth is on
+signoff/pending. The drawn core's sign-off ends SIGNOFF OPEN on its own row
+replica_ratio. Left on signoff/pending, so nothing here is signed off yet:
+- pa_core:spec:replica_ratio: the replica-to-main ratio's worst draw is
+  4.00% (ss_cold, sample 11) against the 3.4% the Budgets give the replica.
+  The redrawn core (vcas decoupling and wider wiring, design review X5) is
+  extracted with its devices in another order, so the fixed seed's draws
+  fall on other devices; the drawing before gave 3.17% with the same seed.
+  The nominal ratio did not move; over the samples the replica's abs(mean) +
+  3 sigma was already 3.9% (design review X2), so the row's limit sits
+  inside the ratio's spread. A larger replica is the fix, not yet drawn.
+- pa:faults:pa_bias_vcas_decap_mult: the model fault of pa_bias's vcas
+  decoupling written with mult=6 for m=6 is no longer caught, since the core
+  decouples vcas itself (agreement 0.93 dB at tt against the row's 1 dB); a
+  second slip in the same part, the decoupling written onto vca, is caught.
+
+Every RF figure is read from records that the three-window settling
+estimate passed (a record more than 0.02 dB from settled fails its bench):
+the largest estimated distance was 0.0057 dB (compress, tt).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| function_typ, function: +10 dBm at 868 MHz from power-up, logic calibrating | >= 10 dBm | 12.27 dBm | ff_hot | extracted core |
-| gain_flat_434: gain at +10 dBm against small-signal (AC), 434 MHz | <= 1 dB | 0.38 dB | ss_cold | extracted core |
-| gain_flat_895: the same at 895 MHz | <= 1 dB | 0.18 dB | ss_cold | extracted core |
-| p1db_433band: least P1dB at 430, 435, 440 MHz | >= 8 dBm | 14.82 dBm | ss_hot | model (fitted on the extracted core) |
-| p1db_868band: least P1dB at 860, 895, 930 MHz | >= 8 dBm | 16.02 dBm | ss_hot | model (fitted on the extracted core) |
-| pae: PAE at +10 dBm, 868 MHz | >= 10 % | 10.75 % (0.75 points of margin) | ff_hot | extracted core |
-| imd3: two tones 860/880 MHz at 0 dBm each | <= -30 dBc | -49.3 dBc | tt | extracted core |
+| function_typ, function: +10 dBm at 868 MHz from power-up, logic calibrating | >= 10 dBm | 11.81 dBm | ff_hot | extracted core |
+| gain_flat_434: gain at +10 dBm against small-signal (AC), 434 MHz | <= 1 dB | 0.35 dB | tt | extracted core |
+| gain_flat_895: the same at 895 MHz | <= 1 dB | 0.13 dB | ff_hot | extracted core |
+| p1db_433band: least P1dB at 430, 435, 440 MHz | >= 8 dBm | @P1DBL@ | model (fitted on the extracted core) |
+| p1db_868band: least P1dB at 860, 895, 930 MHz | >= 8 dBm | @P1DBH@ | model (fitted on the extracted core) |
+| pae: PAE at +10 dBm, 868 MHz | >= 10 % | 10.66 % (0.66 points of margin) | ff_hot | extracted core |
+| imd3: two tones 860/880 MHz at 0 dBm each | <= -30 dBc | -50.4 dBc | tt | extracted core |
 | s11: input, 430-930 MHz | <= -10 dB | -15.7 dB | ss_hot | extracted core |
-| rollet_k: least K, 10 MHz-5 GHz | > 1 | 15.8 | ff_cold | extracted core |
+| rollet_k: least K, 10 MHz-5 GHz | > 1 | 17.7 | ff_cold | extracted core |
 | supply_power: all rails at +10 dBm, typical | <= 130 mW | 82.8 mW | tt | extracted core |
-| iq_cal: Iq after calibration against 12 mA | <= 5 % | 0.44 % | ff_hot | extracted core |
-| iq_cal_mismatch: 20 samples at tt, ss_cold, ff_hot | <= 5 % | 2.84 % | ss_cold, sample 14 | extracted core |
-| iq_precal: Iq at the reset code (reported) | - | 16.1 % | ff_hot | extracted core |
-| loop_pm: replica loop phase margin | >= 60 deg | 66.5 deg | ff_cold | extracted core with the loop's blocks (pa_bias, pa_ota, pa_dac) |
-| startup: supplies at 90% to Iq within 2%, every ramp | <= 10 us | 5.56 us | ss_cold | extracted core |
+| iq_cal: Iq after calibration against 12 mA | <= 5 % | 0.51 % | ff_cold | extracted core |
+| iq_cal_mismatch: 20 samples at tt, ss_cold, ff_hot | <= 5 % | 3.39 % | ss_cold, sample 18 | extracted core |
+| iq_precal: Iq at the reset code (reported) | - | 16.2 % | ff_hot | extracted core |
+| loop_pm: replica loop phase margin | >= 60 deg | 67.9 deg | ff_cold | extracted core with the loop's blocks (pa_bias, pa_ota, pa_dac) |
+| startup: supplies at 90% to Iq within 2%, every ramp | <= 10 us | 5.83 us | ss_cold | extracted core |
 | logic_bench, logic_reset: failed checks, unknowns after reset | 0, 0 | 0, 0 | - | RTL |
 | flow_setup, flow_hold: worst slack, slow and fast corners, 5% derate | >= 0 ns | 4.38 ns, 0.10 ns | slow, fast | routed logic (stock OpenROAD flow, sky130hd) |
 | flow_drc: violations after detailed routing | 0 | 0 | - | routed logic |
-| model_agree: gain at +10 dBm, 868 MHz, model against transistors | <= 1 dB | 0.54 dB | ff_hot | model and extracted core |
+| model_agree: gain at +10 dBm, 868 MHz, model against transistors | <= 1 dB | @AGREE@ | model and extracted core |
 | pae_stretch: PAE at +10 dBm, 868 MHz (stretch, typical) | >= 20 % | 12.4 % (missed; a stretch row, out of reach by the design review's estimate) | tt | model |
 
-The project's own rows in the same run: iq_drift (Iq at the held code over
--40..85 C at 3.0 and 3.6 V, calibrated at the corner) 2.06% worst (ff_cold),
-iq_drift_mismatch 4.66% worst (ff_hot, sample 14), both against 5%;
-model_agree_434 (the model's agreement at 434 MHz, design review R12)
-0.44 dB worst (ff_hot; 1 dB); model_agree_typ (the model fault's row, tt) 0.43 dB; startup_iq 0.44%; comparator decision 36.7 ns (150 ns); DAC carry 0.98 LSB;
-peak nfet_01v8 voltages at power-up and full drive 1.955 V worst (ff_hot,
-drain at power-up; 1.98 V); replica_ratio (signoff/pa_core.toml, replica
-against main, 20 samples at each corner) 3.17% worst (ss_cold, sample 14)
-against 3.4%, the worst of 20 draws: over the samples its abs(mean) +
-3 sigma is 3.9% at ss_cold and ff_cold, over the replica's 3.4% share of the
-Budgets, while the calibrated Iq's is 3.3-4.1% against 5% (datasheet;
-docs/design-notes.md, "The Iq budget, re-cut from the measured spread"). Printed beside the rows (compress bench, extracted core):
-small-signal gain 10.7-13.9 dB at 434 MHz and 10.4-14.1 dB at 895 MHz over
-the corners; 2nd harmonic at rfout with a 434 MHz tone -9.7 dBc worst
-(ss_cold), which falls in the 868 MHz band (design review R15: the system's
-filter must take it); drain minimum at +10 dBm 1.47 V (ss_cold, 434 MHz);
-stage current at +10 dBm 21.8 mA (ss_hot, 434 MHz). The drawn core: 91.5 x
-80.4 um, DRC and LVS clean, source-drop ratio error 0.182%
-(docs/img/pa_core_layout.png, drawn from the GDS that `make layout` builds).
+The project's own rows in the same run, each met (limit in brackets):
+- Bias: iq_drift (Iq at the held code over -40..85 C at 3.0 and 3.6 V,
+  calibrated at the corner) 2.11% (ff_cold; 5%); iq_drift_mismatch 4.58%
+  (ff_cold, sample 14; 5%), now over 20 samples at ff_cold too; startup_iq
+  0.51% (5%); comparator decision 36.7 ns (150 ns); DAC carry 0.98 LSB.
+- Power-up and calibration (design review X1, X6): on a 100 us vdd ramp and
+  on the slope of a 1 ms ramp the search finds the code of a steady 3.0 V
+  at every corner (startup_ramp_code 0 LSB; bias_ok now rises once the
+  reference has its headroom, 2.92-2.95 V); a calibration at 2 MHz finds the
+  4 MHz code at every corner and in all 60 samples (cal_halfrate_code 0 LSB);
+  from a trial edge cmp settles in 122 ns at worst (ss_hot; cmp_settle
+  against the 4 MHz half period, 125 ns; the sampling edge comes 250 ns
+  after the trial edge).
+- nfet_01v8 voltages over every unit of the core (1.98 V): at power-up
+  1.859 V (ff_hot, drain) and 1.886 V over 10 samples at ff_hot; with a tone
+  of up to +6 dBm available while held, released and held again, drain-gate
+  1.918 V (ff_hot; rows nfet01_*_hold at every corner); at the system
+  bench's drive 1.273 V; into a 3:1 VSWR at eight phases 1.26 V
+  (ff_cold, ss_hot); the g5v0d10v5 cascode there 4.37 V drain-source
+  (11.0 V) and 3.35 V drain-gate (5.5 V).
+- Model: model_agree_434 (the model's agreement at 434 MHz, design review
+  R12) @AGREE434@; model_agree_typ (the model faults' row, tt) @AGREETYP@.
+
+Printed beside the rows (compress bench, extracted core): small-signal gain
+10.5-13.7 dB at 434 MHz and 10.1-13.8 dB at 895 MHz over the corners; 2nd
+harmonic at rfout with a 434 MHz tone -9.7 dBc worst (ss_cold), which falls
+in the 868 MHz band (design review R15: the system's filter must take it);
+drain minimum at +10 dBm 1.47 V (ss_cold, 434 MHz); stage current at +10
+dBm 21.8 mA (ss_hot, 434 MHz). The drawn core: 118.0 x 82.0 um with 2.7 pF
+of its own vcas decoupling, DRC and LVS clean, source-drop ratio error
+0.182%, vcas and gate wiring 2.33 ohm each (R_eff, simulated as marked
+estimates in pa_top with the assumed routes between the blocks;
+docs/img/pa_core_layout.png, drawn from the GDS that `make layout` builds).
 The model bench fits the stage's Verilog-A model (model/pa_stage.va) at
 each corner on the extracted core alone and places it behind the transistor
 driver and the network (benches/model.py; docs/design-notes.md, "The
-model's bench"). The model fault (pa_bias's vcas decoupling written with
-mult=6 for m=6) takes the agreement at tt to 1.41 dB and is caught.
+model's bench").
 
 The datasheet, docs/datasheet.md, gives every row at every corner from this
-run, the mean, sigma and mean + 3 sigma of the calibrated Iq over the
-mismatch samples, the limitations for the system, and the curves (each
-naming its run). The longer sweeps, not part of CI: the transistors at tt
-(`make sweeps` of 8cf0ad2, docs/sweeps.md) give P1dB 16.11-16.22 dBm over
-430-440 MHz and 17.48-17.55 dBm over 860-930 MHz, the model within 0.08 dB
-of them; the model at every corner and every MHz of 430-440 MHz and every
-5 MHz of 860-930 MHz (`make model-sweeps` of 7516d4f, docs/model-sweeps.md)
-gives a least P1dB of 14.82 dBm (ss_hot, 430 MHz) and 16.02 dBm (ss_hot,
-860 MHz); two of its points, at ss_cold (880 and 890 MHz), were read from
-records that the settling estimate refused, and that run is stated failed
-there.
+run, RF at the input while held (the rated +6 dBm), the load mismatch, the
+mean, sigma and abs(mean) + 3 sigma of the calibrated Iq, of its drift and
+of the replica ratio over the mismatch samples, the limitations for the
+system, and the curves (each naming its run). The longer sweeps, not part
+of CI: the transistors at tt (`make sweeps` of 4084665, the same circuit as
+@COMMIT@ but for bias_ok, which no RF figure sees; docs/sweeps.md) give
+P1dB 15.70-15.79 dBm over 430-440 MHz and 16.76-16.79 dBm over 860-930 MHz;
+the model at every corner and every MHz of 430-440 MHz and every 5 MHz of
+860-930 MHz (`make model-sweeps` of @MSCOMMIT@, docs/model-sweeps.md)
+@MSWEEPS@
 
 ## Using it: power-up and recalibration
 

@@ -885,9 +885,12 @@ generators), each with its cause and fix.
   |error| is 0.9-1.3% against 0.7-1.0%; the replica's abs(mean) + 3 sigma of
   3.9% at ss_cold and ff_cold was already over its 3.4% share (design review
   X2; "The Iq budget, re-cut from the measured spread").
+- Since: the ratio bench's cascode gates follow the lowered vcas (2.1 V
+  against 2.2 V): 4.00% at ss_cold sample 11 (sign-off run of 442a33c).
 - Not fixed: the row's limit sits inside the ratio's spread, so any redraw
   of the core can pass or fail it by the draw. On signoff/pending
-  (pa_core:spec:replica_ratio) until the replica or the budget changes.
+  (pa_core:spec:replica_ratio) until the replica grows (six units would take
+  the sigma down by sqrt(1.5), for 1 mA more) or the Budgets are re-cut.
 
 ## Sign-off run time
 
