@@ -113,6 +113,10 @@ harmonics appears at the output (no oscillation).
 - PAE at typical is about 12% (model chain, +10 dBm, 868 MHz), short of the
   specification's 20% stretch goal; the design review's estimate (drain
   efficiency about 18% at typical) puts 20% out of reach of this topology.
+- Quiescent current over temperature: every sampled draw holds 5% at the
+  held code, but at ff_cold the drift's abs(mean) + 3 sigma over the samples
+  is over 5% (table above): a part that moves far in temperature from its
+  calibration should be recalibrated (a rising cal_en).
 - Load mismatch is characterised at 3:1 VSWR, at the +10 dBm drive and at
   ff_cold and ss_hot (above); worse mismatch, the overdriven stage into a
   mismatch, and the other corners have not been run.

@@ -771,6 +771,24 @@ generators), each with its cause and fix.
   estimate; 20 draws give a sigma to about +-16% (one sigma of the estimate).
   The cal bench has no samples at ss_hot and ff_cold (the locked row's
   corners), so the rest is not estimated there.
+- Again on the current design (sign-off run of @RUN@: the redrawn core and
+  the new bias_ok put the seed's draws on other devices, and vcas is lower):
+  - calibrated Iq (tt / ss_cold / ff_hot): mean +0.54 / +0.34 / +1.12, sigma
+    1.16 / 1.38 / 1.04, abs(mean) + 3 sigma 4.0 / 4.5 / 4.2;
+  - replica ratio (tt / ss_cold / ss_hot / ff_cold / ff_hot): sigma 1.22 /
+    1.44 / 1.18 / 1.65 / 1.12, abs(mean) + 3 sigma 4.2 / 5.0 / 4.4 / 5.1 /
+    3.4, worst draw 4.00% (ss_cold; signoff/pending);
+  - drift over temperature and supply at the held code (tt / ss_cold /
+    ff_cold / ff_hot): abs(mean) + 3 sigma 3.7 / 4.1 / 5.9 / 4.2, worst draw
+    4.58% (ff_cold), the row's 5% met by every draw.
+  The replica's sigma now exceeds the calibrated Iq's at tt and ss_cold, so
+  the difference of variances gives no estimate of the rest: with 20 draws
+  a sigma is known to about +-16%, and the two come from different samples.
+  What the estimate says plainly: at ff_cold the drift's abs(mean) + 3 sigma,
+  5.9%, is over 5%, so beyond the 20 draws some parts calibrated at one
+  temperature would leave 5% at another; the calibrated Iq itself (4.5% at
+  worst) and each draw stay inside. The replica is the lever (above: six
+  units for sqrt(1.5) less sigma).
 - Changed: the rows' texts say what they hold (the worst of each corner's 20
   draws); iq_drift_mismatch runs at ff_cold too, the worst corner of
   iq_drift (20 drift runs more; its statistics are in the datasheet). Not
