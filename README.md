@@ -45,14 +45,17 @@ stage has the same bias at every corner.
 
 ## Results
 
-Figures below are from `bash .ci/run` on a clean clone of commit @COMMIT@,
+Figures below are from `bash .ci/run` on a clean clone of commit 3ef2546,
 2026-12-23 (`signoff run signoff/pa.toml` and `signoff/pa_core.toml`, tables in
 build/signoff/pa/spec/table.md and build/signoff/pa_core/spec/table.md), with
 pa_core drawn and extracted (capacitance only) in every bench, the rest of the
 amplifier as schematic transistors; worst over the five locked corners (tt; ss
 at 3.0 V, -40 and 85 C; ff at 3.6 V, -40 and 85 C), and over the mismatch
 samples where a row has them (20 at tt, ss_cold and ff_hot; the drift also at
-ff_cold; 10 at ff_hot for the power-up peaks). @TIMING@
+ff_cold; 10 at ff_hot for the power-up peaks). The run took 44.6 minutes
+on this machine's 8 cores, with the model sweeps (`make model-sweeps`, up to
+five ngspice runs) beside it for 36 of them; 267 CPU minutes (user) in all,
+spec check 2388 s, faults 163 s.
 
 The amplifier's sign-off ends SIGNOFF OPEN: every locked row met at every
 corner (the stretch row pae_stretch printed and missed), every own row met,
@@ -69,7 +72,7 @@ replica_ratio. Left on signoff/pending, so nothing here is signed off yet:
   inside the ratio's spread. A larger replica is the fix, not yet drawn.
 - pa:faults:pa_bias_vcas_decap_mult: the model fault of pa_bias's vcas
   decoupling written with mult=6 for m=6 is no longer caught, since the core
-  decouples vcas itself (agreement 0.93 dB at tt against the row's 1 dB); a
+  decouples vcas itself (agreement 0.99 dB at tt against the row's 1 dB); a
   second slip in the same part, the decoupling written onto vca, is caught.
 
 Every RF figure is read from records that the three-window settling
@@ -81,8 +84,8 @@ the largest estimated distance was 0.0057 dB (compress, tt).
 | function_typ, function: +10 dBm at 868 MHz from power-up, logic calibrating | >= 10 dBm | 11.81 dBm | ff_hot | extracted core |
 | gain_flat_434: gain at +10 dBm against small-signal (AC), 434 MHz | <= 1 dB | 0.35 dB | tt | extracted core |
 | gain_flat_895: the same at 895 MHz | <= 1 dB | 0.13 dB | ff_hot | extracted core |
-| p1db_433band: least P1dB at 430, 435, 440 MHz | >= 8 dBm | @P1DBL@ | model (fitted on the extracted core) |
-| p1db_868band: least P1dB at 860, 895, 930 MHz | >= 8 dBm | @P1DBH@ | model (fitted on the extracted core) |
+| p1db_433band: least P1dB at 430, 435, 440 MHz | >= 8 dBm | 14.19 dBm | ss_hot | model (fitted on the extracted core) |
+| p1db_868band: least P1dB at 860, 895, 930 MHz | >= 8 dBm | 15.50 dBm | ss_hot | model (fitted on the extracted core) |
 | pae: PAE at +10 dBm, 868 MHz | >= 10 % | 10.66 % (0.66 points of margin) | ff_hot | extracted core |
 | imd3: two tones 860/880 MHz at 0 dBm each | <= -30 dBc | -50.4 dBc | tt | extracted core |
 | s11: input, 430-930 MHz | <= -10 dB | -15.7 dB | ss_hot | extracted core |
@@ -96,7 +99,7 @@ the largest estimated distance was 0.0057 dB (compress, tt).
 | logic_bench, logic_reset: failed checks, unknowns after reset | 0, 0 | 0, 0 | - | RTL |
 | flow_setup, flow_hold: worst slack, slow and fast corners, 5% derate | >= 0 ns | 4.38 ns, 0.10 ns | slow, fast | routed logic (stock OpenROAD flow, sky130hd) |
 | flow_drc: violations after detailed routing | 0 | 0 | - | routed logic |
-| model_agree: gain at +10 dBm, 868 MHz, model against transistors | <= 1 dB | @AGREE@ | model and extracted core |
+| model_agree: gain at +10 dBm, 868 MHz, model against transistors | <= 1 dB | 0.72 dB | ff_hot | model and extracted core |
 | pae_stretch: PAE at +10 dBm, 868 MHz (stretch, typical) | >= 20 % | 12.4 % (missed; a stretch row, out of reach by the design review's estimate) | tt | model |
 
 The project's own rows in the same run, each met (limit in brackets):
@@ -120,7 +123,7 @@ The project's own rows in the same run, each met (limit in brackets):
   (ff_cold, ss_hot); the g5v0d10v5 cascode there 4.37 V drain-source
   (11.0 V) and 3.35 V drain-gate (5.5 V).
 - Model: model_agree_434 (the model's agreement at 434 MHz, design review
-  R12) @AGREE434@; model_agree_typ (the model faults' row, tt) @AGREETYP@.
+  R12) 0.51 dB worst (ss_cold; 1 dB); model_agree_typ (the model faults' row, tt) 0.61 dB (1 dB).
 
 Printed beside the rows (compress bench, extracted core): small-signal gain
 10.5-13.7 dB at 434 MHz and 10.1-13.8 dB at 895 MHz over the corners; 2nd
@@ -143,11 +146,14 @@ mean, sigma and abs(mean) + 3 sigma of the calibrated Iq, of its drift and
 of the replica ratio over the mismatch samples, the limitations for the
 system, and the curves (each naming its run). The longer sweeps, not part
 of CI: the transistors at tt (`make sweeps` of 4084665, the same circuit as
-@COMMIT@ but for bias_ok, which no RF figure sees; docs/sweeps.md) give
+3ef2546 but for bias_ok, which no RF figure sees; docs/sweeps.md) give
 P1dB 15.70-15.79 dBm over 430-440 MHz and 16.76-16.79 dBm over 860-930 MHz;
 the model at every corner and every MHz of 430-440 MHz and every 5 MHz of
-860-930 MHz (`make model-sweeps` of @MSCOMMIT@, docs/model-sweeps.md)
-@MSWEEPS@
+860-930 MHz (`make model-sweeps` of 3ef2546 (marked -dirty: only its own generated table, docs/model-sweeps.md, differed in the tree when it started), docs/model-sweeps.md)
+gives a least P1dB of 14.19 dBm (ss_hot, 430 MHz) and 15.50 dBm (ss_hot,
+860 MHz); two of its points, at ss_cold (880 and 890 MHz), were read from
+records that the settling estimate refused, and that run is stated failed
+there.
 
 ## Using it: power-up and recalibration
 

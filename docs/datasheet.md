@@ -16,9 +16,9 @@ amplifier as schematic transistors), **schematic** (transistors, no layout),
 **model** (the stage's Verilog-A model, fitted at each corner on the extracted
 core, behind the transistor driver and the network), or **RTL**. The runs:
 
-- **sign-off run of 83c41c6ff21a**: `signoff run signoff/pa.toml` (as in `bash .ci/run`), commit 83c41c6ff21a, last record 2026-12-23 03:53 UTC; five corners, 20 mismatch samples at tt, ss_cold and ff_hot where a row has samples. Results by corner, the quiescent current's statistics, the 2nd harmonic, S11 and K, Iq before and after calibration, Iq against temperature.
-- **make sweeps of 8cf0ad2e1fa4**: the sweep bench at tt (benches/sweep.sp, records in build/sweeps; the table in the document 'compression sweeps of the transistors', docs/sweeps.md). Pout, gain and PAE against drive.
-- **make model-sweeps of 7516d4f7e0a2**: the model bench at the five corners with P1dB at every MHz of 430-440 MHz and every 5 MHz of 860-930 MHz (records in build/model-sweeps; the table in docs/model-sweeps.md). P1dB against frequency.
+- **sign-off run of 3ef25464c155**: `signoff run signoff/pa.toml` (as in `bash .ci/run`), commit 3ef25464c155, last record 2026-12-23 09:48 UTC; five corners; mismatch samples where a row has them (20 at tt, ss_cold and ff_hot for the calibrated Iq, and at ff_cold too for its drift; 10 at ff_hot for the power-up peaks). Results by corner, RF while held, the load mismatch, the quiescent current's statistics, the 2nd harmonic, S11 and K, Iq before and after calibration, Iq against temperature.
+- **make sweeps of 40846650c30b**: the sweep bench at tt (benches/sweep.sp, records in /work/sw/build/sweeps; the table in the document 'compression sweeps of the transistors', docs/sweeps.md). Pout, gain and PAE against drive.
+- **make model-sweeps of 3ef25464c155-dirty**: the model bench at the five corners with P1dB at every MHz of 430-440 MHz and every 5 MHz of 860-930 MHz (records in /work/sw/build/model-sweeps; the table in docs/model-sweeps.md). P1dB against frequency.
 
 ## Pins
 
@@ -47,15 +47,16 @@ core, behind the transistor driver and the network), or **RTL**. The runs:
 | vcore | 1.62-1.98 V | 1.8 V; the comparator and the DAC's shifters at 1.62 and 1.98 V |
 | Temperature | -40 to 85 C | 27 C (tt), -40 and 85 C (ss, ff) |
 | Process | SKY130 tt, ss, ff | five corners: tt, ss_cold, ss_hot, ff_cold, ff_hot |
-| Load | 50 ohm | no other load has been run (below, Limitations) |
+| Load | 50 ohm | 50 ohm; into a 3:1 VSWR at eight phases at ff_cold and ss_hot (below, Load mismatch) |
 | Frequency | 430-440 MHz, 860-930 MHz | 434, 868, 895 MHz for the locked rows; the model over both bands |
-| Clock | 4 MHz | - |
+| Clock | 4 MHz | 4 MHz; at 2 MHz the calibration finds the same code (cal bench, every corner and sample) |
 
 The nfet_01v8 devices' peak gate and drain voltages stay under the kit's
-1.98 V during every benched power-up and at the system bench's drive (868 MHz,
-+2 dBm available), at every corner (own rows, Results by corner); they are read
-on one unit of the nominal netlist, not yet on every unit or in every mode
-(Limitations).
+1.98 V at every corner during every benched power-up (over every unit; at
+ff_hot also in 10 mismatch samples of the slow ramp), at the system bench's
+drive (868 MHz, +2 dBm available), and with +2 and +6 dBm available at 868
+and 434 MHz while held, released and held again (own rows, Results by
+corner).
 
 ## Power-up and recalibration
 
@@ -73,142 +74,202 @@ on one unit of the nominal netlist, not yet on every unit or in every mode
    stage is held, the search runs again without the 8-clock wait unless
    bias_ok fell since the last calibration: 10 clocks, about 2.5 us.
 
-From both supplies at 90% to the stage current within 2% of its final value, through calibration and release, the slowest of the ramps: 5.43-5.56 us over the corners, the longest at ss_cold (startup bench, extracted core; 10 us allowed).
+From both supplies at 90% to the stage current within 2% of its final value, through calibration and release, the slowest of the ramps: 5.60-5.83 us over the corners, the longest at ss_cold (startup bench, extracted core; 10 us allowed).
+
+### RF at the input while held
+
+The input may carry a tone while the stage is held (at power-up, and during a
+recalibration while transmitting): while rel is low the main gate is clamped
+to gnd and the driver is muted. Rated: up to +6 dBm available at the input,
+held or transmitting (about the P1dB drive at tt). After the release the
+output comes back to its full level within 150-250 ns, as the driver's bias
+recovers.
+
+From the sign-off run of 3ef25464c155 (hold bench, extracted core): a tone of +2 and +6 dBm available at 868 and 434 MHz at the input from the held state, released, then held again as a recalibration does; peaks over every nfet_01v8 unit of the core against the kit's 1.98 V, and the output at +6 dBm.
+
+| Corner | Drain-source peak (V) | Drain-gate peak (V) | Drain-gate peak, transmitting (V) | Output while held (dBm) | Output 200 ns after the release (dBm) |
+|---|---:|---:|---:|---:|---:|
+| tt | 1.781 | 1.814 | 0.774 | -46.9 | 17.5 |
+| ss_cold | 1.601 | 1.631 | 0.396 | -47.1 | 15.8 |
+| ss_hot | 1.770 | 1.822 | 0.700 | -47.3 | 15.8 |
+| ff_cold | 1.653 | 1.668 | 0.840 | -47.0 | 19.2 |
+| ff_hot | 1.872 | 1.918 | 1.058 | -46.6 | 16.7 |
 
 ## Results by corner
 
-Every row of the sign-off at each corner, from the sign-off run of 83c41c6ff21a: the worst over the corner's mismatch samples where the row has them (20 draws at tt, ss_cold and ff_hot), and over both ends of the core rail (1.62 and 1.98 V) for the comparator and DAC rows; '-' where a row is not run at that corner. Limits are the specification's and the project's own rows' (signoff/pa.toml).
+Every row of the sign-off at each corner, from the sign-off run of 3ef25464c155: the worst over the corner's mismatch samples where the row has them, and over both ends of the core rail (1.62 and 1.98 V) for the comparator and DAC rows; '-' where a row is not run at that corner. Limits are the specification's and the project's own rows' (signoff/pa.toml).
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---:|---:|---:|---:|---:|---|
-| function_typ: Whole amplifier from power-up: its logic calibrates the bias, then it delivers +10 dBm at 868 MHz | >= 10.00 | dBm | 13.92 | - | - | - | - | extracted |
-| function: Whole amplifier from power-up at every corner: calibrates, then delivers +10 dBm at 868 MHz | >= 10.00 | dBm | 13.92 | 15.52 | 13.40 | 15.84 | 12.27 | extracted |
-| gain_flat_434: Gain at the drive giving +10 dBm output at 434 MHz, distance from its small-signal value | <= 1.00 | dB | 0.374 | 0.385 | 0.283 | 0.184 | 0.088 | extracted |
-| gain_flat_895: Gain at the drive giving +10 dBm output at 895 MHz, distance from its small-signal value | <= 1.00 | dB | 0.172 | 0.180 | 0.133 | 0.085 | 0.028 | extracted |
-| p1db_433band: Output power at 1 dB compression, least from 430 to 440 MHz | >= 8.00 | dBm | 16.18 | 15.91 | 14.82 | 16.37 | 15.98 | model |
-| p1db_868band: Output power at 1 dB compression, least from 860 to 930 MHz | >= 8.00 | dBm | 17.51 | 16.92 | 16.02 | 18.21 | 17.75 | model |
-| pae: Power-added efficiency at +10 dBm output at 868 MHz | >= 10.00 | % | 12.10 | 13.68 | 13.21 | 11.30 | 10.75 | extracted |
-| imd3: Third-order intermodulation, tones at 860 and 880 MHz each at 0 dBm at the output, worse side | <= -30.00 | dBc | -49.32 | -49.55 | -52.39 | -52.74 | -59.30 | extracted |
-| s11: Input S11, worst from 430 to 930 MHz | <= -10.00 | dB | -20.25 | -18.95 | -15.65 | -18.39 | -20.05 | extracted |
-| rollet_k: Rollet stability factor K, least from 10 MHz to 5 GHz | >= 1.00 |  | 19.95 | 21.32 | 24.04 | 15.75 | 18.44 | extracted |
-| iq_cal: Power-stage quiescent current after calibration, distance from its target | <= 5.00 | % | 0.427 | 0.093 | 0.075 | 0.407 | 0.437 | extracted |
-| iq_cal_mismatch: Power-stage quiescent current after calibration, distance from its target, in every mismatch sample (worst of the mismatch samples) | <= 5.00 | % | 2.31 | 2.84 | - | - | 2.55 | extracted |
-| iq_precal: Power-stage quiescent current before calibration, distance from its target: reported, not held | reported | % | 1.98 | 13.85 | 14.69 | 14.55 | 16.10 | extracted |
-| supply_power: Supply power from all rails at +10 dBm output, the higher of 434 and 895 MHz | <= 130.0 | mW | 82.82 | - | - | - | - | extracted |
-| pae_stretch: Power-added efficiency at +10 dBm output at 868 MHz, stretch goal (stretch) | >= 20.00 | % | 12.44 | - | - | - | - | model |
-| loop_pm: Phase margin of the replica bias loop around the two-stage Miller OTA | >= 60.00 | deg | 76.95 | 89.88 | 78.90 | 66.46 | 67.29 | extracted |
-| startup: Start-up: from both supplies at 90% to the stage current within 2% of its final value, through calibration and release; slowest of fast, slow and late-core ramps | <= 10.00 | us | 5.48 | 5.56 | 5.55 | 5.43 | 5.52 | extracted |
-| model_agree: Model against transistors: gain at +10 dBm output at 868 MHz, absolute difference | <= 1.00 | dB | 0.433 | 0.460 | 0.509 | 0.344 | 0.542 | model |
+| function_typ: Whole amplifier from power-up: its logic calibrates the bias, then it delivers +10 dBm at 868 MHz | >= 10.00 | dBm | 13.60 | - | - | - | - | extracted |
+| function: Whole amplifier from power-up at every corner: calibrates, then delivers +10 dBm at 868 MHz | >= 10.00 | dBm | 13.60 | 15.29 | 13.05 | 15.32 | 11.81 | extracted |
+| gain_flat_434: Gain at the drive giving +10 dBm output at 434 MHz, distance from its small-signal value | <= 1.00 | dB | 0.349 | 0.332 | 0.201 | 0.057 | 0.049 | extracted |
+| gain_flat_895: Gain at the drive giving +10 dBm output at 895 MHz, distance from its small-signal value | <= 1.00 | dB | 0.113 | 0.102 | 0.036 | 0.102 | 0.134 | extracted |
+| p1db_433band: Output power at 1 dB compression, least from 430 to 440 MHz | >= 8.00 | dBm | 15.94 | 15.70 | 14.19 | 16.39 | 15.82 | model |
+| p1db_868band: Output power at 1 dB compression, least from 860 to 930 MHz | >= 8.00 | dBm | 17.22 | 16.75 | 15.50 | 18.16 | 17.43 | model |
+| pae: Power-added efficiency at +10 dBm output at 868 MHz | >= 10.00 | % | 12.05 | 13.67 | 13.18 | 11.28 | 10.66 | extracted |
+| imd3: Third-order intermodulation, tones at 860 and 880 MHz each at 0 dBm at the output, worse side | <= -30.00 | dBc | -50.37 | -51.14 | -56.93 | -51.04 | -55.38 | extracted |
+| s11: Input S11, worst from 430 to 930 MHz | <= -10.00 | dB | -20.21 | -18.92 | -15.65 | -18.38 | -20.02 | extracted |
+| rollet_k: Rollet stability factor K, least from 10 MHz to 5 GHz | >= 1.00 |  | 19.70 | 18.35 | 21.42 | 17.73 | 21.74 | extracted |
+| iq_cal: Power-stage quiescent current after calibration, distance from its target | <= 5.00 | % | 0.430 | 0.133 | 0.134 | 0.514 | 0.504 | extracted |
+| iq_cal_mismatch: Power-stage quiescent current after calibration, distance from its target, in every mismatch sample (worst of the mismatch samples) | <= 5.00 | % | 2.68 | 3.39 | - | - | 2.82 | extracted |
+| iq_precal: Power-stage quiescent current before calibration, distance from its target: reported, not held | reported | % | 1.98 | 13.90 | 14.76 | 14.67 | 16.17 | extracted |
+| supply_power: Supply power from all rails at +10 dBm output, the higher of 434 and 895 MHz | <= 130.0 | mW | 82.76 | - | - | - | - | extracted |
+| pae_stretch: Power-added efficiency at +10 dBm output at 868 MHz, stretch goal (stretch) | >= 20.00 | % | 12.41 | - | - | - | - | model |
+| loop_pm: Phase margin of the replica bias loop around the two-stage Miller OTA | >= 60.00 | deg | 77.27 | 90.17 | 78.89 | 67.91 | 68.46 | extracted |
+| startup: Start-up: from both supplies at 90% to the stage current within 2% of its final value, through calibration and release; slowest of fast, slow and late-core ramps | <= 10.00 | us | 5.70 | 5.83 | 5.80 | 5.63 | 5.60 | extracted |
+| model_agree: Model against transistors: gain at +10 dBm output at 868 MHz, absolute difference | <= 1.00 | dB | 0.609 | 0.689 | 0.676 | 0.586 | 0.722 | model |
 | logic_bench: Failed checks of the self-checking bench around the calibration logic | <= 0 |  | 0 | - | - | - | - | RTL |
 | logic_reset: Unknown output values after reset in Icarus | <= 0 |  | 0 | - | - | - | - | RTL |
 | flow_setup: Worst setup slack of the routed logic at the slow and fast corners, 5% derate | >= 0 | ns | 4.38 | - | - | - | - | routed logic |
 | flow_hold: Worst hold slack of the routed logic at the slow and fast corners, 5% derate | >= 0 | ns | 0.100 | - | - | - | - | routed logic |
 | flow_drc: Violations left after detailed routing of the logic | <= 0 |  | 0 | - | - | - | - | routed logic |
-| iq_drift: Stage quiescent current at the held trim code, worst distance from 12 mA over -40..85 C at 3.0 and 3.6 V, calibrated at the corner | <= 5.00 | % | 0.470 | 1.13 | 1.50 | 2.06 | 1.06 | extracted |
-| iq_drift_mismatch: The same in every mismatch sample: calibration, mismatch and drift together, the worst of each corner's 20 draws | <= 5.00 | % | 3.31 | 3.60 | - | - | 4.66 | extracted |
+| iq_drift: Stage quiescent current at the held trim code, worst distance from 12 mA over -40..85 C at 3.0 and 3.6 V, calibrated at the corner | <= 5.00 | % | 0.491 | 1.18 | 1.49 | 2.11 | 0.981 | extracted |
+| iq_drift_mismatch: The same in every mismatch sample: calibration, mismatch and drift together, the worst of each corner's 20 draws | <= 5.00 | % | 2.81 | 3.85 | - | 4.58 | 3.31 | extracted |
 | comp_decision: Comparator: decides a half LSB (0.1 uA) of either sign within 150 ns of a full-scale step, at both ends of the core rail | <= 150.0 | ns | 32.87 | 36.63 | 31.46 | 36.71 | 27.62 | schematic |
 | dac_shift_high: DAC up-shifter: a high code bit reaches at least 90% of vdd, at both ends of the core rail | >= 0.900 |  | 1.00 | 1.00 | 1.000 | 1.00 | 1.000 | schematic |
 | dac_shift_low: DAC up-shifter: a low code bit stays under 10% of vdd, at both ends of the core rail | <= 0.100 |  | 2.5e-09 | 2.3e-09 | 3.3e-09 | 1.8e-09 | 2.7e-09 | schematic |
 | dac_carry: DAC step at the major carry (31 to 32), in LSB: monotonic with margin | >= 0.500 | LSB | 0.988 | 0.989 | 0.981 | 0.995 | 0.988 | schematic |
-| startup_iq: Start-up: the stage current each power-up settles to, against its 12 mA target, on every ramp, late supplies included | <= 5.00 | % | 0.426 | 0.094 | 0.079 | 0.407 | 0.436 | extracted |
-| nfet01_gate_powerup: Peak voltage on the main nfet_01v8 gate during every power-up | <= 1.98 | V | 0.731 | 0.809 | 0.740 | 0.722 | 0.653 | extracted |
-| nfet01_repgate_powerup: Peak voltage on the replica nfet_01v8 gate during every power-up | <= 1.98 | V | 0.798 | 0.829 | 0.840 | 0.912 | 1.11 | extracted |
-| nfet01_drain_powerup: Peak drain-source voltage of the main nfet_01v8 during every power-up | <= 1.98 | V | 1.79 | 1.61 | 1.84 | 1.68 | 1.96 | extracted |
-| nfet01_gd_powerup: Peak drain-gate voltage of the nfet_01v8 devices, main and replica, during every power-up | <= 1.98 | V | 1.73 | 1.55 | 1.80 | 1.61 | 1.92 | extracted |
-| nfet01_gate_drive: Peak voltage on the main nfet_01v8 gate at full drive | <= 1.98 | V | 0.963 | 1.05 | 0.982 | 0.940 | 0.870 | extracted |
-| nfet01_drain_drive: Peak drain-source voltage of the main nfet_01v8 at full drive | <= 1.98 | V | 1.34 | 1.26 | 1.33 | 1.34 | 1.44 | extracted |
-| model_agree_434: Model against transistors: gain at +10 dBm output at 434 MHz, absolute difference | <= 1.00 | dB | 0.321 | 0.392 | 0.379 | 0.309 | 0.437 | model |
-| model_agree_typ: Model against transistors: gain at +10 dBm output at 868 MHz, absolute difference, typical corner | <= 1.00 | dB | 0.433 | - | - | - | - | model |
+| startup_iq: Start-up: the stage current each power-up settles to, against its 12 mA target, on every ramp, late supplies included | <= 5.00 | % | 0.429 | 0.133 | 0.135 | 0.513 | 0.504 | extracted |
+| startup_ramp_code: Start-up on slow supply ramps (100 us, and the slope of 1 ms through the trip and the search): the code found, distance from the code at a steady 3.0 V | <= 1.00 | LSB | 0 | 0 | 0 | 0 | 0 | extracted |
+| cal_halfrate_code: Calibration with the logic at half its clock rate (2 MHz): distance of its code from the 4 MHz code | <= 0 | LSB | 0 | 0 | 0 | 0 | 0 | extracted |
+| cal_halfrate_code_mismatch: The same in every mismatch sample of the calibration (worst of the mismatch samples) | <= 0 | LSB | 0 | 0 | - | - | 0 | extracted |
+| cmp_settle: Comparator path, from a code edge to a settled cmp: from each trial edge of the search (the code steps the DAC) to cmp's last crossing of vcore/2 before the edge that samples it, through the up-shifters, pa_dac, pa_bias's mirror and pa_comp; slowest of the decisions that moved cmp, in the half-rate calibration (500 ns a decision, so no crossing is cut off), at every corner, against the 4 MHz clock's half period | <= 125.0 | ns | 89.74 | 97.90 | 122.0 | 82.74 | 69.62 | extracted |
+| nfet01_gate_powerup: Peak voltage on the main nfet_01v8 gate during every power-up | <= 1.98 | V | 0.857 | 0.966 | 0.856 | 0.865 | 0.760 | extracted |
+| nfet01_repgate_powerup: Peak voltage on the replica nfet_01v8 gate during every power-up | <= 1.98 | V | 0.800 | 0.834 | 0.847 | 0.902 | 1.11 | extracted |
+| nfet01_drain_powerup: Peak drain-source voltage over every main nfet_01v8 unit during every power-up | <= 1.98 | V | 1.71 | 1.56 | 1.76 | 1.58 | 1.86 | extracted |
+| nfet01_gd_powerup: Peak drain-gate voltage over every nfet_01v8 unit, main and replica, during every power-up | <= 1.98 | V | 1.64 | 1.48 | 1.70 | 1.49 | 1.80 | extracted |
+| nfet01_drain_powerup_mismatch: Peak drain-source voltage over every main nfet_01v8 unit during the slow-ramp power-up, in every mismatch sample (worst of the mismatch samples) | <= 1.98 | V | - | - | - | - | 1.89 | extracted |
+| nfet01_gd_powerup_mismatch: Peak drain-gate voltage over every nfet_01v8 unit, main and replica, during the slow-ramp power-up, in every mismatch sample (worst of the mismatch samples) | <= 1.98 | V | - | - | - | - | 1.83 | extracted |
+| nfet01_gate_drive: Peak voltage on the main nfet_01v8 gate at full drive | <= 1.98 | V | 0.969 | 1.06 | 0.986 | 0.947 | 0.878 | extracted |
+| nfet01_drain_drive: Peak drain-source voltage of the main nfet_01v8 at full drive | <= 1.98 | V | 1.18 | 1.14 | 1.18 | 1.20 | 1.27 | extracted |
+| model_agree_434: Model against transistors: gain at +10 dBm output at 434 MHz, absolute difference | <= 1.00 | dB | 0.365 | 0.507 | 0.388 | 0.391 | 0.435 | model |
+| model_agree_typ: Model against transistors: gain at +10 dBm output at 868 MHz, absolute difference, typical corner | <= 1.00 | dB | 0.609 | - | - | - | - | model |
+| vswr_nfet01_ds: Peak drain-source voltage of every nfet_01v8 unit (s1..s24, rs..rs4) into a 3:1 VSWR at eight phases, 868 and 434 MHz, at the +10 dBm drive | <= 1.98 | V | - | - | 1.26 | 1.21 | - | vswr |
+| vswr_nfet01_dg: Peak drain-gate voltage of every nfet_01v8 unit, main and replica, into a 3:1 VSWR at eight phases, 868 and 434 MHz, at the +10 dBm drive | <= 1.98 | V | - | - | 0.699 | 0.593 | - | vswr |
+| vswr_nfet01_gs: Peak gate-source voltage of the nfet_01v8 units (g, vg) into a 3:1 VSWR at eight phases, 868 and 434 MHz, at the +10 dBm drive | <= 1.98 | V | - | - | 0.949 | 0.860 | - | vswr |
+| vswr_hv_ds: Peak drain-source voltage of every g5v0d10v5 cascode unit into a 3:1 VSWR at eight phases, 868 and 434 MHz, at the +10 dBm drive; 11.0 V, the kit documentation's V_DS for the 5.0V/10.5V NMOS FET | <= 11.00 | V | - | - | 3.72 | 4.37 | - | vswr |
+| vswr_hv_gs: Peak gate-source voltage of every g5v0d10v5 cascode unit (vcas against its source) into a 3:1 VSWR, as vswr_hv_ds; 5.5 V, the kit documentation's V_GS | <= 5.50 | V | - | - | 1.66 | 1.41 | - | vswr |
+| vswr_hv_dg: Peak drain-gate voltage of the g5v0d10v5 cascodes (drain, rep_d against vcas) into a 3:1 VSWR, as vswr_hv_ds; at the gate oxide's 5.5 V, the documentation giving no drain-gate figure | <= 5.50 | V | - | - | 2.71 | 3.35 | - | vswr |
+| nfet01_ds_hold: Peak drain-source voltage over every nfet_01v8 unit, with a tone at the rated drive and overdrive (+2, +6 dBm available; 868 and 434 MHz) while held, at the release and at a second hold | <= 1.98 | V | 1.78 | 1.60 | 1.77 | 1.65 | 1.87 | hold |
+| nfet01_dg_hold: Peak drain-gate voltage over every nfet_01v8 unit, the same records | <= 1.98 | V | 1.81 | 1.63 | 1.82 | 1.67 | 1.92 | hold |
+| nfet01_gs_hold: Peak gate-source voltage, either sign, on the nfet_01v8 gates (main and replica), the same records | <= 1.98 | V | 1.23 | 1.26 | 1.27 | 1.18 | 1.12 | hold |
 
-Drive and stage current at +10 dBm (compress bench, extracted core, sign-off run of 83c41c6ff21a):
+Drive and stage current at +10 dBm (compress bench, extracted core, sign-off run of 3ef25464c155):
 
 | Corner | Small-signal gain, 434 MHz (dB) | Small-signal gain, 895 MHz (dB) | Drive for +10 dBm, 434 MHz (dBm available) | Drive for +10 dBm, 895 MHz (dBm available) | Stage current at +10 dBm, 434 / 895 MHz (mA) |
 |---|---:|---:|---:|---:|---:|
-| tt | 11.62 | 11.74 | -1.25 | -1.57 | 21.0 / 19.1 |
-| ss_cold | 13.01 | 13.61 | -2.63 | -3.43 | 21.7 / 19.3 |
-| ss_hot | 11.34 | 11.35 | -1.06 | -1.22 | 21.8 / 19.3 |
-| ff_cold | 13.90 | 14.05 | -3.71 | -3.97 | 20.4 / 19.2 |
-| ff_hot | 10.71 | 10.41 | -0.62 | -0.38 | 20.1 / 19.0 |
+| tt | 11.53 | 11.55 | -1.18 | -1.44 | 21.0 / 19.1 |
+| ss_cold | 12.99 | 13.50 | -2.65 | -3.40 | 21.7 / 19.2 |
+| ss_hot | 11.30 | 11.20 | -1.10 | -1.17 | 21.8 / 19.2 |
+| ff_cold | 13.73 | 13.78 | -3.68 | -3.68 | 20.3 / 19.1 |
+| ff_hot | 10.50 | 10.08 | -0.45 | +0.05 | 20.1 / 18.9 |
+
+## Load mismatch
+
+An antenna is not 50 ohm. With the drive that gives +10 dBm into 50 ohm held,
+the output stage was run into a 3:1 VSWR at eight phases at both bands' centres:
+no device crosses its rating, and no line outside the fundamental and its
+harmonics appears at the output (no oscillation).
+
+From the sign-off run of 3ef25464c155 (vswr bench, extracted core): the drive set for +10 dBm into 50 ohm, then the load turned to a 3:1 VSWR (|Gamma| 0.5, a 50 ohm line ending in 150 ohm, so the harmonics also see a mismatch) at eight phases of Gamma, 0 to 315 degrees, at the corners that bound it (ff_cold for voltage, ss_hot for headroom).
+
+| Corner | Frequency (MHz) | Output into 50 ohm (dBm) | Output over the phases (dBm) | Stage current over the phases (mA) | Largest non-harmonic line (dBc) |
+|---|---:|---:|---:|---:|---:|
+| ff_cold | 868 | 10.00 | 6.11 to 12.28 | 17.9 to 19.9 | -62.3 |
+| ff_cold | 434 | 10.00 | 6.93 to 11.03 | 19.3 to 20.7 | -73.0 |
+| ss_hot | 868 | 10.00 | 6.01 to 12.38 | 18.4 to 19.7 | -65.8 |
+| ss_hot | 434 | 10.00 | 6.55 to 11.64 | 21.0 to 21.9 | -66.0 |
+
+Peak voltages over every unit of the core and every phase (ratings: nfet_01v8 1.98 V on every pair; the g5v0d10v5 cascode 11.0 V drain-source and 5.5 V gate-source, and 5.5 V drain-gate by the bench's reading of the kit's documentation, benches/vswr.sp):
+
+| Corner | nfet_01v8 drain-source (V) | nfet_01v8 drain-gate (V) | nfet_01v8 gate-source (V) | Cascode drain-source (V) | Cascode drain-gate (V) | Cascode gate-source (V) |
+|---|---:|---:|---:|---:|---:|---:|
+| ff_cold | 1.21 (868 MHz, 270 deg) | 0.59 (868 MHz, 270 deg) | 0.86 (434 MHz, 0 deg) | 4.37 (868 MHz, 315 deg) | 3.35 (868 MHz, 315 deg) | 1.41 (434 MHz, 180 deg) |
+| ss_hot | 1.26 (434 MHz, 180 deg) | 0.70 (434 MHz, 180 deg) | 0.95 (434 MHz, 0 deg) | 3.72 (868 MHz, 315 deg) | 2.71 (868 MHz, 315 deg) | 1.66 (434 MHz, 225 deg) |
 
 ## Quiescent current: statistics of the mismatch samples
 
-From the sign-off run of 83c41c6ff21a: the signed error of the calibrated Iq against 12 mA in each mismatch sample (cal bench), and the drift bench's worst distance from 12 mA over temperature and supply in each sample (calibration, mismatch and drift together). The rows hold each draw to 5%; 'abs(mean) + 3 sigma' is the estimate for the population, from the 20 draws of one seed at each corner. The replica-to-main ratio comes from the drawn core's own sign-off in the same run (/tmp/ci4/x/build/signoff/pa_core).
+From the sign-off run of 3ef25464c155: the signed error of the calibrated Iq against 12 mA in each mismatch sample (cal bench), and the drift bench's worst distance from 12 mA over temperature and supply in each sample (calibration, mismatch and drift together). The rows hold each draw to 5%; 'abs(mean) + 3 sigma' is the estimate for the population, from the 20 draws of one seed at each corner. The replica-to-main ratio comes from the drawn core's own sign-off in the same run (/tmp/ci10/x/build/signoff/pa_core).
 
 | Corner | Quantity | Samples | Mean (%) | Sigma (%) | abs(mean) + 3 sigma (%) | Worst of the draws (%) |
 |---|---|---:|---:|---:|---:|---:|
-| tt | Iq after calibration, signed error | 20 | -0.14 | 1.07 | 3.34 | 2.31 |
-| tt | Iq at the held code, worst distance from 12 mA over -40..85 C and 3.0-3.6 V | 20 | +1.53 | 0.75 | 3.77 | 3.31 |
-| tt | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.53 | 0.90 | 3.23 | 2.58 |
-| ss_cold | Iq after calibration, signed error | 20 | -0.37 | 1.18 | 3.92 | 2.84 |
-| ss_cold | Iq at the held code, worst distance from 12 mA over -40..85 C and 3.0-3.6 V | 20 | +1.94 | 0.76 | 4.21 | 3.60 |
-| ss_cold | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.77 | 1.05 | 3.92 | 3.17 |
-| ss_hot | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.82 | 0.86 | 3.41 | 2.80 |
-| ff_cold | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.23 | 1.22 | 3.91 | 3.02 |
-| ff_hot | Iq after calibration, signed error | 20 | +0.45 | 1.21 | 4.08 | 2.55 |
-| ff_hot | Iq at the held code, worst distance from 12 mA over -40..85 C and 3.0-3.6 V | 20 | +1.94 | 0.89 | 4.62 | 4.66 |
-| ff_hot | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.13 | 0.83 | 2.61 | 2.01 |
+| tt | Iq after calibration, signed error | 20 | +0.54 | 1.16 | 4.03 | 2.68 |
+| tt | Iq at the held code, worst distance from 12 mA over -40..85 C and 3.0-3.6 V | 20 | +1.44 | 0.76 | 3.73 | 2.81 |
+| tt | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.48 | 1.22 | 4.15 | 3.28 |
+| ss_cold | Iq after calibration, signed error | 20 | +0.34 | 1.38 | 4.48 | 3.39 |
+| ss_cold | Iq at the held code, worst distance from 12 mA over -40..85 C and 3.0-3.6 V | 20 | +1.77 | 0.76 | 4.06 | 3.85 |
+| ss_cold | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.72 | 1.44 | 5.03 | 4.00 |
+| ss_hot | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.80 | 1.18 | 4.35 | 3.51 |
+| ff_cold | Iq at the held code, worst distance from 12 mA over -40..85 C and 3.0-3.6 V | 20 | +2.76 | 1.05 | 5.91 | 4.58 |
+| ff_cold | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.09 | 1.65 | 5.05 | 3.85 |
+| ff_hot | Iq after calibration, signed error | 20 | +1.12 | 1.04 | 4.24 | 2.82 |
+| ff_hot | Iq at the held code, worst distance from 12 mA over -40..85 C and 3.0-3.6 V | 20 | +1.88 | 0.77 | 4.18 | 3.31 |
+| ff_hot | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.05 | 1.12 | 3.40 | 2.61 |
 
 ## Curves
 
-![Output power and gain against available input power at 434 and 895 MHz, tt (sweep bench, extracted core; make sweeps of 8cf0ad2e1fa4).](img/ds_compression.png)
+![Output power and gain against available input power at 434 and 895 MHz, tt (sweep bench, extracted core; make sweeps of 40846650c30b).](img/ds_compression.png)
 
-*Output power and gain against available input power at 434 and 895 MHz, tt (sweep bench, extracted core; make sweeps of 8cf0ad2e1fa4).*
+*Output power and gain against available input power at 434 and 895 MHz, tt (sweep bench, extracted core; make sweeps of 40846650c30b).*
 
-![Power-added efficiency against output power at 868 MHz, tt, every supply counted (sweep bench, extracted core; make sweeps of 8cf0ad2e1fa4).](img/ds_pae.png)
+![Power-added efficiency against output power at 868 MHz, tt, every supply counted (sweep bench, extracted core; make sweeps of 40846650c30b).](img/ds_pae.png)
 
-*Power-added efficiency against output power at 868 MHz, tt, every supply counted (sweep bench, extracted core; make sweeps of 8cf0ad2e1fa4).*
+*Power-added efficiency against output power at 868 MHz, tt, every supply counted (sweep bench, extracted core; make sweeps of 40846650c30b).*
 
-![Output power at 1 dB compression against frequency at the five corners; a ring marks a point read between records that the settling estimate refused (model bench, the stage's model fitted on the extracted core; make model-sweeps of 7516d4f7e0a2).](img/ds_p1db_model.png)
+![Output power at 1 dB compression against frequency at the five corners; a ring marks a point read between records that the settling estimate refused (model bench, the stage's model fitted on the extracted core; make model-sweeps of 3ef25464c155-dirty).](img/ds_p1db_model.png)
 
-*Output power at 1 dB compression against frequency at the five corners; a ring marks a point read between records that the settling estimate refused (model bench, the stage's model fitted on the extracted core; make model-sweeps of 7516d4f7e0a2).*
+*Output power at 1 dB compression against frequency at the five corners; a ring marks a point read between records that the settling estimate refused (model bench, the stage's model fitted on the extracted core; make model-sweeps of 3ef25464c155-dirty).*
 
-![Input S11 (the bands shaded) and Rollet's K against frequency at the five corners (sparam bench, extracted core; sign-off run of 83c41c6ff21a).](img/ds_sparam.png)
+![Input S11 (the bands shaded) and Rollet's K against frequency at the five corners (sparam bench, extracted core; sign-off run of 3ef25464c155).](img/ds_sparam.png)
 
-*Input S11 (the bands shaded) and Rollet's K against frequency at the five corners (sparam bench, extracted core; sign-off run of 83c41c6ff21a).*
+*Input S11 (the bands shaded) and Rollet's K against frequency at the five corners (sparam bench, extracted core; sign-off run of 3ef25464c155).*
 
-![Stage quiescent current at the reset code (before calibration) and after calibration, at each corner and in each mismatch sample; the band is 12 mA +-5% (cal bench, extracted core; sign-off run of 83c41c6ff21a).](img/ds_iq_cal.png)
+![Stage quiescent current at the reset code (before calibration) and after calibration, at each corner and in each mismatch sample; the band is 12 mA +-5% (cal bench, extracted core; sign-off run of 3ef25464c155).](img/ds_iq_cal.png)
 
-*Stage quiescent current at the reset code (before calibration) and after calibration, at each corner and in each mismatch sample; the band is 12 mA +-5% (cal bench, extracted core; sign-off run of 83c41c6ff21a).*
+*Stage quiescent current at the reset code (before calibration) and after calibration, at each corner and in each mismatch sample; the band is 12 mA +-5% (cal bench, extracted core; sign-off run of 3ef25464c155).*
 
-![Stage quiescent current at the code calibrated at the corner's temperature and supply, over -40..85 C at 3.0 and 3.6 V; the band is 12 mA +-5% (drift bench, extracted core; sign-off run of 83c41c6ff21a).](img/ds_iq_temp.png)
+![Stage quiescent current at the code calibrated at the corner's temperature and supply, over -40..85 C at 3.0 and 3.6 V; the band is 12 mA +-5% (drift bench, extracted core; sign-off run of 3ef25464c155).](img/ds_iq_temp.png)
 
-*Stage quiescent current at the code calibrated at the corner's temperature and supply, over -40..85 C at 3.0 and 3.6 V; the band is 12 mA +-5% (drift bench, extracted core; sign-off run of 83c41c6ff21a).*
+*Stage quiescent current at the code calibrated at the corner's temperature and supply, over -40..85 C at 3.0 and 3.6 V; the band is 12 mA +-5% (drift bench, extracted core; sign-off run of 3ef25464c155).*
 
 ![The drawn core](img/pa_core_layout.png)
 
 *The drawn pa_core, 118.0 x 82.0 um: 24 half-slices of the main stage and the replica's 4 in the two centre columns, the vcas decoupling (two MIM) at the right (layout/pa_core.tcl, drawn from the GDS that `make layout` builds, by `make layout-png`).*
 
-At tt, the transistors' P1dB (make sweeps of 8cf0ad2e1fa4, extracted core) against the model's (make model-sweeps of 7516d4f7e0a2):
+At tt, the transistors' P1dB (make sweeps of 40846650c30b, extracted core) against the model's (make model-sweeps of 3ef25464c155-dirty):
 
 | Frequency (MHz) | Transistors (dBm) | Model (dBm) | Model - transistors (dB) |
 |---:|---:|---:|---:|
-| 430 | 16.11 | 16.18 | +0.08 |
-| 434 | 16.15 | 16.23 | +0.08 |
-| 440 | 16.22 | 16.30 | +0.08 |
-| 860 | 17.48 | 17.51 | +0.02 |
-| 895 | 17.52 | 17.53 | +0.01 |
-| 930 | 17.55 | 17.55 | +0.00 |
+| 430 | 15.70 | 15.94 | +0.25 |
+| 434 | 15.73 | 15.99 | +0.25 |
+| 440 | 15.79 | 16.04 | +0.26 |
+| 860 | 16.76 | 17.22 | +0.46 |
+| 895 | 16.78 | 17.26 | +0.48 |
+| 930 | 16.79 | 17.29 | +0.50 |
 
 ## Limitations for the system
 
-- **2nd harmonic while sending at 434 MHz** (design review R15, V4): at +10 dBm and 434 MHz the output carries its 2nd harmonic at 868 MHz, inside the 868 MHz band: tt -10.4 dBc, ss_cold -9.7 dBc, ss_hot -9.8 dBc, ff_cold -11.1 dBc, ff_hot -11.2 dBc (compress bench, extracted core; the highest -9.7 dBc at ss_cold, about +0.3 dBm). No fixed network of this single-ended stage removes it without a band switch: the system's filter in the 433 MHz band must take it down to its spurious limit.
+- **2nd harmonic while sending at 434 MHz** (design review R15, V4): at +10 dBm and 434 MHz the output carries its 2nd harmonic at 868 MHz, inside the 868 MHz band: tt -10.4 dBc, ss_cold -9.7 dBc, ss_hot -9.8 dBc, ff_cold -11.2 dBc, ff_hot -11.3 dBc (compress bench, extracted core; the highest -9.7 dBc at ss_cold, about +0.3 dBm). No fixed network of this single-ended stage removes it without a band switch: the system's filter in the 433 MHz band must take it down to its spurious limit.
 
 - PAE at typical is about 12% (model chain, +10 dBm, 868 MHz), short of the
   specification's 20% stretch goal; the design review's estimate (drain
   efficiency about 18% at typical) puts 20% out of reach of this topology.
-- Only a 50 ohm load has been simulated: ruggedness into an antenna's VSWR is
-  not characterised yet.
-- No RF drive has been simulated while the stage is held (at power-up, or
-  during a recalibration while transmitting): the driver still drives the
-  clamped gate. Until that is rated, keep the input quiet while done is low.
+- Quiescent current over temperature: every sampled draw holds 5% at the
+  held code, but at ff_cold the drift's abs(mean) + 3 sigma over the samples
+  is over 5% (table above): a part that moves far in temperature from its
+  calibration should be recalibrated (a rising cal_en).
+- Load mismatch is characterised at 3:1 VSWR, at the +10 dBm drive and at
+  ff_cold and ss_hot (above); worse mismatch, the overdriven stage into a
+  mismatch, and the other corners have not been run.
 - Supplies have been ramped in 1-10 us (vdd) and 0.5-10 us (vcore), either
-  rail up to 5 us late; slower soft-start ramps (100 us and more) have not
-  been simulated, so recalibrate (a rising cal_en) once the supply is in
-  range.
-- The nfet_01v8 peak voltages are read on one unit of the nominal netlist,
-  at power-up and at one drive at 868 MHz; every unit, the mismatch samples,
-  434 MHz and the P1dB drive are not yet read (at ff_hot the drain peak at
-  power-up is within 30 mV of 1.98 V: Results by corner).
+  rail up to 5 us late, and vdd in 100 us and along the slope of a 1 ms ramp
+  (2.6 to 3.0 V): the calibration waits for bias_ok, which rises once the
+  reference has its headroom (vdd 2.92-2.95 V on the 100 us ramp), and finds
+  the code of a steady 3.0 V at every corner. Ramps slower than 1 ms have not
+  been simulated.
 - The coils of the network are lumped models (Q 8 and 10) outside the drawn
-  core; only pa_core is drawn and extracted, capacitance only: the vcas and
-  gate wiring's resistance is not in the simulations.
+  core; only pa_core is drawn and extracted, capacitance only. The drawn
+  core's vcas and gate wiring resistance is simulated as estimates from the
+  drawing (2.33 ohm each), and the routes between the blocks, not drawn, as
+  assumed wires (25 ohm on vcas, 1.6 ohm on the gate).

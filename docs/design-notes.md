@@ -771,7 +771,7 @@ generators), each with its cause and fix.
   estimate; 20 draws give a sigma to about +-16% (one sigma of the estimate).
   The cal bench has no samples at ss_hot and ff_cold (the locked row's
   corners), so the rest is not estimated there.
-- Again on the current design (sign-off run of @RUN@: the redrawn core and
+- Again on the current design (sign-off run of 3ef2546: the redrawn core and
   the new bias_ok put the seed's draws on other devices, and vcas is lower):
   - calibrated Iq (tt / ss_cold / ff_hot): mean +0.54 / +0.34 / +1.12, sigma
     1.16 / 1.38 / 1.04, abs(mean) + 3 sigma 4.0 / 4.5 / 4.2;
@@ -887,7 +887,9 @@ generators), each with its cause and fix.
   (pa:faults:pa_bias_vcas_decap_mult). Added: a second slip in the same
   part, pa_bias's vcas decoupling written onto vca (the node of the line
   below it): agreement 1.25 dB at tt (run "fault, vca"; its records settled
-  within 0.007 dB), caught by model_agree_typ.
+  within 0.007 dB), caught by model_agree_typ. In the sign-off run of
+  3ef2546 (vcas lowered since): the first 0.99 dB, still under; the second
+  1.31 dB, caught.
 
 ### The replica ratio's draws fell on other devices
 - Seen: `signoff run signoff/pa_core.toml` on the redrawn core: DRC, LVS,
@@ -1074,6 +1076,18 @@ generators), each with its cause and fix.
   25.2 min (60bc532, 184.4 CPU-minutes), 29.3 min (ad74309, 214.3) and
   32.6 min (83c41c6, 238.3) in clean-clone runs, nothing else running for
   the last. Compare run times against such a reference, not across hours.
+
+### The benches of the amplifier in its system
+- Seen: the clean-clone run of 3ef2546 (hold, vswr, the slow ramps, the
+  half-rate calibration, 20 drift samples more at ff_cold, 10 power-up
+  samples at ff_hot) took 44.6 min here with the model sweeps (up to five
+  ngspice runs) beside it for 36 of them: 267 CPU minutes (user), spec check
+  2388 s, faults 163 s. Single runs, alone or two at a time: hold 185 s a
+  corner (the 434 MHz records at 50 ps steps, 30 s each against 54 s at
+  25 ps), vswr 416-456 s at each of its two corners, startup's slow ramps
+  56-69 s a corner, the half-rate run about 14 s (65 runs).
+- Not measured here: the run alone on the machine; the CI machine's time
+  is the landing's.
 
 ## The logic through the flow
 
