@@ -1083,7 +1083,7 @@ class LoadMismatch(unittest.TestCase):
         cols["v(k50)"] = (stretch < 0).astype(float)
         cols["v(rfout)"], cols["i(vline)"] = v, current
         sine = np.sin(w * t)
-        for name in post.VSWR_MAIN + post.VSWR_REPLICA:
+        for name in post.MAIN_UNITS + post.REPLICA_UNITS:
             swing = 0.5 + 0 * t
             if hot and name == hot[1]:
                 swing[stretch == hot[0]] = hot[2]

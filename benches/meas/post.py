@@ -451,8 +451,10 @@ def halfrate_figures(calibrated, half, tclk_half):
 
 # The core's nfet_01v8 units as drawn (pa_core): each unit's drain is its own
 # node, the gates are g (main) and vg (replica), every source is on gnd.
-MAIN_DRAINS = [f"v(xtop.xcore.s{k})" for k in range(1, 25)]
-REPLICA_DRAINS = ["v(xtop.xcore.rs)", "v(xtop.xcore.rs2)", "v(xtop.xcore.rs3)", "v(xtop.xcore.rs4)"]
+MAIN_UNITS = tuple(f"s{k}" for k in range(1, 25))
+REPLICA_UNITS = ("rs", "rs2", "rs3", "rs4")
+MAIN_DRAINS = [f"v(xtop.xcore.{unit})" for unit in MAIN_UNITS]
+REPLICA_DRAINS = [f"v(xtop.xcore.{unit})" for unit in REPLICA_UNITS]
 
 
 def unit_peaks(table, mask=None):
@@ -573,8 +575,6 @@ VSWR_GAMMA_TOL = 0.01
 VSWR_ANGLE_TOL_DEG = 1.5
 # The 50 ohm stretch must deliver +10 dBm within this much (the drive's aim).
 VSWR_DRIVE_TOL_DB = 0.15
-VSWR_MAIN = tuple(f"s{k}" for k in range(1, 25))
-VSWR_REPLICA = ("rs", "rs2", "rs3", "rs4")
 
 
 def vswr_pairs(table):
@@ -587,8 +587,8 @@ def vswr_pairs(table):
     source."""
     col = lambda node: m.column(table, f"v(xtop.{node})")
     zero = np.zeros(len(table["time"]))
-    units = [(s, col(f"xcore.{s}"), col("g"), col("drain")) for s in VSWR_MAIN]
-    units += [(s, col(f"xcore.{s}"), col("vg"), col("rep_d")) for s in VSWR_REPLICA]
+    units = [(s, col(f"xcore.{s}"), col("g"), col("drain")) for s in MAIN_UNITS]
+    units += [(s, col(f"xcore.{s}"), col("vg"), col("rep_d")) for s in REPLICA_UNITS]
     vcas = col("vcas")
     pairs = {"nfet01_ds": [], "nfet01_dg": [], "nfet01_gs": [], "hv_ds": [], "hv_dg": [], "hv_gs": []}
     for name, s, gate, drain in units:
@@ -696,10 +696,10 @@ def vswr(folder):
 
 def unit_number(name):
     """A core unit by number: s1..s24 are 1..24, the replica's rs, rs2, rs3, rs4 25..28."""
-    if name in VSWR_MAIN:
-        return VSWR_MAIN.index(name) + 1
-    if name in VSWR_REPLICA:
-        return 25 + VSWR_REPLICA.index(name)
+    if name in MAIN_UNITS:
+        return MAIN_UNITS.index(name) + 1
+    if name in REPLICA_UNITS:
+        return 25 + REPLICA_UNITS.index(name)
     raise m.MeasureError(f"no core unit {name}")
 
 BENCHES = {"compress": compress, "pae": pae, "imd3": imd3, "sparam": sparam, "loop": loop, "system": system, "hold": hold,
