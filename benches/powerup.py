@@ -55,7 +55,7 @@ RUNS = {
         # second rising edge was rejected after the logic had taken the edge
         # (d_cosim "time reversal", sign-off run of bb20889); with the pulse,
         # sample 13 of those gives the run's code (37), 14 s CPU against 9 s.
-        "half": ({"tclk": "500n"}, "11.75u",
+        "half": ({}, "11.75u",
                  {"step": "100n", "clock": "pulse_2mhz", "until": "v(done) > 1.2", "method": "trap"}),
     },
     # each stops 2.25 us after the release (5.75, 14.75, 14.75 and 10.75-11.25 us
@@ -112,6 +112,8 @@ EVENTS_LOGIC = ("xclock dclk vcore pa_clock_events\n"
 # rate, the same 1 ns edges, its times written out as the fixture's are).
 PULSE_4MHZ = "vck  ck1 0 pulse(0 1 0 1n 1n 124n 250n)\n"
 PULSE_2MHZ = "vck  ck1 0 pulse(0 1 0 1n 1n 249n 500n)\n"
+# the period of PULSE_2MHZ, the half-rate run's clock (its figures read it)
+TCLK_HALF = 500e-9
 
 
 def clocked(fixture, clock):
@@ -257,7 +259,7 @@ def figures_of(bench, tables):
     ran them, all three or none."""
     if bench == "cal":
         figures = post.cal_figures(tables["run"], tables.get("pre"))
-        figures |= post.halfrate_figures(tables["run"], tables["half"], 500e-9)
+        figures |= post.halfrate_figures(tables["run"], tables["half"], TCLK_HALF)
         peaks = [tables[name] for name in tables if name != "half"]
     else:
         ramps = [name for name in RAMPS if name in tables]

@@ -918,6 +918,7 @@ class PowerUpRuns(unittest.TestCase):
             powerup.clocked(fixture, "sine")
         half = powerup.clocked(fixture, "pulse_2mhz")
         self.assertEqual(half.count("pulse(0 1 0 1n 1n 249n 500n)"), 1)
+        self.assertEqual(powerup.TCLK_HALF, 500e-9)          # the period of that pulse
         self.assertEqual(half.replace("249n 500n", "124n 250n"), fixture)
         with self.assertRaises(RuntimeError):
             powerup.clocked(fixture.replace("124n 250n", "124n 251n"), "pulse_2mhz")

@@ -393,17 +393,6 @@ def ramp_figures(steady, ramps):
     return figures
 
 
-def rise_time(table, node, who):
-    """First time node rises through half of vcore (its final level)."""
-    t = table["time"]
-    x = m.column(table, node) - 0.5 * m.column(table, "v(vcore)")[-1]
-    up = np.nonzero((x[:-1] < 0) & (x[1:] >= 0))[0]
-    if len(up) == 0:
-        raise m.MeasureError(f"{who}: {node} never rises")
-    k = up[0]
-    return t[k] + (t[k + 1] - t[k]) * (-x[k]) / (x[k + 1] - x[k])
-
-
 def cmp_settle(table, tclk):
     """Design review X6: in a calibration record with clock period tclk, the
     time from each of the six trial edges (the code set with a bit on trial) to
@@ -413,8 +402,9 @@ def cmp_settle(table, tclk):
     first trial edge (the MSB's), so the trial edges are done's rise less 7..2
     periods."""
     t = table["time"]
-    done = rise_time(table, "v(done)", "cmp_settle")
-    cmp = m.column(table, "v(cmp)") - 0.5 * m.column(table, "v(vcore)")[-1]
+    half = 0.5 * m.column(table, "v(vcore)")[-1]
+    done = m.crossing(t, m.column(table, "v(done)"), half)
+    cmp = m.column(table, "v(cmp)") - half
     settle = []
     for k in range(6):
         edge = done - (7 - k) * tclk
@@ -441,11 +431,12 @@ def halfrate_figures(calibrated, half, tclk_half):
     half-rate record (cmp_settle: from a code edge to a settled cmp), the
     slowest of the decisions that moved cmp, against the 4 MHz clock's half
     period. Fails when cmp moved after none of them."""
-    lsb = abs(final_code(half, "cal half") - final_code(calibrated, "cal run"))
+    code_half = final_code(half, "cal half")
+    lsb = abs(code_half - final_code(calibrated, "cal run"))
     settle = cmp_settle(half, tclk_half)
     if max(settle) <= 0:
         raise m.MeasureError("cal half: cmp moved after none of the six trial edges: no settling to read")
-    return {"halfrate_code_lsb": lsb, "code_half": final_code(half, "cal half"),
+    return {"halfrate_code_lsb": lsb, "code_half": code_half,
             "cmp_settle_ns": max(settle), "half_period_ns": tclk_half / 4 * 1e9}
 
 
@@ -549,7 +540,6 @@ def powerup_peaks(tables):
     if held:
         found["iq_held_ua"] = max(held)
     return found
-
 
 
 # ---------------------------------------------------------------- load mismatch
@@ -701,6 +691,7 @@ def unit_number(name):
     if name in REPLICA_UNITS:
         return 25 + REPLICA_UNITS.index(name)
     raise m.MeasureError(f"no core unit {name}")
+
 
 BENCHES = {"compress": compress, "pae": pae, "imd3": imd3, "sparam": sparam, "loop": loop, "system": system, "hold": hold,
            "vswr": vswr}
