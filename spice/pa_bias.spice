@@ -331,7 +331,7 @@ xi2p holdh relh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.29 as=0
 * nvd high when vdiv = vdd - Rh x I_s exceeds rb, i.e. when the headroom of
 * xp2 and its cascode, vdd - rb, exceeds Rh x I_s (see the header; vdiv keeps
 * the name of the divider it replaced, which the decks' nodesets use)
-* Rh 50 kohm (as Rv): 0.5 I_0 x Rh = 0.5 (Rh/R0) Vgs(xm1) = 0.48-0.52 V
+* Rh 50 kohm (152 squares of res_high_po): 0.5 I_0 x Rh = 0.5 (Rh/R0) Vgs(xm1) = 0.48-0.52 V
 xrh vdd vdiv gnd sky130_fd_pr__res_high_po w=1 l=152
 * I_s: 0.4 I_0 always (W 4 L 2 on ra, the W 10 L 2 diode's 0.4) ...
 xqs1 vdiv ra gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=0.58 as=1.74 pd=4.29 ps=12.29
