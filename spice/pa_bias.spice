@@ -118,6 +118,11 @@
 * 868 MHz). xpvd (W 4 L 1, I_0) shifts vca down by a Vsg to vcl; xpvf (W 36
 * L 1, 9 I_0 from xpvs) at the same current density shifts it back up, both in
 * their own n-wells (body = source), so vcas = vca within their Vt mismatch.
+* The cascode gates see this block's 10.9 pF (18 ohm at 868 MHz) behind the
+* route to pa_core (25 ohm, an estimate in pa_top) and, beside them, the
+* core's own 2.7 pF at its vcas strap (design review X5): about 23 ohm in all
+* at 868 MHz (design notes, "The vcas and gate wiring that the extraction
+* leaves out").
 * Under drive the RF at vcas (the 10.9 pF MIM, 18 ohm at 868 MHz) is
 * rectified by the follower: vcas rises 5-11 mV when a tone starts. With xpvf
 * at 3 I_0 (W 12) it rose with a 55 ns time constant, which the replica loop
