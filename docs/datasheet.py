@@ -41,7 +41,7 @@ import sweepmeas as sm  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 IQ_TARGET_MA = 12.0
 # where each bench's figures come from
-SOURCE = {"system": "extracted", "cal": "extracted", "startup": "extracted", "loop": "extracted",
+SOURCE = {"system": "extracted", "cal": "extracted", "startup": "extracted", "loop": "extracted", "trip": "extracted",
           "compress": "extracted", "pae": "extracted", "imd3": "extracted", "sparam": "extracted",
           "drift": "extracted", "model": "model", "comp": "schematic", "dac": "schematic",
           "logic": "RTL", "flow": "routed logic"}
@@ -54,15 +54,16 @@ class DatasheetError(Exception):
 # ---------------------------------------------------------------- reading
 
 def printed(folder):
-    """The figures a run printed, 'name = number', from its post.log,
-    command.log or run.log (the first that exists; the last value of a name)."""
+    """The figures a run printed, 'name = number' (spaces as ngspice's .meas
+    pads them allowed), from its post.log, command.log or run.log (the first
+    that exists; the last value of a name)."""
     for name in ("post.log", "command.log", "run.log"):
         path = os.path.join(folder, name)
         if os.path.isfile(path):
             with open(path, errors="replace") as stream:
                 text = stream.read()
             values = {}
-            for key, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", text):
+            for key, value in re.findall(r"(?m)^(\w+) +=  ?(\S+)\s*$", text):
                 try:
                     values[key] = float(value)
                 except ValueError:
@@ -129,11 +130,12 @@ def statistics(values):
     return len(values), mean, sigma, abs(mean) + 3 * sigma, max(abs(v) for v in values)
 
 
-def rows_of_config(root=ROOT):
-    """{row: {"about", "unit", "min" and/or "max", "bench"}} of signoff/pa.toml
-    and the locked signoff/pa.limits.toml it includes, in their order."""
+def rows_of_config(root=ROOT, names=("pa.limits.toml", "pa.toml")):
+    """{row: {"about", "unit", "min" and/or "max", "bench"}} of the
+    configurations names in signoff/, in their order: by default
+    signoff/pa.toml and the locked signoff/pa.limits.toml it includes."""
     rows = {}
-    for name in ("pa.limits.toml", "pa.toml"):
+    for name in names:
         with open(os.path.join(root, "signoff", name), "rb") as stream:
             config = tomllib.load(stream)
         for spec in config.get("spec", []):
@@ -213,6 +215,24 @@ def results_table(values, rows):
     return "\n".join(lines)
 
 
+def worst_table(values, rows):
+    """Markdown: a line a row, its worst value over every corner and sample
+    with where it lies, its least and greatest, and the limit."""
+    lines = ["| Row | Limit | Unit | Worst | Where | Least - greatest | Source |", "|---|---|---|---:|---|---|---|"]
+    for name, spec in rows.items():
+        mine = [v for v in values if v[0] == name]
+        if not mine:
+            raise DatasheetError(f"values.csv has no figure of row {name}")
+        low, high = min(v[4] for v in mine), max(v[4] for v in mine)
+        value = worst([v[4] for v in mine], spec)
+        at = next(v for v in mine if v[4] == value)
+        where = at[1] + (f" sample {at[2]}" if at[2] is not None else "")
+        about = re.sub(r"\s*\([^()]*\)\s*$", "", spec["about"])
+        lines.append(f"| {name}: {about} | {limit_text(spec)} | {spec.get('unit', '')} | {fmt(value)} | {where} | "
+                     f"{fmt(low)} - {fmt(high)} | {SOURCE.get(spec['bench'], spec['bench'])} |")
+    return "\n".join(lines)
+
+
 def replica_error_pct(ratio):
     """The calibrated Iq's error that a replica-to-main ratio gives, signed, in %:
     benches/core_ratio.sp's ratio_err_pct before its absolute value (98 of the
@@ -264,15 +284,20 @@ def harmonic_lines(run):
 
 
 def drive_table(run):
-    lines = ["| Corner | Small-signal gain, 434 MHz (dB) | Small-signal gain, 895 MHz (dB) | "
-             "Drive for +10 dBm, 434 MHz (dBm available) | Drive for +10 dBm, 895 MHz (dBm available) | "
+    """Markdown: at each corner the small-signal gain, the gain at +10 dBm
+    against it (signed: + where the stage expands, - where it compresses),
+    the drive for +10 dBm (10 dBm less the gain at +10 dBm) and the stage
+    current there, at 434 and 895 MHz (compress bench)."""
+    lines = ["| Corner | Small-signal gain, 434 / 895 MHz (dB) | Gain at +10 dBm against it, 434 / 895 MHz "
+             "(dB; + expands, - compresses) | Drive for +10 dBm, 434 / 895 MHz (dBm available) | "
              "Stage current at +10 dBm, 434 / 895 MHz (mA) |",
-             "|---|---:|---:|---:|---:|---:|"]
+             "|---|---:|---:|---:|---:|"]
     for corner in CORNERS:
         folder = os.path.join(run, "spec", "compress", corner)
-        g434, g895 = figure(folder, "gain_ss434_db"), figure(folder, "gain_ss895_db")
-        d434, d895 = figure(folder, "dev434_db"), figure(folder, "dev895_db")
-        lines.append(f"| {corner} | {g434:.2f} | {g895:.2f} | {10 - g434 + d434:+.2f} | {10 - g895 + d895:+.2f} | "
+        small = [figure(folder, f"gain_ss{band}_db") for band in ("434", "895")]
+        at10 = [figure(folder, f"gain10_{band}_db") for band in ("434", "895")]
+        lines.append(f"| {corner} | {small[0]:.2f} / {small[1]:.2f} | {at10[0] - small[0]:+.2f} / "
+                     f"{at10[1] - small[1]:+.2f} | {10 - at10[0]:+.2f} / {10 - at10[1]:+.2f} | "
                      f"{figure(folder, 'istage434_ma'):.1f} / {figure(folder, 'istage895_ma'):.1f} |")
     return "\n".join(lines)
 
@@ -308,9 +333,20 @@ def startup_lines(run):
     settle = {c: figure(os.path.join(run, "spec", "startup", c), "settle_us") for c in CORNERS}
     corner = max(settle, key=settle.get)
     low = min(settle.values())
-    return (f"From both supplies at 90% to the stage current within 2% of its final value, through "
-            f"calibration and release, the slowest of the ramps: {low:.2f}-{settle[corner]:.2f} us over "
-            f"the corners, the longest at {corner} (startup bench, extracted core; 10 us allowed).")
+    return (f"With vdd rising in 1-10 us, from both supplies at 90% to the stage current within 2% of its "
+            f"final value, through calibration and release, the slowest of those ramps: "
+            f"{low:.2f}-{settle[corner]:.2f} us over the corners, the longest at {corner} (startup bench, "
+            "extracted core; 10 us allowed). On a slower vdd ramp the stage is released about 3.75 us after "
+            "vdd passes bias_ok's threshold (step 2), so from 90% of a 100 us ramp the time exceeds 10 us "
+            "wherever the threshold lies above 96% of the ramp's end, 2.88 V of a ramp to 3.0 V.")
+
+
+def trip_lines(run):
+    """bias_ok's rise and its hysteresis over the corners (trip bench)."""
+    rise = [figure(os.path.join(run, "spec", "trip", c), "trip_rise_v") for c in CORNERS]
+    hyst = [figure(os.path.join(run, "spec", "trip", c), "hyst_mv") for c in CORNERS]
+    return (f"vdd {min(rise):.2f}-{max(rise):.2f} V on a 20 mV/us ramp at the five corners, falling again "
+            f"{min(hyst):.0f}-{max(hyst):.0f} mV lower")
 
 
 def hold_lines(run):
@@ -537,6 +573,7 @@ def main(argv):
             return 1
     # the drawn core's sign-off (signoff/pa_core.toml) leaves its folder beside the amplifier's
     core_run = os.path.join(os.path.dirname(run), "pa_core")
+    crossings_run = os.path.join(os.path.dirname(run), "pa_crossings")
     commit, date = run_identity(run)
     run_name = f"sign-off run of {commit}"
     sweeps_name = f"make sweeps of {commit_file(sweeps)}"
@@ -557,7 +594,11 @@ def main(argv):
                 "and PAE against drive.",
                 f"- **{model_name}**: the model bench at the five corners with P1dB at every MHz of "
                 f"430-440 MHz and every 5 MHz of 860-930 MHz (records in {model_sweeps}; the table in "
-                "docs/model-sweeps.md). P1dB against frequency."]),
+                "docs/model-sweeps.md). P1dB against frequency.",
+                f"- **the crossings' sign-off in the same run** ({crossings_run}): `signoff run "
+                "signoff/pa_crossings.toml`, every crossing of tt, ss and ff with either resistor corner at -40 "
+                "and 85 C, at 3.0 V. bias_ok's threshold, and the whole amplifier where the reference's headroom "
+                "is least."]),
             "results": (f"Every row of the sign-off at each corner, from the {run_name}: the worst over the "
                         "corner's mismatch samples where the row has them, and "
                         "over both ends of the core rail (1.62 and 1.98 V) for the comparator and DAC rows; '-' where "
@@ -573,6 +614,11 @@ def main(argv):
                               f"comes from the drawn core's own sign-off in the same run ({core_run}).\n\n"
                               + iq_statistics(run, core_run)),
             "startup": startup_lines(run),
+            "trip": trip_lines(run) + f" (trip bench, extracted core, {run_name})",
+            "crossings": (f"From the crossings' sign-off in the {run_name} (signoff/pa_crossings.toml, extracted "
+                          "core): every row's worst over its crossings and mismatch samples.\n\n"
+                          + worst_table(read_values(os.path.join(crossings_run, "spec", "values.csv")),
+                                        rows_of_config(names=("pa_crossings.toml",)))),
             "vswr": (f"From the {run_name} (vswr bench, extracted core): the drive set for +10 dBm into 50 ohm, "
                      "then the load turned to a 3:1 VSWR (|Gamma| 0.5, a 50 ohm line ending in 150 ohm, so the "
                      "harmonics also see a mismatch) at eight phases of Gamma, 0 to 315 degrees, at the corners "

@@ -129,6 +129,60 @@ class Rows(unittest.TestCase):
         self.assertNotIn("max", rows["iq_precal"])
 
 
+class RunFigures(unittest.TestCase):
+    """drive_table (compress bench), trip_lines (trip bench) and worst_table
+    (a configuration's rows) on figures with a known answer."""
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="datasheet")
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def write(self, bench, corner, name, text):
+        place = os.path.join(self.folder, "spec", bench, corner)
+        os.makedirs(place, exist_ok=True)
+        with open(os.path.join(place, name), "w") as stream:
+            stream.write(text)
+
+    def test_drive_table_keeps_the_sign(self):
+        # 434 MHz expands (+0.35 dB: 12.0 small-signal, 12.35 at +10 dBm, drive -2.35 dBm);
+        # 895 MHz compresses (-0.5 dB: 12.5 against 12.0, drive -2.00 dBm)
+        for corner in ds.CORNERS:
+            self.write("compress", corner, "post.log",
+                       "gain_ss434_db = 12.0\ngain10_434_db = 12.35\ngain_ss895_db = 12.5\ngain10_895_db = 12.0\n"
+                       "istage434_ma = 21.8\nistage895_ma = 19.0\n")
+        text = ds.drive_table(self.folder)
+        self.assertIn("| tt | 12.00 / 12.50 | +0.35 / -0.50 | -2.35 / -2.00 | 21.8 / 19.0 |", text)
+        self.write("compress", "ff_hot", "post.log", "gain_ss434_db = 12.0\n")
+        with self.assertRaises(ds.DatasheetError):
+            ds.drive_table(self.folder)
+
+    def test_trip_lines_read_ngspice_measures(self):
+        # ngspice pads a .meas result: 'name   =  value'
+        for k, corner in enumerate(ds.CORNERS):
+            self.write("trip", corner, "run.log",
+                       f"trip_rise_v         =  {2.60 + k / 100:.6e}\nhyst_mv             =  {50 + 5 * k:.5e}\n"
+                       "vrr_top             =  1.67e+00 from=  8.3e-05 to=  8.6e-05\n")
+        self.assertEqual(ds.trip_lines(self.folder),
+                         "vdd 2.60-2.64 V on a 20 mV/us ramp at the five corners, falling again 50-70 mV lower")
+        self.write("trip", "ss_hot", "run.log", "hyst_mv = 60\n")
+        with self.assertRaises(ds.DatasheetError):
+            ds.trip_lines(self.folder)
+
+    def test_worst_table_both_directions_both_orders(self):
+        rows = {"trip": {"about": "bias_ok's rise (transistors)", "unit": "V", "max": 3.0, "bench": "trip"},
+                "pout": {"about": "output (transistors)", "unit": "dBm", "min": 10, "bench": "system"}}
+        for order in (1, -1):
+            values = [("trip", "a", None, None, 2.9, "V"), ("trip", "b", 3, None, 2.95, "V"),
+                      ("pout", "a", None, None, 11.7, "dBm"), ("pout", "b", None, None, 14.1, "dBm")][::order]
+            text = ds.worst_table(values, rows)
+            self.assertIn("| trip: bias_ok's rise | <= 3.00 | V | 2.95 | b sample 3 | 2.90 - 2.95 | extracted |", text)
+            self.assertIn("| pout: output | >= 10.00 | dBm | 11.70 | a | 11.70 - 14.10 | extracted |", text)
+        with self.assertRaises(ds.DatasheetError):
+            ds.worst_table([("trip", "a", None, None, 2.9, "V")], rows)
+
+
 class HoldLines(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp(prefix="datasheet")

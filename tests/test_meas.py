@@ -76,15 +76,17 @@ class Units(unittest.TestCase):
 
 
 class Figures(unittest.TestCase):
-    def test_gain_deviation_compression_and_expansion(self):
+    def test_gain_at_compression_and_expansion(self):
         drive = np.array([-20, -10, -4, -1.75, 0, 2])
         gain = np.array([12, 12, 12, 11.75, 11.5, 11.0])          # +10 dBm out at -1.75 dBm in
-        self.assertAlmostEqual(m.gain_deviation_db(drive, drive + gain, 10.0, 12.0), 0.25, places=6)
-        # expansion counts as much as compression: the row bounds the distance
+        self.assertAlmostEqual(m.gain_at_db(drive, drive + gain, 10.0), 11.75, places=6)
+        # expanding: +10.5 dBm out at -1.75 dBm in, the gain above its small-signal 12 dB
         gain_up = 24 - gain
-        self.assertAlmostEqual(m.gain_deviation_db(drive, drive + gain_up, 10.5, 12.0), 0.25, places=6)
+        self.assertAlmostEqual(m.gain_at_db(drive, drive + gain_up, 10.5), 12.25, places=6)
+        # halfway between two points in output power (10 and 11.5 dBm): halfway in gain
+        self.assertAlmostEqual(m.gain_at_db(drive, drive + gain, 10.75), 11.625, places=6)
         with self.assertRaises(m.MeasureError):
-            m.gain_deviation_db(drive, drive + gain, 30.0, 12.0)
+            m.gain_at_db(drive, drive + gain, 30.0)
 
     def test_imd3_worse_side_both_orders(self):
         self.assertEqual(m.imd3_dbc(0.0, 0.0, -40.0, -35.0), -35.0)
@@ -452,10 +454,27 @@ class Records(unittest.TestCase):
         figures = post.compress(self.folder)
         self.assertAlmostEqual(figures["dev434_db"], 0.5, delta=0.005)
         self.assertAlmostEqual(figures["gain_ss895_db"], 12.5, delta=0.001)
+        # signed: the gain at +10 dBm is the records' 12 dB, 0.5 dB under the AC's
+        self.assertAlmostEqual(figures["gain10_434_db"], 12.0, delta=0.005)
+        self.assertAlmostEqual(figures["gain_step434_db"], -0.5, delta=0.005)
+        self.assertAlmostEqual(figures["gain_step895_db"], -0.5, delta=0.005)
         # no AC record: no figure
         os.remove(os.path.join(self.folder, "compress_895_ac.dat"))
         with self.assertRaisesRegex(m.MeasureError, "compress_895_ac.dat"):
             post.compress(self.folder)
+
+    def test_compress_expansion_has_its_sign(self):
+        # the AC analysis at 11.5 dB under driven records at 12 dB: the stage
+        # expands by 0.5 dB, the same distance as the compression above
+        const = (lambda p: 20.0)
+        self.compress_records(const, const)
+        for label, freq in (("434", 434e6), ("895", 895e6)):
+            self.ac_record(f"compress_{label}_ac.dat", freq, 11.5)
+        figures = post.compress(self.folder)
+        self.assertAlmostEqual(figures["dev434_db"], 0.5, delta=0.005)
+        self.assertAlmostEqual(figures["gain_step434_db"], 0.5, delta=0.005)
+        self.assertAlmostEqual(figures["gain10_895_db"], 12.0, delta=0.005)
+        self.assertAlmostEqual(figures["gain_step895_db"], 0.5, delta=0.005)
 
     def test_compress_records_that_do_not_bracket_fail(self):
         const = (lambda p: 20.0)

@@ -210,9 +210,13 @@ def compress(folder):
     for label, freq in (("434", F_LOW), ("895", F_HIGH)):
         points = sweep(folder, f"compress_{label}_[0-9].dat", freq, (1, 2))
         small = ac_gain_db(folder, f"compress_{label}_ac.dat", freq)
-        gain = m.gain_deviation_db([p["avail_dbm"] for p in points], [p["pout_dbm"] for p in points], 10.0, small)
-        figures[f"dev{label}_db"] = gain
+        gain10 = m.gain_at_db([p["avail_dbm"] for p in points], [p["pout_dbm"] for p in points], 10.0)
+        figures[f"dev{label}_db"] = abs(gain10 - small)
         figures[f"gain_ss{label}_db"] = small
+        # signed: the gain at +10 dBm (the drive for +10 dBm is 10 less it) and
+        # its step from the small-signal gain, above 0 where the stage expands
+        figures[f"gain10_{label}_db"] = gain10
+        figures[f"gain_step{label}_db"] = gain10 - small
         figures[f"drain_min{label}_v"] = at_pout(points, lambda p: p["drain_min"])
         figures[f"h2_{label}_dbc"] = at_pout(points, lambda p: p["harm_dbm"][2] - p["pout_dbm"])
         figures[f"istage{label}_ma"] = at_pout(points, lambda p: p["istage_ma"])   # Iq under full drive (R1)

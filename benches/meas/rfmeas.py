@@ -199,15 +199,14 @@ def settled_figure(t, figure, span, what="figure", limit=SETTLE_LIMIT_DB, floor=
 
 # ---------------------------------------------------------------- figures
 
-def gain_deviation_db(drive_dbm, pout_dbm, target_dbm, small_gain_db):
-    """|gain at the drive giving target_dbm of output - small-signal gain|, in dB.
-
-    drive_dbm and pout_dbm are a sweep (available input power and fundamental
-    output); the drive for target_dbm is found by linear interpolation of
-    pout against drive between the two sweep points around it."""
+def gain_at_db(drive_dbm, pout_dbm, target_dbm):
+    """Gain (output less available input power, dB) at the drive giving
+    target_dbm of output. drive_dbm and pout_dbm are a sweep (available input
+    power and fundamental output); the gain is interpolated linearly in pout
+    between the two sweep points around target_dbm. The drive for target_dbm
+    is target_dbm less this gain."""
     drive, pout = np.asarray(drive_dbm, float), np.asarray(pout_dbm, float)
-    gain = pout - drive
-    return abs(interpolate_at(pout, gain, target_dbm, "output power") - small_gain_db)
+    return interpolate_at(pout, pout - drive, target_dbm, "output power")
 
 
 def bracket(x, x0, what):
