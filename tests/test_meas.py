@@ -622,6 +622,14 @@ class PowerUp(unittest.TestCase):
         figures = post.cal_figures(self.record(10.8e-3), self.record(12.6e-3, done=False))
         self.assertAlmostEqual(figures["iq_err_pct"], 10.0, delta=0.01)
 
+    def test_cal_signed_error(self):
+        # the sign kept, both ways, unequal magnitudes; the magnitude beside it
+        high = post.cal_figures(self.record(12.6e-3))
+        low = post.cal_figures(self.record(11.7e-3))
+        self.assertAlmostEqual(high["iq_err_signed_pct"], 5.0, delta=0.01)
+        self.assertAlmostEqual(low["iq_err_signed_pct"], -2.5, delta=0.01)
+        self.assertAlmostEqual(low["iq_err_pct"], 2.5, delta=0.01)
+
     def test_cal_without_the_test_mode_record(self):
         # a mismatch sample: the calibrated figures alone, no pre-calibration figure
         figures = post.cal_figures(self.record(11.4e-3, code=12))

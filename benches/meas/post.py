@@ -333,7 +333,10 @@ def cal_figures(calibrated, precal=None):
     test mode that releases the stage at the reset code, against 12 mA; the
     final code. Records of power-ups. Without the test mode's record (a
     mismatch sample, whose rows read the calibrated current alone) the
-    pre-calibration figures are not printed."""
+    pre-calibration figures are not printed. iq_err_signed_pct keeps the
+    error's sign, for the spread over samples (abs(mean) + 3 sigma is what
+    a row judges between -5 and +5 with the 3-sigma statistic, which takes
+    mean - 3 sigma and mean + 3 sigma); iq_err_pct is its magnitude."""
     t = calibrated["time"]
     vcore = np.interp(t[-1], t, m.column(calibrated, "v(vcore)"))
     if np.interp(t[-1], t, m.column(calibrated, "v(done)")) < 0.5 * vcore:
@@ -341,6 +344,7 @@ def cal_figures(calibrated, precal=None):
     iq = quiescent(calibrated)
     figures = {
         "iq_err_pct": abs(iq / IQ_TARGET - 1) * 100,
+        "iq_err_signed_pct": (iq / IQ_TARGET - 1) * 100,
         "code": int(code_of(calibrated, t[-1])),
         "iq_ma": iq * 1e3,
     }
