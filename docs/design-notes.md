@@ -974,6 +974,37 @@ generators), each with its cause and fix.
   (pa_core:spec:replica_ratio) until the replica grows (six units would take
   the sigma down by sqrt(1.5), for 1 mA more) or the Budgets are re-cut.
 
+### The calibrated Iq's spread at ff_cold, and a six-unit replica not landed
+- Seen: the calibrated Iq over 20 mismatch samples at ff_cold (own rows
+  iq_cal_mismatch_ff_cold, every draw, and iq_cal_mismatch_3sigma, abs(mean)
+  + 3 sigma of the signed error at the four sampled corners): worst draw
+  3.67% (sample 18) but abs(mean) + 3 sigma 6.06% (mean +0.98%, sigma 1.69%;
+  `signoff sim signoff/pa.toml cal --corner ff_cold --samples 20` on the
+  circuit before the bias_ok change). The row is on signoff/pending.
+- Cause: the replica-to-main ratio (4 units against 24, N = 6) spreads the
+  stage's current per unit of trimmed current (replica_ratio's own abs(mean)
+  + 3 sigma is 3.4-5.1% by corner), and the search's one-sided step adds up
+  to 1.2%.
+- Attempt 1, six replica units (architecture, release 2, "Replica re-cut";
+  a branch of this work, not merged): pa_core in 17 columns (dummy, 6 main,
+  3 replica, 6 main, dummy, both rows), the feed 148 units with its cascode
+  at W 8 a unit, xmf at 120 uA, pa_ota's Cc 11.4 pF and Rz 6.8 kohm (with Cc
+  unchanged loop_pm fell to 50.2 deg at ff_cold; with 1.5x Cc and the W 16
+  cascode, 58.9 deg). Figures (`signoff run signoff/pa_core.toml`, `signoff
+  sim` of cal, pae, model, loop): replica_ratio 2.37% at worst (was 4.00%),
+  the calibrated Iq's abs(mean) + 3 sigma 3.28-4.21% at the four sampled
+  corners (4.03% at ff_cold), PAE 10.22% at ff_hot, the stretch PAE 11.88% at
+  tt (12.4%), loop_pm 63.9 deg at ff_cold, cmp_settle 123 ns at ss_hot. But
+  the half-rate calibration then found a code 1 LSB off the 4 MHz code in 2
+  of the 60 samples (tt sample 17, ss_cold sample 13; row
+  cal_halfrate_code_mismatch, met before): on the samples cmp settled in up
+  to 237 ns, 17 of 60 over 125 ns (221 ns before). The larger feed loads
+  line lb more (design review Y7); xmf at 160 uA made it worse (3 of 80
+  half-rate codes off, settling 354 ns at tt). Not landed: it breaks a row
+  that holds. The comparator path's settling on the samples comes first.
+- Also found there: layout/pa_core_checks.tcl reads the replica's strap from
+  two fixed columns; with three it printed a wrong mean (-14.2 uV).
+
 ## Sign-off run time
 
 ### The compress bench ran past its 30 minutes
