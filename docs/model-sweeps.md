@@ -2,38 +2,38 @@
 
 # cielo-span: P1dB against frequency, from the model
 
-Run: the model bench (benches/model.py) at every corner, `make model-sweeps` into build/model-sweeps, commit 3ef25464c155-dirty. At each corner the stage's Verilog-A model (model/pa_stage.va) is fitted on the extracted pa_core at the corner's calibrated bias, then the model chain (pa_driver and pa_lcl as transistors and network, the stage as the model) is swept in drive at each frequency. P1dB is the output power where the gain has fallen 1 dB under the chain's small-signal gain (its AC analysis at the same frequency), read between the two records around it (a sweep of eight drives, then two records 0.25 dB of drive either side of its crossing); every record judged by the RF benches' settling estimate. Output power in dBm into 50 ohm. The model chain's records are 300 ns long, at 20 ps steps (benches/model.py).
+Run: the model bench (benches/model.py) at every corner, `make model-sweeps` into build/model-sweeps, commit 60aad032ee1c. At each corner the stage's Verilog-A model (model/pa_stage.va) is fitted on the extracted pa_core at the corner's calibrated bias, then the model chain (pa_driver and pa_lcl as transistors and network, the stage as the model) is swept in drive at each frequency. P1dB is the output power where the gain has fallen 1 dB under the chain's small-signal gain (its AC analysis at the same frequency), read between the two records around it (a sweep of eight drives, then two records 0.25 dB of drive either side of its crossing); every record judged by the RF benches' settling estimate. Output power in dBm into 50 ohm. The model chain's records are 300 ns long, at 20 ps steps (benches/model.py).
 
 ## P1dB (dBm)
 
 | Frequency (MHz) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---:|---:|---:|---:|---:|---:|
-| 430 | 15.94 | 15.70 | 14.19 | 16.39 | 15.82 |
-| 431 | 15.95 | 15.71 | 14.20 | 16.41 | 15.83 |
-| 432 | 15.96 | 15.72 | 14.20 | 16.43 | 15.85 |
-| 433 | 15.97 | 15.72 | 14.21 | 16.44 | 15.86 |
-| 434 | 15.99 | 15.73 | 14.21 | 16.46 | 15.88 |
-| 435 | 16.00 | 15.74 | 14.22 | 16.48 | 15.89 |
-| 436 | 16.01 | 15.75 | 14.22 | 16.49 | 15.91 |
-| 437 | 16.02 | 15.75 | 14.23 | 16.51 | 15.92 |
-| 438 | 16.02 | 15.76 | 14.23 | 16.52 | 15.94 |
-| 439 | 16.03 | 15.77 | 14.24 | 16.54 | 15.95 |
-| 440 | 16.04 | 15.78 | 14.24 | 16.56 | 15.96 |
-| 860 | 17.22 | 16.75 | 15.50 | 18.16 | 17.43 |
-| 865 | 17.23 | 16.76 | 15.51 | 18.16 | 17.44 |
-| 870 | 17.23 | 16.76 | 15.52 | 18.16 | 17.44 |
-| 875 | 17.24 | 16.76 | 15.53 | 18.16 | 17.45 |
-| 880 | 17.24 | 16.77 (unsettled) | 15.54 | 18.17 | 17.45 |
+| 430 | 15.95 | 15.70 | 14.20 | 16.39 | 15.82 |
+| 431 | 15.96 | 15.71 | 14.21 | 16.41 | 15.84 |
+| 432 | 15.97 | 15.72 | 14.21 | 16.43 | 15.85 |
+| 433 | 15.98 | 15.72 | 14.22 | 16.44 | 15.87 |
+| 434 | 15.99 | 15.73 | 14.22 | 16.46 | 15.88 |
+| 435 | 16.00 | 15.74 | 14.23 | 16.48 | 15.90 |
+| 436 | 16.01 | 15.75 | 14.23 | 16.49 | 15.91 |
+| 437 | 16.02 | 15.76 | 14.24 | 16.51 | 15.93 |
+| 438 | 16.03 | 15.76 | 14.24 | 16.52 | 15.94 |
+| 439 | 16.04 | 15.77 | 14.25 | 16.54 | 15.95 |
+| 440 | 16.05 | 15.78 | 14.25 | 16.56 | 15.97 |
+| 860 | 17.23 | 16.75 | 15.51 | 18.16 | 17.44 |
+| 865 | 17.23 | 16.76 | 15.52 | 18.16 | 17.44 |
+| 870 | 17.24 | 16.76 | 15.53 | 18.16 | 17.45 |
+| 875 | 17.24 | 16.76 | 15.54 | 18.16 | 17.45 |
+| 880 | 17.25 | 16.77 (unsettled) | 15.55 | 18.17 | 17.46 |
 | 885 | 17.25 | 16.77 | 15.55 | 18.17 | 17.46 |
-| 890 | 17.25 | 16.77 (unsettled) | 15.56 | 18.17 | 17.46 |
-| 895 | 17.26 | 16.78 | 15.56 | 18.17 | 17.47 |
-| 900 | 17.26 | 16.78 | 15.57 | 18.17 | 17.47 |
-| 905 | 17.27 | 16.78 | 15.58 | 18.18 | 17.48 |
-| 910 | 17.27 | 16.79 | 15.59 | 18.18 | 17.48 |
+| 890 | 17.26 | 16.77 | 15.56 | 18.17 | 17.47 |
+| 895 | 17.26 | 16.78 | 15.57 | 18.17 | 17.47 |
+| 900 | 17.27 | 16.78 | 15.58 | 18.17 | 17.48 |
+| 905 | 17.27 | 16.78 | 15.59 | 18.18 | 17.48 |
+| 910 | 17.27 | 16.79 | 15.59 | 18.18 | 17.49 |
 | 915 | 17.28 | 16.79 | 15.60 | 18.18 | 17.49 |
-| 920 | 17.28 | 16.79 | 15.60 | 18.18 | 17.49 |
-| 925 | 17.28 | 16.79 | 15.61 | 18.18 | 17.50 |
-| 930 | 17.29 | 16.80 | 15.62 | 18.19 | 17.50 |
+| 920 | 17.28 | 16.79 | 15.61 | 18.18 | 17.50 |
+| 925 | 17.29 | 16.80 | 15.62 | 18.18 | 17.50 |
+| 930 | 17.29 | 16.80 | 15.62 | 18.19 | 17.51 |
 
 (unsettled): a record that P1dB is read between was refused by the settling estimate; the value is shown and left out of the least below.
 
@@ -41,41 +41,40 @@ Run: the model bench (benches/model.py) at every corner, `make model-sweeps` int
 
 | Band | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---:|---:|---:|---:|---:|
-| 433 MHz band (430-440 MHz) | 15.94 at 430 | 15.70 at 430 | 14.19 at 430 | 16.39 at 430 | 15.82 at 430 |
-| 868 MHz band (860-930 MHz) | 17.22 at 860 | 16.75 at 860 | 15.50 at 860 | 18.16 at 860 | 17.43 at 860 |
+| 433 MHz band (430-440 MHz) | 15.95 at 430 | 15.70 at 430 | 14.20 at 430 | 16.39 at 430 | 15.82 at 430 |
+| 868 MHz band (860-930 MHz) | 17.23 at 860 | 16.75 at 860 | 15.51 at 860 | 18.16 at 860 | 17.44 at 860 |
 
 ## Small-signal gain of the model chain (dB)
 
 | Frequency (MHz) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---:|---:|---:|---:|---:|---:|
-| 430 | 11.78 | 13.16 | 11.56 | 14.11 | 10.85 |
-| 431 | 11.78 | 13.16 | 11.56 | 14.12 | 10.85 |
-| 432 | 11.78 | 13.16 | 11.56 | 14.12 | 10.85 |
-| 433 | 11.78 | 13.16 | 11.56 | 14.12 | 10.85 |
-| 434 | 11.78 | 13.16 | 11.56 | 14.12 | 10.85 |
+| 430 | 11.78 | 13.16 | 11.56 | 14.12 | 10.85 |
+| 431 | 11.78 | 13.16 | 11.56 | 14.12 | 10.86 |
+| 432 | 11.78 | 13.16 | 11.56 | 14.12 | 10.86 |
+| 433 | 11.78 | 13.16 | 11.56 | 14.12 | 10.86 |
+| 434 | 11.78 | 13.16 | 11.56 | 14.12 | 10.86 |
 | 435 | 11.78 | 13.16 | 11.56 | 14.13 | 10.86 |
 | 436 | 11.78 | 13.17 | 11.56 | 14.13 | 10.86 |
 | 437 | 11.78 | 13.17 | 11.56 | 14.13 | 10.86 |
-| 438 | 11.78 | 13.17 | 11.56 | 14.13 | 10.86 |
-| 439 | 11.78 | 13.17 | 11.56 | 14.13 | 10.86 |
-| 440 | 11.78 | 13.17 | 11.56 | 14.13 | 10.86 |
+| 438 | 11.78 | 13.17 | 11.56 | 14.13 | 10.87 |
+| 439 | 11.78 | 13.17 | 11.56 | 14.13 | 10.87 |
+| 440 | 11.78 | 13.17 | 11.56 | 14.14 | 10.87 |
 | 860 | 11.99 | 13.82 | 11.69 | 14.33 | 10.66 |
-| 865 | 11.99 | 13.83 | 11.68 | 14.33 | 10.65 |
-| 870 | 11.98 | 13.83 | 11.68 | 14.33 | 10.65 |
-| 875 | 11.98 | 13.83 | 11.67 | 14.33 | 10.64 |
-| 880 | 11.98 | 13.83 | 11.67 | 14.33 | 10.64 |
-| 885 | 11.98 | 13.83 | 11.66 | 14.33 | 10.63 |
-| 890 | 11.97 | 13.83 | 11.65 | 14.33 | 10.63 |
-| 895 | 11.97 | 13.83 | 11.65 | 14.33 | 10.62 |
-| 900 | 11.97 | 13.83 | 11.64 | 14.33 | 10.61 |
-| 905 | 11.96 | 13.83 | 11.63 | 14.33 | 10.61 |
-| 910 | 11.96 | 13.83 | 11.63 | 14.33 | 10.60 |
-| 915 | 11.96 | 13.82 | 11.62 | 14.33 | 10.60 |
-| 920 | 11.95 | 13.82 | 11.61 | 14.33 | 10.59 |
-| 925 | 11.95 | 13.82 | 11.60 | 14.33 | 10.58 |
-| 930 | 11.94 | 13.82 | 11.59 | 14.33 | 10.58 |
+| 865 | 11.99 | 13.83 | 11.69 | 14.34 | 10.66 |
+| 870 | 11.99 | 13.83 | 11.68 | 14.34 | 10.65 |
+| 875 | 11.99 | 13.83 | 11.68 | 14.34 | 10.65 |
+| 880 | 11.98 | 13.83 | 11.67 | 14.34 | 10.64 |
+| 885 | 11.98 | 13.83 | 11.67 | 14.34 | 10.64 |
+| 890 | 11.98 | 13.83 | 11.66 | 14.34 | 10.63 |
+| 895 | 11.97 | 13.83 | 11.65 | 14.34 | 10.63 |
+| 900 | 11.97 | 13.83 | 11.65 | 14.34 | 10.62 |
+| 905 | 11.97 | 13.83 | 11.64 | 14.33 | 10.62 |
+| 910 | 11.96 | 13.83 | 11.63 | 14.33 | 10.61 |
+| 915 | 11.96 | 13.83 | 11.62 | 14.33 | 10.60 |
+| 920 | 11.96 | 13.82 | 11.62 | 14.33 | 10.60 |
+| 925 | 11.95 | 13.82 | 11.61 | 14.33 | 10.59 |
+| 930 | 11.95 | 13.82 | 11.60 | 14.33 | 10.58 |
 
 ## Failures
 
 - ss_cold, 880 MHz: a record that P1dB is read between was refused by the settling estimate
-- ss_cold, 890 MHz: a record that P1dB is read between was refused by the settling estimate
