@@ -217,17 +217,20 @@ def results_table(values, rows):
 
 def worst_table(values, rows):
     """Markdown: a line a row, its worst value over every corner and sample
-    with where it lies, its least and greatest, and the limit."""
+    with where it lies, its least and greatest, and the limit; a row with no
+    figure at all (its runs gave none) says so."""
     lines = ["| Row | Limit | Unit | Worst | Where | Least - greatest | Source |", "|---|---|---|---:|---|---|---|"]
     for name, spec in rows.items():
         mine = [v for v in values if v[0] == name]
+        about = re.sub(r"\s*\([^()]*\)\s*$", "", spec["about"])
         if not mine:
-            raise DatasheetError(f"values.csv has no figure of row {name}")
+            lines.append(f"| {name}: {about} | {limit_text(spec)} | {spec.get('unit', '')} | not measured: its "
+                         f"runs gave no figure | - | - | {SOURCE.get(spec['bench'], spec['bench'])} |")
+            continue
         low, high = min(v[4] for v in mine), max(v[4] for v in mine)
         value = worst([v[4] for v in mine], spec)
         at = next(v for v in mine if v[4] == value)
         where = at[1] + (f" sample {at[2]}" if at[2] is not None else "")
-        about = re.sub(r"\s*\([^()]*\)\s*$", "", spec["about"])
         lines.append(f"| {name}: {about} | {limit_text(spec)} | {spec.get('unit', '')} | {fmt(value)} | {where} | "
                      f"{fmt(low)} - {fmt(high)} | {SOURCE.get(spec['bench'], spec['bench'])} |")
     return "\n".join(lines)

@@ -179,8 +179,10 @@ class RunFigures(unittest.TestCase):
             text = ds.worst_table(values, rows)
             self.assertIn("| trip: bias_ok's rise | <= 3.00 | V | 2.95 | b sample 3 | 2.90 - 2.95 | extracted |", text)
             self.assertIn("| pout: output | >= 10.00 | dBm | 11.70 | a | 11.70 - 14.10 | extracted |", text)
-        with self.assertRaises(ds.DatasheetError):
-            ds.worst_table([("trip", "a", None, None, 2.9, "V")], rows)
+        # a row whose runs gave no figure is printed as such, not skipped
+        text = ds.worst_table([("trip", "a", None, None, 2.9, "V")], rows)
+        self.assertIn("| pout: output | >= 10.00 | dBm | not measured: its runs gave no figure | - | - | extracted |",
+                      text)
 
 
 class HoldLines(unittest.TestCase):

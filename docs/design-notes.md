@@ -548,67 +548,56 @@ scratch decks at the five corners (tt; ss -40/85 C at 3.0 V; ff -40/85 C at
   iq_span_pct 0.951%. System bench at tt: 13.791 dBm with either bias_ok
   (the datasheet's 13.92 dBm predates the held-RF changes).
 
-### bias_ok rose over 3.0 V with low resistors (the crossings of the ranges)
+### bias_ok rises over 3.0 V with low resistors (the crossings of the ranges; open)
 - Seen: at 3.0 V with the kit's low resistors and capacitors, bias_ok never
-  rose at tt, 85 C and at ss, -40 and 85 C: no calibration, no release, Iq 0
-  (cal bench, done never rose). On a 20 mV/us ramp it rose at 3.07 V
+  rises at tt, 85 C and at ss, -40 and 85 C: no calibration, no release, Iq 0
+  (cal bench, done never rose). On a 20 mV/us ramp it rises at 3.07 V
   (tt, 85 C), 3.13 V (ss, -40 C) and 3.20 V (ss, 85 C) (trip bench,
-  signoff/pa_crossings.toml, commit 7419c8a). And the reference did lack
-  headroom there: at 3.0 V I_0 was 0.35% (ss, -40 C), 0.67% (tt, 85 C) and
-  2.34% (ss, 85 C) short of its value at 3.6 V (scratch transient of the
+  signoff/pa_crossings.toml, on signoff/pending). And the reference does
+  lack headroom there: at 3.0 V I_0 is 0.35% (ss, -40 C), 0.67% (tt, 85 C)
+  and 2.34% (ss, 85 C) short of its value at 3.6 V (scratch transient of the
   same ramp, schematic core).
 - Cause: the reference needs rb = Vgs(xm1) + Vgs(xm2), plus xp2's Vsd
   (0.35-0.55 V, set by its cascode), plus xp2c's saturation. A low R0
-  raises I_0 by 15% and both Vgs with it: rb was 2.47-2.57 V at 3.0 V there,
+  raises I_0 by 15% and both Vgs with it: rb is 2.47-2.57 V at 3.0 V there,
   against 2.44 V at ss_cold (high resistors). The locked corners pair ss
   with high resistors and ff with low, so no bench met the case. The
-  threshold, vdd - rb against 0.5 (Rh/R0) Vgs(xm1), followed neither xp2's
-  Vsd nor the cascode's saturation over temperature: it lay 0.11-0.15 V above
+  threshold, vdd - rb against 0.5 (Rh/R0) Vgs(xm1), follows neither xp2's
+  Vsd nor the cascode's saturation over temperature: it lies 0.11-0.15 V above
   the supply at which I_0 is 0.3% short at -40 C and 0.02-0.05 V at 85 C.
-- Tried (scratch transients of the trip ramp at the twelve crossings): the
-  cascode xp2c narrower (W 20 L 1) or longer (W 80 or 160, L 2), to lower
-  xp2's Vsd. W 20 L 1 put xp2 near triode: I_0 then moved 0.2-0.56% from 3.0
-  to 3.6 V at every crossing, against 0.04-0.07%. W 160 L 2 gained 20 mV at
-  ss, 85 C, low resistors, but moved I_0 by 0.5%, and at ss_hot the search's
-  bit 1 then came 0.3% of I_ref from balance: cmp_settle 176 ns against its
-  125 ns (cal bench; each of the three changes alone gave 88-122 ns). Dropped.
-- Fix: xm2 W 400 L 0.5, deep in weak inversion, lowers rb by 0.18-0.31 V.
-  bias_ok reads the cascode's saturation itself: xpk, xp2c's device at its
-  current density (W 40 at I_0/4 against W 160 at I_0), puts vdiv where rbx
-  is, and the comparator trips when vdiv exceeds rb;
-  I_0/4 more into xpk while bias_ok is high gives the hysteresis. The trip
-  then follows the reference's need at every crossing. A W 60 xpk tripped
-  at 2.967 V at ss, 85 C, low resistors, and over 20 mismatch samples its
-  sigma was 12.6 mV (2.987 V at worst, abs(mean) + 3 sigma 3.003 V): W 40
-  puts it about 30 mV lower, I_0 still within 0.23% of its value at 3.6 V in
-  every sample. The comparator's pair grew from W 4 L 2 to W 16 L 2 and its
-  loads to W 8 L 4 (trip sigma 9.3 against 7.7 mV in the scratch samples).
-- Figures at the fix (`signoff sim` of the trip, cal, startup and drift
-  benches, schematic blocks, extracted core): bias_ok rises at 2.62-2.66 V
-  at the five corners and 2.39-2.94 V over the twelve crossings; over 20
-  mismatch samples at ss, 85 C, low resistors at 2.958 V at worst (sigma
-  12.4 mV), at ss, -40 C, low resistors at 2.875 V; I_0 within 0.23% of its
-  value at 3.6 V at every rise. With the W 60 xpk the crossings' whole
-  amplifier calibrated and delivered 11.73 dBm at worst (tt, 85 C, low
-  resistors), Iq within 0.45%. At the five corners: startup_ramp_code 0
-  (on the 1 ms slope, now from 2.4 V, as bias_ok rises lower), startup
-  5.60-5.83 us, cmp_settle 63-119 ns, iq_cal within 0.78%, iq_drift 2.35%
-  at worst (ff_cold; 2.11% before: the new xm2 moves I_0 with the supply a
-  little more) and iq_drift_mismatch 4.79% at ff_cold (sample 14; 4.58%
-  before), still under its 5%.
-
-### bias_ok pulsed while the reference started (ff, 85 C, high resistors)
-- Seen: with the cascode sense, the trip bench's first segment (0 to 2.0 V
-  in 2 us) at ff, 85 C, high resistors gave a 51 ns pulse on bias_ok at vdd
-  2.0 V, I_0 then 28% short of its final value (bias_ok_headroom 31%).
-- Cause: there the threshold is lowest (2.4 V, the lowest rb of all); while
-  the reference starts, rb lags vdiv and the comparator's output nvd rose
-  to 0.92 V, over the inverter's threshold at vdd 2.0 V.
-- Fix: a capacitor at nvd, which the comparator's few uA charge slowly: with
-  1 pF the start-up pulse peaked at 0.69 V and bias_ok stayed low at all
-  twelve crossings (scratch); 1.8 pF is built, and the crossings' trip bench
-  reads I_0 within 0.23% at every first rise since. The logic would have
-  restarted its wait when bias_ok fell again, but the pulse is gone.
+- Attempt 1 (scratch transients of the trip ramp at the twelve crossings,
+  then the benches; not landed):
+  - the cascode xp2c narrower (W 20 L 1) or longer (W 80 or 160, L 2), to
+    lower xp2's Vsd. W 20 L 1 put xp2 near triode: I_0 then moved 0.2-0.56%
+    from 3.0 to 3.6 V at every crossing, against 0.04-0.07%. W 160 L 2
+    gained 20 mV at ss, 85 C, low resistors, but moved I_0 by 0.5%, and at
+    ss_hot the search's bit 1 then came 0.3% of I_ref from balance:
+    cmp_settle 176 ns against its 125 ns. Dropped.
+  - kept for the attempt: xm2 W 400 L 0.5 (weak inversion), rb 0.18-0.31 V
+    lower; bias_ok reading xp2c's saturation (xpk, xp2c's device at its
+    current density, W 40 L 1 at I_0/4, puts vdiv where rbx stands; the
+    comparator trips when vdiv exceeds rb; I_0/4 more into xpk while
+    bias_ok is high; comparator pair W 16 L 2, loads W 8 L 4; 1.8 pF at nvd,
+    after a 51 ns bias_ok pulse at vdd 2.0 V while the reference started at
+    ff, 85 C, high resistors). An xpk of W 60 reached 2.987 V over 20
+    samples (sigma 12.6 mV).
+  - what it gave (`signoff sim` of trip, cal, startup, drift; `signoff run
+    signoff/pa_crossings.toml`): bias_ok at 2.62-2.66 V at the five corners
+    and 2.39-2.94 V over the twelve crossings (2.958 V at worst over 20
+    samples at ss, 85 C, low resistors), I_0 within 0.23% of its 3.6 V value
+    at every rise; the crossings' amplifier calibrated and delivered
+    11.73 dBm at worst; at the five corners startup_ramp_code 0, cmp_settle
+    63-119 ns, iq_drift 2.35% (2.11%), iq_drift_mismatch 4.79% (4.58%).
+  - why not landed: the clean-clone CI of 7d8f16a (the attempt, with
+    the calibrated Iq's ff_cold samples) refused the system bench's record at
+    tt (output steps -0.0034 then -0.0044 dB between 53 ns windows, growing:
+    the locked rows function_typ and function unmeasured), and the half-rate
+    calibration found a code 1 LSB off at ss_cold sample 18 (its LSB trial so
+    near balance that cmp fell only 281 ns after the edge, past the 4 MHz
+    sampling edge; I_0 had moved about 0.2% with xm2). The circuit went back
+    to the threshold above; the cause of the system record's drift at tt is
+    not found yet (the record moves 0.007 dB over its last 150 ns).
+- Open on signoff/pending under pa_crossings.
 
 ### Time reversal at the event clock's edges
 - Seen: the startup bench's ramp_1m logged 1-3 d_cosim "time reversal" errors
@@ -979,8 +968,8 @@ generators), each with its cause and fix.
   iq_cal_mismatch_ff_cold, every draw, and iq_cal_mismatch_3sigma, abs(mean)
   + 3 sigma of the signed error at the four sampled corners): worst draw
   3.67% (sample 18) but abs(mean) + 3 sigma 6.06% (mean +0.98%, sigma 1.69%;
-  `signoff sim signoff/pa.toml cal --corner ff_cold --samples 20` on the
-  circuit before the bias_ok change). The row is on signoff/pending.
+  `signoff sim signoff/pa.toml cal --corner ff_cold --samples 20`). The row
+  is on signoff/pending.
 - Cause: the replica-to-main ratio (4 units against 24, N = 6) spreads the
   stage's current per unit of trimmed current (replica_ratio's own abs(mean)
   + 3 sigma is 3.4-5.1% by corner), and the search's one-sided step adds up

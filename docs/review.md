@@ -59,7 +59,7 @@ on signoff/pending: the replica ratio's draws after the redraw
 
 | # | Finding | Fix in the design | Covered by | Not covered yet |
 |---|---|---|---|---|
-| X1 | A slow supply ramp calibrates below the supply range | bias_ok reads the reference's headroom on xp2's cascode (a copy of it against rb, 31-42 mV of hysteresis) instead of 0.44 vdd: it rises at 2.63-2.68 V on a slow ramp at the five corners and under 3.0 V at every crossing of process, resistors and temperature (design notes, "A slow supply ramp calibrated below the supply range", "bias_ok rose over 3.0 V with low resistors") | startup bench: a steady 3.0 V power-up, a 100 us ramp and the slope of a 1 ms ramp (2.4 to 3.0 V), the logic on the event clock; own row startup_ramp_code at every corner; their Iq in startup_iq; trip bench: rows bias_ok_trip and bias_ok_headroom at the five corners and at twelve crossings with samples (signoff/pa_crossings.toml) | on the mismatch samples the startup bench runs only its 10 us ramp; the 1 ms ramp's first 0.7-0.8 ms (0 to 2.4 V, bias_ok low) is a 1 us stand-in |
+| X1 | A slow supply ramp calibrates below the supply range | bias_ok reads the reference's headroom (vdd - rb against 50 kohm x 0.5 I_0, about 0.1 V of hysteresis) instead of 0.44 vdd: it rises at 2.92-2.95 V on a 100 us ramp at the five corners (design notes, "A slow supply ramp calibrated below the supply range") | startup bench: a steady 3.0 V power-up, a 100 us ramp and the slope of a 1 ms ramp (2.6 to 3.0 V), the logic on the event clock; own row startup_ramp_code at every corner (0 LSB at the five); their Iq in startup_iq | on the mismatch samples the startup bench runs only its 10 us ramp; the 1 ms ramp's first 0.8 ms (0 to 2.6 V, bias_ok low) is a 1 us stand-in |
 | X2 | The Iq rows are the worst of 20 draws; their spread is not shown | - (the design and every limit unchanged) | the datasheet's generator (docs/datasheet.py) states mean, sigma and abs(mean) + 3 sigma of the calibrated Iq, of the drift bench's figure and of the replica-to-main ratio at each sampled corner, from the sign-off run's samples; the rows' texts say "the worst of each corner's 20 draws"; the Iq budget re-cut from the measured sigmas in docs/design-notes.md ("The Iq budget, re-cut from the measured spread"); iq_drift_mismatch has 20 samples at ff_cold too, the worst corner of iq_drift | the replica's abs(mean) + 3 sigma (3.9% at ss_cold and ff_cold) is over the 3.4% the Budgets gave it, the total (4.1% at worst) under 5% |
 | X3 | RF present while the stage is held | the driver muted while held (xmute in pa_bias pulls its bias chain to gnd); vcas 0.19 V lower (Rv 41.4 kohm), since the held drains sat over 1.98 V even with no tone (docs/design-notes.md, "The held drains sat over 1.98 V") | bench hold (benches/hold.sp, post.py hold, tests in tests/test_meas.py): +2 and +6 dBm available at 868 and 434 MHz from the held state, released, held again (a recalibration as the stage sees it: rel low; the search's code steps move only the replica's loop while g is clamped); own rows nfet01_ds_hold, nfet01_dg_hold, nfet01_gs_hold at every corner over every unit; the datasheet rates +6 dBm at the input while held and states the output while held | the output's return after a release (150-250 ns, the driver's bias) is read from the records, not a row |
 | X4 | The thin-oxide margin at power-up rests on one unit | vcas 0.19 V lower (as X3) | powerup_peaks reads every unit (s1..s24, rs..rs4); own rows nfet01_drain_powerup_mismatch and nfet01_gd_powerup_mismatch: 10 mismatch samples at ff_hot of the slow ramp (the highest peaks of the nominal netlist); the full-drive peaks at 434 and 868 MHz and at +6 dBm (about the P1dB drive at tt) are the hold bench's transmitting figures (sent_ds01_peak_v, sent_dg01_peak_v), under its rows | the transmitting stretch is read 200 ns after the release, when the output is within about 0.5 dB of its settled level (still rising at ss_cold) |
