@@ -80,7 +80,9 @@ def figure(folder, name):
 
 
 def read_values(path):
-    """spec/values.csv: [(row, corner, sample or None, at or None, value, unit)]."""
+    """spec/values.csv: [(row, corner, sample or None, at or None, value,
+    unit)]; a row's statistic over a corner's samples ('ff_cold, 3sigma of
+    20 samples') comes with the statistic's name as its 'at'."""
     if not os.path.isfile(path):
         raise DatasheetError(f"no {path}")
     rows = []
@@ -89,11 +91,14 @@ def read_values(path):
         if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
             raise DatasheetError(f"{path}: not a table of row, where, value, unit")
         for line in reader:
-            where = line["where"].split()
+            statistic = re.fullmatch(r"(\w+), (\w+) of (\d+) samples", line["where"])
+            where = [statistic.group(1), statistic.group(2)] if statistic else line["where"].split()
             if not where:
                 raise DatasheetError(f"{path}: row {line['row']} has no corner")
             sample = at = None
-            if len(where) == 3 and where[1] == "sample" and where[2].isdigit():
+            if statistic:
+                at = statistic.group(2)        # a row's statistic over the corner's samples, such as 3sigma
+            elif len(where) == 3 and where[1] == "sample" and where[2].isdigit():
                 sample = int(where[2])
             elif len(where) == 2 and "=" in where[1]:
                 at = where[1]
@@ -114,7 +119,10 @@ def worst(values, limit):
     row with neither is reported: its greatest value)."""
     if not values:
         raise DatasheetError("no value to take the worst of")
-    return min(values) if "min" in limit and "max" not in limit else max(values)
+    if "min" in limit and "max" in limit:          # a band: the value farthest from its middle
+        middle = (limit["min"] + limit["max"]) / 2
+        return max(values, key=lambda v: abs(v - middle))
+    return min(values) if "min" in limit else max(values)
 
 
 def statistics(values):

@@ -76,11 +76,18 @@ class Values(unittest.TestCase):
         path = self.write("row,where,value,unit,netlist\n"
                           "pae,ff_hot,10.75,%,schematic\n"
                           "iq_cal_mismatch,ss_cold sample 14,2.84,%,schematic\n"
-                          "comp_decision,ff_cold vcore=1.98,36.7,ns,schematic\n")
+                          "comp_decision,ff_cold vcore=1.98,36.7,ns,schematic\n"
+                          "iq_cal_mismatch_3sigma,\"ff_cold, 3sigma of 20 samples\",6.05,%,schematic\n")
         self.assertEqual(ds.read_values(path), [
             ("pae", "ff_hot", None, None, 10.75, "%"),
             ("iq_cal_mismatch", "ss_cold", 14, None, 2.84, "%"),
-            ("comp_decision", "ff_cold", None, "vcore=1.98", 36.7, "ns")])
+            ("comp_decision", "ff_cold", None, "vcore=1.98", 36.7, "ns"),
+            ("iq_cal_mismatch_3sigma", "ff_cold", None, "3sigma", 6.05, "%")])
+
+    def test_band_worst_is_farthest_from_its_middle(self):
+        # a row held between -5 and 5: -4.1 is nearer the middle than 6.05, in either order
+        self.assertEqual(ds.worst([-4.1, 6.05], {"min": -5, "max": 5}), 6.05)
+        self.assertEqual(ds.worst([4.0, -5.5], {"min": -5, "max": 5}), -5.5)
 
     def test_missing_garbled_or_empty_fails(self):
         cases = ["", "row,where,value,unit\n", "name,corner,figure\npae,tt,10\n",
