@@ -45,31 +45,44 @@ stage has the same bias at every corner.
 
 ## Results
 
-Figures below are from `bash .ci/run` on a clean clone of commit 3ef2546,
-2026-12-23 (`signoff run signoff/pa.toml` and `signoff/pa_core.toml`, tables in
-build/signoff/pa/spec/table.md and build/signoff/pa_core/spec/table.md), with
-pa_core drawn and extracted (capacitance only) in every bench, the rest of the
-amplifier as schematic transistors; worst over the five locked corners (tt; ss
-at 3.0 V, -40 and 85 C; ff at 3.6 V, -40 and 85 C), and over the mismatch
-samples where a row has them (20 at tt, ss_cold and ff_hot; the drift also at
-ff_cold; 10 at ff_hot for the power-up peaks). The run took 44.6 minutes
-on this machine's 8 cores, with the model sweeps (`make model-sweeps`, up to
-five ngspice runs) beside it for 36 of them; 267 CPU minutes (user) in all,
-spec check 2388 s, faults 163 s.
+Figures below are from `bash .ci/run` on a clean clone of commit a8c234c,
+2026-12-24 (`signoff run` of signoff/pa.toml, pa_core.toml and
+pa_crossings.toml; tables in build/signoff/*/spec/table.md), with pa_core
+drawn and extracted (capacitance only) in every bench, the rest of the
+amplifier as schematic transistors; worst over the five locked corners (tt;
+ss at 3.0 V, -40 and 85 C; ff at 3.6 V, -40 and 85 C), and over the
+mismatch samples where a row has them (20 at tt, ss_cold, ff_hot and
+ff_cold for the calibrated Iq and its drift; 10 at ff_hot for the power-up
+peaks). The run took 43.0 minutes on this machine's 8 cores with nothing
+beside it, 299.5 CPU minutes (user); the amplifier's spec check 2212 s, its
+faults 156 s; the longest single run, the compress deck at ff_hot, about
+10.6 minutes (a third of its 30-minute time-out, over the quarter aimed at).
 
 The amplifier's sign-off ends SIGNOFF OPEN: every locked row met at every
-corner (the stretch row pae_stretch printed and missed), every own row met,
-and three of its four planted faults caught; the fourth is on
-signoff/pending. The drawn core's sign-off ends SIGNOFF OPEN on its own row
-replica_ratio. Left on signoff/pending, so nothing here is signed off yet:
+corner (the stretch row pae_stretch printed and missed), every own row met
+but iq_cal_mismatch_3sigma, and three of its four planted faults caught.
+The drawn core's sign-off ends SIGNOFF OPEN on its own row replica_ratio,
+and the crossings' SIGNOFF OPEN on the four rows below. Left on signoff/pending, so nothing here is
+signed off yet:
+- pa_crossings:spec:bias_ok_trip, bias_ok_trip_mismatch, function_crossed,
+  iq_cal_crossed: at 3.0 V with the kit's low resistors bias_ok rises over
+  the lowest supply, 3.03-3.20 V at tt and ss (3.22 V over 20 samples at
+  ss, 85 C), so there the part neither calibrates nor releases its stage. A
+  low R0 raises I_0 and both Vgs of the reference's stack; the reference
+  itself is 0.35-2.34% short of its current at 3.0 V there. One attempt
+  (a wider xm2, bias_ok reading xp2c's saturation) met these rows but left
+  the system bench's record at tt unsettled; not landed (design notes, "bias_ok
+  rises over 3.0 V with low resistors").
+- pa:spec:iq_cal_mismatch_3sigma: the calibrated Iq's abs(mean) + 3 sigma
+  over 20 samples is 6.06% at ff_cold (mean +0.98%, sigma 1.69%; every draw
+  within 3.67%) against 5%: the 4-unit replica's ratio spread. One attempt, a
+  six-unit replica (4.03% there), broke the half-rate calibration on two
+  samples; not landed (design notes, "The calibrated Iq's spread at ff_cold,
+  and a six-unit replica not landed").
 - pa_core:spec:replica_ratio: the replica-to-main ratio's worst draw is
-  4.00% (ss_cold, sample 11) against the 3.4% the Budgets give the replica.
-  The redrawn core (vcas decoupling and wider wiring, design review X5) is
-  extracted with its devices in another order, so the fixed seed's draws
-  fall on other devices; the drawing before gave 3.17% with the same seed.
-  The nominal ratio did not move; over the samples the replica's abs(mean) +
-  3 sigma was already 3.9% (design review X2), so the row's limit sits
-  inside the ratio's spread. A larger replica is the fix, not yet drawn.
+  4.00% (ss_cold, sample 11) against the 3.4% the Budgets give the replica;
+  over the samples its abs(mean) + 3 sigma is 3.4-5.1%, so the row's limit
+  sits inside the ratio's spread. The larger replica above is the fix.
 - pa:faults:pa_bias_vcas_decap_mult: the model fault of pa_bias's vcas
   decoupling written with mult=6 for m=6 is no longer caught, since the core
   decouples vcas itself (agreement 0.99 dB at tt against the row's 1 dB); a
@@ -82,8 +95,8 @@ the largest estimated distance was 0.0057 dB (compress, tt).
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | function_typ, function: +10 dBm at 868 MHz from power-up, logic calibrating | >= 10 dBm | 11.81 dBm | ff_hot | extracted core |
-| gain_flat_434: gain at +10 dBm against small-signal (AC), 434 MHz | <= 1 dB | 0.35 dB | tt | extracted core |
-| gain_flat_895: the same at 895 MHz | <= 1 dB | 0.13 dB | ff_hot | extracted core |
+| gain_flat_434: gain at +10 dBm against small-signal (AC), 434 MHz; the gain expands at every corner (+0.05 to +0.35 dB) | <= 1 dB | 0.35 dB | tt | extracted core |
+| gain_flat_895: the same at 895 MHz; it compresses at ff (-0.13 dB at ff_hot) and expands at tt and ss (up to +0.11 dB) | <= 1 dB | 0.13 dB | ff_hot | extracted core |
 | p1db_433band: least P1dB at 430, 435, 440 MHz | >= 8 dBm | 14.19 dBm | ss_hot | model (fitted on the extracted core) |
 | p1db_868band: least P1dB at 860, 895, 930 MHz | >= 8 dBm | 15.50 dBm | ss_hot | model (fitted on the extracted core) |
 | pae: PAE at +10 dBm, 868 MHz | >= 10 % | 10.66 % (0.66 points of margin) | ff_hot | extracted core |
@@ -95,7 +108,7 @@ the largest estimated distance was 0.0057 dB (compress, tt).
 | iq_cal_mismatch: 20 samples at tt, ss_cold, ff_hot | <= 5 % | 3.39 % | ss_cold, sample 18 | extracted core |
 | iq_precal: Iq at the reset code (reported) | - | 16.2 % | ff_hot | extracted core |
 | loop_pm: replica loop phase margin | >= 60 deg | 67.9 deg | ff_cold | extracted core with the loop's blocks (pa_bias, pa_ota, pa_dac) |
-| startup: supplies at 90% to Iq within 2%, every ramp | <= 10 us | 5.83 us | ss_cold | extracted core |
+| startup: supplies at 90% to Iq within 2%, vdd ramps of 1-10 us | <= 10 us | 5.83 us | ss_cold | extracted core |
 | logic_bench, logic_reset: failed checks, unknowns after reset | 0, 0 | 0, 0 | - | RTL |
 | flow_setup, flow_hold: worst slack, slow and fast corners, 5% derate | >= 0 ns | 4.38 ns, 0.10 ns | slow, fast | routed logic (stock OpenROAD flow, sky130hd) |
 | flow_drc: violations after detailed routing | 0 | 0 | - | routed logic |
@@ -105,12 +118,17 @@ the largest estimated distance was 0.0057 dB (compress, tt).
 The project's own rows in the same run, each met (limit in brackets):
 - Bias: iq_drift (Iq at the held code over -40..85 C at 3.0 and 3.6 V,
   calibrated at the corner) 2.11% (ff_cold; 5%); iq_drift_mismatch 4.58%
-  (ff_cold, sample 14; 5%), now over 20 samples at ff_cold too; startup_iq
+  (ff_cold, sample 14; 5%), over 20 samples at ff_cold too; the calibrated
+  Iq on 20 samples at ff_cold, iq_cal_mismatch_ff_cold, 3.67% (sample 18;
+  5%), and its abs(mean) + 3 sigma, iq_cal_mismatch_3sigma, 4.03-4.48% at tt,
+  ss_cold and ff_hot but 6.06% at ff_cold (missed, listed above); startup_iq
   0.51% (5%); comparator decision 36.7 ns (150 ns); DAC carry 0.98 LSB.
 - Power-up and calibration (design review X1, X6): on a 100 us vdd ramp and
   on the slope of a 1 ms ramp the search finds the code of a steady 3.0 V
-  at every corner (startup_ramp_code 0 LSB; bias_ok now rises once the
-  reference has its headroom, 2.92-2.95 V); a calibration at 2 MHz finds the
+  at every corner (startup_ramp_code 0 LSB; bias_ok rises once the
+  reference has its headroom: 2.92-2.95 V on a 20 mV/us ramp, own row
+  bias_ok_trip, I_0 then within 0.18% of its value at 3.6 V, own row
+  bias_ok_headroom); a calibration at 2 MHz finds the
   4 MHz code at every corner and in all 60 samples (cal_halfrate_code 0 LSB);
   from a trial edge cmp settles in 122 ns at worst (ss_hot; cmp_settle
   against the 4 MHz half period, 125 ns; the sampling edge comes 250 ns
@@ -145,21 +163,29 @@ run, RF at the input while held (the rated +6 dBm), the load mismatch, the
 mean, sigma and abs(mean) + 3 sigma of the calibrated Iq, of its drift and
 of the replica ratio over the mismatch samples, the limitations for the
 system, and the curves (each naming its run). The longer sweeps, not part
-of CI: the transistors at tt (`make sweeps` of 4084665, the same circuit as
-3ef2546 but for bias_ok, which no RF figure sees; docs/sweeps.md) give
-P1dB 15.70-15.79 dBm over 430-440 MHz and 16.76-16.79 dBm over 860-930 MHz;
-the model at every corner and every MHz of 430-440 MHz and every 5 MHz of
-860-930 MHz (`make model-sweeps` of 3ef2546 (marked -dirty: only its own generated table, docs/model-sweeps.md, differed in the tree when it started), docs/model-sweeps.md)
-gives a least P1dB of 14.19 dBm (ss_hot, 430 MHz) and 15.50 dBm (ss_hot,
-860 MHz); two of its points, at ss_cold (880 and 890 MHz), were read from
-records that the settling estimate refused, and that run is stated failed
-there.
+of CI, both of 60aad03, whose pa_bias carried the bias_ok attempt since
+reverted (a wider xm2 and the cascode-saturation sense; I_0 about 0.2%
+apart): the transistors at tt (`make sweeps`, docs/sweeps.md) give P1dB
+15.70-15.79 dBm over 430-440 MHz and 16.77-16.79 dBm over 860-930 MHz,
+within 0.01 dB of the sweeps of 4084665; the model at every corner and
+every MHz of 430-440 MHz and every 5 MHz of 860-930 MHz (`make
+model-sweeps`, docs/model-sweeps.md) gives a least P1dB of 14.20 dBm
+(ss_hot, 430 MHz) and 15.51 dBm (ss_hot, 860 MHz); one of its points, at
+ss_cold 880 MHz, was read from records that the settling estimate refused,
+and that run is stated failed there.
 
 ## Using it: power-up and recalibration
 
 After both supplies are up (bias_ok), the logic waits 8 clocks of its 4 MHz
 clock, decides the 6-bit trim in 6 clocks and releases the stage: about 3.75 us
-from bias_ok, under 7 us from the supplies (row startup). The trim code is then
+from bias_ok. With vdd rising in 10 us or less that is under 7 us from both
+supplies at 90% (row startup, ramps of 1-10 us). On a slower vdd ramp the
+stage is released about 3.75 us after vdd passes bias_ok's threshold, so from
+90% of a 100 us ramp the time exceeds 10 us wherever the threshold lies above
+96% of the ramp's end, 2.88 V of a ramp to 3.0 V: bias_ok rises at 2.92-2.95 V
+at the five corners (trip bench, 20 mV/us), so on a 100 us ramp to 3.0 V the time from
+90% exceeds 10 us. At 3.0 V with low resistors at tt and ss it rises over 3.0 V
+(3.20 V at worst, ss, 85 C; signoff/pending, listed above). The trim code is then
 held. With the code held, Iq moves with temperature and supply by the drift of
 the untrimmed reference: 0.9% at tt and 1.6-1.7% at the ss and ff corners over
 the whole -40..85 C and 3.0-3.6 V (drift bench, extracted core, iq_span_pct of the CI run above; own row iq_drift).
@@ -196,7 +222,9 @@ signoff/pending).
   network against a fresh solve):
   `make test`
 - Sign-off, every configuration in signoff/ (pa.toml, the whole amplifier;
-  pa_core.toml, the drawn core): `make signoff`
+  pa_core.toml, the drawn core; pa_crossings.toml, the whole amplifier and
+  bias_ok's threshold at the crossings of process, resistor corner and
+  temperature that the five corners leave out): `make signoff`
   (CI: `bash .ci/run` installs what it uses, builds, tests and signs off.)
 - The logic through the stock OpenROAD flow: `make flow` (work folders under
   build/flow; flow/report.py reads the slacks and routing violations).
@@ -242,7 +270,9 @@ signoff/pending).
   resistances, with its known-answer check; tests in tests/wire_tree.test),
   plot_layout.py (its picture).
 - signoff/: pa.toml (the amplifier's configuration), pa_core.toml (the drawn
-  core: DRC, LVS, the replica ratio, the layout fault), pa.limits.toml (the
+  core: DRC, LVS, the replica ratio, the layout fault), pa_crossings.toml (the
+  crossings of the ranges at 3.0 V: bias_ok's threshold at all twelve, the
+  whole amplifier at tt and ss with low resistors), pa.limits.toml (the
   locked limits, an exact copy), pending (every figure not met and part not built, with reasons).
 - docs/: datasheet.md (generated by datasheet.py from datasheet.in.md and the
   runs it names, with its curves in img/), sweeps.md and model-sweeps.md (the

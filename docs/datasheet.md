@@ -16,9 +16,10 @@ amplifier as schematic transistors), **schematic** (transistors, no layout),
 **model** (the stage's Verilog-A model, fitted at each corner on the extracted
 core, behind the transistor driver and the network), or **RTL**. The runs:
 
-- **sign-off run of 3ef25464c155**: `signoff run signoff/pa.toml` (as in `bash .ci/run`), commit 3ef25464c155, last record 2026-12-23 09:48 UTC; five corners; mismatch samples where a row has them (20 at tt, ss_cold and ff_hot for the calibrated Iq, and at ff_cold too for its drift; 10 at ff_hot for the power-up peaks). Results by corner, RF while held, the load mismatch, the quiescent current's statistics, the 2nd harmonic, S11 and K, Iq before and after calibration, Iq against temperature.
-- **make sweeps of 40846650c30b**: the sweep bench at tt (benches/sweep.sp, records in /work/sw/build/sweeps; the table in the document 'compression sweeps of the transistors', docs/sweeps.md). Pout, gain and PAE against drive.
-- **make model-sweeps of 3ef25464c155-dirty**: the model bench at the five corners with P1dB at every MHz of 430-440 MHz and every 5 MHz of 860-930 MHz (records in /work/sw/build/model-sweeps; the table in docs/model-sweeps.md). P1dB against frequency.
+- **sign-off run of a8c234ce1c86**: `signoff run signoff/pa.toml` (as in `bash .ci/run`), commit a8c234ce1c86, last record 2026-12-24 02:40 UTC; five corners; mismatch samples where a row has them (20 at tt, ss_cold and ff_hot for the calibrated Iq, and at ff_cold too for its drift; 10 at ff_hot for the power-up peaks). Results by corner, RF while held, the load mismatch, the quiescent current's statistics, the 2nd harmonic, S11 and K, Iq before and after calibration, Iq against temperature.
+- **make sweeps of 60aad032ee1c**: the sweep bench at tt (benches/sweep.sp, records in build/sweeps; the table in the document 'compression sweeps of the transistors', docs/sweeps.md). Pout, gain and PAE against drive.
+- **make model-sweeps of 60aad032ee1c**: the model bench at the five corners with P1dB at every MHz of 430-440 MHz and every 5 MHz of 860-930 MHz (records in build/model-sweeps; the table in docs/model-sweeps.md). P1dB against frequency.
+- **the crossings' sign-off in the same run** (build/signoff/pa_crossings): `signoff run signoff/pa_crossings.toml`, every crossing of tt, ss and ff with either resistor corner at -40 and 85 C, at 3.0 V. bias_ok's threshold, and the whole amplifier where the reference's headroom is least.
 
 ## Pins
 
@@ -62,8 +63,11 @@ corner).
 
 1. vdd, vddpa and vcore rise in any order; rst_n is released once vcore is
    up. The stage is held (main gate clamped to gnd, rel low) from the start.
-2. The bias reference starts and raises bias_ok once it is up and vdd is
-   above about 2.6 V (vdd domain, synchronised in the logic).
+2. The bias reference starts and raises bias_ok once it has its headroom
+   (vdd domain, synchronised in the logic): vdd 2.92-2.95 V on a 20 mV/us ramp at the five corners, falling again 72-107 mV lower (trip bench, extracted core, sign-off run of a8c234ce1c86). At 3.0 V with low
+   resistors at tt and ss it rises over 3.0 V, so such a part does not
+   calibrate at the lowest supply (below, "At the crossings of the ranges";
+   an open fault).
 3. With cal_en high, the logic waits 8 clocks (2 us) for the bias to settle,
    then decides the 6-bit trim code MSB first, one bit a clock (1.5 us), and
    releases the stage one clock later (rel and done high): 15 clocks, 3.75 us
@@ -74,7 +78,7 @@ corner).
    stage is held, the search runs again without the 8-clock wait unless
    bias_ok fell since the last calibration: 10 clocks, about 2.5 us.
 
-From both supplies at 90% to the stage current within 2% of its final value, through calibration and release, the slowest of the ramps: 5.60-5.83 us over the corners, the longest at ss_cold (startup bench, extracted core; 10 us allowed).
+With vdd rising in 1-10 us, from both supplies at 90% to the stage current within 2% of its final value, through calibration and release, the slowest of those ramps: 5.60-5.83 us over the corners, the longest at ss_cold (startup bench, extracted core; 10 us allowed). On a slower vdd ramp the stage is released about 3.75 us after vdd passes bias_ok's threshold (step 2), so from 90% of a 100 us ramp the time exceeds 10 us wherever the threshold lies above 96% of the ramp's end, 2.88 V of a ramp to 3.0 V.
 
 ### RF at the input while held
 
@@ -85,7 +89,7 @@ held or transmitting (about the P1dB drive at tt). After the release the
 output comes back to its full level within 150-250 ns, as the driver's bias
 recovers.
 
-From the sign-off run of 3ef25464c155 (hold bench, extracted core): a tone of +2 and +6 dBm available at 868 and 434 MHz at the input from the held state, released, then held again as a recalibration does; peaks over every nfet_01v8 unit of the core against the kit's 1.98 V, and the output at +6 dBm.
+From the sign-off run of a8c234ce1c86 (hold bench, extracted core): a tone of +2 and +6 dBm available at 868 and 434 MHz at the input from the held state, released, then held again as a recalibration does; peaks over every nfet_01v8 unit of the core against the kit's 1.98 V, and the output at +6 dBm.
 
 | Corner | Drain-source peak (V) | Drain-gate peak (V) | Drain-gate peak, transmitting (V) | Output while held (dBm) | Output 200 ns after the release (dBm) |
 |---|---:|---:|---:|---:|---:|
@@ -97,7 +101,7 @@ From the sign-off run of 3ef25464c155 (hold bench, extracted core): a tone of +2
 
 ## Results by corner
 
-Every row of the sign-off at each corner, from the sign-off run of 3ef25464c155: the worst over the corner's mismatch samples where the row has them, and over both ends of the core rail (1.62 and 1.98 V) for the comparator and DAC rows; '-' where a row is not run at that corner. Limits are the specification's and the project's own rows' (signoff/pa.toml).
+Every row of the sign-off at each corner, from the sign-off run of a8c234ce1c86: the worst over the corner's mismatch samples where the row has them, and over both ends of the core rail (1.62 and 1.98 V) for the comparator and DAC rows; '-' where a row is not run at that corner. Limits are the specification's and the project's own rows' (signoff/pa.toml).
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---:|---:|---:|---:|---:|---|
@@ -126,6 +130,8 @@ Every row of the sign-off at each corner, from the sign-off run of 3ef25464c155:
 | flow_drc: Violations left after detailed routing of the logic | <= 0 |  | 0 | - | - | - | - | routed logic |
 | iq_drift: Stage quiescent current at the held trim code, worst distance from 12 mA over -40..85 C at 3.0 and 3.6 V, calibrated at the corner | <= 5.00 | % | 0.491 | 1.18 | 1.49 | 2.11 | 0.981 | extracted |
 | iq_drift_mismatch: The same in every mismatch sample: calibration, mismatch and drift together, the worst of each corner's 20 draws | <= 5.00 | % | 2.81 | 3.85 | - | 4.58 | 3.31 | extracted |
+| iq_cal_mismatch_ff_cold: Power-stage quiescent current after calibration, distance from its target, in every mismatch sample at ff_cold, the worst of the 20 draws | <= 5.00 | % | - | - | - | 3.67 | - | extracted |
+| iq_cal_mismatch_3sigma: The same over each corner's 20 samples as a spread: the calibrated Iq's signed error from its target, mean - 3 sigma and mean + 3 sigma each within 5%, i.e. abs(mean) + 3 sigma at most 5%, so that the specification's every run holds beyond the 20 drawn | -5.00 to 5.00 | % | 4.03 | 4.48 | - | 6.06 | 4.24 | extracted |
 | comp_decision: Comparator: decides a half LSB (0.1 uA) of either sign within 150 ns of a full-scale step, at both ends of the core rail | <= 150.0 | ns | 32.87 | 36.63 | 31.46 | 36.71 | 27.62 | schematic |
 | dac_shift_high: DAC up-shifter: a high code bit reaches at least 90% of vdd, at both ends of the core rail | >= 0.900 |  | 1.00 | 1.00 | 1.000 | 1.00 | 1.000 | schematic |
 | dac_shift_low: DAC up-shifter: a low code bit stays under 10% of vdd, at both ends of the core rail | <= 0.100 |  | 2.5e-09 | 2.3e-09 | 3.3e-09 | 1.8e-09 | 2.7e-09 | schematic |
@@ -154,16 +160,40 @@ Every row of the sign-off at each corner, from the sign-off run of 3ef25464c155:
 | nfet01_ds_hold: Peak drain-source voltage over every nfet_01v8 unit, with a tone at the rated drive and overdrive (+2, +6 dBm available; 868 and 434 MHz) while held, at the release and at a second hold | <= 1.98 | V | 1.78 | 1.60 | 1.77 | 1.65 | 1.87 | hold |
 | nfet01_dg_hold: Peak drain-gate voltage over every nfet_01v8 unit, the same records | <= 1.98 | V | 1.81 | 1.63 | 1.82 | 1.67 | 1.92 | hold |
 | nfet01_gs_hold: Peak gate-source voltage, either sign, on the nfet_01v8 gates (main and replica), the same records | <= 1.98 | V | 1.23 | 1.26 | 1.27 | 1.18 | 1.12 | hold |
+| bias_ok_trip: vdd at which bias_ok rises on a slow supply ramp (20 mV/us), the stage held at the reset code: under the lowest supply, 3.0 V, so that the part calibrates there | <= 3.00 | V | 2.92 | 2.94 | 2.92 | 2.93 | 2.95 | extracted |
+| bias_ok_headroom: The untrimmed reference's current where bias_ok rises, distance from its value at 3.6 V: the search starts only once the reference has its headroom, within 0.5% (0.4 LSB) of its current at full supply | <= 0.500 | % | 0.036 | 0.013 | 0.091 | 0.013 | 0.178 | extracted |
 
-Drive and stage current at +10 dBm (compress bench, extracted core, sign-off run of 3ef25464c155):
+Drive and stage current at +10 dBm (compress bench, extracted core, sign-off run of a8c234ce1c86):
 
-| Corner | Small-signal gain, 434 MHz (dB) | Small-signal gain, 895 MHz (dB) | Drive for +10 dBm, 434 MHz (dBm available) | Drive for +10 dBm, 895 MHz (dBm available) | Stage current at +10 dBm, 434 / 895 MHz (mA) |
-|---|---:|---:|---:|---:|---:|
-| tt | 11.53 | 11.55 | -1.18 | -1.44 | 21.0 / 19.1 |
-| ss_cold | 12.99 | 13.50 | -2.65 | -3.40 | 21.7 / 19.2 |
-| ss_hot | 11.30 | 11.20 | -1.10 | -1.17 | 21.8 / 19.2 |
-| ff_cold | 13.73 | 13.78 | -3.68 | -3.68 | 20.3 / 19.1 |
-| ff_hot | 10.50 | 10.08 | -0.45 | +0.05 | 20.1 / 18.9 |
+| Corner | Small-signal gain, 434 / 895 MHz (dB) | Gain at +10 dBm against it, 434 / 895 MHz (dB; + expands, - compresses) | Drive for +10 dBm, 434 / 895 MHz (dBm available) | Stage current at +10 dBm, 434 / 895 MHz (mA) |
+|---|---:|---:|---:|---:|
+| tt | 11.53 / 11.55 | +0.35 / +0.11 | -1.88 / -1.66 | 21.0 / 19.1 |
+| ss_cold | 12.99 / 13.50 | +0.33 / +0.10 | -3.32 / -3.60 | 21.7 / 19.2 |
+| ss_hot | 11.30 / 11.20 | +0.20 / +0.04 | -1.50 / -1.24 | 21.8 / 19.2 |
+| ff_cold | 13.73 / 13.78 | +0.06 / -0.10 | -3.79 / -3.68 | 20.3 / 19.1 |
+| ff_hot | 10.50 / 10.08 | +0.05 / -0.13 | -0.55 / +0.05 | 20.1 / 18.9 |
+
+## At the crossings of the ranges
+
+The five corners pair the slow process with high resistors and the fast one
+with low. The supply's lowest end, 3.0 V, is also run at every other
+crossing: tt, ss and ff with either resistor and capacitor corner, at -40 and
+85 C, with vcore at 1.62 V. bias_ok's threshold at all twelve, and the whole
+amplifier from power-up where the reference's headroom is least (tt and ss
+with low resistors). Rows missed here are open faults (signoff/pending): at
+3.0 V with low resistors bias_ok rises over 3.0 V at tt and ss, and such a
+part neither calibrates nor releases its stage.
+
+From the crossings' sign-off in the sign-off run of a8c234ce1c86 (signoff/pa_crossings.toml, extracted core): every row's worst over its crossings and mismatch samples.
+
+| Row | Limit | Unit | Worst | Where | Least - greatest | Source |
+|---|---|---|---:|---|---|---|
+| function_crossed: Whole amplifier from power-up at 3.0 V: its logic calibrates, releases the stage, and it delivers +10 dBm at 868 MHz | >= 10.00 | dBm | not measured: its runs gave no figure | - | - | extracted |
+| iq_cal_crossed: Power-stage quiescent current after calibration from power-up at 3.0 V, distance from 12 mA | <= 5.00 | % | not measured: its runs gave no figure | - | - | extracted |
+| bias_ok_trip: vdd at which bias_ok rises on a slow supply ramp (20 mV/us), the stage held at the reset code: under the lowest supply, 3.0 V, so that the part calibrates there | <= 3.00 | V | 3.20 | ss_hot_rlow | 2.69 - 3.20 | extracted |
+| bias_ok_trip_mismatch: The same in every mismatch sample, the worst of each corner's 20 draws | <= 3.00 | V | 3.22 | ss_hot_rlow sample 2 | 3.09 - 3.22 | extracted |
+| bias_ok_headroom: The untrimmed reference's current where bias_ok rises, distance from its value at 3.6 V: the search starts only once the reference has its headroom, within 0.5% (0.4 LSB) of its current at full supply | <= 0.500 | % | 0.181 | ss_hot_rlow | 0.0069 - 0.181 | extracted |
+| bias_ok_headroom_mismatch: The same in every mismatch sample, the worst of each corner's 20 draws | <= 0.500 | % | 0.265 | ss_hot_rlow sample 19 | 0.0061 - 0.265 | extracted |
 
 ## Load mismatch
 
@@ -172,7 +202,7 @@ the output stage was run into a 3:1 VSWR at eight phases at both bands' centres:
 no device crosses its rating, and no line outside the fundamental and its
 harmonics appears at the output (no oscillation).
 
-From the sign-off run of 3ef25464c155 (vswr bench, extracted core): the drive set for +10 dBm into 50 ohm, then the load turned to a 3:1 VSWR (|Gamma| 0.5, a 50 ohm line ending in 150 ohm, so the harmonics also see a mismatch) at eight phases of Gamma, 0 to 315 degrees, at the corners that bound it (ff_cold for voltage, ss_hot for headroom).
+From the sign-off run of a8c234ce1c86 (vswr bench, extracted core): the drive set for +10 dBm into 50 ohm, then the load turned to a 3:1 VSWR (|Gamma| 0.5, a 50 ohm line ending in 150 ohm, so the harmonics also see a mismatch) at eight phases of Gamma, 0 to 315 degrees, at the corners that bound it (ff_cold for voltage, ss_hot for headroom).
 
 | Corner | Frequency (MHz) | Output into 50 ohm (dBm) | Output over the phases (dBm) | Stage current over the phases (mA) | Largest non-harmonic line (dBc) |
 |---|---:|---:|---:|---:|---:|
@@ -190,7 +220,7 @@ Peak voltages over every unit of the core and every phase (ratings: nfet_01v8 1.
 
 ## Quiescent current: statistics of the mismatch samples
 
-From the sign-off run of 3ef25464c155: the signed error of the calibrated Iq against 12 mA in each mismatch sample (cal bench), and the drift bench's worst distance from 12 mA over temperature and supply in each sample (calibration, mismatch and drift together). The rows hold each draw to 5%; 'abs(mean) + 3 sigma' is the estimate for the population, from the 20 draws of one seed at each corner. The replica-to-main ratio comes from the drawn core's own sign-off in the same run (/tmp/ci10/x/build/signoff/pa_core).
+From the sign-off run of a8c234ce1c86: the signed error of the calibrated Iq against 12 mA in each mismatch sample (cal bench), and the drift bench's worst distance from 12 mA over temperature and supply in each sample (calibration, mismatch and drift together). The rows hold each draw to 5%; 'abs(mean) + 3 sigma' is the estimate for the population, from the 20 draws of one seed at each corner. The replica-to-main ratio comes from the drawn core's own sign-off in the same run (build/signoff/pa_core).
 
 | Corner | Quantity | Samples | Mean (%) | Sigma (%) | abs(mean) + 3 sigma (%) | Worst of the draws (%) |
 |---|---|---:|---:|---:|---:|---:|
@@ -201,6 +231,7 @@ From the sign-off run of 3ef25464c155: the signed error of the calibrated Iq aga
 | ss_cold | Iq at the held code, worst distance from 12 mA over -40..85 C and 3.0-3.6 V | 20 | +1.77 | 0.76 | 4.06 | 3.85 |
 | ss_cold | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.72 | 1.44 | 5.03 | 4.00 |
 | ss_hot | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.80 | 1.18 | 4.35 | 3.51 |
+| ff_cold | Iq after calibration, signed error | 20 | +0.98 | 1.69 | 6.06 | 3.67 |
 | ff_cold | Iq at the held code, worst distance from 12 mA over -40..85 C and 3.0-3.6 V | 20 | +2.76 | 1.05 | 5.91 | 4.58 |
 | ff_cold | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.09 | 1.65 | 5.05 | 3.85 |
 | ff_hot | Iq after calibration, signed error | 20 | +1.12 | 1.04 | 4.24 | 2.82 |
@@ -209,42 +240,42 @@ From the sign-off run of 3ef25464c155: the signed error of the calibrated Iq aga
 
 ## Curves
 
-![Output power and gain against available input power at 434 and 895 MHz, tt (sweep bench, extracted core; make sweeps of 40846650c30b).](img/ds_compression.png)
+![Output power and gain against available input power at 434 and 895 MHz, tt (sweep bench, extracted core; make sweeps of 60aad032ee1c).](img/ds_compression.png)
 
-*Output power and gain against available input power at 434 and 895 MHz, tt (sweep bench, extracted core; make sweeps of 40846650c30b).*
+*Output power and gain against available input power at 434 and 895 MHz, tt (sweep bench, extracted core; make sweeps of 60aad032ee1c).*
 
-![Power-added efficiency against output power at 868 MHz, tt, every supply counted (sweep bench, extracted core; make sweeps of 40846650c30b).](img/ds_pae.png)
+![Power-added efficiency against output power at 868 MHz, tt, every supply counted (sweep bench, extracted core; make sweeps of 60aad032ee1c).](img/ds_pae.png)
 
-*Power-added efficiency against output power at 868 MHz, tt, every supply counted (sweep bench, extracted core; make sweeps of 40846650c30b).*
+*Power-added efficiency against output power at 868 MHz, tt, every supply counted (sweep bench, extracted core; make sweeps of 60aad032ee1c).*
 
-![Output power at 1 dB compression against frequency at the five corners; a ring marks a point read between records that the settling estimate refused (model bench, the stage's model fitted on the extracted core; make model-sweeps of 3ef25464c155-dirty).](img/ds_p1db_model.png)
+![Output power at 1 dB compression against frequency at the five corners; a ring marks a point read between records that the settling estimate refused (model bench, the stage's model fitted on the extracted core; make model-sweeps of 60aad032ee1c).](img/ds_p1db_model.png)
 
-*Output power at 1 dB compression against frequency at the five corners; a ring marks a point read between records that the settling estimate refused (model bench, the stage's model fitted on the extracted core; make model-sweeps of 3ef25464c155-dirty).*
+*Output power at 1 dB compression against frequency at the five corners; a ring marks a point read between records that the settling estimate refused (model bench, the stage's model fitted on the extracted core; make model-sweeps of 60aad032ee1c).*
 
-![Input S11 (the bands shaded) and Rollet's K against frequency at the five corners (sparam bench, extracted core; sign-off run of 3ef25464c155).](img/ds_sparam.png)
+![Input S11 (the bands shaded) and Rollet's K against frequency at the five corners (sparam bench, extracted core; sign-off run of a8c234ce1c86).](img/ds_sparam.png)
 
-*Input S11 (the bands shaded) and Rollet's K against frequency at the five corners (sparam bench, extracted core; sign-off run of 3ef25464c155).*
+*Input S11 (the bands shaded) and Rollet's K against frequency at the five corners (sparam bench, extracted core; sign-off run of a8c234ce1c86).*
 
-![Stage quiescent current at the reset code (before calibration) and after calibration, at each corner and in each mismatch sample; the band is 12 mA +-5% (cal bench, extracted core; sign-off run of 3ef25464c155).](img/ds_iq_cal.png)
+![Stage quiescent current at the reset code (before calibration) and after calibration, at each corner and in each mismatch sample; the band is 12 mA +-5% (cal bench, extracted core; sign-off run of a8c234ce1c86).](img/ds_iq_cal.png)
 
-*Stage quiescent current at the reset code (before calibration) and after calibration, at each corner and in each mismatch sample; the band is 12 mA +-5% (cal bench, extracted core; sign-off run of 3ef25464c155).*
+*Stage quiescent current at the reset code (before calibration) and after calibration, at each corner and in each mismatch sample; the band is 12 mA +-5% (cal bench, extracted core; sign-off run of a8c234ce1c86).*
 
-![Stage quiescent current at the code calibrated at the corner's temperature and supply, over -40..85 C at 3.0 and 3.6 V; the band is 12 mA +-5% (drift bench, extracted core; sign-off run of 3ef25464c155).](img/ds_iq_temp.png)
+![Stage quiescent current at the code calibrated at the corner's temperature and supply, over -40..85 C at 3.0 and 3.6 V; the band is 12 mA +-5% (drift bench, extracted core; sign-off run of a8c234ce1c86).](img/ds_iq_temp.png)
 
-*Stage quiescent current at the code calibrated at the corner's temperature and supply, over -40..85 C at 3.0 and 3.6 V; the band is 12 mA +-5% (drift bench, extracted core; sign-off run of 3ef25464c155).*
+*Stage quiescent current at the code calibrated at the corner's temperature and supply, over -40..85 C at 3.0 and 3.6 V; the band is 12 mA +-5% (drift bench, extracted core; sign-off run of a8c234ce1c86).*
 
 ![The drawn core](img/pa_core_layout.png)
 
 *The drawn pa_core, 118.0 x 82.0 um: 24 half-slices of the main stage and the replica's 4 in the two centre columns, the vcas decoupling (two MIM) at the right (layout/pa_core.tcl, drawn from the GDS that `make layout` builds, by `make layout-png`).*
 
-At tt, the transistors' P1dB (make sweeps of 40846650c30b, extracted core) against the model's (make model-sweeps of 3ef25464c155-dirty):
+At tt, the transistors' P1dB (make sweeps of 60aad032ee1c, extracted core) against the model's (make model-sweeps of 60aad032ee1c):
 
 | Frequency (MHz) | Transistors (dBm) | Model (dBm) | Model - transistors (dB) |
 |---:|---:|---:|---:|
-| 430 | 15.70 | 15.94 | +0.25 |
-| 434 | 15.73 | 15.99 | +0.25 |
-| 440 | 15.79 | 16.04 | +0.26 |
-| 860 | 16.76 | 17.22 | +0.46 |
+| 430 | 15.70 | 15.95 | +0.25 |
+| 434 | 15.74 | 15.99 | +0.25 |
+| 440 | 15.79 | 16.05 | +0.26 |
+| 860 | 16.77 | 17.23 | +0.46 |
 | 895 | 16.78 | 17.26 | +0.48 |
 | 930 | 16.79 | 17.29 | +0.50 |
 
@@ -264,10 +295,11 @@ At tt, the transistors' P1dB (make sweeps of 40846650c30b, extracted core) again
   mismatch, and the other corners have not been run.
 - Supplies have been ramped in 1-10 us (vdd) and 0.5-10 us (vcore), either
   rail up to 5 us late, and vdd in 100 us and along the slope of a 1 ms ramp
-  (2.6 to 3.0 V): the calibration waits for bias_ok, which rises once the
-  reference has its headroom (vdd 2.92-2.95 V on the 100 us ramp), and finds
-  the code of a steady 3.0 V at every corner. Ramps slower than 1 ms have not
-  been simulated.
+  (2.4 to 3.0 V): the calibration waits for bias_ok, which rises once the
+  reference has its headroom (step 2 of the power-up), and finds the code of
+  a steady 3.0 V at every corner. The start-up time holds for vdd ramps of up
+  to 10 us: on a slower one the stage is released about 3.75 us after vdd
+  passes bias_ok's threshold. Ramps slower than 1 ms have not been simulated.
 - The coils of the network are lumped models (Q 8 and 10) outside the drawn
   core; only pa_core is drawn and extracted, capacitance only. The drawn
   core's vcas and gate wiring resistance is simulated as estimates from the
