@@ -295,7 +295,7 @@ At tt, the transistors' P1dB (make sweeps of 60aad032ee1c, extracted core) again
   mismatch, and the other corners have not been run.
 - Supplies have been ramped in 1-10 us (vdd) and 0.5-10 us (vcore), either
   rail up to 5 us late, and vdd in 100 us and along the slope of a 1 ms ramp
-  (2.4 to 3.0 V): the calibration waits for bias_ok, which rises once the
+  (2.6 to 3.0 V): the calibration waits for bias_ok, which rises once the
   reference has its headroom (step 2 of the power-up), and finds the code of
   a steady 3.0 V at every corner. The start-up time holds for vdd ramps of up
   to 10 us: on a slower one the stage is released about 3.75 us after vdd
