@@ -200,6 +200,11 @@ def limit_text(spec):
     return "reported"
 
 
+def about_text(spec):
+    """A row's about without its trailing (source; review) parenthesis."""
+    return re.sub(r"\s*\([^()]*\)\s*$", "", spec["about"])
+
+
 def results_table(values, rows):
     """Markdown: a line a row, the worst at each corner (over samples and over
     the values of 'at'), the limit and the source."""
@@ -215,7 +220,7 @@ def results_table(values, rows):
         for corner in corners:
             here = [v[4] for v in mine if v[1] == corner]
             cells.append(fmt(worst(here, spec)) if here else "-")
-        about = re.sub(r"\s*\([^()]*\)\s*$", "", spec["about"])   # without its trailing (source; review)
+        about = about_text(spec)
         label = f"{name}: {about}" + (" (worst of the mismatch samples)" if samples and "worst of" not in about else "")
         label += " (stretch)" if spec["stretch"] and ("min" in spec or "max" in spec) else ""
         lines.append(f"| {label} | {limit_text(spec)} | {spec.get('unit', '')} | " + " | ".join(cells)
@@ -230,7 +235,7 @@ def worst_table(values, rows):
     lines = ["| Row | Limit | Unit | Worst | Where | Least - greatest | Source |", "|---|---|---|---:|---|---|---|"]
     for name, spec in rows.items():
         mine = [v for v in values if v[0] == name]
-        about = re.sub(r"\s*\([^()]*\)\s*$", "", spec["about"])
+        about = about_text(spec)
         if not mine:
             lines.append(f"| {name}: {about} | {limit_text(spec)} | {spec.get('unit', '')} | not measured: its "
                          f"runs gave no figure | - | - | {SOURCE.get(spec['bench'], spec['bench'])} |")

@@ -211,12 +211,14 @@ def compress(folder):
         points = sweep(folder, f"compress_{label}_[0-9].dat", freq, (1, 2))
         small = ac_gain_db(folder, f"compress_{label}_ac.dat", freq)
         gain10 = m.gain_at_db([p["avail_dbm"] for p in points], [p["pout_dbm"] for p in points], 10.0)
-        figures[f"dev{label}_db"] = abs(gain10 - small)
-        figures[f"gain_ss{label}_db"] = small
         # signed: the gain at +10 dBm (the drive for +10 dBm is 10 less it) and
-        # its step from the small-signal gain, above 0 where the stage expands
+        # its step from the small-signal gain, above 0 where the stage expands;
+        # the row judges the step's size
+        step = gain10 - small
+        figures[f"dev{label}_db"] = abs(step)
+        figures[f"gain_ss{label}_db"] = small
         figures[f"gain10_{label}_db"] = gain10
-        figures[f"gain_step{label}_db"] = gain10 - small
+        figures[f"gain_step{label}_db"] = step
         figures[f"drain_min{label}_v"] = at_pout(points, lambda p: p["drain_min"])
         figures[f"h2_{label}_dbc"] = at_pout(points, lambda p: p["harm_dbm"][2] - p["pout_dbm"])
         figures[f"istage{label}_ma"] = at_pout(points, lambda p: p["istage_ma"])   # Iq under full drive (R1)
@@ -342,9 +344,10 @@ def cal_figures(calibrated, precal=None):
     if np.interp(t[-1], t, m.column(calibrated, "v(done)")) < 0.5 * vcore:
         raise m.MeasureError("cal: done never rose: the calibration did not finish")
     iq = quiescent(calibrated)
+    error = (iq / IQ_TARGET - 1) * 100
     figures = {
-        "iq_err_pct": abs(iq / IQ_TARGET - 1) * 100,
-        "iq_err_signed_pct": (iq / IQ_TARGET - 1) * 100,
+        "iq_err_pct": abs(error),
+        "iq_err_signed_pct": error,
         "code": int(code_of(calibrated, t[-1])),
         "iq_ma": iq * 1e3,
     }
