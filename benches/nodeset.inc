@@ -149,7 +149,7 @@
 .nodeset v(xtop.xcmp.o1)={ns_c_o1}
 .param ns_c_o2=0.00
 .nodeset v(xtop.xcmp.o2)={ns_c_o2}
-.param ns_c_o3=1.80
+.param ns_c_o3=3.30
 .nodeset v(xtop.xcmp.o3)={ns_c_o3}
 .param ns_c_so=0.20
 .nodeset v(xtop.xcmp.so)={ns_c_so}

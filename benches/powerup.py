@@ -81,16 +81,16 @@ RUNS = {
         # within 1.2 ns, 36 s CPU against 95 s); 24-37 s CPU a run. The final
         # Iq is read 6-12 us after the ramp ends.
         "ramp_100u": ({"rvdd": "100u"}, "112u", {"step": "50n", "clock": "events"}),
-        # the slope of a 1 ms ramp (vtop per ms) from 2.6 to 3.0 V, where
-        # bias_ok rises (2.83-2.95 V) and the search runs (3.75 us, 14 mV at
-        # this slope); below 2.6 V bias_ok is low at every corner, so the logic
-        # idles, and every node of the bias follows the supply within a few
-        # microseconds: 1 us from 0 to 2.6 V stands for the first 0.72-0.87 ms
-        # (the logic sees the same inputs, the circuit the same state at 2.6 V).
-        # Above 3.0 V the code is held: 1 us on to the corner's supply. 111-133
-        # us of slope, steps as ramp_100u.
-        "ramp_1m": ({}, "143u", {"step": "50n", "clock": "events",
-                                 "wave": "pwl(0 0 1u 2.6 {1u+0.4/vtop*1m} 3.0 {2u+0.4/vtop*1m} {vtop})"}),
+        # the slope of a 1 ms ramp (vtop per ms) from 2.4 to 3.0 V, where
+        # bias_ok rises (2.63-2.68 V, trip bench) and the search runs (3.75 us,
+        # 14 mV at this slope); below 2.4 V bias_ok is low at every corner, so
+        # the logic idles, and every node of the bias follows the supply within
+        # a few microseconds: 1 us from 0 to 2.4 V stands for the first
+        # 0.67-0.8 ms (the logic sees the same inputs, the circuit the same
+        # state at 2.4 V). Above 3.0 V the code is held: 1 us on to the
+        # corner's supply. 167-200 us of slope, steps as ramp_100u.
+        "ramp_1m": ({}, "211u", {"step": "50n", "clock": "events",
+                                 "wave": "pwl(0 0 1u 2.4 {1u+0.6/vtop*1m} 3.0 {2u+0.6/vtop*1m} {vtop})"}),
     },
 }
 

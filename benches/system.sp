@@ -7,6 +7,17 @@
 * corner, ff at 85 C (3.6 V), where the small-signal gain at 895 MHz is 9.4 dB
 * (compress bench, schematic): +10 dBm needs about +0.6 dBm there.
 .include powerup.inc
+* Trapezoidal integration here, where the fixture sets Gear: Gear's numerical
+* damping of the tone depends on the step, and the step that the truncation
+* error set moved between 31 and 32 ps at the clock's edges (the pulse's
+* breakpoints, every 125 ns): the output's power stepped by up to 0.004 dB
+* there and the settling estimate refused a record at tt whose bias had
+* settled (design notes, "The system record's steps at the clock's edges").
+* The trapezoidal rule has no such damping: the same record settles smoothly
+* (48 ps steps against 32; 3.1 min CPU a run against 4.3, tt, an earlier
+* design). Its ringing at the logic's steps shows in capacitor currents, and
+* this bench reads no supply current.
+.options method=trap
 .param amp=0.398 fsig=868e6
 * the tone, from a 50 ohm generator, switched on by done
 bsig src 0 v = 2*amp*sin(6.283185307*fsig*time) * u(v(done) - 0.5*v(vcore))
@@ -21,11 +32,11 @@ save v(rfout) v(done) v(vcore) v(xtop.g) v(xtop.xcore.s1)
 * steps, which the truncation-error control sets, scatter by up to 1e-3 dB
 * between 23 ns windows, over the floor of short ones); peaks of the nfet_01v8
 * gate and drain are taken over that window, at full drive (power-up peaks: startup).
-* Steps: at most 5 ns, as in the power-up benches, the truncation-error
-* control shortening them while the tone is on (29 ps median, 54 ps at most
-* in the record at tt: the same steps and figures as with a 100 ps limit over
-* the whole run, which took twice the time, 517 s against 272 s); with 20 ps steps 12.678 dBm at
-* tt against 12.627 dBm (schematic, an earlier design).
+* Steps: at most 5 ns, as in the power-up benches; the truncation-error
+* control shortens them while the tone is on (48 ps median in the record at
+* tt; under Gear 29-32 ps, whose figures matched those of a 100 ps limit over
+* the whole run, which took twice the time). Under Gear, 20 ps steps read
+* 12.678 dBm at tt against 12.627 dBm (schematic, an earlier design).
 tran 1n 6.6u 6.43u 5n
 meas tran gate_peak_v max v(xtop.g)
 meas tran drain01_peak_v max v(xtop.xcore.s1)

@@ -16,7 +16,7 @@
 *           tone starts)
 *   vg -> RC (0.53 kohm, 7.3 pF) -> hold switch -> Rb (1.34 kohm) -> g; g clamped
 *           to gnd while rel is low
-*   bias_ok vcore-level flag: the reference up with its headroom (vdd 2.83-2.95 V)
+*   bias_ok vcore-level flag: the reference up with its headroom (vdd 2.39-2.94 V)
 *
 * pa_top wires pa_ota inp = rep_d, inn = vref, out = vg, ibias = ibias_ota, and
 * the replica's gate rep_g to vg directly (the RC is outside the loop).
@@ -69,17 +69,24 @@
 * (about 26 pF; 56 units and 14 pF before the replica was doubled):
 * a plain diode at itrim would settle in 0.4 us, too slow for the comparator's
 * 250 ns a bit. So the diode xmd is regulated: pa_dac sinks I_b from xmd's drain
-* (itrim), and lb is driven from itrim through a PMOS follower (xpf, own n-well),
-* a 0.3 V drop (Rls, bypassed by Cls) and an NMOS follower (xmf, isolated
-* p-well, 80 uA): lb = itrim + Vsg(xpf) - 0.3 V - Vgs(xmf), which keeps itrim
-* 1.27-1.69 V below vdd at the five corners (pa_dac's NMOS switches need it) and
-* xmd saturated. Compensation: Ci 1.6 pF at itrim (dominant pole of this local
-* loop); the line pole is gm(xmf)/C(lb). With the feed doubled (105 units) and
-* xmf at 40 uA the copy took 440 ns to settle at tt (6% overshoot); at 80 uA
-* (xnf W 40) the pole is back.
-* Comparator copy after a 25% step of I_b (20 -> 25 uA, 2 ns edge): within
-* 0.1 uA in 155-255 ns (rising), 95-115 ns (falling), overshoot up to 4%
-* (tests/cases/bias/ib_step.cir at tt, ss -40 C, ff -40 C and ff 85 C).
+* (itrim), and lb is driven from itrim through a PMOS follower (xpf, own n-well,
+* 2 I_0), a 0.3 V drop (Rls, bypassed by Cls) and an NMOS follower (xmf,
+* isolated p-well, 320 uA): lb = itrim + Vsg(xpf) - 0.3 V - Vgs(xmf), which
+* keeps itrim 1.27-1.69 V below vdd at the five corners (pa_dac's NMOS
+* switches need it) and xmd saturated. Compensation: Ci 0.8 pF at itrim
+* (dominant pole of this local loop); the line pole is gm(xmf)/C(lb).
+* Settling (design review Y7): a trial of the search must have the copy
+* within a few nA of its final value by the sampling edge, 250 ns after the
+* code edge, or a trial that lies that near I_ref is decided one way at 4 MHz
+* and the other at 2 MHz. With xmf at 80 uA, Ci 1.6 pF and xpf at I_0 the
+* copy rang after a rising step: up to 0.28 uA off at 250 ns after a 25%
+* step (ff, 85 C), within 10 nA only after 198-588 ns. With xmf at 4 times the current (W scaled, the
+* same Vgs), Ci halved and xpf's source current doubled: within 10 nA of
+* final in 116-298 ns after a 25% rise, 80-160 ns after a 25% fall, 44-70
+* ns after an LSB (five corners; at 250 ns at most 7 nA off, ss 85 C)
+* (tests/cases/bias/ib_step.cir's set-up with the comparator input at
+* 1.37 V, I_b 20 -> 25 -> 24.75 -> 20 uA). Ci 3.2 pF overdamped it (0.14-0.3
+* uA off at 250 ns); Ci 0.8 pF with xmf at 80 uA rang (30-150 nA off).
 * Cascodes: the comparator copy and the feed have identical cascodes whose
 * gates pcasc, pcas sit at lb - I_0/4 x 140 kohm (0.7 V below lb), each
 * bypassed to lb, so both units see the same Vsd and follow lb; two separate
@@ -157,29 +164,41 @@
 * After rel rises, the stage current is within 2% of its final value in
 * 120-180 ns (five corners, 1 us and 20 us supply ramps).
 *
-* bias_ok (design review X1): a comparator (xq1..xq4, tail from the
-* reference) sets nvd high when vdiv = vdd - Rh x I_s exceeds rb, i.e. when the
-* headroom of xp2 and its cascode, vdd - rb, exceeds Rh x I_s (Rh 50 kohm, I_s
-* 0.5 I_0: 0.48-0.52 V, a resistor ratio times Vgs(xm1)); below that I_0 sags
-* (1.5% at 2.8 V, ff_hot) and a search on a slow ramp found codes up to 4 LSB
-* high. While nvd is low 0.1 I_0 more flows in Rh (xqh, xqs2): about 0.1 V of
-* hysteresis. With the reference off, the tail is off and xrqd holds nvd low.
-* Two vdd inverters make okh; the thick-oxide xo3n on vcore pulls okl (held up
-* to vcore by 400 kohm) down, and a 1.8 V inverter on vcore drives bias_ok.
-* bias_ok is low without vdd, and rises at vdd = 2.92-2.95 V on a 100 us ramp
-* (five corners), 2.83 V into a 1 us ramp (ss_cold). It was a divider,
-* 0.44 vdd against ra, tripping at 2.51-2.67 V (200 us ramp): a fixed fraction
-* of vdd cannot trip near 3.0 V at every corner (ra spreads 7.6%).
+* bias_ok (design review X1): the reference has its headroom once xp2's
+* cascode xp2c is saturated. xpk, a copy of xp2c at its current density,
+* sits on pb with its source vdiv where rbx, xp2c's source, stands; a
+* comparator (xq1..xq4, tail from the reference) sets nvd high when
+* vdiv exceeds rb, xp2c's drain. So the flag reads the devices that set the
+* headroom, and follows their thresholds and rb over process, resistor corner
+* and temperature: over every crossing of tt, ss and ff with either resistor
+* corner at -40 and 85 C it rises 6-30 mV of vdd above the supply at which
+* I_0 is 0.3% short of its value at 3.6 V. While nvd is high xphs adds I_0/4
+* into xpk (switch xph): 51-77 mV of hysteresis on a 20 mV/us ramp. With the
+* reference off, the tail is off and xrqd holds nvd low; 1.8 pF at nvd keeps
+* the comparator's output low while the reference starts. Two vdd inverters
+* make okh; the
+* thick-oxide xo3n on vcore pulls okl (held up to vcore by 400 kohm) down,
+* and a 1.8 V inverter on vcore drives bias_ok. bias_ok is low without vdd;
+* on a 20 mV/us ramp it rises at vdd = 2.62-2.66 V at the five corners, and at
+* 2.94 V at most over the crossings (ss, 85 C, low resistors, where rb is
+* highest; 2.96 V at worst over 20 mismatch samples there), I_0 then within
+* 0.23% of its value at 3.6 V (trip bench, the five corners and
+* signoff/pa_crossings.toml). A threshold fixed in vdd - rb (a
+* resistor ratio times Vgs(xm1)) cannot do both: it rose over 3.0 V at ss and
+* tt with low resistors while lying 0.11-0.15 V above the need at -40 C
+* (design notes).
 * Below vcore = 0.8 V the last inverter is not defined.
 *
 * Supply current from vdd at tt (besides the 2 mA feed and the driver's 100 uA),
-* by branch: about 499 uA: 266 uA as first built (of which I_0 into pa_dac and
+* by branch: about 760 uA: 266 uA as first built (of which I_0 into pa_dac and
 * the comparator copy are 40 uA), the reference's third I_0 and its follower
-* (about 30 uA), the vcas follower and its level shift (200 uA). Of the first
-* 266 uA, bias_ok's headroom sense now takes 8.0 uA in Rh (0.4 I_0; 10 uA
-* while bias_ok is low; tt, 3.3 V), 2.6 uA more than the 340/267 kohm divider
-* it replaced (5.4 uA at 3.3 V), hence 499 uA, not 496. With pa_ota
-* (386 uA, its output follower 320 uA) the bias takes about 0.88 mA, over the
+* (about 30 uA), the vcas follower and its level shift (200 uA), the line
+* lb's follower at four times its first current and xpf's source doubled
+* (260 uA, the comparator path's settling, design review Y7). Of the first
+* 266 uA, bias_ok's headroom sense takes 0.5 I_0 (xpks and xphs, 9.8 uA at
+* tt; 0.25 I_0 while bias_ok is low), 4.4 uA more than the 340/267 kohm
+* divider of the first build (5.4 uA at 3.3 V). With pa_ota
+* (386 uA, its output follower 320 uA) the bias takes about 1.15 mA, over the
 * 0.5 mA that the architecture's Budgets share among the OTA, bias, DAC and
 * comparator: the price of settling under drive (design review V1, W1), paid
 * back by the class-AB driver (pa_driver), which takes 2.2 mA less.
@@ -210,8 +229,11 @@ xcd vdd d1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
 * whatever the supply
 xp2 rbx pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=40.58
 xp2c rb pb rbx rbx sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=184.64
-* follower onto R0, isolated p-well (body = source), W 20 L 1
-xm2 d1 rb rr rr sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=40.58
+* follower onto R0, isolated p-well (body = source), W 400 L 0.5: deep in
+* weak inversion (0.06 uA/um), its Vgs 0.49-0.84 V over the corners, 0.18-0.31 V
+* under the W 20 L 1's, so rb = Vgs(xm1) + Vgs(xm2) leaves xp2 its headroom
+* at 3.0 V with low resistors too (see bias_ok in the header)
+xm2 d1 rb rr rr sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=431.6
 * reference device W 1.8 L 2: Vgs 1.44-1.53 V at I_0, where its coefficient
 * (about +0.75 mV/K) cancels R0's
 xm1 rb rr gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1.8 l=2 nf=1 ad=0.261 as=0.783 pd=2.09 ps=5.69
@@ -269,17 +291,18 @@ xcr vref gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
 xmd itrim lb sd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=3 nf=6 ad=6.96 as=9.28 pd=49.74 ps=65.74
 * Rs 10.3 kohm (0.2 V at 20 uA), the same in every unit
 xrd vdd sd gnd sky130_fd_pr__res_high_po w=2 l=61
-* level shift itrim -> lb: PMOS follower (own n-well), 0.3 V drop, NMOS follower
-xpfs n1s pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=40.58
-xpf gnd itrim n1s n1s sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=40.58
+* level shift itrim -> lb: PMOS follower (own n-well, 2 I_0), 0.3 V drop,
+* NMOS follower at 320 uA (16 I_0 from xnf)
+xpfs n1s pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.16
+xpf gnd itrim n1s n1s sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.16
 * Rls 30.6 kohm at 10 uA, bypassed by 1 pF
 xrls n1s n1 gnd sky130_fd_pr__res_high_po w=1 l=92
 xcls n1s n1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
 xnls n1 ra gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 ad=0.725 as=2.175 pd=5.29 ps=15.29
-xmf vdd n1 lb lb sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.32
-xnf lb ra gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.32
-* compensation of the regulated diode, 1.6 pF
-xci itrim vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28 m=1
+xmf vdd n1 lb lb sky130_fd_pr__nfet_g5v0d10v5 w=320 l=1 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.28
+xnf lb ra gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=160 l=2 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.28
+* compensation of the regulated diode, 0.8 pF
+xci itrim vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1
 
 * ---- cascode gates: lb - I_0/4 x Rsh (Rsh 140 kohm), one for the feed, one for the comparator copy ----
 xrsh lb pcas gnd sky130_fd_pr__res_high_po w=1 l=430
@@ -332,25 +355,35 @@ xi1p relh y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.29 as=0.87 
 xi2n holdh relh gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.145 as=0.435 pd=1.29 ps=3.29
 xi2p holdh relh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.29 as=0.87 pd=2.29 ps=6.29
 
-* ======== bias_ok: the reference's headroom, vdd - rb ========
-* nvd high when vdiv = vdd - Rh x I_s exceeds rb, i.e. when the headroom of
-* xp2 and its cascode, vdd - rb, exceeds Rh x I_s (see the header; vdiv keeps
-* the name of the divider it replaced, which the decks' nodesets use)
-* Rh 50 kohm (152 squares of res_high_po): 0.5 I_0 x Rh = 0.5 (Rh/R0) Vgs(xm1) = 0.48-0.52 V
-xrh vdd vdiv gnd sky130_fd_pr__res_high_po w=1 l=152
-* I_s: 0.4 I_0 always (W 4 L 2 on ra, the W 10 L 2 diode's 0.4) ...
-xqs1 vdiv ra gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=0.58 as=1.74 pd=4.29 ps=12.29
-* ... and 0.1 I_0 more while nvd is low (switch on nvb): the hysteresis,
-* 0.1 I_0 x Rh, about 0.1 V of vdd
-xqh vdiv nvb qh gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.145 as=0.435 pd=1.29 ps=3.29
-xqs2 qh ra gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.145 as=0.435 pd=1.29 ps=3.29
-xq1 dq vdiv tq gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=0.58 as=1.74 pd=4.29 ps=12.29
-xq2 nvd rb tq gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=0.58 as=1.74 pd=4.29 ps=12.29
-xq3 dq dq vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=0.58 as=1.74 pd=4.29 ps=12.29
-xq4 nvd dq vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=0.58 as=1.74 pd=4.29 ps=12.29
+* ======== bias_ok: the reference's headroom, read on xp2's cascode ========
+* nvd high when vdiv exceeds rb (see the header). vdiv = pb + Vsg(xpk):
+* xpk is xp2c's device (L 1, own n-well) at its current density (W 40 at
+* I_0/4 from xpks, a quarter unit, against W 160 at I_0), so vdiv stands
+* where rbx, xp2c's source, stands while xp2c is saturated; the comparator's
+* own offset puts the trip 6-30 mV of vdd above the supply at which I_0 is
+* 0.3% short (W 60 tripped 30 mV higher, too near 3.0 V over the samples)
+* (vdiv keeps the name of the divider it replaced, which the decks'
+* nodesets use)
+xpks vdiv pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 nf=1 ad=0.725 as=2.175 pd=5.29 ps=15.29
+xpk gnd pb vdiv vdiv sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.16
+xphs qh pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 nf=1 ad=0.725 as=2.175 pd=5.29 ps=15.29
+* hysteresis: I_0/4 more into xpk while nvd is high (xph on while nvb is
+* low), vdiv up by about n Ut ln 2
+xph vdiv nvb qh vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.145 as=0.435 pd=1.29 ps=3.29
+* the comparator: W 16 L 2 pair, W 8 L 4 loads (with a W 4 L 2 pair and
+* loads the trip's sigma over 20 samples was 9.3 mV, against 7.7 mV; ss,
+* 85 C, low resistors)
+xq1 dq vdiv tq gnd sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=32.58
+xq2 nvd rb tq gnd sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=32.58
+xq3 dq dq vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1 ad=1.16 as=3.48 pd=8.29 ps=24.29
+xq4 nvd dq vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1 ad=1.16 as=3.48 pd=8.29 ps=24.29
 xqt tq ra gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 ad=0.725 as=2.175 pd=5.29 ps=15.29
 * 500 kohm: nvd low when the comparator is not biased
 xrqd nvd gnd gnd sky130_fd_pr__res_high_po w=0.5 l=770
+* 1.8 pF: nvd rose for 50 ns at vdd 2.0 V while the reference started (ff,
+* 85 C, high resistors, a 1 V/us ramp: rb lagging vdiv); the comparator's
+* few uA now take some 0.3 us to lift nvd to the inverter's threshold
+xcnd nvd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
 xo1n nvb nvd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.145 as=0.435 pd=1.29 ps=3.29
 xo1p nvb nvd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.29 as=0.87 pd=2.29 ps=6.29
 xo2n okh nvb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.145 as=0.435 pd=1.29 ps=3.29
@@ -362,7 +395,7 @@ xo4n bias_ok okl gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.4
 xo4p bias_ok okl vcore vcore sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.87 pd=2.29 ps=6.29
 
 * ---- estimated wire loads ----
-* lb spans the 56-unit array, about 300 um of metal 2
+* lb spans the copies (106 units), about 300 um of metal 2
 cwlb lb gnd 30f
 * rep_d and vg run to pa_core and pa_ota, about 200 um each
 cwrd rep_d gnd 20f

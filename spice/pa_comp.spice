@@ -5,40 +5,47 @@
 * mirror sinks I_ref from ib, where pa_bias's PMOS mirror delivers the copy of
 * the trimmed current I_b. ib is the comparison node.
 *
-* Clamp (design review R11): a g5v0d10v5 inverter (xn1/xp1) reads ib, and its
-* output o1 drives two source followers back onto ib: xnf sources current into
-* ib when I_b < I_ref, xpf sinks it when I_b > I_ref. Near balance both are off
-* and ib is a high-impedance node with the inverter's gain behind it; away from
-* balance the followers hold ib within about 0.1 V of the inverter's threshold
-* (1.36 V at ss/3.0 V, 1.67 V at ff/3.6 V). A full-scale step therefore leaves
-* ib next to its threshold instead of at a rail, and a 0.1 uA difference of the
-* other sign moves it across in 16-40 ns at every corner and at the crossed
-* rails (tests/cases/cal/comp_step.cir; budget 150 ns). The follower that
-* conducted turns off as ib leaves its clamp level, so it speeds the crossing
-* instead of slowing it.
-* This is the known self-biased current comparator with a complementary
-* follower clamp (H. Traff, "Novel approach to high speed CMOS current
-* comparators", Electronics Letters 28(3), 1992).
+* Gain stage (design review R11, Y7): a g5v0d10v5 inverter (xn1/xp1) reads
+* ib, and Rf (1 Mohm, xrf) from its output o1 back to ib makes it a
+* transimpedance stage: near balance ib is held at the inverter's threshold
+* Vm through Rf / (1 + A), and o1 = Vm - Rf x (I_b - I_ref), 1 mV a nA. Two
+* more inverters of the same size (xn2/xp2, xn3/xp3), whose thresholds are
+* that same Vm, take o1 to a full vdd swing, so the decision falls where o1
+* crosses Vm, at I_b = I_ref (a mismatch of the three thresholds of a few mV
+* moves it by a few nA, against the mirrors' 20 nA sigma). The settling is
+* linear, and its time does not grow as the difference shrinks: after
+* 0.3 uA of one sign, 1 to 100 nA of the other is decided within 25 ns and
+* cmp then holds (tt, ss -40 C and ff 85 C; the static threshold within
+* 0.07% of I_ref at each, tests/cases/cal/comp_trip.cir). A complementary follower
+* clamp (xnf/xpf, from o1 back onto ib) takes over beyond about 1 uA: it
+* holds ib within about 0.1 V of Vm, so a full-scale step leaves ib near
+* its threshold instead of at a rail. Without Rf (the first design) ib was a
+* high-impedance node near balance, charged by the difference alone: 10 nA
+* took 130-310 ns, 1-3 nA up to 740 ns or never, and a search whose trial lay that
+* near I_ref took another bit at 4 MHz than at 2 MHz (design notes, "The
+* comparator's near-balance decisions").
+* This is the self-biased current comparator with a complementary follower
+* clamp (H. Traff, "Novel approach to high speed CMOS current comparators",
+* Electronics Letters 28(3), 1992) with a resistive feedback around its
+* first inverter.
 *
 * Threshold accuracy: the decision falls where the two currents are equal; the
-* inverter's own offset only moves the voltage of ib, which the mirrors' output
-* resistance turns into a few nA. Mirror mismatch dominates: each side is two
-* g5v0d10v5 W 24 L 20 in series (L 40 in effect, 960 um2 a side, Vov about
-* 0.55 V; the kit's models stop at L 20). Two sets of 40 tt_mm comparators:
-* trip offset 0.086% and 0.106% sigma of 20 uA, 3 sigma at most 0.32%, inside
-* the 0.5% budget; one W 24 L 20 a side gave 0.18% sigma. The threshold moves
-* by +/-0.1% (20 nA) with the direction of approach
-* (tests/cases/cal/comp_trip.cir). The diode sits at 1.6-1.8 V (iref), ib at
-* 1.35-1.7 V: both mirror halves stay saturated at vdd 3.0 V.
+* inverters' offsets only move the voltage of ib or of o1, which the mirrors'
+* output resistance and Rf turn into a few nA. Mirror mismatch dominates: each
+* side is two g5v0d10v5 W 24 L 20 in series (L 40 in effect, 960 um2 a side,
+* Vov about 0.55 V; the kit's models stop at L 20). 16 tt_mm samples
+* (tests/cases/cal/comp_trip.cir): trip offset 0.12% sigma of 20 uA, as
+* without Rf (0.13%), inside the 0.5% budget at 3 sigma; one W 24 L 20 a side
+* gave 0.18% sigma. The diode sits at 1.6-1.8 V (iref), ib at 1.35-1.7 V:
+* both mirror halves stay saturated at vdd 3.0 V.
 *
-* Level shift: o1 (0.3-2.8 V) is squared up by a vdd inverter (xn2/xp2) to o2
-* (0..vdd); the down-shift is a g5v0d10v5 inverter on vcore (xn3/xp3), whose
-* thick gate takes the vdd swing; a 1.8 V inverter on vcore (xn4/xp4) drives cmp.
+* Level shift: o3 (0..vdd) drives a g5v0d10v5 inverter on vcore (xn4/xp4),
+* whose thick gate takes the vdd swing; it drives cmp.
 * Polarity: ib up (I_b > I_ref) -> o1 down -> o2 up -> o3 down -> cmp up.
 *
-* Static current (besides I_ref itself and I_b): 1.6-11 uA from vdd, mostly the
-* first inverter biased at its threshold (xn1 W 0.42 L 2 keeps it small); none
-* from vcore but leakage.
+* Static current (besides I_ref itself and I_b): 2.5-14 uA from vdd, mostly the
+* three inverters near their threshold (W 0.42 L 2 NMOS keep it small); none
+* from vcore but leakage (comp bench, I_b 0.1 uA over I_ref).
 *
 * Junction areas: multi-finger devices (nf even) as in pa_core: ad = 0.145 W,
 * as = 0.145 W + 0.29 W/nf, pd = W + 0.29 nf, ps = W + 2 W/nf + 0.29 nf;
@@ -55,9 +62,13 @@ xmr2 sr   iref gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 nf=4 ad=3.48 as=5
 xmo1 ib   iref so   gnd sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.16
 xmo2 so   iref gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.16
 
-* ---- first inverter on ib (vdd): 1.6-11 uA at its threshold over the corners ----
+* ---- first inverter on ib (vdd), with Rf: the transimpedance stage ----
 xn1 o1 ib gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp1 o1 ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Rf 1 Mohm (res_xhigh_po, 2 kohm/sq, W 0.35 L 135): 1 mV of o1 a nA. With
+* 0.5 Mohm a difference of 1-10 nA took up to 220 ns (half the swing at o1
+* for the next inverter), with 2 Mohm 10 nA took 150 ns at ss, -40 C
+xrf o1 ib gnd sky130_fd_pr__res_xhigh_po w=0.35 l=135.1
 
 * ---- clamp: complementary source followers from o1 back onto ib ----
 * xnf sources up to 10 uA at Vgs about 1.2 V; xpf (own n-well tied to ib, no body
@@ -65,18 +76,15 @@ xp1 o1 ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2
 xnf vdd o1 ib gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpf gnd o1 ib ib  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- second inverter (vdd): o1 to a full vdd swing; L 1 limits its current ----
-* while o1 rests at a clamp level (0.3 V or 2.5-2.8 V)
-xn2 o2 o1 gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp2 o2 o1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- second and third inverters (vdd): the first's size, so its threshold ----
+xn2 o2 o1 gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp2 o2 o1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn3 o3 o2 gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp3 o3 o2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- down-shift: g5v0d10v5 inverter on vcore, its thick gate takes o2 at vdd ----
-xn3 o3 o2 gnd gnd     sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp3 o3 o2 vcore vcore sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* ---- output: 1.8 V inverter on vcore ----
-xn4 cmp o3 gnd gnd     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp4 cmp o3 vcore vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- down-shift and output: g5v0d10v5 inverter on vcore, its thick gate takes o3 at vdd ----
+xn4 cmp o3 gnd gnd     sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp4 cmp o3 vcore vcore sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- estimated wire loads ----
 * iref: the gate line along the four mirror devices (about 100 um)

@@ -422,6 +422,26 @@ scratch decks at the five corners (tt; ss -40/85 C at 3.0 V; ff -40/85 C at
   periods (53 ns), with a floor scaled to them (rfmeas.settle_floor, 1.8e-3
   dB), under which a 0.55 us tail keeps at most 0.9 x the 0.02 dB limit.
 
+### The system record's steps at the clock's edges
+- Seen: the clean-clone CI of 7d8f16a refused the system bench's record at
+  tt (steps -0.0034 then -0.0044 dB between 53 ns windows, r = 1.31).
+  The run again with every bias node saved (vg, rep_d, vref, vcas, I_0's
+  rr, lb, itrim): those nodes moved as in the run of the design before,
+  whose record settled; the output's power, read over 10-period windows,
+  jumped by 0.003-0.004 dB at each edge of the 4 MHz clock (every 125 ns)
+  and drifted between them, and the median step in each stretch between
+  edges alternated between 31 and 32 ps.
+- Cause: numerical. Gear's damping of an 868 MHz tone depends on the step,
+  and the step that the truncation-error control settled on after each of
+  the clock pulse's breakpoints alternated. The same run with reltol 1e-4
+  (14 ps steps) settled smoothly.
+- Fix: the system bench integrates with the trapezoidal rule, which does not
+  damp the tone (the fixture keeps Gear for the benches that read supply
+  currents). The same run and that of the design before, in scratch decks:
+  smooth records, 48 ps steps, 182-189 s CPU against 259 s under Gear.
+  signoff sim system at tt with the design now: 13.60 dBm, 0.00014 dB from
+  settled.
+
 ### Iq not held over temperature after calibration
 - Seen: with the trim code held at its calibrated value, Iq moved about
   -0.1%/K: from a calibration at 27 C, +6.4% at -40 C and -7.4% at 85 C (tt);
@@ -548,7 +568,7 @@ scratch decks at the five corners (tt; ss -40/85 C at 3.0 V; ff -40/85 C at
   iq_span_pct 0.951%. System bench at tt: 13.791 dBm with either bias_ok
   (the datasheet's 13.92 dBm predates the held-RF changes).
 
-### bias_ok rises over 3.0 V with low resistors (the crossings of the ranges; open)
+### bias_ok rose over 3.0 V with low resistors (the crossings of the ranges)
 - Seen: at 3.0 V with the kit's low resistors and capacitors, bias_ok never
   rises at tt, 85 C and at ss, -40 and 85 C: no calibration, no release, Iq 0
   (cal bench, done never rose). On a 20 mV/us ramp it rises at 3.07 V
@@ -595,9 +615,25 @@ scratch decks at the five corners (tt; ss -40/85 C at 3.0 V; ff -40/85 C at
     calibration found a code 1 LSB off at ss_cold sample 18 (its LSB trial so
     near balance that cmp fell only 281 ns after the edge, past the 4 MHz
     sampling edge; I_0 had moved about 0.2% with xm2). The circuit went back
-    to the threshold above; the cause of the system record's drift at tt is
-    not found yet (the record moves 0.007 dB over its last 150 ns).
-- Open on signoff/pending under pa_crossings.
+    to the threshold above; the cause of the system record's drift at tt was
+    not found then (the record moves 0.007 dB over its last 150 ns).
+- Attempt 2 (landed): attempt 1's circuit again, with the two causes of its
+  failures mended, both found by rerunning the refused records with more
+  nodes saved:
+  - the system record's drift was numerical: Gear's damping of the tone
+    changed with a 1 ps change of the step at the clock's edges (above, "The
+    system record's steps at the clock's edges"); the system bench now
+    integrates with the trapezoidal rule;
+  - the half-rate code at ss_cold sample 18 came from the comparator path's
+    near-balance decisions, which any shift of I_0 moves onto another sample
+    (below, "The comparator's near-balance decisions"): pa_comp's
+    transimpedance stage and a faster line lb.
+  - signoff run signoff/pa_crossings.toml: bias_ok rises at 2.39-2.94 V
+    over the twelve crossings (2.958 V at worst over the 40 samples at ss
+    with low resistors), I_0 within 0.21% of its 3.6 V value where it rises
+    (0.23% over the samples); at 3.0 V with low resistors the part
+    calibrates (Iq within 0.91%) and delivers 11.8-14.1 dBm. The clean-clone
+    CI of the commit gives the five corners' figures (README).
 
 ### Time reversal at the event clock's edges
 - Seen: the startup bench's ramp_1m logged 1-3 d_cosim "time reversal" errors
@@ -704,6 +740,58 @@ scratch decks at the five corners (tt; ss -40/85 C at 3.0 V; ff -40/85 C at
 - Fix: the replica feed at 99 units of I_b instead of 98 (pa_bias): cal bench
   +0.08..+0.44% at the five corners; drift bench at ff, 85 C, 20 samples:
   sample 14 4.66% (iq_cal_ma 11.69-12.30 mA over the samples).
+
+### The comparator's near-balance decisions (design review Y7)
+- Seen: the attempt on bias_ok (above, "bias_ok rose over 3.0 V with low
+  resistors") and the six-unit replica each broke cal_halfrate_code_mismatch
+  on one or two of the 60 samples, though neither touched the comparator
+  path: a trial whose I_b lay within a few tens of nA of I_ref was decided one
+  way at 4 MHz and the other at 2 MHz. Sample 18 at ss_cold (the attempt's
+  record, rerun with the comparator's nodes saved): at the LSB trial ib crept
+  from its clamp level towards the threshold at about 85 mV/us, cmp fell
+  281 ns after the code edge, past the 4 MHz sampling edge.
+- Cause, two parts:
+  - pa_comp: ib was a high-impedance node near balance, charged by the
+    difference alone from the level where the clamp had held it on the last
+    decision (about 20 mV past the threshold). A scratch deck (0.3 uA of one
+    sign for 1 us, then 1-100 nA of the other, comp_trip's set-up): 10 nA
+    took 135-310 ns, 3 nA up to 740 ns, and at ss -40 C 10 nA never crossed
+    within 1 us (the threshold moved with the direction of approach).
+  - pa_bias: the comparator copy on line lb was not settled at the sampling
+    edge. ib_step.cir's set-up (comparator input held at 1.37 V): after a
+    25% rise of I_b the copy rang, 0.28 uA off at 250 ns at ff 85 C and
+    within 10 nA only after 198-588 ns over the five corners; a trial that
+    lies that near I_ref follows the tail across the threshold after the
+    4 MHz edge. Sample 3 at tt (the cal bench with the comparator below and
+    the old line): the code-24 trial read I_b 35 nA over I_ref at 245 ns and
+    4 nA over at 490 ns.
+- Fix:
+  - pa_comp: Rf, 1 Mohm (res_xhigh_po), from the first inverter's output to
+    ib, and the two inverters after it of the first's size, so their
+    thresholds are its own: a transimpedance stage whose settling does not
+    slow as the difference shrinks. Same scratch deck: 1-100 nA decided
+    within 25 ns at tt, ss -40 C and ff 85 C, cmp then holding; Rf 0.5 Mohm
+    left 1-10 nA at up to 220 ns, 2 Mohm 10 nA at 150 ns (ss, -40 C).
+    comp bench: dec_ns 20.9 ns at tt (was 26-37 ns over the corners).
+    Offset over 16 tt_mm samples (comp_trip): 0.12% sigma, as before.
+  - pa_bias: lb's follower xmf at 320 uA (W 320, four times the current at
+    the same density, so the same Vgs), Ci 0.8 pF (was 1.6), xpf and its
+    source at 2 I_0 (was I_0): within 10 nA in 116-298 ns after a 25% rise,
+    80-160 ns after a 25% fall, 44-70 ns after an LSB (five corners; at most
+    7 nA off at 250 ns). Ci 3.2 pF overdamped the loop (0.14-0.3 uA off at
+    250 ns); Ci 0.8 pF with xmf at 80 or 160 uA still rang (up to 0.15 uA
+    and 86 nA off). Cost: 260 uA from vdd; pae at ff_hot 10.52% (schematic
+    core, signoff sim).
+  - The same sample 3: the code-24 trial 19.0 nA over I_ref at 245 ns, 16.2
+    at 490 ns; code 24 at both rates. cal bench, 20 samples each (signoff
+    sim, schematic core): the half-rate code the same as at 4 MHz in all 80
+    (tt, ss_cold, ff_hot, ff_cold); cmp_settle 27.6-103 ns over the samples
+    at tt (was up to 311 ns with the old line), 26.5-73.8 at ss_cold,
+    32.4-168 at ff_hot.
+- Open: a trial that lies within a few nA of I_ref still crosses late (168
+  ns at ff_hot on one sample above): near balance the crossing's time is set
+  by how near, not by the path. Design review Y7's row, cmp_settle on the
+  samples within 125 ns, is not built: it belongs to release 2's first step.
 
 ## The drawn core: pa_core
 
