@@ -37,7 +37,7 @@ stage has the same bias at every corner.
 | pa_ota | spice/pa_ota.spice | two-stage Miller OTA of the replica bias loop, output limited to 1.4 V |
 | pa_bias | spice/pa_bias.spice | untrimmed reference (Vgs/R above the device's zero-TC point) with start-up, I_b mirrors, replica feed, vcas follower, gate feed and hold switch, bias_ok |
 | pa_dac | spice/pa_dac.spice | 6-bit current-steering trim, k = (58 + code)/81, with up-shifters |
-| pa_comp | spice/pa_comp.spice | clamped current comparator, I_b copy against iref, 1.8 V output |
+| pa_comp | spice/pa_comp.spice | current comparator, I_b copy against iref: a transimpedance first stage (1 Mohm around an inverter) with a follower clamp, vcore output |
 | pa_top | spice/pa_top.spice | wires the blocks (the decks include it) |
 | pa_cal | rtl/pa_cal.sv | the calibration SAR: waits for bias_ok and 8 clocks, 6 bits, then rel and done; sat; tm_precal test mode |
 | pa_cal, routed | flow/ | the same logic through the stock OpenROAD flow on sky130hd at 4 MHz, slow and fast corners |
@@ -62,20 +62,11 @@ The amplifier's sign-off ends SIGNOFF OPEN: every locked row met at every
 corner (the stretch row pae_stretch printed and missed), every own row met
 but iq_cal_mismatch_3sigma, and three of its four planted faults caught.
 The drawn core's sign-off ends SIGNOFF OPEN on its own row replica_ratio,
-and the crossings' SIGNOFF OPEN on the four rows below. Left on signoff/pending, so nothing here is
-signed off yet:
-- pa_crossings:spec:bias_ok_trip, bias_ok_trip_mismatch, function_crossed,
-  iq_cal_crossed: at 3.0 V with the kit's low resistors bias_ok rises over
-  the lowest supply, 3.03-3.20 V at tt and ss (3.22 V over 20 samples at
-  ss, 85 C), so there the part neither calibrates nor releases its stage. A
-  low R0 raises I_0 and both Vgs of the reference's stack; the reference
-  itself is 0.35-2.34% short of its current at 3.0 V there. One attempt
-  (a wider xm2, bias_ok reading xp2c's saturation) met these rows but left
-  the system bench's record at tt unsettled; not landed (design notes, "bias_ok
-  rises over 3.0 V with low resistors").
+and the crossings' sign-off ends SIGNOFF PASS. Left on signoff/pending, so
+nothing of the amplifier or the core is signed off yet:
 - pa:spec:iq_cal_mismatch_3sigma: the calibrated Iq's abs(mean) + 3 sigma
-  over 20 samples is 6.06% at ff_cold (mean +0.98%, sigma 1.69%; every draw
-  within 3.67%) against 5%: the 4-unit replica's ratio spread. One attempt, a
+  over 20 samples is 5.84% at ff_cold (mean +1.12%, sigma 1.57%; every draw
+  within 3.74%) against 5%: the 4-unit replica's ratio spread. One attempt, a
   six-unit replica (4.03% there), broke the half-rate calibration on two
   samples; not landed (design notes, "The calibrated Iq's spread at ff_cold,
   and a six-unit replica not landed").
@@ -99,42 +90,49 @@ the largest estimated distance was 0.0057 dB (compress, tt).
 | gain_flat_895: the same at 895 MHz; it compresses at ff (-0.13 dB at ff_hot) and expands at tt and ss (up to +0.11 dB) | <= 1 dB | 0.13 dB | ff_hot | extracted core |
 | p1db_433band: least P1dB at 430, 435, 440 MHz | >= 8 dBm | 14.19 dBm | ss_hot | model (fitted on the extracted core) |
 | p1db_868band: least P1dB at 860, 895, 930 MHz | >= 8 dBm | 15.50 dBm | ss_hot | model (fitted on the extracted core) |
-| pae: PAE at +10 dBm, 868 MHz | >= 10 % | 10.66 % (0.66 points of margin) | ff_hot | extracted core |
+| pae: PAE at +10 dBm, 868 MHz | >= 10 % | 10.52 % (0.52 points of margin) | ff_hot | extracted core |
 | imd3: two tones 860/880 MHz at 0 dBm each | <= -30 dBc | -50.4 dBc | tt | extracted core |
 | s11: input, 430-930 MHz | <= -10 dB | -15.7 dB | ss_hot | extracted core |
 | rollet_k: least K, 10 MHz-5 GHz | > 1 | 17.7 | ff_cold | extracted core |
-| supply_power: all rails at +10 dBm, typical | <= 130 mW | 82.8 mW | tt | extracted core |
-| iq_cal: Iq after calibration against 12 mA | <= 5 % | 0.51 % | ff_cold | extracted core |
-| iq_cal_mismatch: 20 samples at tt, ss_cold, ff_hot | <= 5 % | 3.39 % | ss_cold, sample 18 | extracted core |
-| iq_precal: Iq at the reset code (reported) | - | 16.2 % | ff_hot | extracted core |
-| loop_pm: replica loop phase margin | >= 60 deg | 67.9 deg | ff_cold | extracted core with the loop's blocks (pa_bias, pa_ota, pa_dac) |
+| supply_power: all rails at +10 dBm, typical | <= 130 mW | 83.7 mW | tt | extracted core |
+| iq_cal: Iq after calibration against 12 mA | <= 5 % | 0.65 % | ff_hot | extracted core |
+| iq_cal_mismatch: 20 samples at tt, ss_cold, ff_hot | <= 5 % | 3.47 % | ss_cold, sample 18 | extracted core |
+| iq_precal: Iq at the reset code (reported) | - | 16.4 % | ff_hot | extracted core |
+| loop_pm: replica loop phase margin | >= 60 deg | 73.5 deg | ff_hot | extracted core with the loop's blocks (pa_bias, pa_ota, pa_dac) |
 | startup: supplies at 90% to Iq within 2%, vdd ramps of 1-10 us | <= 10 us | 5.83 us | ss_cold | extracted core |
 | logic_bench, logic_reset: failed checks, unknowns after reset | 0, 0 | 0, 0 | - | RTL |
 | flow_setup, flow_hold: worst slack, slow and fast corners, 5% derate | >= 0 ns | 4.38 ns, 0.10 ns | slow, fast | routed logic (stock OpenROAD flow, sky130hd) |
 | flow_drc: violations after detailed routing | 0 | 0 | - | routed logic |
 | model_agree: gain at +10 dBm, 868 MHz, model against transistors | <= 1 dB | 0.72 dB | ff_hot | model and extracted core |
-| pae_stretch: PAE at +10 dBm, 868 MHz (stretch, typical) | >= 20 % | 12.4 % (missed; a stretch row, out of reach by the design review's estimate) | tt | model |
+| pae_stretch: PAE at +10 dBm, 868 MHz (stretch, typical) | >= 20 % | 12.3 % (missed; a stretch row, out of reach by the design review's estimate) | tt | model |
 
 The project's own rows in the same run, each met (limit in brackets):
 - Bias: iq_drift (Iq at the held code over -40..85 C at 3.0 and 3.6 V,
   calibrated at the corner) 2.11% (ff_cold; 5%); iq_drift_mismatch 4.58%
   (ff_cold, sample 14; 5%), over 20 samples at ff_cold too; the calibrated
-  Iq on 20 samples at ff_cold, iq_cal_mismatch_ff_cold, 3.67% (sample 18;
-  5%), and its abs(mean) + 3 sigma, iq_cal_mismatch_3sigma, 4.03-4.48% at tt,
-  ss_cold and ff_hot but 6.06% at ff_cold (missed, listed above); startup_iq
-  0.51% (5%); comparator decision 36.7 ns (150 ns); DAC carry 0.98 LSB.
-- Power-up and calibration (design review X1, X6): on a 100 us vdd ramp and
-  on the slope of a 1 ms ramp the search finds the code of a steady 3.0 V
-  at every corner (startup_ramp_code 0 LSB; bias_ok rises once the
-  reference has its headroom: 2.92-2.95 V on a 20 mV/us ramp, own row
-  bias_ok_trip, I_0 then within 0.18% of its value at 3.6 V, own row
-  bias_ok_headroom); a calibration at 2 MHz finds the
-  4 MHz code at every corner and in all 60 samples (cal_halfrate_code 0 LSB);
-  from a trial edge cmp settles in 122 ns at worst (ss_hot; cmp_settle
-  against the 4 MHz half period, 125 ns; the sampling edge comes 250 ns
-  after the trial edge).
+  Iq on 20 samples at ff_cold, iq_cal_mismatch_ff_cold, 3.74% (sample 18;
+  5%), and its abs(mean) + 3 sigma, iq_cal_mismatch_3sigma, 4.15-4.35% at tt,
+  ss_cold and ff_hot but 5.84% at ff_cold (missed, listed above); startup_iq
+  1.99% (ff_cold; 5%); comparator decision 26.2 ns (150 ns); DAC carry 0.98
+  LSB.
+- Power-up and calibration (design review X1, X6, Y7): on a 100 us vdd ramp
+  and on the slope of a 1 ms ramp the search finds the code of a steady
+  3.0 V, or one LSB off (startup_ramp_code 1 LSB at ff_cold, 0 at the other
+  corners; 1 LSB allowed); bias_ok rises once the reference has its
+  headroom: 2.62-2.66 V on a 20 mV/us ramp (own row bias_ok_trip), I_0 then
+  within 0.20% of its value at 3.6 V (own row bias_ok_headroom); a
+  calibration at 2 MHz finds the 4 MHz code at every corner and in all 60
+  samples (cal_halfrate_code 0 LSB); from a trial edge cmp settles in 59.5 ns
+  at worst (ss_hot; cmp_settle against the 4 MHz half period, 125 ns; the
+  sampling edge comes 250 ns after the trial edge).
+- The crossings of the ranges (signoff/pa_crossings.toml: tt, ss and ff with
+  either resistor corner at -40 and 85 C, all at 3.0 V): bias_ok rises at
+  2.39-2.94 V (2.958 V at worst over 40 samples, ss, 85 C, low resistors),
+  I_0 then within 0.21% of its 3.6 V value (0.23% over the samples); at
+  3.0 V with low resistors (tt 85 C, ss -40 and 85 C) the part calibrates
+  (Iq within 0.91%) and delivers 11.8-14.1 dBm.
 - nfet_01v8 voltages over every unit of the core (1.98 V): at power-up
-  1.859 V (ff_hot, drain) and 1.886 V over 10 samples at ff_hot; with a tone
+  1.873 V (ff_hot, drain) and 1.909 V over 10 samples at ff_hot; with a tone
   of up to +6 dBm available while held, released and held again, drain-gate
   1.918 V (ff_hot; rows nfet01_*_hold at every corner); at the system
   bench's drive 1.273 V; into a 3:1 VSWR at eight phases 1.26 V
@@ -180,12 +178,15 @@ After both supplies are up (bias_ok), the logic waits 8 clocks of its 4 MHz
 clock, decides the 6-bit trim in 6 clocks and releases the stage: about 3.75 us
 from bias_ok. With vdd rising in 10 us or less that is under 7 us from both
 supplies at 90% (row startup, ramps of 1-10 us). On a slower vdd ramp the
-stage is released about 3.75 us after vdd passes bias_ok's threshold, so from
-90% of a 100 us ramp the time exceeds 10 us wherever the threshold lies above
-96% of the ramp's end, 2.88 V of a ramp to 3.0 V: bias_ok rises at 2.92-2.95 V
-at the five corners (trip bench, 20 mV/us), so on a 100 us ramp to 3.0 V the time from
-90% exceeds 10 us. At 3.0 V with low resistors at tt and ss it rises over 3.0 V
-(3.20 V at worst, ss, 85 C; signoff/pending, listed above). The trim code is then
+stage is released about 3.75 us after vdd passes bias_ok's threshold, and
+that lies under 90% of the lowest supply: bias_ok rises at 2.62-2.66 V at the
+five corners and at 2.39-2.94 V over every crossing of process, resistor
+corner and temperature at 3.0 V (trip bench, 20 mV/us; it reads the
+saturation of the reference's cascode), so the part calibrates and releases
+at 3.0 V everywhere. On the slow ramps the search then runs at 2.6-2.8 V;
+the code it finds is that of a steady 3.0 V, or one LSB off (the slope of a
+1 ms ramp at ff_cold: code 14 against 13, Iq 1.99% from 12 mA; own rows
+startup_ramp_code, 1 LSB allowed, and startup_iq). The trim code is then
 held. With the code held, Iq moves with temperature and supply by the drift of
 the untrimmed reference: 0.9% at tt and 1.6-1.7% at the ss and ff corners over
 the whole -40..85 C and 3.0-3.6 V (drift bench, extracted core, iq_span_pct of the CI run above; own row iq_drift).

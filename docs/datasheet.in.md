@@ -59,10 +59,10 @@ corner).
 1. vdd, vddpa and vcore rise in any order; rst_n is released once vcore is
    up. The stage is held (main gate clamped to gnd, rel low) from the start.
 2. The bias reference starts and raises bias_ok once it has its headroom
-   (vdd domain, synchronised in the logic): {{trip}}. At 3.0 V with low
-   resistors at tt and ss it rises over 3.0 V, so such a part does not
-   calibrate at the lowest supply (below, "At the crossings of the ranges";
-   an open fault).
+   (vdd domain, synchronised in the logic): {{trip}}. It reads the
+   saturation of the reference's cascode, so it follows the reference's
+   need over process, resistor corner and temperature (below, "At the
+   crossings of the ranges").
 3. With cal_en high, the logic waits 8 clocks (2 us) for the bias to settle,
    then decides the 6-bit trim code MSB first, one bit a clock (1.5 us), and
    releases the stage one clock later (rel and done high): 15 clocks, 3.75 us
@@ -97,9 +97,8 @@ with low. The supply's lowest end, 3.0 V, is also run at every other
 crossing: tt, ss and ff with either resistor and capacitor corner, at -40 and
 85 C, with vcore at 1.62 V. bias_ok's threshold at all twelve, and the whole
 amplifier from power-up where the reference's headroom is least (tt and ss
-with low resistors). Rows missed here are open faults (signoff/pending): at
-3.0 V with low resistors bias_ok rises over 3.0 V at tt and ss, and such a
-part neither calibrates nor releases its stage.
+with low resistors). A row missed here would be an open fault
+(signoff/pending).
 
 {{crossings}}
 
@@ -138,7 +137,7 @@ harmonics appears at the output (no oscillation).
   mismatch, and the other corners have not been run.
 - Supplies have been ramped in 1-10 us (vdd) and 0.5-10 us (vcore), either
   rail up to 5 us late, and vdd in 100 us and along the slope of a 1 ms ramp
-  (2.6 to 3.0 V): the calibration waits for bias_ok, which rises once the
+  (2.4 to 3.0 V): the calibration waits for bias_ok, which rises once the
   reference has its headroom (step 2 of the power-up), and finds the code of
   a steady 3.0 V at every corner. The start-up time holds for vdd ramps of up
   to 10 us: on a slower one the stage is released about 3.75 us after vdd

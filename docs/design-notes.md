@@ -435,12 +435,21 @@ scratch decks at the five corners (tt; ss -40/85 C at 3.0 V; ff -40/85 C at
   and the step that the truncation-error control settled on after each of
   the clock pulse's breakpoints alternated. The same run with reltol 1e-4
   (14 ps steps) settled smoothly.
-- Fix: the system bench integrates with the trapezoidal rule, which does not
-  damp the tone (the fixture keeps Gear for the benches that read supply
-  currents). The same run and that of the design before, in scratch decks:
-  smooth records, 48 ps steps, 182-189 s CPU against 259 s under Gear.
-  signoff sim system at tt with the design now: 13.60 dBm, 0.00014 dB from
-  settled.
+- First fix: the trapezoidal rule, which does not damp the tone (the
+  fixture keeps Gear for the benches that read supply currents). The same
+  run and that of the design before, in scratch decks: smooth records, 48 ps
+  steps, 182-189 s CPU against 259 s under Gear. But the clean-clone CI of
+  4a3f042 refused the record at ss_hot (steps -0.00087 then +0.0022 dB
+  between 53 ns windows): at the default tolerance the trapezoidal record
+  scattered by about 0.002 dB between 10-period windows, at every window,
+  not only at the clock's edges. A cubic (Hermite) resampling of the same
+  record in place of post.py's linear one scattered as much, so the scatter
+  is in the simulated waveform, not in the reading; trtol 2 changed nothing.
+- Fix: the trapezoidal rule with reltol 3e-4 (scratch reruns of that ss_hot
+  run): 27 ps steps, the record moving smoothly (+0.0012 then +0.0014 dB
+  between 53 ns windows, a tail under the floor), 354 s CPU; reltol 5e-4
+  (34 ps, 274 s) still jumped by 0.0012 dB at a clock edge, 1e-4 under Gear
+  (14 ps) was smooth at 2.3 times the CPU.
 
 ### Iq not held over temperature after calibration
 - Seen: with the trim code held at its calibrated value, Iq moved about
@@ -623,7 +632,7 @@ scratch decks at the five corners (tt; ss -40/85 C at 3.0 V; ff -40/85 C at
   - the system record's drift was numerical: Gear's damping of the tone
     changed with a 1 ps change of the step at the clock's edges (above, "The
     system record's steps at the clock's edges"); the system bench now
-    integrates with the trapezoidal rule;
+    integrates with the trapezoidal rule at reltol 3e-4;
   - the half-rate code at ss_cold sample 18 came from the comparator path's
     near-balance decisions, which any shift of I_0 moves onto another sample
     (below, "The comparator's near-balance decisions"): pa_comp's
