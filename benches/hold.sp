@@ -21,7 +21,7 @@
 * drive and overdrive; 40 ns after the second hold show its transient (the
 * drains then rise towards the held level already read in the first stretch).
 * benches/meas/post.py (hold) reads every unit's nfet_01v8 drain (s1..s24,
-* rs..rs4) against the gates g and vg, and the output power held and
+* rs..rs6) against the gates g and vg, and the output power held and
 * released. Steps: at most 25 ps at 868 MHz and 50 ps at 434 MHz (46 points
 * a period).
 .include fixture.inc
@@ -68,7 +68,7 @@ alterparam relon = 1
 alterparam hold = 1
 alterparam trel = 70e-9
 alterparam thold2 = 270e-9
-save v(rfout) v(rel) v(xtop.g) v(xtop.vg) v(xtop.drain) v(xtop.vcas) v(xtop.xcore.s1) v(xtop.xcore.s2) v(xtop.xcore.s3) v(xtop.xcore.s4) v(xtop.xcore.s5) v(xtop.xcore.s6) v(xtop.xcore.s7) v(xtop.xcore.s8) v(xtop.xcore.s9) v(xtop.xcore.s10) v(xtop.xcore.s11) v(xtop.xcore.s12) v(xtop.xcore.s13) v(xtop.xcore.s14) v(xtop.xcore.s15) v(xtop.xcore.s16) v(xtop.xcore.s17) v(xtop.xcore.s18) v(xtop.xcore.s19) v(xtop.xcore.s20) v(xtop.xcore.s21) v(xtop.xcore.s22) v(xtop.xcore.s23) v(xtop.xcore.s24) v(xtop.xcore.rs) v(xtop.xcore.rs2) v(xtop.xcore.rs3) v(xtop.xcore.rs4) i(vsddpa)
+save v(rfout) v(rel) v(xtop.g) v(xtop.vg) v(xtop.drain) v(xtop.vcas) v(xtop.xcore.s1) v(xtop.xcore.s2) v(xtop.xcore.s3) v(xtop.xcore.s4) v(xtop.xcore.s5) v(xtop.xcore.s6) v(xtop.xcore.s7) v(xtop.xcore.s8) v(xtop.xcore.s9) v(xtop.xcore.s10) v(xtop.xcore.s11) v(xtop.xcore.s12) v(xtop.xcore.s13) v(xtop.xcore.s14) v(xtop.xcore.s15) v(xtop.xcore.s16) v(xtop.xcore.s17) v(xtop.xcore.s18) v(xtop.xcore.s19) v(xtop.xcore.s20) v(xtop.xcore.s21) v(xtop.xcore.s22) v(xtop.xcore.s23) v(xtop.xcore.s24) v(xtop.xcore.rs) v(xtop.xcore.rs2) v(xtop.xcore.rs3) v(xtop.xcore.rs4) v(xtop.xcore.rs5) v(xtop.xcore.rs6) i(vsddpa)
 foreach f 868 434
   foreach p 2 6
     alterparam fsig = {$f}e6
@@ -77,7 +77,7 @@ foreach f 868 434
     let step = 25e-12 * 868 / {$f}
     reset
     tran 20p 310n 0 $&step
-    wrdata hold_{$f}_{$p}.dat v(rfout) v(rel) v(xtop.g) v(xtop.vg) v(xtop.drain) v(xtop.vcas) v(xtop.xcore.s1) v(xtop.xcore.s2) v(xtop.xcore.s3) v(xtop.xcore.s4) v(xtop.xcore.s5) v(xtop.xcore.s6) v(xtop.xcore.s7) v(xtop.xcore.s8) v(xtop.xcore.s9) v(xtop.xcore.s10) v(xtop.xcore.s11) v(xtop.xcore.s12) v(xtop.xcore.s13) v(xtop.xcore.s14) v(xtop.xcore.s15) v(xtop.xcore.s16) v(xtop.xcore.s17) v(xtop.xcore.s18) v(xtop.xcore.s19) v(xtop.xcore.s20) v(xtop.xcore.s21) v(xtop.xcore.s22) v(xtop.xcore.s23) v(xtop.xcore.s24) v(xtop.xcore.rs) v(xtop.xcore.rs2) v(xtop.xcore.rs3) v(xtop.xcore.rs4) i(vsddpa)
+    wrdata hold_{$f}_{$p}.dat v(rfout) v(rel) v(xtop.g) v(xtop.vg) v(xtop.drain) v(xtop.vcas) v(xtop.xcore.s1) v(xtop.xcore.s2) v(xtop.xcore.s3) v(xtop.xcore.s4) v(xtop.xcore.s5) v(xtop.xcore.s6) v(xtop.xcore.s7) v(xtop.xcore.s8) v(xtop.xcore.s9) v(xtop.xcore.s10) v(xtop.xcore.s11) v(xtop.xcore.s12) v(xtop.xcore.s13) v(xtop.xcore.s14) v(xtop.xcore.s15) v(xtop.xcore.s16) v(xtop.xcore.s17) v(xtop.xcore.s18) v(xtop.xcore.s19) v(xtop.xcore.s20) v(xtop.xcore.s21) v(xtop.xcore.s22) v(xtop.xcore.s23) v(xtop.xcore.s24) v(xtop.xcore.rs) v(xtop.xcore.rs2) v(xtop.xcore.rs3) v(xtop.xcore.rs4) v(xtop.xcore.rs5) v(xtop.xcore.rs6) i(vsddpa)
   end
 end
 .endc

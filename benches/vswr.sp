@@ -54,7 +54,7 @@
 *
 * The ratings (printed by post.py, judged by the own rows vswr_*):
 * - nfet_01v8: 1.98 V on every terminal pair, drain-source, drain-gate and
-*   gate-source, of each of the 28 units (s1..s24 main under gate g, rs..rs4
+*   gate-source, of each of the 30 units (s1..s24 main under gate g, rs..rs6
 *   replica under vg; their sources and bodies are gnd).
 * - g5v0d10v5 cascode: the SkyWater SKY130 PDK documentation, "Device
 *   Details", section "5.0V/10.5V NMOS FET", "Operating Voltages where SPICE
@@ -147,7 +147,7 @@ print trim
 alterparam relon = 1
 * ---- the records: the port, the supplies, the switches' controls (post.py
 * finds each load's stretch from them), and every terminal of the core:
-* the units' drains s1..s24 and rs..rs4 (the cascodes' sources), the gates
+* the units' drains s1..s24 and rs..rs6 (the cascodes' sources), the gates
 * g and vg, the cascodes' drains drain and rep_d and gate vcas ----
 save v(src) v(rfin) v(rfout) i(vline) v(vdd) v(vddpa) v(vcore) i(vsdd) i(vsddpa) i(vscore)
 save v(k50) v(k0) v(k1) v(k2) v(k3) v(k4) v(k5) v(k6) v(k7)
@@ -156,13 +156,13 @@ save v(xtop.xcore.s1) v(xtop.xcore.s2) v(xtop.xcore.s3) v(xtop.xcore.s4) v(xtop.
 save v(xtop.xcore.s7) v(xtop.xcore.s8) v(xtop.xcore.s9) v(xtop.xcore.s10) v(xtop.xcore.s11) v(xtop.xcore.s12)
 save v(xtop.xcore.s13) v(xtop.xcore.s14) v(xtop.xcore.s15) v(xtop.xcore.s16) v(xtop.xcore.s17) v(xtop.xcore.s18)
 save v(xtop.xcore.s19) v(xtop.xcore.s20) v(xtop.xcore.s21) v(xtop.xcore.s22) v(xtop.xcore.s23) v(xtop.xcore.s24)
-save v(xtop.xcore.rs) v(xtop.xcore.rs2) v(xtop.xcore.rs3) v(xtop.xcore.rs4)
+save v(xtop.xcore.rs) v(xtop.xcore.rs2) v(xtop.xcore.rs3) v(xtop.xcore.rs4) v(xtop.xcore.rs5) v(xtop.xcore.rs6)
 set vecs = ( v(src) v(rfin) v(rfout) i(vline) v(vdd) v(vddpa) v(vcore) i(vsdd) i(vsddpa) i(vscore) v(xtop.drain) v(xtop.vcas) v(xtop.g) v(xtop.vg) v(xtop.rep_d) )
 set vecs = ( $vecs v(k50) v(k0) v(k1) v(k2) v(k3) v(k4) v(k5) v(k6) v(k7) )
 set vecs = ( $vecs v(xtop.xcore.s1) v(xtop.xcore.s2) v(xtop.xcore.s3) v(xtop.xcore.s4) v(xtop.xcore.s5) v(xtop.xcore.s6) v(xtop.xcore.s7) v(xtop.xcore.s8) )
 set vecs = ( $vecs v(xtop.xcore.s9) v(xtop.xcore.s10) v(xtop.xcore.s11) v(xtop.xcore.s12) v(xtop.xcore.s13) v(xtop.xcore.s14) v(xtop.xcore.s15) v(xtop.xcore.s16) )
 set vecs = ( $vecs v(xtop.xcore.s17) v(xtop.xcore.s18) v(xtop.xcore.s19) v(xtop.xcore.s20) v(xtop.xcore.s21) v(xtop.xcore.s22) v(xtop.xcore.s23) v(xtop.xcore.s24) )
-set vecs = ( $vecs v(xtop.xcore.rs) v(xtop.xcore.rs2) v(xtop.xcore.rs3) v(xtop.xcore.rs4) )
+set vecs = ( $vecs v(xtop.xcore.rs) v(xtop.xcore.rs2) v(xtop.xcore.rs3) v(xtop.xcore.rs4) v(xtop.xcore.rs5) v(xtop.xcore.rs6) )
 foreach f 868 434
   alterparam fsig = {$f}e6
   alterparam amp = 0

@@ -10,30 +10,33 @@
 # Floorplan (design review W3, the architecture's Budgets):
 #   one unit = a half-slice: nfet_01v8 50/0.15 (4 fingers of 12.5 um) under a
 #   nfet_g5v0d10v5 50/0.5 cascode (4 x 12.5 um), each in the generator's guard
-#   ring; main = 24 units (12 mA), replica = 4 (2 mA, N = 6), every unit
+#   ring; main = 24 units (12 mA), replica = 6 (3 mA, N = 4), every unit
 #   0.5 mA; dummies at both ends of each row.
-#   Two rows of 16 columns (5.1 um pitch): dummy, 6 main, replica, replica,
+#   Two rows of 17 columns (5.1 um pitch): dummy, 6 main, 3 replica,
 #   6 main, dummy. Row 0 is flipped so that the nfet_01v8 halves of both rows
 #   face the middle channel;
-#   the replica units fill the two centre columns of both rows, so each row
-#   is mirror-symmetric about the array's centre and the replica's centroid
-#   is the array's centre (common-centroid with the main).
+#   the replica units fill the three centre columns of both rows, so each row
+#   is mirror-symmetric about the array's centre column and the replica's
+#   centroid is the array's centre (common-centroid with the main).
 #     top channel:    vcas (met2), drain (met3) of row 1
 #     row 1:          cascodes above, nfet_01v8 below
 #     middle channel: g (met2), one met3 source bar a column with its via3
 #                     to a met4 pad; each main column's pad reaches the met5
 #                     ground sheet (over the channel and both rows'
-#                     nfet_01v8 halves) through its own via4; the two replica
-#                     columns' pads are one met4 strap whose via4 area,
-#                     between them, is the common ground point (gnd label)
+#                     nfet_01v8 halves) through its own via4; the three
+#                     replica columns' pads are one met4 strap whose via4
+#                     area, under the centre column's stack, is the common
+#                     ground point (gnd label)
 #     row 0:          nfet_01v8 above, cascodes below (flipped)
 #     bottom channel: vcas (met2), drain (met3) of row 0
 #   Right side: drain strap (met3) and vcas strap (met2) join the two rows;
-#   right of them the vcas decoupling, two MIM capacitors (design review X5).
+#   right of them the vcas decoupling, two MIM capacitors (design review X5),
+#   each as tall as the core allows, so that the 17 columns keep the core
+#   within 120 um.
 #   Replica drain: met4 stubs over both rows' replica cascodes, joined by a
 #   met4 line that crosses the middle channel left of the replica strap.
 # Kelvin source: each column's source bar reaches the met4 level through its
-# own via3; the main columns go on to the met5 sheet, the replica's two
+# own via3; the main columns go on to the met5 sheet, the replica's three
 # columns only through their own met4 strap and its via4 at the ground
 # point, so the replica's source shares no metal with the main's return.
 # The guard rings reach gnd by metal only through the dummies.
@@ -43,8 +46,8 @@ set LAYOUT_SRC [file normalize layout]   ;# this script's folder (run from the p
 
 # ---- sizes (um) ----
 set P    5.1                 ;# column pitch: guard-ring taps 0.31 apart, hvntm 1.3 apart
-set NCOL 16                  ;# 14 active columns + 2 dummy columns
-set REPC {7 8}               ;# the replica's columns: the centre pair
+set NCOL 17                  ;# 15 active columns + 2 dummy columns
+set REPC {7 8 9}             ;# the replica's columns: the centre three
 set WF   12.5                ;# finger width, both devices
 set NF   4                   ;# fingers a device: 4 x 12.5 = 50 um
 set YL   7.245               ;# nfet_01v8 centre in the unit
@@ -61,8 +64,10 @@ set WVB  1.6                 ;# vcas bus width (met2), each row: 6.4 ohm end to 
 set WVS  3.0                 ;# vcas strap width (met2), joins the rows and the decoupling
 set WGB  2.0                 ;# g bus width (met2), centred in the middle channel
 set WGV  1.4                 ;# via1 areas of the g bridge: 4 x 4 cuts each
-# the vcas decoupling's width: the widest that keeps the core within 120 um
-set WCD  22.0                ;# vcas decoupling: two MIM of WCD x 30 um beside the strap, 2.7 pF
+# the vcas decoupling's width: the widest that keeps the core within 120 um;
+# its length: the tallest pair that the core's height holds (82.4 um)
+set WCD  16.9                ;# vcas decoupling: two MIM of WCD x LCD um beside the strap, 2.7 pF
+set LCD  39.0
 set CHO  [expr {1.4 + $WVB + $WDR}]   ;# outer channels: vcas bus and drain bus
 set MARG 0.6
 
@@ -197,15 +202,16 @@ for {set c 0} {$c < $NCOL} {incr c} {
         via 4 [expr {$x - 1.85}] [expr {$YM0 + 0.4}] [expr {$x - 0.45}] [expr {$YM1 - 0.4}]
     }
 }
-# the replica's own strap: its two columns' met4 pads as one plate, and one
-# via4 area between them, twice a main column's (2 x 3 cuts for its 2 mA, the
-# same drop as a main column's 3 cuts at 1 mA). Its centre is the centre of
-# the column stacks (the array's centre less the bars' 1.15 um offset), so
-# the main's met5 paths to it are the same on both sides: the ground point.
+# the replica's own strap: its three columns' met4 pads as one plate, and one
+# via4 area under the centre column's stack, three times a main column's
+# (3 x 3 cuts for its 3 mA, the same drop as a main column's 3 cuts at
+# 1 mA). Its centre is the centre of the column stacks (the array's centre
+# less the bars' 1.15 um offset), so the main's met5 paths to it are the
+# same on both sides: the ground point.
 set xa [xc [lindex $REPC 0]]
-set xb [xc [lindex $REPC 1]]
+set xb [xc [lindex $REPC end]]
 set xg [expr {($xa + $xb) / 2.0 - 1.15}]
-set WG4 3.0                                    ;# via4 area width: 2 cuts of 0.8 um
+set WG4 4.6                                    ;# via4 area width: 3 cuts of 0.8 um
 rect m4 [expr {$xa - 1.95}] [expr {$YM0 + 0.25}] [expr {$xb - 0.35}] [expr {$YM1 - 0.25}]
 via 4 [expr {$xg - $WG4 / 2.0}] [expr {$YM0 + 0.4}] [expr {$xg + $WG4 / 2.0}] [expr {$YM1 - 0.4}]
 # met5 ground sheet over the channel and the nfet_01v8 halves of both rows
@@ -214,9 +220,9 @@ set M5Y1 [expr {$YM1 + 13.5}]
 rect m5 $CL $M5Y0 $CR $M5Y1
 lab gnd m5 [expr {$xg - $WG4 / 2.0}] [expr {$YM0 + 0.4}] [expr {$xg + $WG4 / 2.0}] [expr {$YM1 - 0.4}]
 
-# g bus (met2) through the middle channel; across the replica's two columns
+# g bus (met2) through the middle channel; across the replica's three columns
 # it drops to a metal1 bridge under the replica's own gate lines (rep_g,
-# met2, joined between the two columns at the bus's height)
+# met2, joined across the three columns at the bus's height)
 set gy0 [expr {$YM0 + ($CHM - $WGB) / 2.0}]
 set gy1 [expr {$gy0 + $WGB}]
 rect m2 [expr {$X0 - 3.0}] $gy0 [expr {$xa - 1.0}] $gy1
@@ -224,7 +230,7 @@ rect m2 [expr {$xb + 1.0}] $gy0 [expr {[xc [expr {$NCOL - 2}]] + 0.5}] $gy1
 via 1 [expr {$xa - 1.1 - $WGV}] [expr {$gy0 + 0.27}] [expr {$xa - 1.1}] [expr {$gy1 - 0.27}]
 via 1 [expr {$xb + 1.1}] [expr {$gy0 + 0.27}] [expr {$xb + 1.1 + $WGV}] [expr {$gy1 - 0.27}]
 rect m1 [expr {$xa - 1.15 - $WGV}] [expr {$gy0 + 0.2}] [expr {$xb + 1.15 + $WGV}] [expr {$gy1 - 0.2}]
-rect m2 [expr {$xa - 0.2}] $gy0 [expr {$xb + 0.2}] $gy1     ;# rep_g: the two replica columns joined
+rect m2 [expr {$xa - 0.2}] $gy0 [expr {$xb + 0.2}] $gy1     ;# rep_g: the replica columns joined
 lab g m2 [expr {$X0 - 3.0}] $gy0 [expr {$X0 - 2.2}] $gy1
 for {set c 1} {$c < $NCOL - 1} {incr c} {
     set x [xc $c]
@@ -267,7 +273,7 @@ lab drain m3 $XS [expr {$ymid - 1.0}] [expr {$XS + $WDR}] [expr {$ymid + 1.0}]
 lab vcas m2 $XV [expr {$ymid - 1.0}] [expr {$XV + $WVS}] [expr {$ymid + 1.0}]
 
 # ---- vcas decoupling on the core (design review X5): two MIM capacitors
-# (the kit's generator, WCD x 30 um each) right of the vcas strap, one above
+# (the kit's generator, WCD x LCD um each) right of the vcas strap, one above
 # and one below the middle channel's height. Bottom plates (met3) on vcas,
 # joined to the strap by a met3 plate and a via2 area along it; top plates
 # (met4) on gnd, through a met4 line along the middle channel's height to
@@ -276,12 +282,12 @@ lab vcas m2 $XV [expr {$ymid - 1.0}] [expr {$XV + $WVS}] [expr {$ymid + 1.0}]
 # between the cascode gates and their decoupling at RF. ----
 load pa_core_cmim -force
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-    [list w $WCD l 30.0 nx 1 ny 1]]
+    [list w $WCD l $LCD nx 1 ny 1]]
 save pa_core_cmim
 load pa_core
 # the generator's bottom plate (met3): x within WCD / 2 + 0.93 of the cell's
-# origin, y within 15.2; its capm sits 0.2 inside, 0.73 off centre to the left
-set HCM [expr {30.0 / 2.0 + 0.2}]              ;# half the bottom plate's height
+# origin, y within LCD / 2 + 0.2; its capm sits 0.2 inside, 0.73 off centre to the left
+set HCM [expr {$LCD / 2.0 + 0.2}]              ;# half the bottom plate's height
 set XCM [expr {$XV + $WVS + 0.6 + $WCD / 2.0 + 0.93}]   ;# the capacitors' centre
 set YCM [list [expr {$ymid - 0.7 - $HCM}] [expr {$ymid + 0.7 + $HCM}]]   ;# capm.11: 1.34 um from the other plate
 foreach y $YCM {
@@ -292,11 +298,11 @@ rect m3 $XV $ycm0 [expr {$XCM - $WCD / 2.0 - 0.43}] $ycm1
 via 2 [expr {$XV + 0.3}] [expr {$ycm0 + 0.3}] [expr {$XV + $WVS - 0.3}] [expr {$ycm1 - 0.3}]
 rect m4 [expr {[xc [expr {$NCOL - 1}]] - 1.95}] [expr {$YM0 + 0.25}] $XCM [expr {$YM1 - 0.25}]
 
-# ---- replica drain: in each row a met4 stub with via3 on both replica
-# drain stripes; a met4 line joins the stubs, crossing the middle channel
+# ---- replica drain: in each row a met4 stub with via3 on every replica
+# drain stripe; a met4 line joins the stubs, crossing the middle channel
 # 0.45 um left of the replica strap (wide-metal spacing 0.4), mostly over
 # the gap between columns 6 and 7, so that it overlaps little of column
-# 6's inner nodes; 1.0 um wide for 2 mA ----
+# 6's inner nodes; 1.0 um wide for 3 mA, 1.5 mA from each row ----
 set yr 25.3
 set WRD 1.0
 set xd1 [expr {$xa - 2.4}]; set xd0 [expr {$xd1 - $WRD}]
@@ -331,10 +337,10 @@ foreach c [list 0 [expr {$NCOL - 1}]] {
     }
 }
 # ---- names of the units' inner nodes, as in the schematic (s1..s24 main,
-# rs rs2 rs3 rs4 replica, row 0 then row 1, left to right), so that probes
+# rs rs2..rs6 replica, row 0 then row 1, left to right), so that probes
 # of the extracted core find them ----
 set k 0
-set repnames {rs rs2 rs3 rs4}
+set repnames {rs rs2 rs3 rs4 rs5 rs6}
 set kr 0
 foreach r {0 1} {
     for {set c 1} {$c < $NCOL - 1} {incr c} {

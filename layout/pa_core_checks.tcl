@@ -3,7 +3,7 @@
 # vcas and gate wiring, from the drawing's own widths and lengths. Sourced by
 # layout/pa_core.tcl after the drawing, in its variables (REPC, CHM, WG4, xa,
 # xb, xg, YM0, YM1, M5Y0, M5Y1, CL, CR, NCOL, WDR, WRD, xc, uy, X0, YL, YH,
-# HU, gy0, gy1, XV, WVB, WVS, WGB, WGV, WCD, LAYOUT_SRC); sets err (the
+# HU, gy0, gy1, XV, WVB, WVS, WGB, WGV, WCD, LCD, LAYOUT_SRC); sets err (the
 # ratio error, %) for the drawing's last check, and exits 1 where
 # spice/pa_top.spice's wiring estimates are not the drawing's.
 source [file join [file dirname [info script]] sheet_drop.tcl]
@@ -29,11 +29,11 @@ if {[catch {kit_resistances [kit_lef]} KR]} {
 # 0.38 ohm a cut). Cuts a via area holds: Magic's GDS rules for
 # the kit (border, size, spacing in um): via2 0.04 0.2 0.2, via3 0.06 0.2
 # 0.2, via4 0.19 0.8 0.8. Each unit (main or replica) carries Iq/24 =
-# 0.5 mA: the main 12 mA, the replica 2 mA. Everything up to a column's
+# 0.5 mA: the main 12 mA, the replica 3 mA. Everything up to a column's
 # via3 is the same drawing in every column (1-D paths along stripes and
 # bars). Beyond it, a main column goes through its own via4 (3 cuts, 1 mA)
 # and the met5 sheet to the ground point; a replica column through the
-# replica's met4 strap and the strap's via4 (6 cuts, 2 mA), which lands at
+# replica's met4 strap and the strap's via4 (9 cuts, 3 mA), which lands at
 # the ground point. Sheet and strap are solved in two dimensions below.
 # ======================================================================
 set RM3 [dict get $KR met3]; set RM4 [dict get $KR met4]; set RM5 [dict get $KR met5]
@@ -59,19 +59,24 @@ set rbar [expr {$RM3 * ($CHM / 4.0) / 1.7}]
 set v3 [expr {$IU * $rbar + 2 * $IU * $RV3 / $n3}]
 set vcol [expr {$v3 + 2 * $IU * $RV4 / $n4}]
 # replica strap (met4 plate): each column's via3 area takes in 1 mA, the
-# via4 area gives out the replica's 2 mA
+# via4 area gives out the replica's 3 mA
 set n4r [expr {[cuts $WG4 0.19 0.8 0.8] * [cuts [expr {$CHM - 0.8}] 0.19 0.8 0.8]}]
 set px0 [expr {$xa - 1.95}]; set px1 [expr {$xb - 0.35}]
 set py0 [expr {$YM0 + 0.25}]; set py1 [expr {$YM1 - 0.25}]
 set boxes {}
-foreach x [list $xa $xb] {
+foreach c $REPC {
+    set x [xc $c]
     lappend boxes [list [expr {$x - 1.9 - $px0}] [expr {$YM0 + 0.3 - $py0}] \
                         [expr {$x - 0.4 - $px0}] [expr {$YM1 - 0.3 - $py0}] [expr {2 * $IU}]]
 }
 lappend boxes [list [expr {$xg - $WG4 / 2.0 - $px0}] [expr {$YM0 + 0.4 - $py0}] \
                     [expr {$xg + $WG4 / 2.0 - $px0}] [expr {$YM1 - 0.4 - $py0}] [expr {-$IREP}]]
 set Vs [sheet_means [expr {$px1 - $px0}] [expr {$py1 - $py0}] $RM4 $boxes 100 100]
-set vstrap [expr {([lindex $Vs 0] + [lindex $Vs 1]) / 2.0 - [lindex $Vs 2]}]
+# the mean over the replica's columns (each carries the same current),
+# against the via4 area (the last box)
+set vsum 0.0
+foreach v [lrange $Vs 0 end-1] { set vsum [expr {$vsum + $v}] }
+set vstrap [expr {$vsum / [llength $REPC] - [lindex $Vs end]}]
 set vrcol [expr {$v3 + $vstrap + $IREP * $RV4 / $n4r}]
 # met5 sheet: each main column's via4 area takes in its 1 mA, the ground
 # point (the replica strap's via4 area) gives out the main's 12 mA; the
@@ -198,10 +203,10 @@ foreach r {0 1} {
 lassign [wire_tree $segs] vfar veff vN
 set vstrap [m2r [expr {[uy 1 $HU] + 0.6 + $WVB / 2.0 - $ymid}] $WVS]
 set vbus [m2r [expr {$xpin - [xc 1]}] $WVB]
-# the decoupling on the core: two MIM of WCD x 30 um, at the kit
+# the decoupling on the core: two MIM of WCD x LCD um, at the kit
 # generator's 2 fF/um2 and 0.19 fF/um of edge
-set cdec [expr {2 * (2.0 * $WCD * 30.0 + 0.19 * 2 * ($WCD + 30.0)) * 1e-3}]
-puts [format "vcas decoupling on the core: 2 MIM %.0f x 30 um, %.2f pF, at the strap" $WCD $cdec]
+set cdec [expr {2 * (2.0 * $WCD * $LCD + 0.19 * 2 * ($WCD + $LCD)) * 1e-3}]
+puts [format "vcas decoupling on the core: 2 MIM %.1f x %.1f um, %.2f pF, at the strap" $WCD $LCD $cdec]
 puts [format "vcas wiring (%d cascode gates): pin to the farthest unit %.1f ohm (strap %.2f um %.1f ohm, row bus %.2f um %.1f ohm, unit stub and via1 %.1f ohm); equivalent series R_eff %.2f ohm" \
     $vN $vfar $WVS $vstrap $WVB $vbus $rstub_v $veff]
 puts [format "g wiring (%d main gates): pin to the farthest unit %.1f ohm (bus %.2f um, met1 bridge and its via1 %d + %d cuts %.1f ohm, unit stub and via1 %.1f ohm); equivalent series R_eff %.2f ohm" \

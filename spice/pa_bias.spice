@@ -5,7 +5,7 @@
 *   I_0     untrimmed reference, 20 uA nominal, sourced into iunit (pa_dac's diode)
 *   I_b     the trimmed current: pa_dac sinks I_b = k x I_0 from itrim
 *   ib_cmp  1 x I_b into pa_comp (cascoded)
-*   rep_d   99 x I_b into the replica's cascode drain (cascoded), about 2 mA
+*   rep_d   148 x I_b into the replica's cascode drain (cascoded), about 3 mA
 *   ibias_drv  5 x I_b = 100 uA into pa_driver
 *   ibias_ota  I_0/2 = 10 uA into pa_ota (untrimmed on purpose: the OTA's output
 *           limit is I_0 x R, a resistor ratio times a Vgs; on I_b it would move
@@ -65,42 +65,56 @@
 * Trimmed current I_b (unit: PMOS W 48 L 3 with Rs 10.3 kohm, 0.2 V at 20 uA):
 * the unit's size is set by matching: comparator copy against the feed (then
 * 49 units), 25 tt_mm samples: 0.27% sigma (3 sigma 0.8%, budget 1%); units of
-* 64 um2 without Rs gave 0.57%. All copies hang on the line lb, 105 units
-* (about 26 pF; 56 units and 14 pF before the replica was doubled):
+* 64 um2 without Rs gave 0.57%. All copies hang on the line lb, 154 units
+* (about 38 pF; 105 units and 26 pF with the 4-unit replica, 56 units and
+* 14 pF before that):
 * a plain diode at itrim would settle in 0.4 us, too slow for the comparator's
 * 250 ns a bit. So the diode xmd is regulated: pa_dac sinks I_b from xmd's drain
 * (itrim), and lb is driven from itrim through a PMOS follower (xpf, own n-well,
 * 2 I_0), a 0.3 V drop (Rls, bypassed by Cls) and an NMOS follower (xmf,
-* isolated p-well, 320 uA): lb = itrim + Vsg(xpf) - 0.3 V - Vgs(xmf), which
+* isolated p-well, 480 uA): lb = itrim + Vsg(xpf) - 0.3 V - Vgs(xmf), which
 * keeps itrim 1.27-1.69 V below vdd at the five corners (pa_dac's NMOS
 * switches need it) and xmd saturated. Compensation: Ci 0.8 pF at itrim
 * (dominant pole of this local loop); the line pole is gm(xmf)/C(lb).
 * Settling (design review Y7): a trial of the search must have the copy
 * within a few nA of its final value by the sampling edge, 250 ns after the
 * code edge, or a trial that lies that near I_ref is decided one way at 4 MHz
-* and the other at 2 MHz. With xmf at 80 uA, Ci 1.6 pF and xpf at I_0 the
-* copy rang after a rising step: up to 0.28 uA off at 250 ns after a 25%
-* step (ff, 85 C), within 10 nA only after 198-588 ns. With xmf at 4 times the current (W scaled, the
-* same Vgs), Ci halved and xpf's source current doubled: within 10 nA of
-* final in 116-298 ns after a 25% rise, 80-160 ns after a 25% fall, 44-70
-* ns after an LSB (five corners; at 250 ns at most 7 nA off, ss 85 C)
-* (tests/cases/bias/ib_step.cir's set-up with the comparator input at
-* 1.37 V, I_b 20 -> 25 -> 24.75 -> 20 uA). Ci 3.2 pF overdamped it (0.14-0.3
-* uA off at 250 ns); Ci 0.8 pF with xmf at 80 uA rang (30-150 nA off).
-* Cascodes: the comparator copy and the feed have identical cascodes whose
-* gates pcasc, pcas sit at lb - I_0/4 x 140 kohm (0.7 V below lb), each
-* bypassed to lb, so both units see the same Vsd and follow lb; two separate
-* nodes so that the feed's swing does not reach the comparator copy.
-* Feed ratio 99, not 100: the replica (pa_core, 4 of the 28 units, N = 6)
-* draws 1.4-2.2% less than 1/6 of the main stage at the same gate, because
-* its drain sits at vref, 0.9-1.2 V below the main drain, which 98 units
-* take out; and the search keeps I_b at or under I_ref, so the code lands up
-* to one LSB (1.2%) low: with 98 units the calibrated Iq was 0.6-1.1% low at
-* all five corners (cal bench). The 99th unit centres it: +0.08..+0.44% (cal
-* bench, five corners, extracted core). The replica is 2 mA
+* and the other at 2 MHz. With lb's 106 units (the 4-unit replica), xmf at
+* 80 uA, Ci 1.6 pF and xpf at I_0, the copy rang after a rising step: up to
+* 0.28 uA off at 250 ns after a 25% step (ff, 85 C), within 10 nA only after
+* 198-588 ns; with xmf at 320 uA (W scaled, the same Vgs), Ci halved and
+* xpf's source current doubled, within 10 nA in 116-298 ns. For lb's 154
+* units xmf is at 480 uA: within 10 nA of final in 164-344 ns after a 25%
+* rise, 120-188 ns after a 25% fall, 42-104 ns after an LSB (five corners;
+* at 250 ns up to 0.11 uA off after the 25% rise at ss 85 C; at 320 uA
+* 180-436 ns) (tests/cases/bias/ib_step.cir's set-up with the comparator
+* input at 1.37 V, I_b 20 -> 25 -> 24.75 -> 20 uA). Ci 3.2 pF overdamped the
+* 106-unit line (0.14-0.3 uA off at 250 ns); Ci 0.65 or 1.05 pF left the
+* 154-unit line about as at 0.8 pF.
+* Cascodes: the comparator copy and the feed have cascodes whose gates
+* pcasc, pcas sit at lb - I_0/4 x 140 kohm (0.7 V below lb), each bypassed
+* to lb, so both units follow lb; two separate nodes so that the feed's swing
+* does not reach the comparator copy. The feed's cascode is W 8 L 1 a unit,
+* half the copy's W 16: its drain is on rep_d, whose capacitance with R1 is a
+* pole of the replica loop (pa_ota, p4), and the 6-unit replica's feed at
+* W 16 a unit left the loop 58.9 deg at ff, -40 C (63.9 at W 8). At twice the
+* density its Vsg is higher: the feed's units sit at f1 2.62 V against the
+* copy's c1 2.52 V (tt, 3.3 V; ib_step case), 0.1 V less Vsd on L 3 units
+* degenerated by Rs (their share of the calibrated Iq's centre is in the
+* feed ratio below, measured on the cal bench).
+* Feed ratio 148, not 150: the replica (pa_core, 6 of the 30 units, N = 4)
+* draws 1.4-2.2% less than 1/4 of the main stage at the same gate, because
+* its drain sits at vref, 0.9-1.2 V below the main drain, which 147 units
+* (2% of 150) take out; and the search keeps I_b at or under I_ref, so the
+* code lands up to one LSB (1.2%) low, 0.6% on average. With the 4-unit
+* replica (N = 6) 98 of 100 units left the calibrated Iq 0.6-1.1% low at
+* all five corners and 99 left it +0.08..+0.44% (cal bench, extracted
+* core): the centre, +0.26%, lies at 98.74 units of 100, 148.1 of 150, so
+* one unit over the 147 centres the search's step. The replica is 3 mA
 * (design review R6 asked for at least 100 um and 1 mA): at 100 um its
 * current sigma, 1.8-2.2% with the kit's mismatch, left the calibrated Iq
-* over 5% in 3 of 60 samples (pa_core's header).
+* over 5% in 3 of 60 samples, and at 200 um (2 mA) one sample over 5% at
+* ff_cold (pa_core's header).
 *
 * R1 and vref (design review R1): R1 makes rep_d a low-gain node,
 * gm(replica) x R1 = 26 mS x 0.585 kohm = 15. vref = vdd - 0.5 I_0 x Rt
@@ -189,16 +203,16 @@
 * (design notes).
 * Below vcore = 0.8 V the last inverter is not defined.
 *
-* Supply current from vdd at tt (besides the 2 mA feed and the driver's 100 uA),
-* by branch: about 760 uA: 266 uA as first built (of which I_0 into pa_dac and
+* Supply current from vdd at tt (besides the 3 mA feed and the driver's 100 uA),
+* by branch: about 920 uA: 266 uA as first built (of which I_0 into pa_dac and
 * the comparator copy are 40 uA), the reference's third I_0 and its follower
 * (about 30 uA), the vcas follower and its level shift (200 uA), the line
-* lb's follower at four times its first current and xpf's source doubled
-* (260 uA, the comparator path's settling, design review Y7). Of the first
+* lb's follower at six times its first current and xpf's source doubled
+* (420 uA, the comparator path's settling, design review Y7). Of the first
 * 266 uA, bias_ok's headroom sense takes 0.5 I_0 (xpks and xphs, 9.8 uA at
 * tt; 0.25 I_0 while bias_ok is low), 4.4 uA more than the 340/267 kohm
 * divider of the first build (5.4 uA at 3.3 V). With pa_ota
-* (386 uA, its output follower 320 uA) the bias takes about 1.15 mA, over the
+* (386 uA, its output follower 320 uA) the bias takes about 1.31 mA, over the
 * 0.5 mA that the architecture's Budgets share among the OTA, bias, DAC and
 * comparator: the price of settling under drive (design review V1, W1), paid
 * back by the class-AB driver (pa_driver), which takes 2.2 mA less.
@@ -292,15 +306,15 @@ xmd itrim lb sd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=3 nf=6 ad=6.96 as=9.28 p
 * Rs 10.3 kohm (0.2 V at 20 uA), the same in every unit
 xrd vdd sd gnd sky130_fd_pr__res_high_po w=2 l=61
 * level shift itrim -> lb: PMOS follower (own n-well, 2 I_0), 0.3 V drop,
-* NMOS follower at 320 uA (16 I_0 from xnf)
+* NMOS follower at 480 uA (24 I_0 from xnf)
 xpfs n1s pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.16
 xpf gnd itrim n1s n1s sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.16
 * Rls 30.6 kohm at 10 uA, bypassed by 1 pF
 xrls n1s n1 gnd sky130_fd_pr__res_high_po w=1 l=92
 xcls n1s n1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
 xnls n1 ra gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 ad=0.725 as=2.175 pd=5.29 ps=15.29
-xmf vdd n1 lb lb sky130_fd_pr__nfet_g5v0d10v5 w=320 l=1 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.28
-xnf lb ra gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=160 l=2 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.28
+xmf vdd n1 lb lb sky130_fd_pr__nfet_g5v0d10v5 w=480 l=1 nf=48 ad=69.6 as=72.5 pd=493.92 ps=513.92
+xnf lb ra gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=240 l=2 nf=48 ad=34.8 as=36.25 pd=253.92 ps=263.92
 * compensation of the regulated diode, 0.8 pF
 xci itrim vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1
 
@@ -316,10 +330,10 @@ xcpcc lb pcasc sky130_fd_pr__cap_mim_m3_1 w=15 l=15 m=1
 xmc1 c1 lb sc1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=3 nf=6 ad=6.96 as=9.28 pd=49.74 ps=65.74
 xrc1 vdd sc1 gnd sky130_fd_pr__res_high_po w=2 l=61
 xmc2 ib_cmp pcasc c1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=32.58
-* ---- replica feed: 99 units, cascoded ----
-xmf1 f1 lb sf1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4752 l=3 nf=594 ad=689.04 as=691.36 pd=4924.26 ps=4940.26
-xrf1 vdd sf1 gnd sky130_fd_pr__res_high_po w=2 l=61 mult=99 m=99
-xmf2 rep_d pcas f1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1584 l=1 nf=198 ad=229.68 as=232.0 pd=1641.42 ps=1657.42
+* ---- replica feed: 148 units, cascoded (W 8 L 1 a unit: the loop's rep_d pole) ----
+xmf1 f1 lb sf1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=7104 l=3 nf=888 ad=1030.08 as=1032.4 pd=7361.52 ps=7377.52
+xrf1 vdd sf1 gnd sky130_fd_pr__res_high_po w=2 l=61 mult=148 m=148
+xmf2 rep_d pcas f1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1184 l=1 nf=148 ad=171.68 as=174.0 pd=1226.92 ps=1242.92
 * ---- driver bias: 5 units ----
 xmv1 ibias_drv lb sv1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=240 l=3 nf=30 ad=34.8 as=37.12 pd=248.7 ps=264.7
 xrv1 vdd sv1 gnd sky130_fd_pr__res_high_po w=2 l=61 mult=5 m=5

@@ -1,7 +1,7 @@
 * pa_core: the power stage of cielo-span and its replica, as drawn
 * (layout/pa_core.tcl): one instance per drawn device, one unit per line pair.
 * Single-ended class AB cascode: nfet_01v8 common source below a g5v0d10v5
-* cascode. The replica is both devices at 1/N = 1/6, fed by the bias loop.
+* cascode. The replica is both devices at 1/N = 1/4, fed by the bias loop.
 *
 * Sizing (first cut, tt, 27 C; numbers from a DC sweep of the kit models):
 * - nfet_01v8 W = 100 um L = 0.15 um carries 1.0 mA at Vgs 0.75 V with
@@ -14,12 +14,12 @@
 *   (R8, X4; hold bench, every unit, ff, 85 C).
 * - Drawn in identical units (design review W3): a unit is a half-slice,
 *   nfet_01v8 50/0.15 under its own g5v0d10v5 50/0.5 cascode, each device
-*   4 fingers of 12.5 um. Main = 24 units (1.2 mm), replica = 4 units
-*   (200 um, 2 mA), so main and replica have the same finger edges and
-*   contacts; the replica's units sit at the array's centre. Each unit's
-*   nfet_01v8 drain (s1..s24, rs, rs2, rs3, rs4) is its own node, as drawn,
-*   and every device is its own instance (not m=), so the ratio sees 28
-*   independent mismatch draws per device type.
+*   4 fingers of 12.5 um. Main = 24 units (1.2 mm), replica = 6 units
+*   (300 um, 3 mA), so main and replica have the same finger edges and
+*   contacts; the replica's units fill the array's three centre columns.
+*   Each unit's nfet_01v8 drain (s1..s24, rs, rs2..rs6) is its own node, as
+*   drawn, and every device is its own instance (not m=), so the ratio sees
+*   30 independent mismatch draws per device type.
 * - Replica size: the kit's mismatch gives one unit's nfet_01v8 a threshold
 *   sigma of 3.36 mV/sqrt(W L) times its short-channel factors, 3.5 mV for a
 *   12.5/0.15 finger; at gm/Id 14-17 a 100 um replica's current has a sigma
@@ -27,7 +27,17 @@
 *   review R6's 1.1%, and the calibrated Iq missed its 5% in 3 of 60
 *   samples. The sigma goes as 1/sqrt(area) at a fixed current density: four
 *   units (N = 6), for 1 mA more from vdd, gave a ratio sigma of 0.84-1.25%
-*   (pa_core.toml's replica_ratio row, extracted, 20 samples a corner).
+*   (pa_core.toml's replica_ratio row, extracted, 20 samples a corner), and
+*   a worst draw of 4.00% (ss_cold) against the row's 3.4%. The ratio's
+*   sigma goes as sqrt(1/N_rep + 1/24) units: 0.54 at 4 units, 0.46 at 6
+*   (-16%), 0.41 at 8 (-24%). Six units (N = 4, 3 mA) cost 1 mA more from
+*   vdd, about 0.4 points of PAE at ff_hot; eight would take PAE there under
+*   its 10% (architecture, "Replica re-cut"). Six units gave a ratio sigma of
+*   0.76-1.11% and a worst draw of 2.37% (ss_cold; replica_ratio, extracted,
+*   20 samples a corner); the ratio's mean, -0.17% (ff_hot) to -0.93%
+*   (ss_hot), is the replica's drain at vref against the main's through the
+*   cascodes, and its spread over the corners stays (pa_bias's feed takes
+*   out one value for all).
 * - The dummies at the row ends (all terminals at gnd) are not listed.
 * - vcas decoupling on the core (design review X5): two MIM of 22 x 30 um,
 *   2.7 pF, beside the vcas strap, so that the route from pa_bias's 10.9 pF
@@ -101,7 +111,7 @@ xc24 drain vcas s24  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as
 xcd1 gnd vcas sky130_fd_pr__cap_mim_m3_1 w=22 l=30
 xcd2 gnd vcas sky130_fd_pr__cap_mim_m3_1 w=22 l=30
 
-* ---- replica: 4 units (200 um, 1/6 of the main), 2 mA (R6: W >= 100 um) ----
+* ---- replica: 6 units (300 um, 1/4 of the main), 3 mA (R6: W >= 100 um) ----
 xr1  rs   rep_g gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
 xrc1 rep_d vcas rs   gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
 xr2  rs2  rep_g gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
@@ -110,4 +120,8 @@ xr3  rs3  rep_g gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.8
 xrc3 rep_d vcas rs3  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
 xr4  rs4  rep_g gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
 xrc4 rep_d vcas rs4  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xr5  rs5  rep_g gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xrc5 rep_d vcas rs5  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
+xr6  rs6  rep_g gnd gnd sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4 ad=8.25 as=11.875 pd=1.32 ps=26.9
+xrc6 rep_d vcas rs6  gnd sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=1.16 ps=26.74
 .ends pa_core

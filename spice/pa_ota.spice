@@ -13,19 +13,26 @@
 * Stages and why:
 * - First stage: NMOS pair W 8 L 16 at 2.3 uA a side, strong inversion (Vov
 *   about 0.4 V), so gm1 is only 14.5 uS at tt: the replica after the OTA adds
-*   a gain of gm(replica) x R1 = 26 mS x 0.585 kohm = 15, and the loop's
-*   crossover is gm1 x 15 x 0.8 / (2 pi Cc). 128 um2 a device keeps the pair's
+*   a gain of gm(replica) x R1 = 39 mS x 0.585 kohm = 23 (the 6-unit, 3 mA
+*   replica; 26 mS and 15 with 4 units), and the loop's crossover is
+*   gm1 x 23 x 0.8 / (2 pi Cc). 128 um2 a device keeps the pair's
 *   offset at 1.3 mV sigma; the PMOS mirror (W 12 L 6, W/L 2, gm 17.5 uS, so
 *   gm3/gm1 = 1.2) adds about 2.5 mV. 25 tt_mm samples of the whole bias: OTA
 *   offset 2.7 mV sigma = 0.24% of the replica current (then R1 1.17 kohm and
-*   a 1 mA replica; the ratio is the same with 0.585 kohm and 2 mA).
+*   a 1 mA replica; the ratio is the same with 0.585 kohm and 2 mA; with the
+*   3 mA replica, R1 x I_rep is 1.5 times that, so about 0.15%).
 *   Mirror pole gm3 / C(d2) = 17.5 uS / 0.25 pF: 11 MHz (its zero at 22 MHz).
 *   The input common mode is vref, 1.1-1.2 V below vdd (1.82-2.41 V): the tail
 *   keeps 0.4 V at ss, -40 C, 3.0 V.
 * - Second stage: PMOS common source xm6 (W 32 L 1, 42 uA, gm 344 uS; 213 uS
 *   with xmlim in triode as its source resistance) into the sink xm7 (4 x ibias).
-*   Cc 7.6 pF (6 MIM of 25 x 25 um) from o2 to o1 through Rz 7.9 kohm
+*   Cc 11.4 pF (9 MIM of 25 x 25 um) from o2 to o1 through Rz 6.8 kohm
 *   (> 1/gm6, 4.7 kohm): the zero sits in the left half plane near 6.5 MHz.
+*   Cc and Rz - 1/gm6 follow the replica's gm: with the 4-unit replica Cc was
+*   7.6 pF with Rz 7.9 kohm; the 6-unit replica at those values left 50.2 deg
+*   at ff, -40 C (crossover 8.9 MHz), Cc 1.5 times with the zero kept 58.9
+*   deg (6.9 MHz; the feed's larger cascode on rep_d, p4 below), and with
+*   that cascode halved a unit (pa_bias) 63.9 deg.
 *   Cc was 15.2 pF with Rz 5.9 kohm (crossover 1.3 MHz at tt): the loop then
 *   took 100-120 ns to recover from the disturbance a tone start gives it (the
 *   main gate's charge, vcas), and the output power was still moving 270 ns
@@ -46,16 +53,19 @@
 * that set them:
 *   p1   ~1 kHz   o1: R(o1) 19 Mohm x Cc x (1 + A2) (xm2/xm4 output resistance,
 *                 xcc, second-stage gain 65); loop gain at 1 kHz 63 dB
-*   fc   3.7 MHz  crossover (tt): gm(xm1) x 15 x 0.8 / (2 pi 7.6 pF), lifted
+*   fc   3.4 MHz  crossover (tt): gm(xm1) x 23 x 0.8 / (2 pi 11.4 pF), lifted
 *                 by the zero below
-*   z1   ~6.5 MHz LHP zero of xrz/xcc (Rz - 1/gm6 = 3.2 kohm)
+*   z1   ~6.5 MHz LHP zero of xrz/xcc (Rz - 1/gm6 = 2.1 kohm)
 *   p2   11 MHz   first-stage mirror xm3/xm4 (zero at 22 MHz)
 *   p3   ~110 MHz o2: gm6 / C(o2) (xm6, xm7, the clamp xmcl)
-*   p4   ~110 MHz rep_d: R1 x C(rep_d), 0.585 kohm x 2.6 pF (pa_bias: the feed
-*                 cascode xmf2 and the replica's cascode drain)
+*   p4   rep_d: R1 x C(rep_d), 0.585 kohm x (pa_bias: the feed cascode
+*                 xmf2, W 8 a unit, and the replica's six cascode drains);
+*                 110 MHz with 2.6 pF at 4 units and a W 16 cascode, not
+*                 measured again since
 *   p5   ~70 MHz  vg: gm(xmf) / (C(vg) + Cf through Rf), 0.3 kohm x 7.3 pF
 * Phase margin (benches/loop.sp, codes 0, 23 and 63, pa_core extracted):
-* 67.9-91.0 deg over the five corners (least at ff), crossover 2.5-7.6 MHz.
+* 63.9-88.6 deg over the five corners (least at ff, -40 C), crossover
+* 2.3-6.9 MHz.
 *
 * Output limit (design review R8): out <= 1.4 V at every corner and at power-up.
 * The pull-up is bounded twice. xmlim (gate from the PMOS diode xmpd at 10 uA)
@@ -94,8 +104,9 @@ xmlim sl pbn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=64 l=2 nf=8 ad=9.28 as=11.6 
 xm6 o2 o1 sl vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.16
 xm7 o2 ibias gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=32.58
 * Miller capacitor 7.6 pF with its nulling resistor 7.9 kohm (w 1, l 22)
-xrz o1 oz gnd sky130_fd_pr__res_high_po w=1 l=22
-xcc oz o2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=6
+* Rz 6.8 kohm
+xrz o1 oz gnd sky130_fd_pr__res_high_po w=1 l=18.7
+xcc oz o2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=9
 
 * ---- output follower, 320 uA (1 uA/um, the density xmfd copies) ----
 xmf vdd o2 out gnd sky130_fd_pr__nfet_g5v0d10v5 w=320 l=1 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.28

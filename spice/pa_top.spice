@@ -28,20 +28,20 @@
 * The core's vcas decoupling (2.7 pF, drawn beside its strap) is in its
 * extracted netlist on the lumped node vcas, behind rwvc here; in the drawing
 * it sits at the strap, ahead of the row buses, so the simulation spares the
-* cascode gates rwvc's 2.3 ohm to their decoupling. The nodes g and vcas are
+* cascode gates rwvc's 2.4 ohm to their decoupling. The nodes g and vcas are
 * the core's own pins, so the benches' probes see the core's side.
 .subckt pa_top rfin rfout vdd vddpa vcore gnd iref code5 code4 code3 code2 code1 code0 cmp rel bias_ok
 xdrv  rfin g_drv vdd gnd ibdrv pa_driver
 * estimated wire resistance: the g route from pa_driver to pa_core, 50 um of met2 4 um wide (assumed)
 rwgr  g_drv g_pin 1.6
-* estimated wire resistance: pa_core's g bus, R_eff 2.33 ohm ("g wiring", layout script)
-rwgc  g_pin g 2.33
+* estimated wire resistance: pa_core's g bus, R_eff 2.43 ohm ("g wiring", layout script)
+rwgc  g_pin g 2.43
 * replica gate on vg: the loop sets it, and the main gate follows through Rb
 xcore g drain vcas vg rep_d gnd pa_core
 * estimated wire resistance: the vcas route from pa_bias to pa_core, 200 um of met2 1.0 um wide (assumed)
 rwvr  vcas_b vcas_pin 25
-* estimated wire resistance: pa_core's vcas strap and buses, R_eff 2.33 ohm ("vcas wiring", layout script)
-rwvc  vcas_pin vcas 2.33
+* estimated wire resistance: pa_core's vcas strap and buses, R_eff 2.38 ohm ("vcas wiring", layout script)
+rwvc  vcas_pin vcas 2.38
 xlcl  vddpa drain rfout gnd pa_lcl
 * the OTA raises vg when rep_d rises above vref (replica current short of M x I_b)
 xota  rep_d vref vg vdd gnd ibota pa_ota

@@ -744,7 +744,7 @@ class PowerUp(unittest.TestCase):
         table |= {"v(xtop.g)": gate * bump, "v(xtop.vg)": repgate * bump}
         for k in range(1, 25):
             table[f"v(xtop.xcore.s{k})"] = (drain if k == main_unit else 0.5 * drain) * bump
-        for name in ("rs", "rs2", "rs3", "rs4"):
+        for name in post.REPLICA_UNITS:
             table[f"v(xtop.xcore.{name})"] = (repdrain if name == replica_unit else 0.5 * repdrain) * bump
         return table
 
@@ -765,11 +765,11 @@ class PowerUp(unittest.TestCase):
             powerup.figures_of("startup", corner)
 
     def test_peaks_on_any_unit(self):
-        table = self.nodes(self.record(12e-3, release=5e-6), 0.7, 1.9, 0.3, 1.5, main_unit=17, replica_unit="rs4")
+        table = self.nodes(self.record(12e-3, release=5e-6), 0.7, 1.9, 0.3, 1.5, main_unit=17, replica_unit="rs6")
         found = post.powerup_peaks([table])
         self.assertAlmostEqual(found["drain01_peak_v"], 1.9, delta=0.005)
         self.assertAlmostEqual(found["repdrain01_peak_v"], 1.5, delta=0.005)
-        self.assertAlmostEqual(found["gd01_peak_v"], 1.5 - 0.3, delta=0.005)     # rs4 against vg
+        self.assertAlmostEqual(found["gd01_peak_v"], 1.5 - 0.3, delta=0.005)     # rs6 against vg
         del table["v(xtop.xcore.s24)"]
         with self.assertRaises(m.MeasureError):
             post.powerup_peaks([table])

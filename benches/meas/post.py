@@ -454,7 +454,7 @@ def halfrate_figures(calibrated, half, tclk_half):
 # The core's nfet_01v8 units as drawn (pa_core): each unit's drain is its own
 # node, the gates are g (main) and vg (replica), every source is on gnd.
 MAIN_UNITS = tuple(f"s{k}" for k in range(1, 25))
-REPLICA_UNITS = ("rs", "rs2", "rs3", "rs4")
+REPLICA_UNITS = ("rs", "rs2", "rs3", "rs4", "rs5", "rs6")
 MAIN_DRAINS = [f"v(xtop.xcore.{unit})" for unit in MAIN_UNITS]
 REPLICA_DRAINS = [f"v(xtop.xcore.{unit})" for unit in REPLICA_UNITS]
 
@@ -581,7 +581,7 @@ VSWR_DRIVE_TOL_DB = 0.15
 def vswr_pairs(table):
     """Every terminal pair of the core's devices, by device type:
     {'nfet01_ds': [(unit, v_a, v_b)], ...}. nfet_01v8: each unit's drain
-    (s1..s24 main, rs..rs4 replica; sources and bodies on gnd) against gnd and
+    (s1..s24 main, rs..rs6 replica; sources and bodies on gnd) against gnd and
     against its gate (g main, vg replica), the gate against gnd. g5v0d10v5
     cascode: its drain (drain main, rep_d replica) against its source (the
     nfet_01v8's drain below it) and its gate (vcas), the gate against the
@@ -696,7 +696,7 @@ def vswr(folder):
 
 
 def unit_number(name):
-    """A core unit by number: s1..s24 are 1..24, the replica's rs, rs2, rs3, rs4 25..28."""
+    """A core unit by number: s1..s24 are 1..24, the replica's rs, rs2..rs6 25..30."""
     if name in MAIN_UNITS:
         return MAIN_UNITS.index(name) + 1
     if name in REPLICA_UNITS:

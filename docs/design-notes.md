@@ -1060,7 +1060,7 @@ generators), each with its cause and fix.
   (pa_core:spec:replica_ratio) until the replica grows (six units would take
   the sigma down by sqrt(1.5), for 1 mA more) or the Budgets are re-cut.
 
-### The calibrated Iq's spread at ff_cold, and a six-unit replica not landed
+### The calibrated Iq's spread at ff_cold, and the six-unit replica
 - Seen: the calibrated Iq over 20 mismatch samples at ff_cold (own rows
   iq_cal_mismatch_ff_cold, every draw, and iq_cal_mismatch_3sigma, abs(mean)
   + 3 sigma of the signed error at the four sampled corners): worst draw
@@ -1088,6 +1088,17 @@ generators), each with its cause and fix.
   line lb more (design review Y7); xmf at 160 uA made it worse (3 of 80
   half-rate codes off, settling 354 ns at tt). Not landed: it breaks a row
   that holds. The comparator path's settling on the samples comes first.
+- Attempt 2 (landed): the same replica on the comparator path as mended
+  since ("The comparator's near-balance decisions": pa_comp's transimpedance
+  stage, line lb's faster follower), with xmf scaled to lb's 154 units:
+  480 uA (W 480; at 320 uA a 25% rise took 180-436 ns to within 10 nA, at
+  480 uA 164-344 ns; ib_step.cir's set-up). cal bench, 20 samples at each of
+  tt, ss_cold, ff_hot, ff_cold (signoff sim, extracted core): the half-rate
+  code equal in all 80, abs(mean) + 3 sigma of the calibrated Iq 3.48%,
+  4.31%, 3.04%, 3.96%, every draw within 3.02% at ff_cold; pae at ff_hot
+  10.04% (0.04 points over the locked 10%: the replica's 1 mA and lb's
+  follower take the rest of the margin). The clean-clone CI gives the
+  figures of record (README).
 - Also found there: layout/pa_core_checks.tcl reads the replica's strap from
   two fixed columns; with three it printed a wrong mean (-14.2 uV).
 
