@@ -251,8 +251,8 @@ def worst_table(values, rows):
 
 def replica_error_pct(ratio):
     """The calibrated Iq's error that a replica-to-main ratio gives, signed, in %:
-    benches/core_ratio.sp's ratio_err_pct before its absolute value (98 of the
-    100 feed units serve the replica's drain)."""
+    benches/core_ratio.sp's ratio_err_pct before its absolute value (147 of
+    the feed's 150 units' worth serve the replica's drain: 0.98)."""
     return (ratio * 0.98 - 1) * 100
 
 
@@ -653,7 +653,7 @@ def main(argv):
         return 1
     figures = [f"![{caption}](img/{name})\n\n*{caption}*" for name, caption in made]
     figures.append("![The drawn core](img/pa_core_layout.png)\n\n*The drawn pa_core, 118.0 x 82.0 um: 24 "
-                   "half-slices of the main stage and the replica's 4 in the two centre columns, the vcas decoupling "
+                   "half-slices of the main stage and the replica's 6 in the three centre columns, the vcas decoupling "
                    "(two MIM) at the right (layout/pa_core.tcl, "
                    "drawn from the GDS that `make layout` builds, by `make layout-png`).*")
     fills["figures"] = "\n\n".join(figures)

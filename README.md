@@ -45,7 +45,7 @@ stage has the same bias at every corner.
 
 ## Results
 
-Figures below are from `bash .ci/run` on a clean clone of commit a8c234c,
+Figures below are from `bash .ci/run` on a clean clone of commit 3ec640d,
 2026-12-24 (`signoff run` of signoff/pa.toml, pa_core.toml and
 pa_crossings.toml; tables in build/signoff/*/spec/table.md), with pa_core
 drawn and extracted (capacitance only) in every bench, the rest of the
@@ -53,58 +53,44 @@ amplifier as schematic transistors; worst over the five locked corners (tt;
 ss at 3.0 V, -40 and 85 C; ff at 3.6 V, -40 and 85 C), and over the
 mismatch samples where a row has them (20 at tt, ss_cold, ff_hot and
 ff_cold for the calibrated Iq and its drift; 10 at ff_hot for the power-up
-peaks). The run took 43.0 minutes on this machine's 8 cores with nothing
-beside it, 299.5 CPU minutes (user); the amplifier's spec check 2212 s, its
-faults 156 s; the longest single run, the compress deck at ff_hot, about
-10.6 minutes (a third of its 30-minute time-out, over the quarter aimed at).
-
-The amplifier's sign-off ends SIGNOFF OPEN: every locked row met at every
-corner (the stretch row pae_stretch printed and missed), every own row met
-but iq_cal_mismatch_3sigma, and three of its four planted faults caught.
-The drawn core's sign-off ends SIGNOFF OPEN on its own row replica_ratio,
-and the crossings' sign-off ends SIGNOFF PASS. Left on signoff/pending, so
-nothing of the amplifier or the core is signed off yet:
-- pa:faults:pa_bias_vcas_decap_mult: the model fault of pa_bias's vcas
-  decoupling written with mult=6 for m=6 is no longer caught, since the core
-  decouples vcas itself (agreement 0.99 dB at tt against the row's 1 dB); a
-  second slip in the same part, the decoupling written onto vca, is caught.
-
-Every RF figure is read from records that the three-window settling
-estimate passed (a record more than 0.02 dB from settled fails its bench):
-the largest estimated distance was 0.0057 dB (compress, tt).
+peaks). The run took 59.7 minutes on this machine's 8 cores, its first 27
+minutes beside the end of another CI run, 354 CPU minutes (user); the
+amplifier's spec check 3034 s, its faults 173 s; the longest single run,
+the compress deck at ff_hot, about 18 minutes under that load (10.6 minutes
+in a run alone before), against its 30-minute time-out: over the quarter
+aimed at (design review Y8, release 2).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| function_typ, function: +10 dBm at 868 MHz from power-up, logic calibrating | >= 10 dBm | 11.81 dBm | ff_hot | extracted core |
-| gain_flat_434: gain at +10 dBm against small-signal (AC), 434 MHz; the gain expands at every corner (+0.05 to +0.35 dB) | <= 1 dB | 0.35 dB | tt | extracted core |
-| gain_flat_895: the same at 895 MHz; it compresses at ff (-0.13 dB at ff_hot) and expands at tt and ss (up to +0.11 dB) | <= 1 dB | 0.13 dB | ff_hot | extracted core |
-| p1db_433band: least P1dB at 430, 435, 440 MHz | >= 8 dBm | 14.19 dBm | ss_hot | model (fitted on the extracted core) |
-| p1db_868band: least P1dB at 860, 895, 930 MHz | >= 8 dBm | 15.50 dBm | ss_hot | model (fitted on the extracted core) |
-| pae: PAE at +10 dBm, 868 MHz | >= 10 % | 10.52 % (0.52 points of margin) | ff_hot | extracted core |
-| imd3: two tones 860/880 MHz at 0 dBm each | <= -30 dBc | -50.4 dBc | tt | extracted core |
+| function_typ, function: +10 dBm at 868 MHz from power-up, logic calibrating | >= 10 dBm | 11.85 dBm | ff_hot | extracted core |
+| gain_flat_434: gain at +10 dBm against small-signal (AC), 434 MHz; the gain expands at every corner (+0.06 to +0.36 dB) | <= 1 dB | 0.36 dB | tt | extracted core |
+| gain_flat_895: the same at 895 MHz; it compresses at ff (-0.13 dB at ff_hot) and expands at tt and ss (up to +0.12 dB) | <= 1 dB | 0.13 dB | ff_hot | extracted core |
+| p1db_433band: least P1dB at 430, 435, 440 MHz | >= 8 dBm | 14.20 dBm | ss_hot | model (fitted on the extracted core) |
+| p1db_868band: least P1dB at 860, 895, 930 MHz | >= 8 dBm | 15.51 dBm | ss_hot | model (fitted on the extracted core) |
+| pae: PAE at +10 dBm, 868 MHz | >= 10 % | 10.04 % (0.04 points of margin) | ff_hot | extracted core |
+| imd3: two tones 860/880 MHz at 0 dBm each | <= -30 dBc | -50.2 dBc | tt | extracted core |
 | s11: input, 430-930 MHz | <= -10 dB | -15.7 dB | ss_hot | extracted core |
-| rollet_k: least K, 10 MHz-5 GHz | > 1 | 17.7 | ff_cold | extracted core |
-| supply_power: all rails at +10 dBm, typical | <= 130 mW | 83.7 mW | tt | extracted core |
-| iq_cal: Iq after calibration against 12 mA | <= 5 % | 0.65 % | ff_hot | extracted core |
-| iq_cal_mismatch: 20 samples at tt, ss_cold, ff_hot | <= 5 % | 3.47 % | ss_cold, sample 18 | extracted core |
-| iq_precal: Iq at the reset code (reported) | - | 16.4 % | ff_hot | extracted core |
-| loop_pm: replica loop phase margin | >= 60 deg | 73.5 deg | ff_hot | extracted core with the loop's blocks (pa_bias, pa_ota, pa_dac) |
+| rollet_k: least K, 10 MHz-5 GHz | > 1 | 17.9 | ff_cold | extracted core |
+| supply_power: all rails at +10 dBm, typical | <= 130 mW | 87.3 mW | tt | extracted core |
+| iq_cal: Iq after calibration against 12 mA | <= 5 % | 0.55 % | ss_cold | extracted core |
+| iq_cal_mismatch: 20 samples at tt, ss_cold, ff_hot | <= 5 % | 2.79 % | ss_cold, sample 3 | extracted core |
+| iq_precal: Iq at the reset code (reported) | - | 15.7 % | ff_hot | extracted core |
+| loop_pm: replica loop phase margin | >= 60 deg | 70.1 deg | ff_hot | extracted core with the loop's blocks (pa_bias, pa_ota, pa_dac) |
 | startup: supplies at 90% to Iq within 2%, vdd ramps of 1-10 us | <= 10 us | 5.83 us | ss_cold | extracted core |
 | logic_bench, logic_reset: failed checks, unknowns after reset | 0, 0 | 0, 0 | - | RTL |
 | flow_setup, flow_hold: worst slack, slow and fast corners, 5% derate | >= 0 ns | 4.38 ns, 0.10 ns | slow, fast | routed logic (stock OpenROAD flow, sky130hd) |
 | flow_drc: violations after detailed routing | 0 | 0 | - | routed logic |
-| model_agree: gain at +10 dBm, 868 MHz, model against transistors | <= 1 dB | 0.72 dB | ff_hot | model and extracted core |
-| pae_stretch: PAE at +10 dBm, 868 MHz (stretch, typical) | >= 20 % | 12.3 % (missed; a stretch row, out of reach by the design review's estimate) | tt | model |
+| model_agree: gain at +10 dBm, 868 MHz, model against transistors | <= 1 dB | 0.74 dB | ff_hot | model and extracted core |
+| pae_stretch: PAE at +10 dBm, 868 MHz (stretch, typical) | >= 20 % | 11.7 % (missed; a stretch row, out of reach by the design review's estimate) | tt | model |
 
 The project's own rows in the same run, each met (limit in brackets):
 - Bias: iq_drift (Iq at the held code over -40..85 C at 3.0 and 3.6 V,
-  calibrated at the corner) 2.11% (ff_cold; 5%); iq_drift_mismatch 4.58%
-  (ff_cold, sample 14; 5%), over 20 samples at ff_cold too; the calibrated
-  Iq on 20 samples at ff_cold, iq_cal_mismatch_ff_cold, 3.74% (sample 18;
-  5%), and its abs(mean) + 3 sigma, iq_cal_mismatch_3sigma, 4.15-4.35% at tt,
-  ss_cold and ff_hot but 5.84% at ff_cold (missed, listed above); startup_iq
-  1.99% (ff_cold; 5%); comparator decision 26.2 ns (150 ns); DAC carry 0.98
-  LSB.
+  calibrated at the corner) 1.72% (ff_cold; 5%); iq_drift_mismatch 4.36%
+  (ff_hot, sample 3; 5%), over 20 samples at ff_cold too; the calibrated Iq
+  on 20 samples at ff_cold, iq_cal_mismatch_ff_cold, 3.02% (sample 3; 5%),
+  and its abs(mean) + 3 sigma, iq_cal_mismatch_3sigma, 3.48% (tt), 4.31%
+  (ss_cold), 3.04% (ff_hot), 3.96% (ff_cold) (5%); startup_iq 1.51%
+  (ff_cold; 5%); comparator decision 26.2 ns (150 ns); DAC carry 0.98 LSB.
 - Power-up and calibration (design review X1, X6, Y7): on a 100 us vdd ramp
   and on the slope of a 1 ms ramp the search finds the code of a steady
   3.0 V, or one LSB off (startup_ramp_code 1 LSB at ff_cold, 0 at the other
@@ -112,9 +98,10 @@ The project's own rows in the same run, each met (limit in brackets):
   headroom: 2.62-2.66 V on a 20 mV/us ramp (own row bias_ok_trip), I_0 then
   within 0.20% of its value at 3.6 V (own row bias_ok_headroom); a
   calibration at 2 MHz finds the 4 MHz code at every corner and in all 60
-  samples (cal_halfrate_code 0 LSB); from a trial edge cmp settles in 59.5 ns
-  at worst (ss_hot; cmp_settle against the 4 MHz half period, 125 ns; the
-  sampling edge comes 250 ns after the trial edge).
+  samples (cal_halfrate_code 0 LSB); from a trial edge cmp settles in 94.4 ns
+  at worst (ff_hot; cmp_settle against the 4 MHz half period, 125 ns; the
+  sampling edge comes 250 ns after the trial edge); on the samples, read but
+  not held, up to 179 ns (ff_hot), a trial within a few nA of I_ref.
 - The crossings of the ranges (signoff/pa_crossings.toml: tt, ss and ff with
   either resistor corner at -40 and 85 C, all at 3.0 V): bias_ok rises at
   2.39-2.94 V (2.958 V at worst over 40 samples, ss, 85 C, low resistors),
@@ -122,23 +109,23 @@ The project's own rows in the same run, each met (limit in brackets):
   3.0 V with low resistors (tt 85 C, ss -40 and 85 C) the part calibrates
   (Iq within 0.91%) and delivers 11.8-14.1 dBm.
 - nfet_01v8 voltages over every unit of the core (1.98 V): at power-up
-  1.873 V (ff_hot, drain) and 1.909 V over 10 samples at ff_hot; with a tone
+  1.884 V (ff_hot, drain) and 1.909 V over 10 samples at ff_hot; with a tone
   of up to +6 dBm available while held, released and held again, drain-gate
-  1.918 V (ff_hot; rows nfet01_*_hold at every corner); at the system
-  bench's drive 1.273 V; into a 3:1 VSWR at eight phases 1.26 V
+  1.920 V (ff_hot; rows nfet01_*_hold at every corner); at the system
+  bench's drive 1.275 V; into a 3:1 VSWR at eight phases 1.26 V
   (ff_cold, ss_hot); the g5v0d10v5 cascode there 4.37 V drain-source
   (11.0 V) and 3.35 V drain-gate (5.5 V).
 - Model: model_agree_434 (the model's agreement at 434 MHz, design review
-  R12) 0.51 dB worst (ss_cold; 1 dB); model_agree_typ (the model faults' row, tt) 0.61 dB (1 dB).
+  R12) 0.52 dB worst (ss_cold; 1 dB); model_agree_typ (the model faults' row, tt) 0.63 dB (1 dB).
 
 Printed beside the rows (compress bench, extracted core): small-signal gain
 10.5-13.7 dB at 434 MHz and 10.1-13.8 dB at 895 MHz over the corners; 2nd
 harmonic at rfout with a 434 MHz tone -9.7 dBc worst (ss_cold), which falls
 in the 868 MHz band (design review R15: the system's filter must take it);
 drain minimum at +10 dBm 1.47 V (ss_cold, 434 MHz); stage current at +10
-dBm 21.8 mA (ss_hot, 434 MHz). The drawn core: 118.0 x 82.0 um with 2.7 pF
+dBm 21.7 mA (ss_hot, 434 MHz). The drawn core: 118.0 x 82.0 um with 2.7 pF
 of its own vcas decoupling, DRC and LVS clean, source-drop ratio error
-0.182%, vcas and gate wiring 2.33 ohm each (R_eff, simulated as marked
+0.181%, vcas and gate wiring 2.38 and 2.43 ohm (R_eff, simulated as marked
 estimates in pa_top with the assumed routes between the blocks;
 docs/img/pa_core_layout.png, drawn from the GDS that `make layout` builds).
 The model bench fits the stage's Verilog-A model (model/pa_stage.va) at
@@ -151,9 +138,9 @@ run, RF at the input while held (the rated +6 dBm), the load mismatch, the
 mean, sigma and abs(mean) + 3 sigma of the calibrated Iq, of its drift and
 of the replica ratio over the mismatch samples, the limitations for the
 system, and the curves (each naming its run). The longer sweeps, not part
-of CI, both of 60aad03, whose pa_bias carried the bias_ok attempt since
-reverted (a wider xm2 and the cascode-saturation sense; I_0 about 0.2%
-apart): the transistors at tt (`make sweeps`, docs/sweeps.md) give P1dB
+of CI, are both of 60aad03 and not rerun since: its pa_bias had the
+bias_ok circuit as now, but the four-unit replica, the comparator without
+its feedback resistor and line lb's slower follower: the transistors at tt (`make sweeps`, docs/sweeps.md) give P1dB
 15.70-15.79 dBm over 430-440 MHz and 16.77-16.79 dBm over 860-930 MHz,
 within 0.01 dB of the sweeps of 4084665; the model at every corner and
 every MHz of 430-440 MHz and every 5 MHz of 860-930 MHz (`make
@@ -175,7 +162,7 @@ corner and temperature at 3.0 V (trip bench, 20 mV/us; it reads the
 saturation of the reference's cascode), so the part calibrates and releases
 at 3.0 V everywhere. On the slow ramps the search then runs at 2.6-2.8 V;
 the code it finds is that of a steady 3.0 V, or one LSB off (the slope of a
-1 ms ramp at ff_cold: code 14 against 13, Iq 1.99% from 12 mA; own rows
+1 ms ramp at ff_cold: code 14 against 13, Iq 1.51% from 12 mA; own rows
 startup_ramp_code, 1 LSB allowed, and startup_iq). The trim code is then
 held. With the code held, Iq moves with temperature and supply by the drift of
 the untrimmed reference: 0.9% at tt and 1.6-1.7% at the ss and ff corners over

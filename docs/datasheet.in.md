@@ -145,5 +145,5 @@ harmonics appears at the output (no oscillation).
 - The coils of the network are lumped models (Q 8 and 10) outside the drawn
   core; only pa_core is drawn and extracted, capacitance only. The drawn
   core's vcas and gate wiring resistance is simulated as estimates from the
-  drawing (2.33 ohm each), and the routes between the blocks, not drawn, as
+  drawing (2.38 and 2.43 ohm), and the routes between the blocks, not drawn, as
   assumed wires (25 ohm on vcas, 1.6 ohm on the gate).

@@ -16,7 +16,7 @@ amplifier as schematic transistors), **schematic** (transistors, no layout),
 **model** (the stage's Verilog-A model, fitted at each corner on the extracted
 core, behind the transistor driver and the network), or **RTL**. The runs:
 
-- **sign-off run of a8c234ce1c86**: `signoff run signoff/pa.toml` (as in `bash .ci/run`), commit a8c234ce1c86, last record 2026-12-24 02:40 UTC; five corners; mismatch samples where a row has them (20 at tt, ss_cold and ff_hot for the calibrated Iq, and at ff_cold too for its drift; 10 at ff_hot for the power-up peaks). Results by corner, RF while held, the load mismatch, the quiescent current's statistics, the 2nd harmonic, S11 and K, Iq before and after calibration, Iq against temperature.
+- **sign-off run of 3ec640db9624**: `signoff run signoff/pa.toml` (as in `bash .ci/run`), commit 3ec640db9624, last record 2026-12-24 07:50 UTC; five corners; mismatch samples where a row has them (20 at tt, ss_cold and ff_hot for the calibrated Iq, and at ff_cold too for its drift; 10 at ff_hot for the power-up peaks). Results by corner, RF while held, the load mismatch, the quiescent current's statistics, the 2nd harmonic, S11 and K, Iq before and after calibration, Iq against temperature.
 - **make sweeps of 60aad032ee1c**: the sweep bench at tt (benches/sweep.sp, records in build/sweeps; the table in the document 'compression sweeps of the transistors', docs/sweeps.md). Pout, gain and PAE against drive.
 - **make model-sweeps of 60aad032ee1c**: the model bench at the five corners with P1dB at every MHz of 430-440 MHz and every 5 MHz of 860-930 MHz (records in build/model-sweeps; the table in docs/model-sweeps.md). P1dB against frequency.
 - **the crossings' sign-off in the same run** (build/signoff/pa_crossings): `signoff run signoff/pa_crossings.toml`, every crossing of tt, ss and ff with either resistor corner at -40 and 85 C, at 3.0 V. bias_ok's threshold, and the whole amplifier where the reference's headroom is least.
@@ -64,10 +64,10 @@ corner).
 1. vdd, vddpa and vcore rise in any order; rst_n is released once vcore is
    up. The stage is held (main gate clamped to gnd, rel low) from the start.
 2. The bias reference starts and raises bias_ok once it has its headroom
-   (vdd domain, synchronised in the logic): vdd 2.92-2.95 V on a 20 mV/us ramp at the five corners, falling again 72-107 mV lower (trip bench, extracted core, sign-off run of a8c234ce1c86). At 3.0 V with low
-   resistors at tt and ss it rises over 3.0 V, so such a part does not
-   calibrate at the lowest supply (below, "At the crossings of the ranges";
-   an open fault).
+   (vdd domain, synchronised in the logic): vdd 2.62-2.66 V on a 20 mV/us ramp at the five corners, falling again 51-77 mV lower (trip bench, extracted core, sign-off run of 3ec640db9624). It reads the
+   saturation of the reference's cascode, so it follows the reference's
+   need over process, resistor corner and temperature (below, "At the
+   crossings of the ranges").
 3. With cal_en high, the logic waits 8 clocks (2 us) for the bias to settle,
    then decides the 6-bit trim code MSB first, one bit a clock (1.5 us), and
    releases the stage one clock later (rel and done high): 15 clocks, 3.75 us
@@ -89,89 +89,89 @@ held or transmitting (about the P1dB drive at tt). After the release the
 output comes back to its full level within 150-250 ns, as the driver's bias
 recovers.
 
-From the sign-off run of a8c234ce1c86 (hold bench, extracted core): a tone of +2 and +6 dBm available at 868 and 434 MHz at the input from the held state, released, then held again as a recalibration does; peaks over every nfet_01v8 unit of the core against the kit's 1.98 V, and the output at +6 dBm.
+From the sign-off run of 3ec640db9624 (hold bench, extracted core): a tone of +2 and +6 dBm available at 868 and 434 MHz at the input from the held state, released, then held again as a recalibration does; peaks over every nfet_01v8 unit of the core against the kit's 1.98 V, and the output at +6 dBm.
 
 | Corner | Drain-source peak (V) | Drain-gate peak (V) | Drain-gate peak, transmitting (V) | Output while held (dBm) | Output 200 ns after the release (dBm) |
 |---|---:|---:|---:|---:|---:|
-| tt | 1.781 | 1.814 | 0.774 | -46.9 | 17.5 |
-| ss_cold | 1.601 | 1.631 | 0.396 | -47.1 | 15.8 |
-| ss_hot | 1.770 | 1.822 | 0.700 | -47.3 | 15.8 |
-| ff_cold | 1.653 | 1.668 | 0.840 | -47.0 | 19.2 |
-| ff_hot | 1.872 | 1.918 | 1.058 | -46.6 | 16.7 |
+| tt | 1.787 | 1.815 | 0.775 | -46.9 | 17.5 |
+| ss_cold | 1.606 | 1.632 | 0.397 | -47.1 | 15.8 |
+| ss_hot | 1.775 | 1.824 | 0.701 | -47.3 | 15.8 |
+| ff_cold | 1.659 | 1.669 | 0.841 | -47.0 | 19.2 |
+| ff_hot | 1.879 | 1.920 | 1.060 | -46.6 | 16.7 |
 
 ## Results by corner
 
-Every row of the sign-off at each corner, from the sign-off run of a8c234ce1c86: the worst over the corner's mismatch samples where the row has them, and over both ends of the core rail (1.62 and 1.98 V) for the comparator and DAC rows; '-' where a row is not run at that corner. Limits are the specification's and the project's own rows' (signoff/pa.toml).
+Every row of the sign-off at each corner, from the sign-off run of 3ec640db9624: the worst over the corner's mismatch samples where the row has them, and over both ends of the core rail (1.62 and 1.98 V) for the comparator and DAC rows; '-' where a row is not run at that corner. Limits are the specification's and the project's own rows' (signoff/pa.toml).
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---:|---:|---:|---:|---:|---|
 | function_typ: Whole amplifier from power-up: its logic calibrates the bias, then it delivers +10 dBm at 868 MHz | >= 10.00 | dBm | 13.60 | - | - | - | - | extracted |
-| function: Whole amplifier from power-up at every corner: calibrates, then delivers +10 dBm at 868 MHz | >= 10.00 | dBm | 13.60 | 15.29 | 13.05 | 15.32 | 11.81 | extracted |
-| gain_flat_434: Gain at the drive giving +10 dBm output at 434 MHz, distance from its small-signal value | <= 1.00 | dB | 0.349 | 0.332 | 0.201 | 0.057 | 0.049 | extracted |
-| gain_flat_895: Gain at the drive giving +10 dBm output at 895 MHz, distance from its small-signal value | <= 1.00 | dB | 0.113 | 0.102 | 0.036 | 0.102 | 0.134 | extracted |
-| p1db_433band: Output power at 1 dB compression, least from 430 to 440 MHz | >= 8.00 | dBm | 15.94 | 15.70 | 14.19 | 16.39 | 15.82 | model |
-| p1db_868band: Output power at 1 dB compression, least from 860 to 930 MHz | >= 8.00 | dBm | 17.22 | 16.75 | 15.50 | 18.16 | 17.43 | model |
-| pae: Power-added efficiency at +10 dBm output at 868 MHz | >= 10.00 | % | 12.05 | 13.67 | 13.18 | 11.28 | 10.66 | extracted |
-| imd3: Third-order intermodulation, tones at 860 and 880 MHz each at 0 dBm at the output, worse side | <= -30.00 | dBc | -50.37 | -51.14 | -56.93 | -51.04 | -55.38 | extracted |
-| s11: Input S11, worst from 430 to 930 MHz | <= -10.00 | dB | -20.21 | -18.92 | -15.65 | -18.38 | -20.02 | extracted |
-| rollet_k: Rollet stability factor K, least from 10 MHz to 5 GHz | >= 1.00 |  | 19.70 | 18.35 | 21.42 | 17.73 | 21.74 | extracted |
-| iq_cal: Power-stage quiescent current after calibration, distance from its target | <= 5.00 | % | 0.430 | 0.133 | 0.134 | 0.514 | 0.504 | extracted |
-| iq_cal_mismatch: Power-stage quiescent current after calibration, distance from its target, in every mismatch sample (worst of the mismatch samples) | <= 5.00 | % | 2.68 | 3.39 | - | - | 2.82 | extracted |
-| iq_precal: Power-stage quiescent current before calibration, distance from its target: reported, not held | reported | % | 1.98 | 13.90 | 14.76 | 14.67 | 16.17 | extracted |
-| supply_power: Supply power from all rails at +10 dBm output, the higher of 434 and 895 MHz | <= 130.0 | mW | 82.76 | - | - | - | - | extracted |
-| pae_stretch: Power-added efficiency at +10 dBm output at 868 MHz, stretch goal (stretch) | >= 20.00 | % | 12.41 | - | - | - | - | model |
-| loop_pm: Phase margin of the replica bias loop around the two-stage Miller OTA | >= 60.00 | deg | 77.27 | 90.17 | 78.89 | 67.91 | 68.46 | extracted |
+| function: Whole amplifier from power-up at every corner: calibrates, then delivers +10 dBm at 868 MHz | >= 10.00 | dBm | 13.60 | 15.27 | 13.05 | 15.33 | 11.85 | extracted |
+| gain_flat_434: Gain at the drive giving +10 dBm output at 434 MHz, distance from its small-signal value | <= 1.00 | dB | 0.357 | 0.342 | 0.211 | 0.066 | 0.056 | extracted |
+| gain_flat_895: Gain at the drive giving +10 dBm output at 895 MHz, distance from its small-signal value | <= 1.00 | dB | 0.118 | 0.108 | 0.043 | 0.095 | 0.130 | extracted |
+| p1db_433band: Output power at 1 dB compression, least from 430 to 440 MHz | >= 8.00 | dBm | 15.95 | 15.70 | 14.20 | 16.39 | 15.82 | model |
+| p1db_868band: Output power at 1 dB compression, least from 860 to 930 MHz | >= 8.00 | dBm | 17.23 | 16.75 | 15.51 | 18.16 | 17.44 | model |
+| pae: Power-added efficiency at +10 dBm output at 868 MHz | >= 10.00 | % | 11.38 | 12.94 | 12.48 | 10.63 | 10.04 | extracted |
+| imd3: Third-order intermodulation, tones at 860 and 880 MHz each at 0 dBm at the output, worse side | <= -30.00 | dBc | -50.17 | -50.89 | -56.50 | -51.10 | -55.49 | extracted |
+| s11: Input S11, worst from 430 to 930 MHz | <= -10.00 | dB | -20.22 | -18.92 | -15.66 | -18.37 | -20.02 | extracted |
+| rollet_k: Rollet stability factor K, least from 10 MHz to 5 GHz | >= 1.00 |  | 19.87 | 18.56 | 21.62 | 17.87 | 21.85 | extracted |
+| iq_cal: Power-stage quiescent current after calibration, distance from its target | <= 5.00 | % | 0.036 | 0.549 | 0.511 | 0.103 | 0.129 | extracted |
+| iq_cal_mismatch: Power-stage quiescent current after calibration, distance from its target, in every mismatch sample (worst of the mismatch samples) | <= 5.00 | % | 2.41 | 2.79 | - | - | 1.65 | extracted |
+| iq_precal: Power-stage quiescent current before calibration, distance from its target: reported, not held | reported | % | 2.36 | 14.21 | 15.07 | 14.20 | 15.75 | extracted |
+| supply_power: Supply power from all rails at +10 dBm output, the higher of 434 and 895 MHz | <= 130.0 | mW | 87.30 | - | - | - | - | extracted |
+| pae_stretch: Power-added efficiency at +10 dBm output at 868 MHz, stretch goal (stretch) | >= 20.00 | % | 11.70 | - | - | - | - | model |
+| loop_pm: Phase margin of the replica bias loop around the two-stage Miller OTA | >= 60.00 | deg | 78.52 | 94.74 | 79.48 | 75.48 | 70.13 | extracted |
 | startup: Start-up: from both supplies at 90% to the stage current within 2% of its final value, through calibration and release; slowest of fast, slow and late-core ramps | <= 10.00 | us | 5.70 | 5.83 | 5.80 | 5.63 | 5.60 | extracted |
-| model_agree: Model against transistors: gain at +10 dBm output at 868 MHz, absolute difference | <= 1.00 | dB | 0.609 | 0.689 | 0.676 | 0.586 | 0.722 | model |
+| model_agree: Model against transistors: gain at +10 dBm output at 868 MHz, absolute difference | <= 1.00 | dB | 0.631 | 0.712 | 0.697 | 0.606 | 0.740 | model |
 | logic_bench: Failed checks of the self-checking bench around the calibration logic | <= 0 |  | 0 | - | - | - | - | RTL |
 | logic_reset: Unknown output values after reset in Icarus | <= 0 |  | 0 | - | - | - | - | RTL |
 | flow_setup: Worst setup slack of the routed logic at the slow and fast corners, 5% derate | >= 0 | ns | 4.38 | - | - | - | - | routed logic |
 | flow_hold: Worst hold slack of the routed logic at the slow and fast corners, 5% derate | >= 0 | ns | 0.100 | - | - | - | - | routed logic |
 | flow_drc: Violations left after detailed routing of the logic | <= 0 |  | 0 | - | - | - | - | routed logic |
-| iq_drift: Stage quiescent current at the held trim code, worst distance from 12 mA over -40..85 C at 3.0 and 3.6 V, calibrated at the corner | <= 5.00 | % | 0.491 | 1.18 | 1.49 | 2.11 | 0.981 | extracted |
-| iq_drift_mismatch: The same in every mismatch sample: calibration, mismatch and drift together, the worst of each corner's 20 draws | <= 5.00 | % | 2.81 | 3.85 | - | 4.58 | 3.31 | extracted |
-| iq_cal_mismatch_ff_cold: Power-stage quiescent current after calibration, distance from its target, in every mismatch sample at ff_cold, the worst of the 20 draws | <= 5.00 | % | - | - | - | 3.67 | - | extracted |
-| iq_cal_mismatch_3sigma: The same over each corner's 20 samples as a spread: the calibrated Iq's signed error from its target, mean - 3 sigma and mean + 3 sigma each within 5%, i.e. abs(mean) + 3 sigma at most 5%, so that the specification's every run holds beyond the 20 drawn | -5.00 to 5.00 | % | 4.03 | 4.48 | - | 6.06 | 4.24 | extracted |
-| comp_decision: Comparator: decides a half LSB (0.1 uA) of either sign within 150 ns of a full-scale step, at both ends of the core rail | <= 150.0 | ns | 32.87 | 36.63 | 31.46 | 36.71 | 27.62 | schematic |
+| iq_drift: Stage quiescent current at the held trim code, worst distance from 12 mA over -40..85 C at 3.0 and 3.6 V, calibrated at the corner | <= 5.00 | % | 0.821 | 1.56 | 1.08 | 1.72 | 1.38 | extracted |
+| iq_drift_mismatch: The same in every mismatch sample: calibration, mismatch and drift together, the worst of each corner's 20 draws | <= 5.00 | % | 3.76 | 3.58 | - | 3.28 | 4.36 | extracted |
+| iq_cal_mismatch_ff_cold: Power-stage quiescent current after calibration, distance from its target, in every mismatch sample at ff_cold, the worst of the 20 draws | <= 5.00 | % | - | - | - | 3.02 | - | extracted |
+| iq_cal_mismatch_3sigma: The same over each corner's 20 samples as a spread: the calibrated Iq's signed error from its target, mean - 3 sigma and mean + 3 sigma each within 5%, i.e. abs(mean) + 3 sigma at most 5%, so that the specification's every run holds beyond the 20 drawn | -5.00 to 5.00 | % | -3.48 | -4.31 | - | -3.96 | -3.04 | extracted |
+| comp_decision: Comparator: decides a half LSB (0.1 uA) of either sign within 150 ns of a full-scale step, at both ends of the core rail | <= 150.0 | ns | 20.94 | 23.25 | 26.25 | 17.23 | 18.48 | schematic |
 | dac_shift_high: DAC up-shifter: a high code bit reaches at least 90% of vdd, at both ends of the core rail | >= 0.900 |  | 1.00 | 1.00 | 1.000 | 1.00 | 1.000 | schematic |
 | dac_shift_low: DAC up-shifter: a low code bit stays under 10% of vdd, at both ends of the core rail | <= 0.100 |  | 2.5e-09 | 2.3e-09 | 3.3e-09 | 1.8e-09 | 2.7e-09 | schematic |
 | dac_carry: DAC step at the major carry (31 to 32), in LSB: monotonic with margin | >= 0.500 | LSB | 0.988 | 0.989 | 0.981 | 0.995 | 0.988 | schematic |
-| startup_iq: Start-up: the stage current each power-up settles to, against its 12 mA target, on every ramp, late supplies included | <= 5.00 | % | 0.429 | 0.133 | 0.135 | 0.513 | 0.504 | extracted |
-| startup_ramp_code: Start-up on slow supply ramps (100 us, and the slope of 1 ms through the trip and the search): the code found, distance from the code at a steady 3.0 V | <= 1.00 | LSB | 0 | 0 | 0 | 0 | 0 | extracted |
+| startup_iq: Start-up: the stage current each power-up settles to, against its 12 mA target, on every ramp, late supplies included | <= 5.00 | % | 0.053 | 0.550 | 0.516 | 1.51 | 0.128 | extracted |
+| startup_ramp_code: Start-up on slow supply ramps (100 us, and the slope of 1 ms through the trip and the search): the code found, distance from the code at a steady 3.0 V | <= 1.00 | LSB | 0 | 0 | 0 | 1.00 | 0 | extracted |
 | cal_halfrate_code: Calibration with the logic at half its clock rate (2 MHz): distance of its code from the 4 MHz code | <= 0 | LSB | 0 | 0 | 0 | 0 | 0 | extracted |
 | cal_halfrate_code_mismatch: The same in every mismatch sample of the calibration (worst of the mismatch samples) | <= 0 | LSB | 0 | 0 | - | - | 0 | extracted |
-| cmp_settle: Comparator path, from a code edge to a settled cmp: from each trial edge of the search (the code steps the DAC) to cmp's last crossing of vcore/2 before the edge that samples it, through the up-shifters, pa_dac, pa_bias's mirror and pa_comp; slowest of the decisions that moved cmp, in the half-rate calibration (500 ns a decision, so no crossing is cut off), at every corner, against the 4 MHz clock's half period | <= 125.0 | ns | 89.74 | 97.90 | 122.0 | 82.74 | 69.62 | extracted |
-| nfet01_gate_powerup: Peak voltage on the main nfet_01v8 gate during every power-up | <= 1.98 | V | 0.857 | 0.966 | 0.856 | 0.865 | 0.760 | extracted |
-| nfet01_repgate_powerup: Peak voltage on the replica nfet_01v8 gate during every power-up | <= 1.98 | V | 0.800 | 0.834 | 0.847 | 0.902 | 1.11 | extracted |
-| nfet01_drain_powerup: Peak drain-source voltage over every main nfet_01v8 unit during every power-up | <= 1.98 | V | 1.71 | 1.56 | 1.76 | 1.58 | 1.86 | extracted |
-| nfet01_gd_powerup: Peak drain-gate voltage over every nfet_01v8 unit, main and replica, during every power-up | <= 1.98 | V | 1.64 | 1.48 | 1.70 | 1.49 | 1.80 | extracted |
-| nfet01_drain_powerup_mismatch: Peak drain-source voltage over every main nfet_01v8 unit during the slow-ramp power-up, in every mismatch sample (worst of the mismatch samples) | <= 1.98 | V | - | - | - | - | 1.89 | extracted |
-| nfet01_gd_powerup_mismatch: Peak drain-gate voltage over every nfet_01v8 unit, main and replica, during the slow-ramp power-up, in every mismatch sample (worst of the mismatch samples) | <= 1.98 | V | - | - | - | - | 1.83 | extracted |
-| nfet01_gate_drive: Peak voltage on the main nfet_01v8 gate at full drive | <= 1.98 | V | 0.969 | 1.06 | 0.986 | 0.947 | 0.878 | extracted |
-| nfet01_drain_drive: Peak drain-source voltage of the main nfet_01v8 at full drive | <= 1.98 | V | 1.18 | 1.14 | 1.18 | 1.20 | 1.27 | extracted |
-| model_agree_434: Model against transistors: gain at +10 dBm output at 434 MHz, absolute difference | <= 1.00 | dB | 0.365 | 0.507 | 0.388 | 0.391 | 0.435 | model |
-| model_agree_typ: Model against transistors: gain at +10 dBm output at 868 MHz, absolute difference, typical corner | <= 1.00 | dB | 0.609 | - | - | - | - | model |
+| cmp_settle: Comparator path, from a code edge to a settled cmp: from each trial edge of the search (the code steps the DAC) to cmp's last crossing of vcore/2 before the edge that samples it, through the up-shifters, pa_dac, pa_bias's mirror and pa_comp; slowest of the decisions that moved cmp, in the half-rate calibration (500 ns a decision, so no crossing is cut off), at every corner, against the 4 MHz clock's half period | <= 125.0 | ns | 42.39 | 45.32 | 61.81 | 39.85 | 94.38 | extracted |
+| nfet01_gate_powerup: Peak voltage on the main nfet_01v8 gate during every power-up | <= 1.98 | V | 0.858 | 0.967 | 0.856 | 0.867 | 0.892 | extracted |
+| nfet01_repgate_powerup: Peak voltage on the replica nfet_01v8 gate during every power-up | <= 1.98 | V | 0.940 | 0.834 | 0.878 | 0.917 | 1.12 | extracted |
+| nfet01_drain_powerup: Peak drain-source voltage over every main nfet_01v8 unit during every power-up | <= 1.98 | V | 1.69 | 1.52 | 1.73 | 1.59 | 1.88 | extracted |
+| nfet01_gd_powerup: Peak drain-gate voltage over every nfet_01v8 unit, main and replica, during every power-up | <= 1.98 | V | 1.62 | 1.44 | 1.67 | 1.50 | 1.83 | extracted |
+| nfet01_drain_powerup_mismatch: Peak drain-source voltage over every main nfet_01v8 unit during the slow-ramp power-up, in every mismatch sample (worst of the mismatch samples) | <= 1.98 | V | - | - | - | - | 1.91 | extracted |
+| nfet01_gd_powerup_mismatch: Peak drain-gate voltage over every nfet_01v8 unit, main and replica, during the slow-ramp power-up, in every mismatch sample (worst of the mismatch samples) | <= 1.98 | V | - | - | - | - | 1.86 | extracted |
+| nfet01_gate_drive: Peak voltage on the main nfet_01v8 gate at full drive | <= 1.98 | V | 0.969 | 1.06 | 0.986 | 0.946 | 0.878 | extracted |
+| nfet01_drain_drive: Peak drain-source voltage of the main nfet_01v8 at full drive | <= 1.98 | V | 1.18 | 1.13 | 1.18 | 1.19 | 1.27 | extracted |
+| model_agree_434: Model against transistors: gain at +10 dBm output at 434 MHz, absolute difference | <= 1.00 | dB | 0.381 | 0.524 | 0.404 | 0.406 | 0.449 | model |
+| model_agree_typ: Model against transistors: gain at +10 dBm output at 868 MHz, absolute difference, typical corner | <= 1.00 | dB | 0.631 | - | - | - | - | model |
 | vswr_nfet01_ds: Peak drain-source voltage of every nfet_01v8 unit (s1..s24, rs..rs4) into a 3:1 VSWR at eight phases, 868 and 434 MHz, at the +10 dBm drive | <= 1.98 | V | - | - | 1.26 | 1.21 | - | vswr |
-| vswr_nfet01_dg: Peak drain-gate voltage of every nfet_01v8 unit, main and replica, into a 3:1 VSWR at eight phases, 868 and 434 MHz, at the +10 dBm drive | <= 1.98 | V | - | - | 0.699 | 0.593 | - | vswr |
+| vswr_nfet01_dg: Peak drain-gate voltage of every nfet_01v8 unit, main and replica, into a 3:1 VSWR at eight phases, 868 and 434 MHz, at the +10 dBm drive | <= 1.98 | V | - | - | 0.702 | 0.594 | - | vswr |
 | vswr_nfet01_gs: Peak gate-source voltage of the nfet_01v8 units (g, vg) into a 3:1 VSWR at eight phases, 868 and 434 MHz, at the +10 dBm drive | <= 1.98 | V | - | - | 0.949 | 0.860 | - | vswr |
 | vswr_hv_ds: Peak drain-source voltage of every g5v0d10v5 cascode unit into a 3:1 VSWR at eight phases, 868 and 434 MHz, at the +10 dBm drive; 11.0 V, the kit documentation's V_DS for the 5.0V/10.5V NMOS FET | <= 11.00 | V | - | - | 3.72 | 4.37 | - | vswr |
 | vswr_hv_gs: Peak gate-source voltage of every g5v0d10v5 cascode unit (vcas against its source) into a 3:1 VSWR, as vswr_hv_ds; 5.5 V, the kit documentation's V_GS | <= 5.50 | V | - | - | 1.66 | 1.41 | - | vswr |
 | vswr_hv_dg: Peak drain-gate voltage of the g5v0d10v5 cascodes (drain, rep_d against vcas) into a 3:1 VSWR, as vswr_hv_ds; at the gate oxide's 5.5 V, the documentation giving no drain-gate figure | <= 5.50 | V | - | - | 2.71 | 3.35 | - | vswr |
-| nfet01_ds_hold: Peak drain-source voltage over every nfet_01v8 unit, with a tone at the rated drive and overdrive (+2, +6 dBm available; 868 and 434 MHz) while held, at the release and at a second hold | <= 1.98 | V | 1.78 | 1.60 | 1.77 | 1.65 | 1.87 | hold |
+| nfet01_ds_hold: Peak drain-source voltage over every nfet_01v8 unit, with a tone at the rated drive and overdrive (+2, +6 dBm available; 868 and 434 MHz) while held, at the release and at a second hold | <= 1.98 | V | 1.79 | 1.61 | 1.77 | 1.66 | 1.88 | hold |
 | nfet01_dg_hold: Peak drain-gate voltage over every nfet_01v8 unit, the same records | <= 1.98 | V | 1.81 | 1.63 | 1.82 | 1.67 | 1.92 | hold |
 | nfet01_gs_hold: Peak gate-source voltage, either sign, on the nfet_01v8 gates (main and replica), the same records | <= 1.98 | V | 1.23 | 1.26 | 1.27 | 1.18 | 1.12 | hold |
-| bias_ok_trip: vdd at which bias_ok rises on a slow supply ramp (20 mV/us), the stage held at the reset code: under the lowest supply, 3.0 V, so that the part calibrates there | <= 3.00 | V | 2.92 | 2.94 | 2.92 | 2.93 | 2.95 | extracted |
-| bias_ok_headroom: The untrimmed reference's current where bias_ok rises, distance from its value at 3.6 V: the search starts only once the reference has its headroom, within 0.5% (0.4 LSB) of its current at full supply | <= 0.500 | % | 0.036 | 0.013 | 0.091 | 0.013 | 0.178 | extracted |
+| bias_ok_trip: vdd at which bias_ok rises on a slow supply ramp (20 mV/us), the stage held at the reset code: under the lowest supply, 3.0 V, so that the part calibrates there | <= 3.00 | V | 2.64 | 2.66 | 2.64 | 2.62 | 2.66 | extracted |
+| bias_ok_headroom: The untrimmed reference's current where bias_ok rises, distance from its value at 3.6 V: the search starts only once the reference has its headroom, within 0.5% (0.4 LSB) of its current at full supply | <= 0.500 | % | 0.146 | 0.122 | 0.155 | 0.169 | 0.208 | extracted |
 
-Drive and stage current at +10 dBm (compress bench, extracted core, sign-off run of a8c234ce1c86):
+Drive and stage current at +10 dBm (compress bench, extracted core, sign-off run of 3ec640db9624):
 
 | Corner | Small-signal gain, 434 / 895 MHz (dB) | Gain at +10 dBm against it, 434 / 895 MHz (dB; + expands, - compresses) | Drive for +10 dBm, 434 / 895 MHz (dBm available) | Stage current at +10 dBm, 434 / 895 MHz (mA) |
 |---|---:|---:|---:|---:|
-| tt | 11.53 / 11.55 | +0.35 / +0.11 | -1.88 / -1.66 | 21.0 / 19.1 |
-| ss_cold | 12.99 / 13.50 | +0.33 / +0.10 | -3.32 / -3.60 | 21.7 / 19.2 |
-| ss_hot | 11.30 / 11.20 | +0.20 / +0.04 | -1.50 / -1.24 | 21.8 / 19.2 |
-| ff_cold | 13.73 / 13.78 | +0.06 / -0.10 | -3.79 / -3.68 | 20.3 / 19.1 |
-| ff_hot | 10.50 / 10.08 | +0.05 / -0.13 | -0.55 / +0.05 | 20.1 / 18.9 |
+| tt | 11.50 / 11.52 | +0.36 / +0.12 | -1.86 / -1.64 | 20.9 / 19.1 |
+| ss_cold | 12.96 / 13.47 | +0.34 / +0.11 | -3.30 / -3.58 | 21.7 / 19.2 |
+| ss_hot | 11.28 / 11.18 | +0.21 / +0.04 | -1.49 / -1.22 | 21.7 / 19.2 |
+| ff_cold | 13.71 / 13.76 | +0.07 / -0.09 | -3.78 / -3.66 | 20.3 / 19.1 |
+| ff_hot | 10.48 / 10.06 | +0.06 / -0.13 | -0.54 / +0.07 | 20.1 / 18.9 |
 
 ## At the crossings of the ranges
 
@@ -180,20 +180,19 @@ with low. The supply's lowest end, 3.0 V, is also run at every other
 crossing: tt, ss and ff with either resistor and capacitor corner, at -40 and
 85 C, with vcore at 1.62 V. bias_ok's threshold at all twelve, and the whole
 amplifier from power-up where the reference's headroom is least (tt and ss
-with low resistors). Rows missed here are open faults (signoff/pending): at
-3.0 V with low resistors bias_ok rises over 3.0 V at tt and ss, and such a
-part neither calibrates nor releases its stage.
+with low resistors). A row missed here would be an open fault
+(signoff/pending).
 
-From the crossings' sign-off in the sign-off run of a8c234ce1c86 (signoff/pa_crossings.toml, extracted core): every row's worst over its crossings and mismatch samples.
+From the crossings' sign-off in the sign-off run of 3ec640db9624 (signoff/pa_crossings.toml, extracted core): every row's worst over its crossings and mismatch samples.
 
 | Row | Limit | Unit | Worst | Where | Least - greatest | Source |
 |---|---|---|---:|---|---|---|
-| function_crossed: Whole amplifier from power-up at 3.0 V: its logic calibrates, releases the stage, and it delivers +10 dBm at 868 MHz | >= 10.00 | dBm | not measured: its runs gave no figure | - | - | extracted |
-| iq_cal_crossed: Power-stage quiescent current after calibration from power-up at 3.0 V, distance from 12 mA | <= 5.00 | % | not measured: its runs gave no figure | - | - | extracted |
-| bias_ok_trip: vdd at which bias_ok rises on a slow supply ramp (20 mV/us), the stage held at the reset code: under the lowest supply, 3.0 V, so that the part calibrates there | <= 3.00 | V | 3.20 | ss_hot_rlow | 2.69 - 3.20 | extracted |
-| bias_ok_trip_mismatch: The same in every mismatch sample, the worst of each corner's 20 draws | <= 3.00 | V | 3.22 | ss_hot_rlow sample 2 | 3.09 - 3.22 | extracted |
-| bias_ok_headroom: The untrimmed reference's current where bias_ok rises, distance from its value at 3.6 V: the search starts only once the reference has its headroom, within 0.5% (0.4 LSB) of its current at full supply | <= 0.500 | % | 0.181 | ss_hot_rlow | 0.0069 - 0.181 | extracted |
-| bias_ok_headroom_mismatch: The same in every mismatch sample, the worst of each corner's 20 draws | <= 0.500 | % | 0.265 | ss_hot_rlow sample 19 | 0.0061 - 0.265 | extracted |
+| function_crossed: Whole amplifier from power-up at 3.0 V: its logic calibrates, releases the stage, and it delivers +10 dBm at 868 MHz | >= 10.00 | dBm | 11.81 | tt_hot_rlow | 11.81 - 14.15 | extracted |
+| iq_cal_crossed: Power-stage quiescent current after calibration from power-up at 3.0 V, distance from 12 mA | <= 5.00 | % | 1.01 | ss_hot_rlow | 0.378 - 1.01 | extracted |
+| bias_ok_trip: vdd at which bias_ok rises on a slow supply ramp (20 mV/us), the stage held at the reset code: under the lowest supply, 3.0 V, so that the part calibrates there | <= 3.00 | V | 2.94 | ss_hot_rlow | 2.39 - 2.94 | extracted |
+| bias_ok_trip_mismatch: The same in every mismatch sample, the worst of each corner's 20 draws | <= 3.00 | V | 2.96 | ss_hot_rlow sample 5 | 2.85 - 2.96 | extracted |
+| bias_ok_headroom: The untrimmed reference's current where bias_ok rises, distance from its value at 3.6 V: the search starts only once the reference has its headroom, within 0.5% (0.4 LSB) of its current at full supply | <= 0.500 | % | 0.211 | ss_hot_rlow | 0.117 - 0.211 | extracted |
+| bias_ok_headroom_mismatch: The same in every mismatch sample, the worst of each corner's 20 draws | <= 0.500 | % | 0.231 | ss_hot_rlow sample 12 | 0.119 - 0.231 | extracted |
 
 ## Load mismatch
 
@@ -202,12 +201,12 @@ the output stage was run into a 3:1 VSWR at eight phases at both bands' centres:
 no device crosses its rating, and no line outside the fundamental and its
 harmonics appears at the output (no oscillation).
 
-From the sign-off run of a8c234ce1c86 (vswr bench, extracted core): the drive set for +10 dBm into 50 ohm, then the load turned to a 3:1 VSWR (|Gamma| 0.5, a 50 ohm line ending in 150 ohm, so the harmonics also see a mismatch) at eight phases of Gamma, 0 to 315 degrees, at the corners that bound it (ff_cold for voltage, ss_hot for headroom).
+From the sign-off run of 3ec640db9624 (vswr bench, extracted core): the drive set for +10 dBm into 50 ohm, then the load turned to a 3:1 VSWR (|Gamma| 0.5, a 50 ohm line ending in 150 ohm, so the harmonics also see a mismatch) at eight phases of Gamma, 0 to 315 degrees, at the corners that bound it (ff_cold for voltage, ss_hot for headroom).
 
 | Corner | Frequency (MHz) | Output into 50 ohm (dBm) | Output over the phases (dBm) | Stage current over the phases (mA) | Largest non-harmonic line (dBc) |
 |---|---:|---:|---:|---:|---:|
-| ff_cold | 868 | 10.00 | 6.11 to 12.28 | 17.9 to 19.9 | -62.3 |
-| ff_cold | 434 | 10.00 | 6.93 to 11.03 | 19.3 to 20.7 | -73.0 |
+| ff_cold | 868 | 10.00 | 6.11 to 12.28 | 17.9 to 19.8 | -62.3 |
+| ff_cold | 434 | 10.00 | 6.92 to 11.03 | 19.3 to 20.6 | -73.0 |
 | ss_hot | 868 | 10.00 | 6.01 to 12.38 | 18.4 to 19.7 | -65.8 |
 | ss_hot | 434 | 10.00 | 6.55 to 11.64 | 21.0 to 21.9 | -66.0 |
 
@@ -220,23 +219,23 @@ Peak voltages over every unit of the core and every phase (ratings: nfet_01v8 1.
 
 ## Quiescent current: statistics of the mismatch samples
 
-From the sign-off run of a8c234ce1c86: the signed error of the calibrated Iq against 12 mA in each mismatch sample (cal bench), and the drift bench's worst distance from 12 mA over temperature and supply in each sample (calibration, mismatch and drift together). The rows hold each draw to 5%; 'abs(mean) + 3 sigma' is the estimate for the population, from the 20 draws of one seed at each corner. The replica-to-main ratio comes from the drawn core's own sign-off in the same run (build/signoff/pa_core).
+From the sign-off run of 3ec640db9624: the signed error of the calibrated Iq against 12 mA in each mismatch sample (cal bench), and the drift bench's worst distance from 12 mA over temperature and supply in each sample (calibration, mismatch and drift together). The rows hold each draw to 5%; 'abs(mean) + 3 sigma' is the estimate for the population, from the 20 draws of one seed at each corner. The replica-to-main ratio comes from the drawn core's own sign-off in the same run (build/signoff/pa_core).
 
 | Corner | Quantity | Samples | Mean (%) | Sigma (%) | abs(mean) + 3 sigma (%) | Worst of the draws (%) |
 |---|---|---:|---:|---:|---:|---:|
-| tt | Iq after calibration, signed error | 20 | +0.54 | 1.16 | 4.03 | 2.68 |
-| tt | Iq at the held code, worst distance from 12 mA over -40..85 C and 3.0-3.6 V | 20 | +1.44 | 0.76 | 3.73 | 2.81 |
-| tt | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.48 | 1.22 | 4.15 | 3.28 |
-| ss_cold | Iq after calibration, signed error | 20 | +0.34 | 1.38 | 4.48 | 3.39 |
-| ss_cold | Iq at the held code, worst distance from 12 mA over -40..85 C and 3.0-3.6 V | 20 | +1.77 | 0.76 | 4.06 | 3.85 |
-| ss_cold | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.72 | 1.44 | 5.03 | 4.00 |
-| ss_hot | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.80 | 1.18 | 4.35 | 3.51 |
-| ff_cold | Iq after calibration, signed error | 20 | +0.98 | 1.69 | 6.06 | 3.67 |
-| ff_cold | Iq at the held code, worst distance from 12 mA over -40..85 C and 3.0-3.6 V | 20 | +2.76 | 1.05 | 5.91 | 4.58 |
-| ff_cold | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.09 | 1.65 | 5.05 | 3.85 |
-| ff_hot | Iq after calibration, signed error | 20 | +1.12 | 1.04 | 4.24 | 2.82 |
-| ff_hot | Iq at the held code, worst distance from 12 mA over -40..85 C and 3.0-3.6 V | 20 | +1.88 | 0.77 | 4.18 | 3.31 |
-| ff_hot | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.05 | 1.12 | 3.40 | 2.61 |
+| tt | Iq after calibration, signed error | 20 | -0.46 | 1.01 | 3.48 | 2.41 |
+| tt | Iq at the held code, worst distance from 12 mA over -40..85 C and 3.0-3.6 V | 20 | +1.61 | 0.92 | 4.36 | 3.76 |
+| tt | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.61 | 0.82 | 3.08 | 1.88 |
+| ss_cold | Iq after calibration, signed error | 20 | -0.93 | 1.13 | 4.31 | 2.79 |
+| ss_cold | Iq at the held code, worst distance from 12 mA over -40..85 C and 3.0-3.6 V | 20 | +1.92 | 0.77 | 4.24 | 3.58 |
+| ss_cold | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.89 | 0.96 | 3.77 | 2.37 |
+| ss_hot | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.93 | 0.79 | 3.30 | 2.15 |
+| ff_cold | Iq after calibration, signed error | 20 | -0.17 | 1.26 | 3.96 | 3.02 |
+| ff_cold | Iq at the held code, worst distance from 12 mA over -40..85 C and 3.0-3.6 V | 20 | +1.95 | 0.71 | 4.08 | 3.28 |
+| ff_cold | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.29 | 1.11 | 3.62 | 2.19 |
+| ff_hot | Iq after calibration, signed error | 20 | -0.10 | 0.98 | 3.04 | 1.66 |
+| ff_hot | Iq at the held code, worst distance from 12 mA over -40..85 C and 3.0-3.6 V | 20 | +2.07 | 1.05 | 5.23 | 4.36 |
+| ff_hot | replica-to-main ratio, as the calibrated Iq's error, signed (pa_core alone) | 20 | -0.17 | 0.75 | 2.44 | 1.51 |
 
 ## Curves
 
@@ -252,21 +251,21 @@ From the sign-off run of a8c234ce1c86: the signed error of the calibrated Iq aga
 
 *Output power at 1 dB compression against frequency at the five corners; a ring marks a point read between records that the settling estimate refused (model bench, the stage's model fitted on the extracted core; make model-sweeps of 60aad032ee1c).*
 
-![Input S11 (the bands shaded) and Rollet's K against frequency at the five corners (sparam bench, extracted core; sign-off run of a8c234ce1c86).](img/ds_sparam.png)
+![Input S11 (the bands shaded) and Rollet's K against frequency at the five corners (sparam bench, extracted core; sign-off run of 3ec640db9624).](img/ds_sparam.png)
 
-*Input S11 (the bands shaded) and Rollet's K against frequency at the five corners (sparam bench, extracted core; sign-off run of a8c234ce1c86).*
+*Input S11 (the bands shaded) and Rollet's K against frequency at the five corners (sparam bench, extracted core; sign-off run of 3ec640db9624).*
 
-![Stage quiescent current at the reset code (before calibration) and after calibration, at each corner and in each mismatch sample; the band is 12 mA +-5% (cal bench, extracted core; sign-off run of a8c234ce1c86).](img/ds_iq_cal.png)
+![Stage quiescent current at the reset code (before calibration) and after calibration, at each corner and in each mismatch sample; the band is 12 mA +-5% (cal bench, extracted core; sign-off run of 3ec640db9624).](img/ds_iq_cal.png)
 
-*Stage quiescent current at the reset code (before calibration) and after calibration, at each corner and in each mismatch sample; the band is 12 mA +-5% (cal bench, extracted core; sign-off run of a8c234ce1c86).*
+*Stage quiescent current at the reset code (before calibration) and after calibration, at each corner and in each mismatch sample; the band is 12 mA +-5% (cal bench, extracted core; sign-off run of 3ec640db9624).*
 
-![Stage quiescent current at the code calibrated at the corner's temperature and supply, over -40..85 C at 3.0 and 3.6 V; the band is 12 mA +-5% (drift bench, extracted core; sign-off run of a8c234ce1c86).](img/ds_iq_temp.png)
+![Stage quiescent current at the code calibrated at the corner's temperature and supply, over -40..85 C at 3.0 and 3.6 V; the band is 12 mA +-5% (drift bench, extracted core; sign-off run of 3ec640db9624).](img/ds_iq_temp.png)
 
-*Stage quiescent current at the code calibrated at the corner's temperature and supply, over -40..85 C at 3.0 and 3.6 V; the band is 12 mA +-5% (drift bench, extracted core; sign-off run of a8c234ce1c86).*
+*Stage quiescent current at the code calibrated at the corner's temperature and supply, over -40..85 C at 3.0 and 3.6 V; the band is 12 mA +-5% (drift bench, extracted core; sign-off run of 3ec640db9624).*
 
 ![The drawn core](img/pa_core_layout.png)
 
-*The drawn pa_core, 118.0 x 82.0 um: 24 half-slices of the main stage and the replica's 4 in the two centre columns, the vcas decoupling (two MIM) at the right (layout/pa_core.tcl, drawn from the GDS that `make layout` builds, by `make layout-png`).*
+*The drawn pa_core, 118.0 x 82.0 um: 24 half-slices of the main stage and the replica's 6 in the three centre columns, the vcas decoupling (two MIM) at the right (layout/pa_core.tcl, drawn from the GDS that `make layout` builds, by `make layout-png`).*
 
 At tt, the transistors' P1dB (make sweeps of 60aad032ee1c, extracted core) against the model's (make model-sweeps of 60aad032ee1c):
 
@@ -281,7 +280,7 @@ At tt, the transistors' P1dB (make sweeps of 60aad032ee1c, extracted core) again
 
 ## Limitations for the system
 
-- **2nd harmonic while sending at 434 MHz** (design review R15, V4): at +10 dBm and 434 MHz the output carries its 2nd harmonic at 868 MHz, inside the 868 MHz band: tt -10.4 dBc, ss_cold -9.7 dBc, ss_hot -9.8 dBc, ff_cold -11.2 dBc, ff_hot -11.3 dBc (compress bench, extracted core; the highest -9.7 dBc at ss_cold, about +0.3 dBm). No fixed network of this single-ended stage removes it without a band switch: the system's filter in the 433 MHz band must take it down to its spurious limit.
+- **2nd harmonic while sending at 434 MHz** (design review R15, V4): at +10 dBm and 434 MHz the output carries its 2nd harmonic at 868 MHz, inside the 868 MHz band: tt -10.3 dBc, ss_cold -9.7 dBc, ss_hot -9.8 dBc, ff_cold -11.1 dBc, ff_hot -11.3 dBc (compress bench, extracted core; the highest -9.7 dBc at ss_cold, about +0.3 dBm). No fixed network of this single-ended stage removes it without a band switch: the system's filter in the 433 MHz band must take it down to its spurious limit.
 
 - PAE at typical is about 12% (model chain, +10 dBm, 868 MHz), short of the
   specification's 20% stretch goal; the design review's estimate (drain
@@ -295,7 +294,7 @@ At tt, the transistors' P1dB (make sweeps of 60aad032ee1c, extracted core) again
   mismatch, and the other corners have not been run.
 - Supplies have been ramped in 1-10 us (vdd) and 0.5-10 us (vcore), either
   rail up to 5 us late, and vdd in 100 us and along the slope of a 1 ms ramp
-  (2.6 to 3.0 V): the calibration waits for bias_ok, which rises once the
+  (2.4 to 3.0 V): the calibration waits for bias_ok, which rises once the
   reference has its headroom (step 2 of the power-up), and finds the code of
   a steady 3.0 V at every corner. The start-up time holds for vdd ramps of up
   to 10 us: on a slower one the stage is released about 3.75 us after vdd
@@ -303,5 +302,5 @@ At tt, the transistors' P1dB (make sweeps of 60aad032ee1c, extracted core) again
 - The coils of the network are lumped models (Q 8 and 10) outside the drawn
   core; only pa_core is drawn and extracted, capacitance only. The drawn
   core's vcas and gate wiring resistance is simulated as estimates from the
-  drawing (2.33 ohm each), and the routes between the blocks, not drawn, as
+  drawing (2.38 and 2.43 ohm), and the routes between the blocks, not drawn, as
   assumed wires (25 ohm on vcas, 1.6 ohm on the gate).

@@ -60,7 +60,7 @@ on signoff/pending: the replica ratio's draws after the redraw
 | # | Finding | Fix in the design | Covered by | Not covered yet |
 |---|---|---|---|---|
 | X1 | A slow supply ramp calibrates below the supply range | bias_ok reads the saturation of the reference's cascode (a copy of it at its current density against rb, I_0/4 of hysteresis) instead of 0.44 vdd: it rises at 2.62-2.66 V at the five corners and under 3.0 V at every crossing of process, resistor corner and temperature (design notes, "A slow supply ramp calibrated below the supply range", "bias_ok rose over 3.0 V with low resistors") | startup bench: a steady 3.0 V power-up, a 100 us ramp and the slope of a 1 ms ramp (2.4 to 3.0 V), the logic on the event clock; own row startup_ramp_code at every corner (1 LSB at ff_cold, 0 at the others; 1 allowed); their Iq in startup_iq; signoff/pa_crossings.toml: bias_ok_trip, bias_ok_headroom at the twelve crossings with samples, and the whole amplifier from power-up at 3.0 V with low resistors | on the mismatch samples the startup bench runs only its 10 us ramp; the 1 ms ramp's first 0.8 ms (0 to 2.4 V, bias_ok low) is a 1 us stand-in |
-| X2 | The Iq rows are the worst of 20 draws; their spread is not shown | - (the design and every limit unchanged) | the datasheet's generator (docs/datasheet.py) states mean, sigma and abs(mean) + 3 sigma of the calibrated Iq, of the drift bench's figure and of the replica-to-main ratio at each sampled corner, from the sign-off run's samples; the rows' texts say "the worst of each corner's 20 draws"; the Iq budget re-cut from the measured sigmas in docs/design-notes.md ("The Iq budget, re-cut from the measured spread"); iq_drift_mismatch has 20 samples at ff_cold too, the worst corner of iq_drift | the replica's abs(mean) + 3 sigma (3.9% at ss_cold and ff_cold) is over the 3.4% the Budgets gave it, the total (4.1% at worst) under 5% |
+| X2 | The Iq rows are the worst of 20 draws; their spread is not shown | - (the design and every limit unchanged) | the datasheet's generator (docs/datasheet.py) states mean, sigma and abs(mean) + 3 sigma of the calibrated Iq, of the drift bench's figure and of the replica-to-main ratio at each sampled corner, from the sign-off run's samples; the rows' texts say "the worst of each corner's 20 draws"; the Iq budget re-cut from the measured sigmas in docs/design-notes.md ("The Iq budget, re-cut from the measured spread"); iq_drift_mismatch has 20 samples at ff_cold too, the worst corner of iq_drift | - (six replica units since: the calibrated Iq's abs(mean) + 3 sigma within 5% at the four sampled corners, own row iq_cal_mismatch_3sigma; design notes, "The calibrated Iq's spread at ff_cold, and the six-unit replica") |
 | X3 | RF present while the stage is held | the driver muted while held (xmute in pa_bias pulls its bias chain to gnd); vcas 0.19 V lower (Rv 41.4 kohm), since the held drains sat over 1.98 V even with no tone (docs/design-notes.md, "The held drains sat over 1.98 V") | bench hold (benches/hold.sp, post.py hold, tests in tests/test_meas.py): +2 and +6 dBm available at 868 and 434 MHz from the held state, released, held again (a recalibration as the stage sees it: rel low; the search's code steps move only the replica's loop while g is clamped); own rows nfet01_ds_hold, nfet01_dg_hold, nfet01_gs_hold at every corner over every unit; the datasheet rates +6 dBm at the input while held and states the output while held | the output's return after a release (150-250 ns, the driver's bias) is read from the records, not a row |
 | X4 | The thin-oxide margin at power-up rests on one unit | vcas 0.19 V lower (as X3) | powerup_peaks reads every unit (s1..s24, rs..rs4); own rows nfet01_drain_powerup_mismatch and nfet01_gd_powerup_mismatch: 10 mismatch samples at ff_hot of the slow ramp (the highest peaks of the nominal netlist); the full-drive peaks at 434 and 868 MHz and at +6 dBm (about the P1dB drive at tt) are the hold bench's transmitting figures (sent_ds01_peak_v, sent_dg01_peak_v), under its rows | the transmitting stretch is read 200 ns after the release, when the output is within about 0.5 dB of its settled level (still rising at ss_cold) |
 | X5 | Extraction hides the vcas and gate wiring | 2.7 pF of vcas decoupling on the core (two MIM beside the strap), the vcas strap 3.0 um and row buses 1.6 um, the g bus 2.0 um with 16 via1 cuts at each end of its bridge: R_eff 2.33 ohm on each net (was 5.09 on vcas, 7.59 on g); spice/pa_top.spice carries the core's R_eff and the assumed routes between the blocks (25 ohm on vcas from pa_bias, 1.6 ohm on g from the driver) as marked estimates | `make layout` prints R_far and R_eff of both nets (layout/wire_tree.tcl, from the kit's technology LEF) and stops where pa_top's estimates are not the drawing's; tests/wire_tree.test (an even bus fed at one end R/3, one far unit R, a hand-solved tree in both orders, garbled trees and LEFs fail); sparam and compress at every corner before and after (design notes, "The vcas and gate wiring that the extraction leaves out") | the routes between the blocks are assumed, not drawn; the extraction lumps the new decoupling with the units; replica_ratio's draws moved with the redraw (signoff/pending) |
