@@ -82,7 +82,7 @@ RUNS = {
         # Iq is read 6-12 us after the ramp ends.
         "ramp_100u": ({"rvdd": "100u"}, "112u", {"step": "50n", "clock": "events"}),
         # the slope of a 1 ms ramp (vtop per ms) from 2.4 to 3.0 V, where
-        # bias_ok rises (2.63-2.68 V, trip bench) and the search runs (3.75 us,
+        # bias_ok rises (2.62-2.66 V, trip bench) and the search runs (3.75 us,
         # 14 mV at this slope); below 2.4 V bias_ok is low at every corner, so
         # the logic idles, and every node of the bias follows the supply within
         # a few microseconds: 1 us from 0 to 2.4 V stands for the first
