@@ -117,10 +117,10 @@
 * ff_cold (pa_core's header).
 *
 * R1 and vref (design review R1): R1 makes rep_d a low-gain node,
-* gm(replica) x R1 = 26 mS x 0.585 kohm = 15. vref = vdd - 0.5 I_0 x Rt
+* gm(replica) x R1 = 39 mS x 0.585 kohm = 23 (the 6-unit replica). vref = vdd - 0.5 I_0 x Rt
 * (Rt 121 kohm, about 1.2 V), buffered by a class-AB pair (xvn from vdd, xvp to
-* gnd, 15-24 uA through both) so that R1's current at imbalance, up to 2 mA
-* either way at start-up, does not drag the OTA's input out of its range. A
+* gnd, 15-24 uA through both) so that R1's current at imbalance, up to the
+* feed's 3 mA either way at start-up, does not drag the OTA's input out of its range. A
 * plain divider or a one-sided follower let the loop lock with rep_d at 0.1 V
 * and the OTA dead, or oscillate rail to rail.
 *

@@ -64,8 +64,8 @@
 *                 measured again since
 *   p5   ~70 MHz  vg: gm(xmf) / (C(vg) + Cf through Rf), 0.3 kohm x 7.3 pF
 * Phase margin (benches/loop.sp, codes 0, 23 and 63, pa_core extracted):
-* 63.9-88.6 deg over the five corners (least at ff, -40 C), crossover
-* 2.3-6.9 MHz.
+* 70.1-94.7 deg over the five corners (least at ff, 85 C; clean-clone CI of
+* 3ec640d, with pa_bias's faster line lb); 63.9 deg at ff, -40 C before that.
 *
 * Output limit (design review R8): out <= 1.4 V at every corner and at power-up.
 * The pull-up is bounded twice. xmlim (gate from the PMOS diode xmpd at 10 uA)
